@@ -1,0 +1,200 @@
+* tdc sweep bench: reference edges sliding 2 ps a cycle across the ring period
+
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/header_bias.sp
+.include ../spice/dco.sp
+.include ../spice/divider.sp
+.include ../spice/tdc.sp
+
+* ============================================================================
+* Ring codes and reference
+* ============================================================================
+
+* codes near 4 GHz at tt; the period is measured first, then the reference
+* period is set to exactly four ring cycles plus tslide. The bias is enabled
+* at once and the ring after 1.5 ns, and the ring needs about 4 ns more to
+* reach full swing from a cold start.
+.param wide   = 4
+.param mid    = 8
+.param narrow = 8
+.param fine   = 32
+.param gain   = 16
+.param dith   = 1
+.param tring  = 250p
+.param tslide = 2p
+.param tref   = {4*tring + tslide}
+.param tstart = 8n
+
+Vdd   vdd   0     {vdd}
+Vbias enbias 0    {vdd}
+Ven   en    0     pwl(0 0 1.5n 0 1.52n {vdd})
+Vrst  rst   0     pwl(0 {vdd} 6n {vdd} 6.02n 0)
+Vmd   md    0     0
+
+* reference through 100 ohm, 50 ps edges
+Vref  refs  0     pulse(0 {vdd} {tstart} 50p 50p {tref/2-50p} {tref})
+Rref  refs  ckref 100
+
+* logic outputs to the ring, fine x gain matrix and dithered cells decoded
+* as the logic decodes them
+Vw0    w0    0  {vdd*(floor((wide)/1) - 2*floor((wide)/2))}
+Vw1    w1    0  {vdd*(floor((wide)/2) - 2*floor((wide)/4))}
+Vw2    w2    0  {vdd*(floor((wide)/4) - 2*floor((wide)/8))}
+Vm0    m0    0  {vdd*(floor((mid)/1) - 2*floor((mid)/2))}
+Vm1    m1    0  {vdd*(floor((mid)/2) - 2*floor((mid)/4))}
+Vm2    m2    0  {vdd*(floor((mid)/4) - 2*floor((mid)/8))}
+Vm3    m3    0  {vdd*(floor((mid)/8) - 2*floor((mid)/16))}
+Vn0    n0    0  {vdd*(floor((narrow)/1) - 2*floor((narrow)/2))}
+Vn1    n1    0  {vdd*(floor((narrow)/2) - 2*floor((narrow)/4))}
+Vn2    n2    0  {vdd*(floor((narrow)/4) - 2*floor((narrow)/8))}
+Vn3    n3    0  {vdd*(floor((narrow)/8) - 2*floor((narrow)/16))}
+Vf0    f0    0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((fine)/1) - 2*floor((fine)/2)) : 0)}
+Vf1    f1    0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((fine)/1) - 2*floor((fine)/2)) : 0)}
+Vf2    f2    0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((fine)/1) - 2*floor((fine)/2)) : 0)}
+Vf3    f3    0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((fine)/1) - 2*floor((fine)/2)) : 0)}
+Vf4    f4    0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((fine)/1) - 2*floor((fine)/2)) : 0)}
+Vf5    f5    0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((fine)/2) - 2*floor((fine)/4)) : 0)}
+Vf6    f6    0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((fine)/2) - 2*floor((fine)/4)) : 0)}
+Vf7    f7    0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((fine)/2) - 2*floor((fine)/4)) : 0)}
+Vf8    f8    0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((fine)/2) - 2*floor((fine)/4)) : 0)}
+Vf9    f9    0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((fine)/2) - 2*floor((fine)/4)) : 0)}
+Vf10   f10   0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((fine)/4) - 2*floor((fine)/8)) : 0)}
+Vf11   f11   0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((fine)/4) - 2*floor((fine)/8)) : 0)}
+Vf12   f12   0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((fine)/4) - 2*floor((fine)/8)) : 0)}
+Vf13   f13   0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((fine)/4) - 2*floor((fine)/8)) : 0)}
+Vf14   f14   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((fine)/4) - 2*floor((fine)/8)) : 0)}
+Vf15   f15   0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((fine)/8) - 2*floor((fine)/16)) : 0)}
+Vf16   f16   0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((fine)/8) - 2*floor((fine)/16)) : 0)}
+Vf17   f17   0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((fine)/8) - 2*floor((fine)/16)) : 0)}
+Vf18   f18   0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((fine)/8) - 2*floor((fine)/16)) : 0)}
+Vf19   f19   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((fine)/8) - 2*floor((fine)/16)) : 0)}
+Vf20   f20   0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((fine)/16) - 2*floor((fine)/32)) : 0)}
+Vf21   f21   0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((fine)/16) - 2*floor((fine)/32)) : 0)}
+Vf22   f22   0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((fine)/16) - 2*floor((fine)/32)) : 0)}
+Vf23   f23   0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((fine)/16) - 2*floor((fine)/32)) : 0)}
+Vf24   f24   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((fine)/16) - 2*floor((fine)/32)) : 0)}
+Vf25   f25   0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((fine)/32) - 2*floor((fine)/64)) : 1)}
+Vf26   f26   0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((fine)/32) - 2*floor((fine)/64)) : 1)}
+Vf27   f27   0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((fine)/32) - 2*floor((fine)/64)) : 1)}
+Vf28   f28   0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((fine)/32) - 2*floor((fine)/64)) : 1)}
+Vf29   f29   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((fine)/32) - 2*floor((fine)/64)) : 1)}
+Vd0    d0    0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((dith)/1) - 2*floor((dith)/2)) : 1)}
+Vd1    d1    0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((dith)/1) - 2*floor((dith)/2)) : 1)}
+Vd2    d2    0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((dith)/1) - 2*floor((dith)/2)) : 1)}
+Vd3    d3    0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((dith)/1) - 2*floor((dith)/2)) : 1)}
+Vd4    d4    0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((dith)/1) - 2*floor((dith)/2)) : 1)}
+Vd5    d5    0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((dith)/2) - 2*floor((dith)/4)) : 0)}
+Vd6    d6    0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((dith)/2) - 2*floor((dith)/4)) : 0)}
+Vd7    d7    0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((dith)/2) - 2*floor((dith)/4)) : 0)}
+Vd8    d8    0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((dith)/2) - 2*floor((dith)/4)) : 0)}
+Vd9    d9    0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((dith)/2) - 2*floor((dith)/4)) : 0)}
+Vd10   d10   0  {vdd*((floor((gain)/1) - 2*floor((gain)/2)) > 0.5 ? (floor((dith)/4) - 2*floor((dith)/8)) : 0)}
+Vd11   d11   0  {vdd*((floor((gain)/2) - 2*floor((gain)/4)) > 0.5 ? (floor((dith)/4) - 2*floor((dith)/8)) : 0)}
+Vd12   d12   0  {vdd*((floor((gain)/4) - 2*floor((gain)/8)) > 0.5 ? (floor((dith)/4) - 2*floor((dith)/8)) : 0)}
+Vd13   d13   0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((dith)/4) - 2*floor((dith)/8)) : 0)}
+Vd14   d14   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((dith)/4) - 2*floor((dith)/8)) : 0)}
+
+* ============================================================================
+* Ring, divider and TDC
+* ============================================================================
+
+X1    enbias vbp vdd 0 header_bias
+X2    en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3
++     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29
++     d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
++     p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco
+X3    p0 p4 md md md md md rst cnt0 cnt1 cnt2 cnt3 cnt4
++     cnth0 cnth1 cnth2 cnth3 cnth4 ckdiv vdd 0 divider
+X4    ckref p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
++     cnth0 cnth1 cnth2 cnth3 cnth4 th0 th1 th2 th3 th4 th5 th6 th7
++     cs0 cs1 cs2 cs3 cs4 chs0 chs1 chs2 chs3 chs4 vdd 0 tdc
+
+* retiming flop D pins (DFFHQNx1_ASAP7_75t_R, 0.56 fF in its TT Liberty)
+Clth0  th0   0     {0.56e-15*cscale}
+Clth1  th1   0     {0.56e-15*cscale}
+Clth2  th2   0     {0.56e-15*cscale}
+Clth3  th3   0     {0.56e-15*cscale}
+Clth4  th4   0     {0.56e-15*cscale}
+Clth5  th5   0     {0.56e-15*cscale}
+Clth6  th6   0     {0.56e-15*cscale}
+Clth7  th7   0     {0.56e-15*cscale}
+Clcs0  cs0   0     {0.56e-15*cscale}
+Clcs1  cs1   0     {0.56e-15*cscale}
+Clcs2  cs2   0     {0.56e-15*cscale}
+Clcs3  cs3   0     {0.56e-15*cscale}
+Clcs4  cs4   0     {0.56e-15*cscale}
+Clchs0 chs0  0     {0.56e-15*cscale}
+Clchs1 chs1  0     {0.56e-15*cscale}
+Clchs2 chs2  0     {0.56e-15*cscale}
+Clchs3 chs3  0     {0.56e-15*cscale}
+Clchs4 chs4  0     {0.56e-15*cscale}
+Cdv   ckdiv 0     {0.56e-15*cscale}
+
+* KLU, trap with light damping and a tighter reltol: plain trap stalls at ff on
+* the divider clock edge. Set here because reset drops options given in .control.
+.option klu xmu=0.4 reltol=1e-4
+
+.control
+pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+set num_threads=1
+
+* ============================================================================
+* Ring period, over 12 cycles from 7 ns
+* ============================================================================
+
+tran 4p 10.5n 0 4p uic
+let vh = v(vdd)[length(time)-1] / 2
+meas tran tfirst when v(p0)=$&vh rise=1 td=7n
+meas tran tlast when v(p0)=$&vh rise=13 td=7n
+let period = (tlast - tfirst) / 12
+let fring_ghz = 1e-9 / period
+set tring = "$&period"
+set fring = "$&fring_ghz"
+
+* count delay against the phase that clocks it, at the divider inputs
+meas tran tp0 when v(p0)=$&vh rise=1 td=8n
+meas tran tc0 when v(cnt0)=$&vh cross=1 td=tp0
+meas tran tp4 when v(p4)=$&vh rise=1 td=8n
+meas tran th0 when v(cnth0)=$&vh cross=1 td=tp4
+let cnt_delay_ps = (tc0 - tp0) * 1e12
+let cnth_delay_ps = (th0 - tp4) * 1e12
+set cnt_delay = "$&cnt_delay_ps"
+set cnth_delay = "$&cnth_delay_ps"
+
+* ============================================================================
+* Sweep, 132 reference edges
+* ============================================================================
+
+setplot const
+alterparam tring = $tring
+reset
+let tref = 4 * $tring + 2e-12
+let tstop = 8e-9 + 132 * tref
+tran 4p $&tstop 0 4p uic
+linearize v(vdd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7) v(cs0) v(cs1) v(cs2) v(cs3) v(cs4) v(chs0) v(chs1) v(chs2) v(chs3) v(chs4)
+let vh = v(vdd)[length(time)-1] / 2
+let thc = (v(th0) gt vh) + 2*(v(th1) gt vh) + 4*(v(th2) gt vh) + 8*(v(th3) gt vh)
+let thc = thc + 16*(v(th4) gt vh) + 32*(v(th5) gt vh) + 64*(v(th6) gt vh) + 128*(v(th7) gt vh)
+let csc = (v(cs0) gt vh) + 2*(v(cs1) gt vh) + 4*(v(cs2) gt vh) + 8*(v(cs3) gt vh) + 16*(v(cs4) gt vh)
+let chc = (v(chs0) gt vh) + 2*(v(chs1) gt vh) + 4*(v(chs2) gt vh) + 8*(v(chs3) gt vh) + 16*(v(chs4) gt vh)
+
+* codes 25 ps before the reference falls, where the logic retimes them
+let e = 0
+while e lt 132
+  let idx = floor((8e-9 + e * tref + tref / 2 - 25e-12) / 4e-12 + 0.5)
+  let a1 = thc[idx]
+  let a2 = csc[idx]
+  let a3 = chc[idx]
+  echo sweep $&e $&a1 $&a2 $&a3
+  let e = e + 1
+end
+
+echo ring_ghz = $fring
+echo ring_ghz_hand = 4
+echo cnt_delay_ps = $cnt_delay
+echo cnth_delay_ps = $cnth_delay
+echo count_delay_ps_limit = 47
+rusage elapsed
+.endc
+
+.end

@@ -1,0 +1,217 @@
+// ============================================================================
+// tumvane_ctrl.sv   Tumvane loop controller top level
+// ============================================================================
+
+module tumvane_ctrl #(
+    parameter int          PHI_CS_FIRST  = 2,
+    parameter int          PHI_CHS_FIRST = 6,
+    parameter int          RESTART_WAIT  = 8,
+
+    // register values after reset
+    parameter logic [15:0] CONTROL_RESET = 16'h0022,
+    parameter logic [4:0]  N_RESET       = 5'd14,
+    parameter logic [10:0] BAND_RESET    = {4'd8, 4'd8, 3'd4},
+    parameter logic [10:0] FINE_RESET    = {6'd32, 5'd0},
+    parameter logic [4:0]  GAIN_RESET    = 5'd16,
+    parameter logic [15:0] ALPHA_RESET   = 16'd4352,
+    parameter logic [15:0] RHO_RESET     = 16'd77,
+    parameter logic [7:0]  RESTART_RESET = 8'd0,
+    parameter logic [15:0] KDCO_RESET    = 16'd2000
+) (
+    input  logic        ckref,
+    input  logic        reset_n,
+    input  logic [7:0]  th,
+    input  logic [4:0]  cs,
+    input  logic [4:0]  chs,
+
+    input  logic        reg_write,
+    input  logic [4:0]  reg_address,
+    input  logic [15:0] reg_write_data,
+    output logic [15:0] reg_read_data,
+
+    output logic [2:0]  wide,
+    output logic [3:0]  mid,
+    output logic [3:0]  narrow,
+    output logic [29:0] fctl,
+    output logic [14:0] dctl,
+    output logic [4:0]  md,
+    output logic        div_rst,
+    output logic        dco_en
+);
+
+    // reset synchroniser, asserted at once and released on ckref
+    logic [1:0] reset_sync_q;
+    logic       rst_n;
+
+    always_ff @(posedge ckref or negedge reset_n) begin
+        if (!reset_n)
+            reset_sync_q <= 2'b00;
+        else
+            reset_sync_q <= {reset_sync_q[0], 1'b1};
+    end
+
+    assign rst_n = reset_sync_q[1];
+
+    // registers
+    logic              dco_enable;
+    logic              divider_reset;
+    logic              lock_modulus;
+    logic              loop_close;
+    logic              dither_override;
+    logic [1:0]        dither_count;
+    logic [4:0]        n_value;
+    logic [10:0]       fine_preset;
+    logic [4:0]        gain;
+    logic [15:0]       alpha;
+    logic [15:0]       rho;
+    logic signed [7:0] restart_offset;
+    logic [15:0]       kdco_target;
+
+    logic [5:0]        modulus;
+    logic              closed;
+    logic              restart;
+    logic              waiting;
+
+    logic [4:0]        count;
+    logic [2:0]        phi;
+    logic [7:0]        phase_word;
+    logic [7:0]        reference;
+    logic signed [8:0] phase_error;
+    logic              code_invalid;
+
+    logic [10:0]       code_next;
+    logic [10:0]       code;
+    logic [2:0]        dith_mash;
+    logic [2:0]        dith;
+
+    // The drive outputs start at the codes that the reset values give, so a
+    // bench that presets the registers sees no step when reset is released.
+    localparam logic [4:0] MD_RESET = CONTROL_RESET[2] ? {N_RESET[3:0], 1'b0} : 5'd0;
+
+    regs #(
+        .CONTROL_RESET (CONTROL_RESET),
+        .N_RESET       (N_RESET),
+        .BAND_RESET    (BAND_RESET),
+        .FINE_RESET    (FINE_RESET),
+        .GAIN_RESET    (GAIN_RESET),
+        .ALPHA_RESET   (ALPHA_RESET),
+        .RHO_RESET     (RHO_RESET),
+        .RESTART_RESET (RESTART_RESET),
+        .KDCO_RESET    (KDCO_RESET)
+    ) u_regs (
+        .clk             (ckref),
+        .reset_n         (rst_n),
+        .write           (reg_write),
+        .address         (reg_address),
+        .write_data      (reg_write_data),
+        .read_data       (reg_read_data),
+        .dco_enable      (dco_enable),
+        .divider_reset   (divider_reset),
+        .lock_modulus    (lock_modulus),
+        .loop_close      (loop_close),
+        .dither_override (dither_override),
+        .dither_count    (dither_count),
+        .n_value         (n_value),
+        .wide            (wide),
+        .mid             (mid),
+        .narrow          (narrow),
+        .fine_preset     (fine_preset),
+        .gain            (gain),
+        .alpha           (alpha),
+        .rho             (rho),
+        .restart_offset  (restart_offset),
+        .kdco_target     (kdco_target),
+        .closed          (closed),
+        .waiting         (waiting),
+        .code_invalid    (code_invalid),
+        .modulus         (modulus),
+        .phase_error     (phase_error),
+        .code            (code),
+        .phase_word      (phase_word),
+        .reference       (reference)
+    );
+
+    // divider, ring enable and loop close
+    sequencer #(
+        .RESTART_WAIT  (RESTART_WAIT),
+        .MD_RESET      (MD_RESET),
+        .DIV_RST_RESET (CONTROL_RESET[1]),
+        .DCO_EN_RESET  (CONTROL_RESET[0])
+    ) u_sequencer (
+        .clk           (ckref),
+        .reset_n       (rst_n),
+        .dco_enable    (dco_enable),
+        .divider_reset (divider_reset),
+        .lock_modulus  (lock_modulus),
+        .loop_close    (loop_close),
+        .n_value       (n_value),
+        .md            (md),
+        .div_rst       (div_rst),
+        .dco_en        (dco_en),
+        .modulus       (modulus),
+        .closed        (closed),
+        .restart       (restart),
+        .waiting       (waiting)
+    );
+
+    // phase detector
+    phase_detect #(
+        .PHI_CS_FIRST  (PHI_CS_FIRST),
+        .PHI_CHS_FIRST (PHI_CHS_FIRST)
+    ) u_phase_detect (
+        .clk            (ckref),
+        .reset_n        (rst_n),
+        .th             (th),
+        .cs             (cs),
+        .chs            (chs),
+        .modulus        (modulus),
+        .n_value        (n_value),
+        .restart        (restart),
+        .restart_offset (restart_offset),
+        .count          (count),
+        .phi            (phi),
+        .phase_word     (phase_word),
+        .reference      (reference),
+        .phase_error    (phase_error),
+        .code_invalid   (code_invalid)
+    );
+
+    // loop filter and dither
+    loop_filter #(
+        .RESET_CODE (FINE_RESET)
+    ) u_loop_filter (
+        .clk         (ckref),
+        .reset_n     (rst_n),
+        .closed      (closed),
+        .preset_code (fine_preset),
+        .phase_error (phase_error),
+        .alpha       (alpha),
+        .rho         (rho),
+        .code_next   (code_next),
+        .code        (code)
+    );
+
+    mash11 u_mash11 (
+        .clk      (ckref),
+        .reset_n  (rst_n),
+        .fraction (code_next[4:0]),
+        .dith     (dith_mash)
+    );
+
+    always_comb begin
+        if (dither_override)
+            dith = {dither_count >= 2'd3, dither_count >= 2'd2, dither_count >= 2'd1};
+        else
+            dith = dith_mash;
+    end
+
+    // cell drive
+    gain_decode u_gain_decode (
+        .fine (code[10:5]),
+        .dith (dith),
+        .gain (gain),
+        .fctl (fctl),
+        .dctl (dctl)
+    );
+
+endmodule

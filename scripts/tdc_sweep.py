@@ -1,0 +1,279 @@
+#!/usr/bin/env python3
+# ============================================================================
+# tdc_sweep.py   Phase word check of the TDC sweep codes
+# ============================================================================
+"""Read the codes of the TDC sweep bench and check the phase word.
+
+    tdc_sweep.py LOG [-o FILE --command TEXT --corner NAME]   codes from a run log
+    tdc_sweep.py --codes FILE                                 codes from a written file
+    tdc_sweep.py                                              $SIGNOFF_DIR/run.log (post script)
+    tdc_sweep.py --selftest                                   known-answer tests
+"""
+
+import argparse
+import os
+import sys
+
+MODULUS = 32
+EIGHTHS = 8
+MIN_EDGES = 130
+
+
+class SweepError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Phase word, as the logic forms it
+# ----------------------------------------------------------------------------
+
+def fraction(therm):
+    """Index i with th(i) = 1 and th(i+1) = 0; None unless exactly one exists."""
+    bits = [(therm >> i) & 1 for i in range(EIGHTHS)]
+    found = [i for i in range(EIGHTHS) if bits[i] == 1 and bits[(i + 1) % EIGHTHS] == 0]
+    return found[0] if len(found) == 1 else None
+
+
+def phase_word(therm, count, count_half, modulus=MODULUS):
+    """8 x K + phi, with K taken from the copy whose transition lies farther away."""
+    phi = fraction(therm)
+    if phi is None:
+        return None
+    if 2 <= phi <= 5:
+        k = count
+    elif phi >= 6:
+        k = count_half
+    else:
+        k = (count_half + 1) % modulus
+    return EIGHTHS * k + phi
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_log(path):
+    """Rows (edge, th, cs, chs) from the 'sweep' lines of an ngspice log."""
+    rows = []
+    with open(path) as log:
+        for line in log:
+            fields = line.split()
+            if not fields or fields[0] != "sweep":
+                continue
+            if len(fields) != 5:
+                raise SweepError(f"{path}: garbled line: {line.strip()}")
+            rows.append(tuple(parse_int(text, path) for text in fields[1:]))
+    return rows
+
+
+def read_codes(path):
+    """Rows from a codes file: a comment line, then 'edge th cs chs'."""
+    rows = []
+    with open(path) as codes:
+        lines = codes.read().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise SweepError(f"{path}: first line must be a comment naming the command")
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != 4:
+            raise SweepError(f"{path}: garbled line: {line.strip()}")
+        rows.append(tuple(parse_int(text, path) for text in fields))
+    return rows
+
+
+def parse_int(text, path):
+    value = float(text)
+    if value != int(value) or value < 0:
+        raise SweepError(f"{path}: not a code: {text}")
+    return int(value)
+
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+
+def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=32):
+    """Figures of the sweep; raises SweepError on input that can't be judged."""
+    if len(rows) < min_edges:
+        raise SweepError(f"{len(rows)} reference edges, {min_edges} needed")
+    for index, row in enumerate(rows):
+        if row[0] != index:
+            raise SweepError(f"edge {row[0]} out of order at line {index + 1}")
+        if row[1] > 255 or row[2] >= modulus or row[3] >= modulus:
+            raise SweepError(f"code out of range at edge {row[0]}: {row}")
+
+    span = EIGHTHS * modulus
+    words = [phase_word(th, cs, chs, modulus) for _, th, cs, chs in rows]
+    bad_codes = sum(word is None for word in words)
+
+    # Each edge moves the word by a whole number of eighths (32 for four ring
+    # cycles) plus a fraction of one, so a good step is advance or advance + 1
+    # and anything else is a slip.
+    slips = 0
+    steps = []
+    previous = None
+    for word in words:
+        if word is None:
+            previous = None
+            continue
+        if previous is not None:
+            step = (word - previous) % span
+            steps.append(step)
+            if step not in (advance, advance + 1):
+                slips += 1
+        previous = word
+    if not steps:
+        raise SweepError("no two successive edges with a readable code")
+    excess = sum(step - advance for step in steps)
+    return {
+        "sweep_edges": len(rows),
+        "sweep_bad_codes": bad_codes,
+        "sweep_slips": slips,
+        "sweep_span_eighths": excess,
+        "sweep_step_eighths": excess / len(steps),
+    }
+
+
+def write_codes(rows, path, command, corner):
+    with open(path, "w") as out:
+        out.write(f"# generated by: {command} (corner {corner}); edge th cs chs\n")
+        for row in rows:
+            out.write(" ".join(str(value) for value in row) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Known-answer tests
+# ----------------------------------------------------------------------------
+
+def synthetic(edges, slide_eighths, start=0.3, cnt_delay=0.6, glitch_edge=None):
+    """Codes of an ideal ring sampled at a reference 4 cycles + slide later each edge.
+
+    The count changes cnt_delay eighths after p0 and its copy cnt_delay eighths
+    after p4, in units of one eighth of the ring period."""
+    rows = []
+    for edge in range(edges):
+        position = start + edge * (32 + slide_eighths)
+        cycle, eighth = divmod(position, EIGHTHS)
+        phi = int(eighth)
+        therm = 0
+        for i in range(EIGHTHS):
+            if (eighth - i) % EIGHTHS < 4:
+                therm |= 1 << i
+        count = int(cycle) if eighth >= cnt_delay else int(cycle) - 1
+        count_half = int(cycle) if eighth >= 4 + cnt_delay else int(cycle) - 1
+        if edge == glitch_edge:
+            count += 1
+        rows.append((edge, therm, count % MODULUS, count_half % MODULUS))
+        assert fraction(therm) == phi
+    return rows
+
+
+def selftest():
+    failures = []
+
+    def expect(name, condition):
+        if not condition:
+            failures.append(name)
+
+    good = check(synthetic(132, 0.064))
+    expect("clean sweep has no slip", good["sweep_slips"] == 0 and good["sweep_bad_codes"] == 0)
+    expect("clean sweep covers one ring cycle", 8 <= good["sweep_span_eighths"] <= 9)
+    expect("step is 2 ps in eighths", abs(good["sweep_step_eighths"] - 0.064) < 0.01)
+
+    late = check(synthetic(132, 0.064, cnt_delay=2.5))
+    expect("count later than 2 eighths slips", late["sweep_slips"] > 0)
+
+    glitch = check(synthetic(132, 0.064, glitch_edge=40))
+    expect("one wrong count is two slips", glitch["sweep_slips"] == 2)
+
+    backward = check(synthetic(132, -0.064))
+    expect("backward slide is caught", backward["sweep_slips"] > 0)
+
+    doubled = check(synthetic(132, 0.128))
+    expect("double slide spans two cycles", 16 <= doubled["sweep_span_eighths"] <= 18)
+
+    coarse = check(synthetic(12, 3.064), min_edges=12, advance=35)
+    expect("three eighths a step", coarse["sweep_slips"] == 0)
+    expect("three eighths is a slip at 32", check(synthetic(12, 3.064), min_edges=12)["sweep_slips"] > 0)
+
+    bubble = synthetic(132, 0.064)
+    bubble[10] = (10, 0b01010101, bubble[10][2], bubble[10][3])
+    expect("bubble code is counted", check(bubble)["sweep_bad_codes"] == 1)
+
+    expect("fraction of five ones", fraction(0b00011111) == 4)
+    expect("fraction wraps", fraction(0b10000111) == 2)
+    expect("phi 0 takes the copy plus one", phase_word(0b11100001, 5, 4) == 40)
+    expect("phi 7 takes the copy", phase_word(0b11110000, 6, 5) == 47)
+    expect("phi 3 takes the count", phase_word(0b00001111, 5, 4) == 43)
+
+    for name, rows in (("short sweep", synthetic(20, 0.064)),
+                       ("edge out of order", [(1, 15, 0, 0)] + synthetic(131, 0.064)[1:]),
+                       ("count out of range", [(0, 15, 40, 0)] + synthetic(132, 0.064)[1:])):
+        try:
+            check(rows)
+            failures.append(f"{name} must fail")
+        except SweepError:
+            pass
+
+    for text in ("", "no comment\n0 15 0 0\n", "# c\n0 15 0\n", "# c\n0 15 x 0\n"):
+        path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"tdc_sweep_selftest_{os.getpid()}.txt")
+        with open(path, "w") as handle:
+            handle.write(text)
+        try:
+            check(read_codes(path))
+            failures.append(f"garbled file {text!r} must fail")
+        except (SweepError, ValueError):
+            pass
+        finally:
+            os.remove(path)
+
+    for name in failures:
+        print(f"FAIL {name}")
+    print(f"selftest_failures = {len(failures)}")
+    return 1 if failures else 0
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("log", nargs="?", help="ngspice log of the sweep bench")
+    parser.add_argument("--codes", help="codes file to check instead of a log")
+    parser.add_argument("-o", "--output", help="codes file to write")
+    parser.add_argument("--command", default="signoff sim signoff/tumvane.toml tdc_sweep",
+                        help="command named in the first line of the codes file")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--advance", type=int, default=32, help="whole eighths between reference edges")
+    parser.add_argument("--min-edges", type=int, default=MIN_EDGES)
+    parser.add_argument("--selftest", action="store_true")
+    args = parser.parse_args()
+
+    if args.selftest:
+        return selftest()
+    try:
+        if args.codes:
+            rows = read_codes(args.codes)
+        else:
+            log = args.log
+            if log is None:
+                if "SIGNOFF_DIR" not in os.environ:
+                    raise SweepError("no log given and SIGNOFF_DIR is not set")
+                log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
+            rows = read_log(log)
+        figures = check(rows, min_edges=args.min_edges, advance=args.advance)
+    except (OSError, ValueError, SweepError) as error:
+        print(f"tdc_sweep: {error}", file=sys.stderr)
+        return 1
+
+    if args.output:
+        write_codes(rows, args.output, args.command, args.corner)
+    for name, value in figures.items():
+        print(f"{name} = {value:g}")
+    print("sweep_slips_hand = 0")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,97 @@
+// ============================================================================
+// cosim_tb.sv   Co-simulation wrapper node order, presets and log
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module cosim_tb;
+
+    logic [19:0] din;
+    logic [31:0] dout_first;
+    logic [30:0] dout_second;
+
+    tumvane_cosim dut (.din, .dout_first, .dout_second);
+
+    // Preset written by run.sh: N 12, wide 6, mid 3, narrow 1, fine 40,
+    // fraction 8, gain 17, so the cells read w1 w2 m0 m1 n0, f15 f19 f25..f29,
+    // d0..d4, md3 md4 and dco_en in node order.
+    localparam string EXPECTED = "011110010000000000000000001000100000111111111100000000000001101";
+
+    logic ckref = 1'b0;
+    logic [7:0] th = 8'h0f;
+    logic [4:0] cs = 5'd5;
+    logic [4:0] chs = 5'd6;
+
+    // nodes in list order, LSB first within each bus
+    always_comb begin
+        din[19] = ckref;
+        din[18] = 1'b1;
+        for (int i = 0; i < 8; i++)
+            din[17 - i] = th[i];
+        for (int i = 0; i < 5; i++) begin
+            din[9 - i] = cs[i];
+            din[4 - i] = chs[i];
+        end
+    end
+
+    function automatic string node_string();
+        string text = "";
+        for (int k = 0; k < 63; k++) begin
+            logic value;
+            value = (k < 32) ? dout_first[31 - k] : dout_second[62 - k];
+            text = {text, (value === 1'b1) ? "1" : (value === 1'b0) ? "0" : "x"};
+        end
+        return text;
+    endfunction
+
+    initial begin
+        integer failures;
+        integer file;
+        integer lines;
+        string  line;
+        string  nodes;
+        string  expected;
+
+        failures = 0;
+        expected = EXPECTED;
+        #20;
+        nodes = node_string();
+        $display("nodes at 20 ps  %s", nodes);
+        if (nodes != EXPECTED) begin
+            failures++;
+            $display("FAIL presets or node order before the first ckref edge, expected %s", EXPECTED);
+        end
+
+        repeat (30) begin
+            #2000 ckref = 1'b1;
+            #2000 ckref = 1'b0;
+        end
+        nodes = node_string();
+        $display("nodes at %0d ps %s", $time, nodes);
+        if (nodes.substr(0, 40) != expected.substr(0, 40) || nodes.substr(56, 62) != expected.substr(56, 62)) begin
+            failures++;
+            $display("FAIL codes moved with the loop open");
+        end
+
+        $fflush();
+        file  = $fopen("loop_log.txt", "r");
+        lines = 0;
+        if (file != 0) begin
+            while ($fgets(line, file) != 0)
+                lines++;
+            $fclose(file);
+        end
+        $display("cosim_log_lines = %0d", lines);
+        if (lines < 25) begin
+            failures++;
+            $display("FAIL log has %0d lines", lines);
+        end
+
+        if (failures == 0)
+            $display("RESULT PASS cosim");
+        else
+            $display("RESULT FAIL cosim");
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,109 @@
+// ============================================================================
+// ring_model.sv   Behavioural ring, divider and TDC for logic benches
+// ============================================================================
+
+`timescale 1ps/1fs
+
+module ring_model (
+    input  logic       ckref,
+    input  logic [4:0] md,
+    input  logic       div_rst,
+    output logic [7:0] th,
+    output logic [4:0] cs,
+    output logic [4:0] chs
+);
+
+    // ring and divider settings, set by the bench
+    realtime period      = 250.0;   // ring period, ps
+    realtime start_time  = 0.0;     // a rising edge of p0, ps
+    realtime count_delay = 20.0;    // p0 rise to cnt change, ps
+    realtime copy_delay  = 20.0;    // p4 rise to cnth change, ps
+    realtime tdc_delay   = 40.0;    // ckref rise to TDC outputs, ps
+    integer  start_count = 0;
+
+    integer  count;
+    integer  copy;
+    integer  modulus;
+    integer  count_index;
+    integer  copy_index;
+
+    function automatic integer decode_md(input logic [4:0] value);
+        return (value === 5'd0 || $isunknown(value)) ? 32 : int'(value);
+    endfunction
+
+    // divider state set to start_count from the next ring edge on
+    task automatic restart_divider();
+        realtime now;
+        now         = $realtime;
+        count       = start_count;
+        copy        = start_count;
+        modulus     = decode_md(md);
+        count_index = 0;
+        copy_index  = 0;
+        while (start_time + count_index * period + count_delay <= now)
+            count_index = count_index + 1;
+        while (start_time + (copy_index + 0.5) * period + copy_delay <= now)
+            copy_index = copy_index + 1;
+    endtask
+
+    initial restart_divider();
+
+    // ring events replayed in time order up to the sampling instant
+    task automatic advance_to(input realtime now);
+        realtime count_time;
+        realtime copy_time;
+        forever begin
+            count_time = start_time + count_index * period + count_delay;
+            copy_time  = start_time + (copy_index + 0.5) * period + copy_delay;
+            if (count_time > now && copy_time > now)
+                break;
+            if (count_time <= copy_time) begin
+                if (div_rst) begin
+                    count = 0;
+                end else if (count + 1 >= modulus) begin
+                    count   = 0;
+                    modulus = decode_md(md);
+                end else begin
+                    count = count + 1;
+                end
+                count_index = count_index + 1;
+            end else begin
+                copy       = count;
+                copy_index = copy_index + 1;
+            end
+        end
+    endtask
+
+    function automatic logic [7:0] phases_at(input realtime now);
+        real position;
+        integer eighth;
+        position = (now - start_time) / period;
+        position = position - $floor(position);
+        eighth   = $rtoi($floor(position * 8.0));
+        for (int i = 0; i < 8; i++)
+            phases_at[i] = (((eighth - i + 8) % 8) < 4);
+    endfunction
+
+    initial begin
+        th  = 8'h0f;
+        cs  = '0;
+        chs = '0;
+    end
+
+    always @(posedge ckref) begin
+        realtime now;
+        logic [7:0] sample_th;
+        integer     sample_cs;
+        integer     sample_chs;
+        now = $realtime;
+        advance_to(now);
+        sample_th  = phases_at(now);
+        sample_cs  = count;
+        sample_chs = copy;
+        #(tdc_delay);
+        th  = sample_th;
+        cs  = 5'(sample_cs);
+        chs = 5'(sample_chs);
+    end
+
+endmodule

@@ -1,0 +1,113 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh   Logic testbenches, lint and synthesis check
+# ============================================================================
+
+set -u
+
+root="$(cd "$(dirname "$0")/../.." && pwd)"
+work="$(mktemp -d "${TMPDIR:-/tmp}/tumvane_logic.XXXXXX")"
+trap 'rm -rf "$work"' EXIT
+cd "$root"
+
+rtl=(rtl/*.sv)
+passed=0
+failed=0
+
+report() {
+    local name="$1" result="$2"
+    if [ "$result" = pass ]; then
+        passed=$((passed + 1))
+        echo "PASS $name"
+    else
+        failed=$((failed + 1))
+        echo "FAIL $name"
+    fi
+}
+
+need() {
+    command -v "$1" > /dev/null 2>&1 || { echo "missing tool: $1"; return 1; }
+}
+
+# ----------------------------------------------------------------------------
+# Icarus benches
+# ----------------------------------------------------------------------------
+bench() {
+    local name="$1"; shift
+    local log="$work/$name.log"
+    if ! need iverilog || ! need vvp; then
+        report "$name" fail
+        return
+    fi
+    if ! iverilog -g2012 -o "$work/$name.vvp" "$@" > "$log" 2>&1; then
+        cat "$log"
+        report "$name" fail
+        return
+    fi
+    timeout 600 vvp -n "$work/$name.vvp" >> "$log" 2>&1
+    grep -E '^(FAIL|[a-z_]+ = )' "$log" | head -40
+    if grep -q "^RESULT PASS $name\$" "$log" && ! grep -q "^RESULT FAIL" "$log"; then
+        report "$name" pass
+    else
+        report "$name" fail
+    fi
+}
+
+bench reset        tests/logic/reset_tb.sv "${rtl[@]}"
+bench phase_detect tests/logic/phase_detect_tb.sv rtl/phase_detect.sv
+bench phase_detect_moved -Pphase_detect_tb.PHI_CS_FIRST=3 -Pphase_detect_tb.PHI_CHS_FIRST=7 \
+    tests/logic/phase_detect_tb.sv rtl/phase_detect.sv
+bench latency      tests/logic/latency_tb.sv tests/logic/ring_model.sv "${rtl[@]}"
+bench filter_mash  tests/logic/filter_mash_tb.sv rtl/loop_filter.sv rtl/mash11.sv
+bench modulus      tests/logic/modulus_tb.sv tests/logic/ring_model.sv "${rtl[@]}"
+bench tdc_sweep    tests/logic/tdc_sweep_tb.sv rtl/phase_detect.sv
+
+# ----------------------------------------------------------------------------
+# Co-simulation wrapper: defaults build, presets reach the nodes in order
+# ----------------------------------------------------------------------------
+mkdir -p "$work/cosim_default" "$work/cosim"
+: > "$work/cosim_default/preset.vh"
+if need iverilog && iverilog -g2012 -I "$work/cosim_default" -o "$work/cosim_default/tumvane.vvp" \
+        benches/cosim/tumvane_cosim.sv "${rtl[@]}" > "$work/cosim_default.log" 2>&1; then
+    report cosim_build pass
+else
+    cat "$work/cosim_default.log" 2>/dev/null
+    report cosim_build fail
+fi
+
+cat > "$work/cosim/preset.vh" << 'PRESET'
+`define PRESET_N      12
+`define PRESET_WIDE   6
+`define PRESET_MID    3
+`define PRESET_NARROW 1
+`define PRESET_FINE   40
+`define PRESET_FRAC   8
+`define PRESET_GAIN   17
+`define PRESET_CLOSE_CYCLE -1
+PRESET
+(cd "$work/cosim" && bench cosim -I "$work/cosim" "$root/tests/logic/cosim_tb.sv" \
+    "$root/benches/cosim/tumvane_cosim.sv" "${rtl[@]/#/$root/}") > "$work/cosim_bench.out"
+cat "$work/cosim_bench.out"
+grep -q "^PASS cosim$" "$work/cosim_bench.out" && passed=$((passed + 1)) || failed=$((failed + 1))
+
+# ----------------------------------------------------------------------------
+# Lint and synthesis
+# ----------------------------------------------------------------------------
+if need verilator && verilator --lint-only --top-module tumvane_ctrl "${rtl[@]}" > "$work/lint.log" 2>&1; then
+    report lint pass
+else
+    cat "$work/lint.log" 2>/dev/null
+    report lint fail
+fi
+
+if need yosys && yosys -p "read_slang ${rtl[*]}; synth -top tumvane_ctrl; stat" > "$work/synth.log" 2>&1; then
+    cells=$(grep -E '^ +[0-9]+ cells$' "$work/synth.log" | tail -1 | awk '{print $1}')
+    echo "synth_cells = ${cells:-unknown}"
+    if [ -n "$cells" ]; then report synth pass; else report synth fail; fi
+else
+    tail -20 "$work/synth.log" 2>/dev/null
+    report synth fail
+fi
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

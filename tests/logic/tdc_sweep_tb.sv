@@ -1,0 +1,160 @@
+// ============================================================================
+// tdc_sweep_tb.sv   Count selection on sampled TDC words
+// ============================================================================
+
+`timescale 1ps/1ps
+
+module tdc_sweep_tb;
+
+    logic              clk = 1'b1;
+    logic              reset_n;
+    logic [7:0]        th;
+    logic [4:0]        cs;
+    logic [4:0]        chs;
+    logic [5:0]        modulus;
+    logic [4:0]        n_value;
+    logic              restart;
+    logic signed [7:0] restart_offset;
+    logic [4:0]        count;
+    logic [2:0]        phi;
+    logic [7:0]        phase_word;
+    logic [7:0]        reference;
+    logic signed [8:0] phase_error;
+    logic              code_invalid;
+
+    phase_detect dut (.*);
+
+    // Lines are "edge th cs chs": th as eight binary digits th7 .. th0, the
+    // counts in decimal. Lines starting with # or * are comments, and one
+    // of them may give the modulus as "M = 32".
+    string file_name = "tests/cases/tdc_sweep_tt.txt";
+
+    initial begin
+        integer file;
+        integer status;
+        integer edges;
+        integer bad_lines;
+        integer failures;
+        integer previous_word;
+        integer step;
+        integer step_lowest;
+        integer step_highest;
+        integer advance_total;
+        integer invalid_codes;
+        integer edge_number;
+        integer sample_cs;
+        integer sample_chs;
+        integer span;
+        integer m;
+        string  line;
+        string  digits;
+        logic [7:0] code;
+
+        void'($value$plusargs("sweep=%s", file_name));
+        reset_n        = 1'b0;
+        th             = 8'h0f;
+        cs             = '0;
+        chs            = '0;
+        modulus        = 6'd32;
+        n_value        = 5'd16;
+        restart        = 1'b0;
+        restart_offset = '0;
+        #10 reset_n = 1'b1;
+
+        file = $fopen(file_name, "r");
+        if (file == 0) begin
+            $display("FAIL sweep file %s not found", file_name);
+            $display("RESULT FAIL tdc_sweep");
+            $finish;
+        end
+
+        edges         = 0;
+        bad_lines     = 0;
+        failures      = 0;
+        previous_word = -1;
+        step_lowest   = 999;
+        step_highest  = -999;
+        advance_total = 0;
+        invalid_codes = 0;
+
+        while (!$feof(file)) begin
+            line = "";
+            status = $fgets(line, file);
+            if (status == 0 || line.len() == 0)
+                continue;
+            if (line[0] == "#" || line[0] == "*") begin
+                for (int i = 0; i + 1 < line.len(); i++)
+                    if (line[i] == "M" && (line[i + 1] == "=" || line[i + 1] == " ")) begin
+                        m = 0;
+                        if ($sscanf(line.substr(i + 1, line.len() - 1), " = %d", m) == 1 ||
+                            $sscanf(line.substr(i + 1, line.len() - 1), "=%d", m) == 1)
+                            if (m >= 2 && m <= 32)
+                                modulus = 6'(m);
+                    end
+                continue;
+            end
+            if (line == "\n")
+                continue;
+            digits = "";
+            status = $sscanf(line, "%d %s %d %d", edge_number, digits, sample_cs, sample_chs);
+            if (status != 4 || digits.len() != 8) begin
+                bad_lines++;
+                $display("FAIL unparsed line: %s", line);
+                continue;
+            end
+            for (int i = 0; i < 8; i++) begin
+                if (digits[i] == "1")
+                    code[7 - i] = 1'b1;
+                else if (digits[i] == "0")
+                    code[7 - i] = 1'b0;
+                else
+                    bad_lines++;
+            end
+
+            // retime, then read the word
+            th  = code;
+            cs  = 5'(sample_cs);
+            chs = 5'(sample_chs);
+            #1000 clk = 1'b0;
+            #1000;
+            span = 8 * modulus;
+            if (code_invalid)
+                invalid_codes++;
+            if (previous_word >= 0) begin
+                step = (phase_word - previous_word + span) % span;
+                advance_total += step;
+                if (step < step_lowest)
+                    step_lowest = step;
+                if (step > step_highest)
+                    step_highest = step;
+                // 32 eighths a step and a little more, never back, never a slip
+                if (step < 32 || step > 35) begin
+                    failures++;
+                    if (failures < 20)
+                        $display("FAIL edge %0d: word %0d after %0d, step %0d (th %b cs %0d chs %0d)",
+                                 edge_number, phase_word, previous_word, step, code, sample_cs, sample_chs);
+                end
+            end
+            previous_word = phase_word;
+            edges++;
+            clk = 1'b1;
+            #1000;
+        end
+        $fclose(file);
+
+        $display("tdc_sweep_modulus = %0d", modulus);
+        $display("tdc_sweep_edges = %0d", edges);
+        $display("tdc_sweep_unparsed_lines = %0d", bad_lines);
+        $display("tdc_sweep_invalid_codes = %0d", invalid_codes);
+        $display("tdc_sweep_step_lowest_eighths = %0d", step_lowest);
+        $display("tdc_sweep_step_highest_eighths = %0d", step_highest);
+        $display("tdc_sweep_extra_advance_eighths = %0d", advance_total - 32 * (edges - 1));
+        $display("tdc_sweep_failures = %0d", failures);
+        if (edges < 2 || bad_lines != 0 || failures != 0 || advance_total <= 32 * (edges - 1))
+            $display("RESULT FAIL tdc_sweep");
+        else
+            $display("RESULT PASS tdc_sweep");
+        $finish;
+    end
+
+endmodule
