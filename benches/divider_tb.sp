@@ -7,7 +7,8 @@
 * Stimulus
 * ============================================================================
 
-* fck is changed by alterparam below; tsw is the modulus switch, 32 to 24
+* fck and tsw are changed by alterparam below; tsw is the modulus switch,
+* 32 to 24
 .param fck = 4e9
 .param tck = {1/fck}
 .param tsw = {40.5*tck}
@@ -52,9 +53,10 @@ Ch4   cnth4 0     {0.22e-15*cscale}
 * ckdiv, one kit flip-flop D pin (DFFHQNx1_ASAP7_75t_R, 0.56 fF in its TT Liberty)
 Cdv   ckdiv 0     {0.56e-15*cscale}
 
-* KLU, trap with light damping and a tighter reltol: plain trap stalls at ff on
-* the divider clock edge. Set here because reset drops options given in .control.
-.option klu xmu=0.4 reltol=1e-4
+* KLU and trap with light damping, set here because reset drops options given
+* in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient
+* stalls now and then with a timestep of 1e-23 s, at ff and on the ring decks.
+.option klu xmu=0.4
 
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
@@ -64,21 +66,36 @@ set num_threads=1
 * One run per clock frequency
 * ============================================================================
 
-* The first two runs switch the modulus; the rest count modulo 32 and stop at
-* the first frequency that fails, which bounds the working range.
+* The runs at 4 and 8 GHz switch the modulus; the others count modulo 32. The
+* sweep stops at the first frequency that fails, which bounds the working range.
 set fmax = 0
 set nrun = 0
-foreach fghz 4 8 10 12 14 16
+foreach fghz 4 5 6 7 8 10 12 14 16
   setplot const
+  set full = 0
+  if $fghz eq 4
+    set full = 1
+  end
+  if $fghz eq 8
+    set full = 1
+  end
   let fck = $fghz * 1e9
   let tck = 1 / fck
-  let tstep = tck / 50
-  if $nrun lt 2
+  let npc = ceil(tck / 2e-12)
+  if npc lt 50
+    let npc = 50
+  end
+  let tstep = tck / npc
+  let late = floor(0.75 * npc)
+  let early = floor(0.25 * npc)
+  if $full eq 1
     let ncyc = 86
+    let switch = 40.5 * tck
   else
     let ncyc = 40
-    alterparam tsw = 1
+    let switch = 1
   end
+  alterparam tsw = $&switch
   alterparam fck = $&fck
   reset
   let tstop = ncyc * tck
@@ -120,10 +137,10 @@ foreach fghz 4 8 10 12 14 16
   let modulus = 32
   let k = 4
   while k lt ncyc - 1
-    let now = cn[k*50+37]
-    let before = cn[k*50-13]
-    let later = hn[k*50+62]
-    let half = dv[k*50+37]
+    let now = cn[k*npc+late]
+    let before = cn[(k-1)*npc+late]
+    let later = hn[(k+1)*npc+early]
+    let half = dv[k*npc+late]
     if now eq 0
       if nlen lt 4
         let lens[nlen] = k - lastwrap
@@ -158,7 +175,7 @@ foreach fghz 4 8 10 12 14 16
   end
 
   * modulus switch at 4 GHz and at 8 GHz
-  if $nrun lt 2
+  if $full eq 1
     if lens[0] ne 32
       let errors = errors + 1
     end
@@ -178,7 +195,7 @@ foreach fghz 4 8 10 12 14 16
   echo count_errors_$fghz = $&errors
   echo copy_errors_$fghz = $&copy_errors
   echo ckdiv_errors_$fghz = $&ckdiv_errors
-  if $nrun lt 2
+  if $full eq 1
     let len0 = lens[0]
     let len1 = lens[1]
     let len2 = lens[2]
@@ -215,7 +232,7 @@ echo power_uw = $power
 echo power_uw_hand = 15
 echo power_budget_uw = 1000
 echo finfets = 242
-rusage elapsed
+rusage all
 .endc
 
 .end

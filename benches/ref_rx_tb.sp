@@ -96,9 +96,9 @@ let in_uv = inoise_total*1e6
 let jitter_fs = inoise_total/$slew_v_per_s*1e15
 let jitter_n_fs = 16*jitter_fs
 echo noise_in_uv_est = $&in_uv
-echo noise_in_uv_est_hand = 550
+echo noise_in_uv_est_hand = 575
 echo jitter_fs_est = $&jitter_fs
-echo jitter_fs_est_hand = 39
+echo jitter_fs_est_hand = 41
 echo jitter_n16_fs_est = $&jitter_n_fs
 echo jitter_budget_fs = 1000
 

@@ -23,7 +23,7 @@
 .param tring  = 250p
 .param tslide = 2p
 .param tref   = {4*tring + tslide}
-.param tstart = 8n
+.param tstart = 10n
 
 Vdd   vdd   0     {vdd}
 Vbias enbias 0    {vdd}
@@ -130,31 +130,32 @@ Clchs3 chs3  0     {0.56e-15*cscale}
 Clchs4 chs4  0     {0.56e-15*cscale}
 Cdv   ckdiv 0     {0.56e-15*cscale}
 
-* KLU, trap with light damping and a tighter reltol: plain trap stalls at ff on
-* the divider clock edge. Set here because reset drops options given in .control.
-.option klu xmu=0.4 reltol=1e-4
+* KLU and trap with light damping, set here because reset drops options given
+* in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient
+* stalls now and then with a timestep of 1e-23 s, at ff and on the ring decks.
+.option klu xmu=0.4
 
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * ============================================================================
-* Ring period, over 12 cycles from 7 ns
+* Ring period, over 8 cycles from 7 ns
 * ============================================================================
 
-tran 4p 10.5n 0 4p uic
+tran 2p 12.5n 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
 meas tran tfirst when v(p0)=$&vh rise=1 td=7n
-meas tran tlast when v(p0)=$&vh rise=13 td=7n
-let period = (tlast - tfirst) / 12
+meas tran tlast when v(p0)=$&vh rise=9 td=7n
+let period = (tlast - tfirst) / 8
 let fring_ghz = 1e-9 / period
 set tring = "$&period"
 set fring = "$&fring_ghz"
 
 * count delay against the phase that clocks it, at the divider inputs
-meas tran tp0 when v(p0)=$&vh rise=1 td=8n
+meas tran tp0 when v(p0)=$&vh rise=1 td=10n
 meas tran tc0 when v(cnt0)=$&vh cross=1 td=tp0
-meas tran tp4 when v(p4)=$&vh rise=1 td=8n
+meas tran tp4 when v(p4)=$&vh rise=1 td=10n
 meas tran th0 when v(cnth0)=$&vh cross=1 td=tp4
 let cnt_delay_ps = (tc0 - tp0) * 1e12
 let cnth_delay_ps = (th0 - tp4) * 1e12
@@ -169,8 +170,8 @@ setplot const
 alterparam tring = $tring
 reset
 let tref = 4 * $tring + 2e-12
-let tstop = 8e-9 + 132 * tref
-tran 4p $&tstop 0 4p uic
+let tstop = 10e-9 + 132 * tref
+tran 2p $&tstop 0 2p uic
 linearize v(vdd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7) v(cs0) v(cs1) v(cs2) v(cs3) v(cs4) v(chs0) v(chs1) v(chs2) v(chs3) v(chs4)
 let vh = v(vdd)[length(time)-1] / 2
 let thc = (v(th0) gt vh) + 2*(v(th1) gt vh) + 4*(v(th2) gt vh) + 8*(v(th3) gt vh)
@@ -181,7 +182,7 @@ let chc = (v(chs0) gt vh) + 2*(v(chs1) gt vh) + 4*(v(chs2) gt vh) + 8*(v(chs3) g
 * codes 25 ps before the reference falls, where the logic retimes them
 let e = 0
 while e lt 132
-  let idx = floor((8e-9 + e * tref + tref / 2 - 25e-12) / 4e-12 + 0.5)
+  let idx = floor((10e-9 + e * tref + tref / 2 - 25e-12) / 2e-12 + 0.5)
   let a1 = thc[idx]
   let a2 = csc[idx]
   let a3 = chc[idx]
@@ -194,7 +195,7 @@ echo ring_ghz_hand = 4
 echo cnt_delay_ps = $cnt_delay
 echo cnth_delay_ps = $cnth_delay
 echo count_delay_ps_limit = 47
-rusage elapsed
+rusage all
 .endc
 
 .end

@@ -92,9 +92,10 @@ Clchs2 chs2  0     {0.56e-15*cscale}
 Clchs3 chs3  0     {0.56e-15*cscale}
 Clchs4 chs4  0     {0.56e-15*cscale}
 
-* KLU, trap with light damping and a tighter reltol: plain trap stalls at ff on
-* the divider clock edge. Set here because reset drops options given in .control.
-.option klu xmu=0.4 reltol=1e-4
+* KLU and trap with light damping, set here because reset drops options given
+* in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient
+* stalls now and then with a timestep of 1e-23 s, at ff and on the ring decks.
+.option klu xmu=0.4
 
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
@@ -116,7 +117,7 @@ foreach pass 1 2 3
   alterparam fstart = $fstart
   alterparam fstep = $fstep
   reset
-  tran 1p 3.15n 0 5p uic
+  tran 1p 3.15n 0 2p uic
   let vh = v(vdd)[length(time)-1] / 2
   let kr = -1
   let kf = -1
@@ -187,7 +188,7 @@ setplot const
 alterparam mode = 0
 alterparam tcenter = $flip_rise
 reset
-tran 5p 34.2n 0 5p uic
+tran 2p 34.2n 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
 meas tran iavg avg i(vdd) from=4.2n to=34.2n
 let power_uw = -iavg * 2 * vh * 1e6
@@ -211,7 +212,7 @@ let chc = (v(chs0) gt vh) + 2*(v(chs1) gt vh) + 4*(v(chs2) gt vh) + 8*(v(chs3) g
 let code_errors = 0
 let j = 1
 while j lt 9
-  let idx = (0.2e-9 + j * 4e-9 + 1.95e-9) / 5e-12
+  let idx = (0.2e-9 + j * 4e-9 + 1.95e-9) / 2e-12
   let phase = j - 8 * floor(j / 8)
   let expect = 0
   let m = 0
@@ -298,7 +299,7 @@ echo power_uw = $power
 echo power_uw_hand = 5
 echo power_budget_uw = 1000
 echo finfets = 220
-rusage elapsed
+rusage all
 .endc
 
 .end

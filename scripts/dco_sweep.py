@@ -41,9 +41,9 @@ SOURCE_OHM = 100
 EDGE_S = 20e-12
 MAX_STEP_S = 5e-12
 
-START_S = 10e-9         # bias settle and ring start after en rises
+START_S = 10e-9         # supply ramp, bias settle and ring start
 SETTLE_S = 1.5e-9       # after a mid, narrow or fine change
-SETTLE_WIDE_S = 4e-9    # after a wide change, the header gates recharge
+SETTLE_WIDE_S = 3e-9    # after a wide change, the header gates recharge
 PERIODS = 6
 
 
@@ -113,8 +113,8 @@ def deck_text(header, netlist, codes_list, title, f_min):
     steps, stop = schedule(codes_list, f_min)
     levels = [port_levels(*codes) for codes in codes_list]
     lines = [f"* {title}", f".include {header}", f".include {netlist}", ""]
-    lines += ["Vdd      vdd     0    {vdd}",
-              "Ven      en_src  0    pwl(0 0 0.1n 0 0.12n {vdd})",
+    lines += ["Vdd      vdd     0    pwl(0 0 1n {vdd})",
+              "Ven      en_src  0    pwl(0 0 2n 0 2.02n {vdd})",
               f"Ren      en_src  en   {{{SOURCE_OHM}*rscale}}",
               "Xbias    en      vbp  vdd  0  header_bias", ""]
     for port in CODE_PORTS:
@@ -134,7 +134,7 @@ def deck_text(header, netlist, codes_list, title, f_min):
     for i in range(8):
         lines.append(f"Cload{i}   p{i}      0    {{{LOAD_F:.3e}*cscale}}")
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu",
-              "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e}"]
+              "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e} uic"]
     for k, (_, window) in enumerate(steps):
         lines.append(f"meas tran ta{k} when v(p0)={{vdd/2}} rise=1 td={window:.4e}")
         lines.append(f"meas tran tb{k} when v(p0)={{vdd/2}} rise={PERIODS + 1} td={window:.4e}")

@@ -182,10 +182,18 @@ def delay_case(bench, model, settings, pdk_root, scratch, nfin, vdd):
     rows = []
     for flavour in FLAVOURS:
         for length in LENGTHS:
+
+            # Leakage does not depend on the load, and the copy into 2 fF is the
+            # one that has settled when the supply current is sampled.
+            quiet = f"{flavour}{length}_c2"
+            if f"ia_{quiet}" not in values or f"ib_{quiet}" not in values:
+                raise TableError(f"{folder.name} {quiet}: missing leakage")
+            leak = -(finite(values[f"ia_{quiet}"], quiet) + finite(values[f"ib_{quiet}"], quiet)) / 2
+
             for load in LOADS:
                 key = f"{flavour}{length}_{load}"
                 where = f"{folder.name} {key}"
-                names = ["tpr", "tpf", "tr", "tf", "q", "ia", "ib", "va", "vb", "hi", "lo"]
+                names = ["tpr", "tpf", "tr", "tf", "q", "va", "vb", "hi", "lo"]
                 missing = [n for n in names if f"{n}_{key}" not in values]
                 if missing:
                     raise TableError(f"{where}: missing {', '.join(missing)}")
@@ -198,7 +206,6 @@ def delay_case(bench, model, settings, pdk_root, scratch, nfin, vdd):
                     raise TableError(f"{where}: non-positive time")
 
                 # supply current is negative when the source delivers charge
-                leak = -(get["ia"] + get["ib"]) / 2
                 energy = vdd * (-get["q"] - leak * period) / 2
                 rows.append([flavour, length, nfin, load, f"{vdd:.2f}",
                              f"{get['tpr'] * 1e12:.2f}", f"{get['tpf'] * 1e12:.2f}",

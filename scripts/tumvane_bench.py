@@ -38,6 +38,8 @@ POWER_ON_EDGES  = 3               # wrapper reset and its synchroniser
 CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin)
 FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
 SPINE_LOAD      = 30e-15
+STEP_AID_FREQ   = 68e9            # about 2 ps steps
+STEP_AID_WINDOW = 16e-9           # 1088 periods of the aid
 COST_PER_FINFET = 25e-6           # CPU seconds per FinFET per time point
 CPU_LIMIT       = 1800.0
 
@@ -220,6 +222,7 @@ def dco_sweep_module():
     path = ROOT / "scripts" / "dco_sweep.py"
     if not path.is_file():
         raise BenchError(f"missing {path}")
+    sys.dont_write_bytecode = True
     spec = importlib.util.spec_from_file_location("dco_sweep", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
@@ -339,57 +342,6 @@ def transistor_preset(corner, target):
 # Logic
 # ----------------------------------------------------------------------------
 
-def split_ports(wrapper_text):
-    """Top level that passes the wrapper's ports on in pieces of 32 bits or fewer.
-
-    The Icarus interface of d_cosim drops every change on a port wider than 32 bits,
-    so a wide port would leave its nodes at 0 for the whole run. Node order is kept.
-    """
-    header = re.search(r"module\s+tumvane_cosim\s*\((.*?)\);", wrapper_text, re.S)
-    if not header:
-        raise BenchError("no port list of tumvane_cosim in the wrapper")
-    ports = {"input": [], "output": []}
-    for direction, msb, lsb, name in re.findall(
-            r"(input|output)\s+(?:logic|wire|reg)?\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header.group(1)):
-        width = int(msb) - int(lsb) + 1 if msb else 1
-        ports[direction].append((name, width))
-    if not ports["input"] or not ports["output"]:
-        raise BenchError("the wrapper has no input or no output port")
-
-    lines = ["`timescale 1ps/1ps", "", "module tumvane_loop_top ("]
-    declarations, connections = [], []
-    for direction in ("input", "output"):
-        total = sum(w for _, w in ports[direction])
-        pieces, left = [], total
-        while left > 0:
-            pieces.append(min(32, left))
-            left -= pieces[-1]
-        names = [f"{direction}_{i}" for i in range(len(pieces))]
-        for name, width in zip(names, pieces):
-            declarations.append(f"    {direction} logic [{width - 1}:0] {name}")
-        connections.append((direction, total, names))
-    lines.append(",\n".join(declarations))
-    lines.append(");")
-    for direction, total, names in connections:
-        lines.append(f"    logic [{total - 1}:0] {direction}_all;")
-        if direction == "input":
-            lines.append(f"    assign {direction}_all = {{{', '.join(names)}}};")
-        else:
-            lines.append(f"    assign {{{', '.join(names)}}} = {direction}_all;")
-    hookup, offset = [], {"input": 0, "output": 0}
-    for direction in ("input", "output"):
-        total = sum(w for _, w in ports[direction])
-        for name, width in ports[direction]:
-            top_bit = total - 1 - offset[direction]
-            hookup.append(f"        .{name}({direction}_all[{top_bit}:{top_bit - width + 1}])")
-            offset[direction] += width
-    lines.append("    tumvane_cosim u_cosim (")
-    lines.append(",\n".join(hookup))
-    lines.append("    );")
-    lines.append("endmodule")
-    return "\n".join(lines) + "\n"
-
-
 def build_logic(run_dir, preset):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
@@ -411,10 +363,8 @@ def build_logic(run_dir, preset):
     wrapper = ROOT / "benches" / "cosim" / "tumvane_cosim.sv"
     if not sources or not wrapper.is_file():
         raise BenchError("the logic sources or the co-simulation wrapper are missing")
-    top = run_dir / "tumvane_loop_top.sv"
-    top.write_text(split_ports(wrapper.read_text()))
-    status = subprocess.run(["iverilog", "-g2012", "-I", str(run_dir), "-s", "tumvane_loop_top",
-                             "-o", str(run_dir / "tumvane.vvp"), *sources, str(wrapper), str(top)],
+    status = subprocess.run(["iverilog", "-g2012", "-I", str(run_dir), "-s", "tumvane_cosim",
+                             "-o", str(run_dir / "tumvane.vvp"), *sources, str(wrapper)],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if status.returncode != 0:
         raise BenchError("iverilog failed:\n" + status.stdout + status.stderr)
@@ -458,6 +408,14 @@ def loop_deck(corner, behavioural, cycles, stop_time, window):
               + " " + " ".join(bus("chs", 5)) + f" vdd_tdc 0 {block_name('tdc', behavioural)}",
               f"Xoutbuf  p0 p4 clk_out vdd_outbuf 0 {block_name('outbuf', behavioural)}",
               f"Cspine   clk_out 0 {{{SPINE_LOAD:g}*cscale}}"]
+
+    # The ring start breaks trap at a 5 ps step (timestep collapse in the FinFET models), so the step is
+    # held near 2 ps through the start. Two sines on a node of their own cancel exactly after the window,
+    # because it holds a whole number of their periods, and the step is free to grow to 5 ps after it.
+    lines += ["", "* timestep aid through the ring start",
+              f"Vaid1    aid1     0    sin(0 1 {STEP_AID_FREQ:g} 0 0)",
+              f"Vaid2    aid      aid1 sin(0 -1 {STEP_AID_FREQ:g} {STEP_AID_WINDOW:g} 0)",
+              "Caid     aid      0    1p"]
 
     lines += ["", "* logic input pins"]
     lines.append(f"Cl_ckref ckref 0 {{{CLOCK_LOAD:g}*cscale}}")
@@ -557,10 +515,10 @@ def bench_loop(corner, behavioural, codes=None):
     if transistor_blocks:
         bodies = subckt_bodies([corner.netlist])
         finfets = sum(finfet_count(bodies, b) for b in transistor_blocks)
-    points = stop_time / MAX_STEP
+    points = stop_time / MAX_STEP + STEP_AID_WINDOW * (1 / 2e-12 - 1 / MAX_STEP)
     estimate = finfets * COST_PER_FINFET * points
     say(f"run length: {last_cycle + 1} logged cycles, {stop_time * 1e9:.0f} ns, "
-        f"{points:.0f} points at {MAX_STEP * 1e12:.0f} ps")
+        f"{points:.0f} points (2 ps steps for the first {STEP_AID_WINDOW * 1e9:.0f} ns, then {MAX_STEP * 1e12:.0f} ps)")
     say(f"cost estimate: {finfets} FinFETs x 25 us x {points:.0f} points = {estimate / 60:.1f} CPU-min")
     if estimate > CPU_LIMIT:
         raise BenchError(f"the transistor loop would take {estimate / 60:.0f} CPU-min, over 30 min")

@@ -75,29 +75,29 @@ Xinv_d14   vss    vdd    d14    d14b   INVx1_ASAP7_75t_R
 * enable
 Nenp       enx    enb    vdd    vdd    pmos_lvt   l=20n   nfin=1    
 Nenn       enx    enb    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nbiasp     vbpi   enb    vbp    vdd    pmos_lvt   l=20n   nfin=2      $ bias gate, passes vbp when enabled
-Nbiasn     vbpi   enx    vbp    vss    nmos_lvt   l=20n   nfin=2    
+Nbiasp     vbpi   enb    vbp    vdd    pmos_lvt   l=20n   nfin=8      $ passes vbp when enabled
+Nbiasn     vbpi   enx    vbp    vss    nmos_lvt   l=20n   nfin=8    
 Nbiasu     vbpi   enx    vdd    vdd    pmos_lvt   l=20n   nfin=2      $ header gates to vdd when disabled
 Nsupd      vr     enb    vss    vss    nmos_lvt   l=20n   nfin=4      $ ring supply to vss when disabled
 
 * header: base segment and wide[2:0] segments, mirrors of the bias diode
-Nhead0     vr     vbpi   vdd    vdd    pmos_lvt   l=60n   nfin=520    $ sets w = 0; 60n for output resistance at 0.15 V headroom
+Nhead0     vr     vbpi   vdd    vdd    pmos_lvt   l=60n   nfin=520    $ w = 0 current; 60n for output resistance at low headroom
 Nwide0p    wx0    w0b    vdd    vdd    pmos_lvt   l=20n   nfin=1    
 Nwide0n    wx0    w0b    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nwgate0p   hg0    w0b    vbpi   vdd    pmos_lvt   l=20n   nfin=2    
-Nwgate0n   hg0    wx0    vbpi   vss    nmos_lvt   l=20n   nfin=2    
+Nwgate0p   hg0    w0b    vbpi   vdd    pmos_lvt   l=20n   nfin=8      $ charges the segment gates within 1 ns
+Nwgate0n   hg0    wx0    vbpi   vss    nmos_lvt   l=20n   nfin=8    
 Nwgate0u   hg0    wx0    vdd    vdd    pmos_lvt   l=20n   nfin=2    
 Nhead1     vr     hg0    vdd    vdd    pmos_lvt   l=60n   nfin=220    $ 1 x 220 fins, binary weight
 Nwide1p    wx1    w1b    vdd    vdd    pmos_lvt   l=20n   nfin=1    
 Nwide1n    wx1    w1b    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nwgate1p   hg1    w1b    vbpi   vdd    pmos_lvt   l=20n   nfin=2    
-Nwgate1n   hg1    wx1    vbpi   vss    nmos_lvt   l=20n   nfin=2    
+Nwgate1p   hg1    w1b    vbpi   vdd    pmos_lvt   l=20n   nfin=8    
+Nwgate1n   hg1    wx1    vbpi   vss    nmos_lvt   l=20n   nfin=8    
 Nwgate1u   hg1    wx1    vdd    vdd    pmos_lvt   l=20n   nfin=2    
 Nhead2     vr     hg1    vdd    vdd    pmos_lvt   l=60n   nfin=440    $ 2 x 220 fins, binary weight
 Nwide2p    wx2    w2b    vdd    vdd    pmos_lvt   l=20n   nfin=1    
 Nwide2n    wx2    w2b    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nwgate2p   hg2    w2b    vbpi   vdd    pmos_lvt   l=20n   nfin=2    
-Nwgate2n   hg2    wx2    vbpi   vss    nmos_lvt   l=20n   nfin=2    
+Nwgate2p   hg2    w2b    vbpi   vdd    pmos_lvt   l=20n   nfin=8    
+Nwgate2n   hg2    wx2    vbpi   vss    nmos_lvt   l=20n   nfin=8    
 Nwgate2u   hg2    wx2    vdd    vdd    pmos_lvt   l=20n   nfin=2    
 Nhead3     vr     hg2    vdd    vdd    pmos_lvt   l=60n   nfin=880    $ 4 x 220 fins, binary weight
 Cdec       vr     vss    {2p*cscale}
@@ -111,43 +111,43 @@ Cdec       vr     vss    {2p*cscale}
 * is unbalanced by Ckick so that the ring cannot settle in the common-mode
 * latch state that a four-inverter half-ring allows.
 * stage 0
-Nring0an   x0     xb3    vss    vss    nmos_lvt   l=40n   nfin=140    $ 40n for flicker; drive sets vr near 0.45 V at 3.5 GHz
-Nring0ap   x0     xb3    vr     vr     pmos_lvt   l=40n   nfin=140  
-Nring0bn   xb0    x3     vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring0bp   xb0    x3     vr     vr     pmos_lvt   l=40n   nfin=140  
-Nlatch0an  x0     xb0    vss    vss    nmos_lvt   l=40n   nfin=42     $ latch 0.3 of main keeps the pair complementary
-Nlatch0ap  x0     xb0    vr     vr     pmos_lvt   l=40n   nfin=42   
-Nlatch0bn  xb0    x0     vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch0bp  xb0    x0     vr     vr     pmos_lvt   l=40n   nfin=42   
+Nring0an   x0     xb3    vss    vss    nmos_slvt  l=40n   nfin=140    $ slvt keeps vr low for header headroom; 40n for flicker
+Nring0ap   x0     xb3    vr     vr     pmos_slvt  l=40n   nfin=140  
+Nring0bn   xb0    x3     vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring0bp   xb0    x3     vr     vr     pmos_slvt  l=40n   nfin=140  
+Nlatch0an  x0     xb0    vss    vss    nmos_slvt  l=40n   nfin=42     $ latch 0.3 of main keeps the pair complementary
+Nlatch0ap  x0     xb0    vr     vr     pmos_slvt  l=40n   nfin=42   
+Nlatch0bn  xb0    x0     vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch0bp  xb0    x0     vr     vr     pmos_slvt  l=40n   nfin=42   
 * stage 1
-Nring1an   x1     x0     vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring1ap   x1     x0     vr     vr     pmos_lvt   l=40n   nfin=140  
-Nring1bn   xb1    xb0    vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring1bp   xb1    xb0    vr     vr     pmos_lvt   l=40n   nfin=140  
-Nlatch1an  x1     xb1    vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch1ap  x1     xb1    vr     vr     pmos_lvt   l=40n   nfin=42   
-Nlatch1bn  xb1    x1     vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch1bp  xb1    x1     vr     vr     pmos_lvt   l=40n   nfin=42   
+Nring1an   x1     x0     vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring1ap   x1     x0     vr     vr     pmos_slvt  l=40n   nfin=140  
+Nring1bn   xb1    xb0    vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring1bp   xb1    xb0    vr     vr     pmos_slvt  l=40n   nfin=140  
+Nlatch1an  x1     xb1    vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch1ap  x1     xb1    vr     vr     pmos_slvt  l=40n   nfin=42   
+Nlatch1bn  xb1    x1     vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch1bp  xb1    x1     vr     vr     pmos_slvt  l=40n   nfin=42   
 * stage 2
-Nring2an   x2     x1     vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring2ap   x2     x1     vr     vr     pmos_lvt   l=40n   nfin=140  
-Nring2bn   xb2    xb1    vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring2bp   xb2    xb1    vr     vr     pmos_lvt   l=40n   nfin=140  
-Nlatch2an  x2     xb2    vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch2ap  x2     xb2    vr     vr     pmos_lvt   l=40n   nfin=42   
-Nlatch2bn  xb2    x2     vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch2bp  xb2    x2     vr     vr     pmos_lvt   l=40n   nfin=42   
+Nring2an   x2     x1     vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring2ap   x2     x1     vr     vr     pmos_slvt  l=40n   nfin=140  
+Nring2bn   xb2    xb1    vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring2bp   xb2    xb1    vr     vr     pmos_slvt  l=40n   nfin=140  
+Nlatch2an  x2     xb2    vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch2ap  x2     xb2    vr     vr     pmos_slvt  l=40n   nfin=42   
+Nlatch2bn  xb2    x2     vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch2bp  xb2    x2     vr     vr     pmos_slvt  l=40n   nfin=42   
 * stage 3
-Nring3an   x3     x2     vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring3ap   x3     x2     vr     vr     pmos_lvt   l=40n   nfin=140  
-Nring3bn   xb3    xb2    vss    vss    nmos_lvt   l=40n   nfin=140  
-Nring3bp   xb3    xb2    vr     vr     pmos_lvt   l=40n   nfin=140  
-Nlatch3an  x3     xb3    vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch3ap  x3     xb3    vr     vr     pmos_lvt   l=40n   nfin=42   
-Nlatch3bn  xb3    x3     vss    vss    nmos_lvt   l=40n   nfin=42   
-Nlatch3bp  xb3    x3     vr     vr     pmos_lvt   l=40n   nfin=42   
+Nring3an   x3     x2     vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring3ap   x3     x2     vr     vr     pmos_slvt  l=40n   nfin=140  
+Nring3bn   xb3    xb2    vss    vss    nmos_slvt  l=40n   nfin=140  
+Nring3bp   xb3    xb2    vr     vr     pmos_slvt  l=40n   nfin=140  
+Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=42   
+Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=42   
+Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=42   
 * fixed load, the bank capacitor held in its large state
-Nfix_x0    vdd    x0     vdd    vdd    pmos_lvt   l=100n  nfin=250    $ sets the node near 130 fF, so one unit is 0.13 MHz
+Nfix_x0    vdd    x0     vdd    vdd    pmos_lvt   l=100n  nfin=250    $ node capacitance sets the unit near 0.12 MHz
 Nfix_xb0   vdd    xb0    vdd    vdd    pmos_lvt   l=100n  nfin=250  
 Nfix_x1    vdd    x1     vdd    vdd    pmos_lvt   l=100n  nfin=250  
 Nfix_xb1   vdd    xb1    vdd    vdd    pmos_lvt   l=100n  nfin=250  
@@ -179,7 +179,7 @@ Ckick_xb3  xb3    vss    {3f*cscale}
 * ----------------------------------------------------------------------------
 * Same PMOS capacitor in both banks, so the mid step over the narrow
 * span holds over corners. Each bit loads all eight ring nodes.
-Nmid0_x0   m0b    x0     m0b    vdd    pmos_lvt   l=100n  nfin=20     $ 1 x 20 fins a node, 3 % a step at 3.5 GHz
+Nmid0_x0   m0b    x0     m0b    vdd    pmos_lvt   l=100n  nfin=20     $ 20 fins a node, 3 % a step at 3.5 GHz
 Nmid0_xb0  m0b    xb0    m0b    vdd    pmos_lvt   l=100n  nfin=20   
 Nmid0_x1   m0b    x1     m0b    vdd    pmos_lvt   l=100n  nfin=20   
 Nmid0_xb1  m0b    xb1    m0b    vdd    pmos_lvt   l=100n  nfin=20   
@@ -211,7 +211,7 @@ Nmid3_x2   m3b    x2     m3b    vdd    pmos_lvt   l=100n  nfin=160
 Nmid3_xb2  m3b    xb2    m3b    vdd    pmos_lvt   l=100n  nfin=160  
 Nmid3_x3   m3b    x3     m3b    vdd    pmos_lvt   l=100n  nfin=160  
 Nmid3_xb3  m3b    xb3    m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nnar0_x0   n0b    x0     n0b    vdd    pmos_lvt   l=100n  nfin=2      $ 1 x 2 fins a node, mid LSB / 9
+Nnar0_x0   n0b    x0     n0b    vdd    pmos_lvt   l=100n  nfin=2      $ 2 fins a node, mid LSB / 10
 Nnar0_xb0  n0b    xb0    n0b    vdd    pmos_lvt   l=100n  nfin=2    
 Nnar0_x1   n0b    x1     n0b    vdd    pmos_lvt   l=100n  nfin=2    
 Nnar0_xb1  n0b    xb1    n0b    vdd    pmos_lvt   l=100n  nfin=2    
@@ -250,7 +250,7 @@ Nnar3_xb3  n3b    xb3    n3b    vdd    pmos_lvt   l=100n  nfin=16
 * One fin of PMOS capacitor is the unit load. Cells of 64 units or more
 * are split over a complementary pair and the rest sit on single nodes,
 * placed so that every node carries the same number of units.
-Nf0_xb2    f0b    xb2    f0b    vdd    pmos_lvt   l=20n   nfin=1      $ unit load, about 0.13 MHz at 3.5 GHz
+Nf0_xb2    f0b    xb2    f0b    vdd    pmos_lvt   l=20n   nfin=1      $ unit load, 0.12 MHz at 3.5 GHz
 Nf1_x2     f1b    x2     f1b    vdd    pmos_lvt   l=20n   nfin=2    
 Nf2_xb1    f2b    xb1    f2b    vdd    pmos_lvt   l=20n   nfin=4    
 Nf3_x1     f3b    x1     f3b    vdd    pmos_lvt   l=20n   nfin=8    

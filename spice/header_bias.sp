@@ -31,7 +31,7 @@ Nstart2    sx     vdd    vss    vss    nmos_rvt   l=400n  nfin=1
 Nstart3    g1     sx     enx    vdd    pmos_lvt   l=20n   nfin=1
 
 * output filter
-Cfilt      vbp    vdd    {0.5p*cscale}
+Cfilt      vbp    vdd    {0.2p*cscale}
 
 Cw_enb     enb    vss    {cwire*cscale}
 Cw_enx     enx    vss    {cwire*cscale}

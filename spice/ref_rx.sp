@@ -5,7 +5,7 @@
 .subckt ref_rx ref_in ckref vdd vss
 
 * input stage
-Nnin   mid    ref_in  vss  vss  nmos_lvt  l=20n  nfin=4    $ 4 fins: 576 uS at the trip point, 5.3 nV/rtHz (gmid_tt.csv)
+Nnin   mid    ref_in  vss  vss  nmos_lvt  l=20n  nfin=4    $ 4 fins: 520 uS at the trip point, 5.6 nV/rtHz (gmid_tt.csv)
 Npin   mid    ref_in  vdd  vdd  pmos_lvt  l=20n  nfin=4    $ equal fins put the trip near vdd/2, 0.45 fF on the source
 
 * clock driver

@@ -132,6 +132,25 @@ Xslvt20  in  vpre  vslvt20_fo4 vslvt20_c2 vslvt20_c8 vslvt20_c30  oslvt20_fo4 os
 Xslvt40  in  vpre  vslvt40_fo4 vslvt40_c2 vslvt40_c8 vslvt40_c30  oslvt40_fo4 oslvt40_c2 oslvt40_c8 oslvt40_c30  dslvt40  stage_slvt  nfin={nfin} len=40n
 
 * ----------------------------------------------------------------------------
+* Starting point
+* ----------------------------------------------------------------------------
+
+* Without these the operating point at ff and -40 C runs into NaN from the
+* models and fails, so every node is started at its level for in = 0.
+.nodeset v(xlvt20.sx)={vdd} v(dlvt20)=0 v(olvt20_fo4)={vdd} v(olvt20_c2)={vdd} v(olvt20_c8)={vdd} v(olvt20_c30)={vdd}
+.nodeset v(xlvt20.l1)=0 v(xlvt20.l2)=0 v(xlvt20.l3)=0 v(xlvt20.l4)=0
+.nodeset v(xlvt40.sx)={vdd} v(dlvt40)=0 v(olvt40_fo4)={vdd} v(olvt40_c2)={vdd} v(olvt40_c8)={vdd} v(olvt40_c30)={vdd}
+.nodeset v(xlvt40.l1)=0 v(xlvt40.l2)=0 v(xlvt40.l3)=0 v(xlvt40.l4)=0
+.nodeset v(xrvt20.sx)={vdd} v(drvt20)=0 v(orvt20_fo4)={vdd} v(orvt20_c2)={vdd} v(orvt20_c8)={vdd} v(orvt20_c30)={vdd}
+.nodeset v(xrvt20.l1)=0 v(xrvt20.l2)=0 v(xrvt20.l3)=0 v(xrvt20.l4)=0
+.nodeset v(xrvt40.sx)={vdd} v(drvt40)=0 v(orvt40_fo4)={vdd} v(orvt40_c2)={vdd} v(orvt40_c8)={vdd} v(orvt40_c30)={vdd}
+.nodeset v(xrvt40.l1)=0 v(xrvt40.l2)=0 v(xrvt40.l3)=0 v(xrvt40.l4)=0
+.nodeset v(xslvt20.sx)={vdd} v(dslvt20)=0 v(oslvt20_fo4)={vdd} v(oslvt20_c2)={vdd} v(oslvt20_c8)={vdd} v(oslvt20_c30)={vdd}
+.nodeset v(xslvt20.l1)=0 v(xslvt20.l2)=0 v(xslvt20.l3)=0 v(xslvt20.l4)=0
+.nodeset v(xslvt40.sx)={vdd} v(dslvt40)=0 v(oslvt40_fo4)={vdd} v(oslvt40_c2)={vdd} v(oslvt40_c8)={vdd} v(oslvt40_c30)={vdd}
+.nodeset v(xslvt40.l1)=0 v(xslvt40.l2)=0 v(xslvt40.l3)=0 v(xslvt40.l4)=0
+
+* ----------------------------------------------------------------------------
 * Run and measure the second cycle
 * ----------------------------------------------------------------------------
 
@@ -167,20 +186,10 @@ foreach g lvt20 lvt40 rvt20 rvt40 slvt20 slvt40
     meas tran q_{$g}_{$ld} integ i(v{$g}_{$ld}) from=$&t1 to=$&t3
     meas tran va_{$g}_{$ld} find v(o{$g}_{$ld}) at=$&ta
     meas tran vb_{$g}_{$ld} find v(o{$g}_{$ld}) at=$&tb
+    meas tran ia_{$g}_{$ld} find i(v{$g}_{$ld}) at=$&ta
+    meas tran ib_{$g}_{$ld} find i(v{$g}_{$ld}) at=$&tb
     meas tran hi_{$g}_{$ld} max v(o{$g}_{$ld})
     meas tran lo_{$g}_{$ld} min v(o{$g}_{$ld})
-  end
-end
-
-* Leakage in both input states from a two-point sweep, because an output
-* into 30 fF is still drawing its tail current half a period after its edge
-let vrail = v(vref)[0]
-set rail = $&vrail
-dc vin 0 $rail $rail
-foreach g lvt20 lvt40 rvt20 rvt40 slvt20 slvt40
-  foreach ld fo4 c2 c8 c30
-    meas dc ia_{$g}_{$ld} find i(v{$g}_{$ld}) at=0
-    meas dc ib_{$g}_{$ld} find i(v{$g}_{$ld}) at=$rail
   end
 end
 

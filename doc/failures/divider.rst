@@ -10,14 +10,16 @@ the TSPC flip-flops and the outputs of the pass-gate multiplexers have no DC pat
 OSDI BSIM-CMG devices add no conductance across an off channel. Every bench of the divider now starts its
 transient from zero with `uic`, which is also how the ring starts in the loop deck.
 
-2. Timestep collapse on the clock input at ff
----------------------------------------------
+2. Timestep collapse in the transient
+-------------------------------------
 
 At ff the divider bench stopped at 1.27 ns with a timestep of 6e-24 s on node ck (schematic, divider bench,
-ff). The bare clock input, 100 ohm to an ideal source and only gate load behind it, made trap fail to converge
-at a 5 ps maximum step, while 4 ps or 1 ps passed. The bench now puts 1 fF of driver drain on ck and ckh and runs
-trap with `xmu=0.4`, set by `.option` because `reset` drops options given in the control block. The same
-deck then counts to 16 GHz at ff.
+ff, 5 ps maximum step). The same collapse came back on the ring decks (divider_ring and tdc_sweep at tt, at 4.6
+and 5.2 ns, during the ring start), each time blamed on a quiet clock input and preceded by singular-matrix
+warnings on internal nodes of the OSDI FinFETs. Damping trap with `xmu=0.4`, a tighter reltol or gear each
+cured one deck and broke another, while a 2 ps maximum step with `xmu=0.4` passed every case that had failed.
+The benches now hold the step to 2 ps or less and set `.option klu xmu=0.4` in the netlist, because `reset`
+drops options given in the control block. The divider bench also puts 1 fF of driver drain on ck and ckh.
 
 3. Modulus taken at once
 ------------------------

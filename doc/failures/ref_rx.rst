@@ -8,7 +8,7 @@ The first jitter estimate integrated the input-referred noise of the receiver bi
 1 kHz to 100 GHz and read 1.9 mV rms, or 136 fs (schematic, ``signoff sim ... ref_rx --corner tt``). Above
 the bandwidth of the input stage its gain falls below one, so the input-referred density rises without
 limit and the integral is set by the upper frequency. The integral now stops at 10 GHz, the noise
-bandwidth of the 50 ps input edge, and reads 0.50 mV and 36 fs, close to the hand figure of 5.3 nV/rtHz
+bandwidth of the 50 ps input edge, and reads 0.50 mV and 36 fs, close to the hand figure of 5.6 nV/rtHz
 over that band.
 
 2. Output noise divided by the slew at the same node

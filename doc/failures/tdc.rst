@@ -4,13 +4,14 @@ TDC design failures
 1. Falling data taken earlier than rising data
 ----------------------------------------------
 
-The sampler takes a falling input about 12 ps earlier than a rising one at tt and 17 ps earlier at ss
-(schematic, tdc bench, flip_rise_ps against flip_fall_ps). A falling input must charge the master node through
-two series PMOS devices before the clock shuts the stack, while a rising input keeps discharging it through an
-unclocked NMOS device. At ss the bench's exact thermometer check then failed on all eight edges, each code
-holding five ones. The fraction is decoded as the logic decodes it (the single i with th(i) = 1 and
-th(i+1) = 0), which depends only on the rising phases, and the bench now judges that fraction. The skew adds to
-the count delay against the phase word, so it is counted in the selection margin.
+With minimum devices the sampler took a falling input 12 ps earlier than a rising one at tt and 18 ps earlier at
+ss (schematic, aperture passes of the tdc bench, flip_rise_ps against flip_fall_ps). A falling input must charge
+the master node through two series PMOS devices before the clock shuts the stack, while a rising input keeps
+discharging it through an unclocked NMOS device. At ss every thermometer code then held five ones, and the
+skew added directly to the count delay in the selection margin. The master PMOS pair was raised to 3 fins and the
+middle stage to 3 fins, which brings the skew to 4 ps at tt and 2 ps at ss for 0.11 fF more on each input. The
+bench judges the fraction as the logic decodes it (the single i with th(i) = 1 and th(i+1) = 0), so a code with
+five ones still passes when its fraction is right.
 
 2. Aperture search lost its bracket
 -----------------------------------
