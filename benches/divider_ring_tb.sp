@@ -21,7 +21,7 @@
 .param dith   = 1
 .param tring  = 300p
 .param tref   = {4*tring + 3*tring/8 + 2p}
-.param tstart = 10n
+.param tstart = 14n
 
 Vdd   vdd   0     {vdd}
 Vbias enbias 0    {vdd}
@@ -137,16 +137,16 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * ============================================================================
-* Ring period, over 8 cycles from 7 ns
+* Ring period, over 16 cycles from 12 ns
 * ============================================================================
 
-tran 2p 12.5n 0 2p uic
+tran 2p 22n 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
-meas tran tfirst when v(p0)=$&vh rise=1 td=7n
-meas tran tlast when v(p0)=$&vh rise=9 td=7n
-meas tran swing_low min v(p0) from=7n to=12.5n
-meas tran swing_high max v(p0) from=7n to=12.5n
-let period = (tlast - tfirst) / 8
+meas tran tfirst when v(p0)=$&vh rise=1 td=12n
+meas tran tlast when v(p0)=$&vh rise=17 td=12n
+meas tran swing_low min v(p0) from=12n to=22n
+meas tran swing_high max v(p0) from=12n to=22n
+let period = (tlast - tfirst) / 16
 let fring_ghz = 1e-9 / period
 let swing_pct = (swing_high - swing_low) / (2 * vh) * 100
 set tring = "$&period"
@@ -161,11 +161,11 @@ setplot const
 alterparam tring = $tring
 reset
 let tref = 4 * $tring * (1 + 3 / 32) + 2e-12
-let tstop = 10e-9 + 12 * tref
+let tstop = 14e-9 + 12 * tref
 tran 2p $&tstop 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
 
-* divider, 40 ring cycles from 10 ns, cnt read at 0.6 and cnth at 0.1 of a
+* divider, 40 ring cycles from 14 ns, cnt read at 0.6 and cnth at 0.1 of a
 * cycle after p0 rises
 let period = $tring
 let count_errors = 0
@@ -173,7 +173,7 @@ let copy_errors = 0
 let before = -1
 let k = 1
 while k le 40
-  meas tran tk when v(p0)=$&vh rise=$&k td=10n
+  meas tran tk when v(p0)=$&vh rise=$&k td=14n
   let tc = tk + 0.6 * period
   let th = tk + 0.1 * period
   meas tran c0 find v(cnt0) at=$&tc
@@ -204,7 +204,7 @@ end
 * tdc codes 25 ps before the reference falls, judged by the post script
 let e = 0
 while e lt 12
-  let ts = 10e-9 + e * tref + tref / 2 - 25e-12
+  let ts = 14e-9 + e * tref + tref / 2 - 25e-12
   meas tran s0 find v(th0) at=$&ts
   meas tran s1 find v(th1) at=$&ts
   meas tran s2 find v(th2) at=$&ts

@@ -14,7 +14,7 @@
 .param tsw = {40.5*tck}
 
 * ring phases p0 and p4, full swing through 100 ohm, 20 ps edges, with 1 fF
-* of driver drain on each; without it trap stalls on the bare clock node at ff
+* of driver drain on each
 Vdd   vdd   0     {vdd}
 Vck   cks   0     pulse(0 {vdd} 0 20p 20p {tck/2-20p} {tck})
 Rck   cks   ck    100

@@ -12,8 +12,9 @@
 
 * codes near 4 GHz at tt; the period is measured first, then the reference
 * period is set to exactly four ring cycles plus tslide. The bias is enabled
-* at once and the ring after 1.5 ns, and the ring needs about 4 ns more to
-* reach full swing from a cold start.
+* at once and the ring after 1.5 ns. The ring reaches full swing about 4 ns
+* later but runs 3 % slow until about 10 ns, while the bias settles, so the
+* period is taken from 12 ns and the reference starts at 14 ns.
 .param wide   = 4
 .param mid    = 8
 .param narrow = 8
@@ -23,7 +24,7 @@
 .param tring  = 250p
 .param tslide = 2p
 .param tref   = {4*tring + tslide}
-.param tstart = 10n
+.param tstart = 14n
 
 Vdd   vdd   0     {vdd}
 Vbias enbias 0    {vdd}
@@ -140,22 +141,22 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * ============================================================================
-* Ring period, over 8 cycles from 7 ns
+* Ring period, over 16 cycles from 12 ns
 * ============================================================================
 
-tran 2p 12.5n 0 2p uic
+tran 2p 22n 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
-meas tran tfirst when v(p0)=$&vh rise=1 td=7n
-meas tran tlast when v(p0)=$&vh rise=9 td=7n
-let period = (tlast - tfirst) / 8
+meas tran tfirst when v(p0)=$&vh rise=1 td=12n
+meas tran tlast when v(p0)=$&vh rise=17 td=12n
+let period = (tlast - tfirst) / 16
 let fring_ghz = 1e-9 / period
 set tring = "$&period"
 set fring = "$&fring_ghz"
 
 * count delay against the phase that clocks it, at the divider inputs
-meas tran tp0 when v(p0)=$&vh rise=1 td=10n
+meas tran tp0 when v(p0)=$&vh rise=1 td=14n
 meas tran tc0 when v(cnt0)=$&vh cross=1 td=tp0
-meas tran tp4 when v(p4)=$&vh rise=1 td=10n
+meas tran tp4 when v(p4)=$&vh rise=1 td=14n
 meas tran th0 when v(cnth0)=$&vh cross=1 td=tp4
 let cnt_delay_ps = (tc0 - tp0) * 1e12
 let cnth_delay_ps = (th0 - tp4) * 1e12
@@ -170,7 +171,7 @@ setplot const
 alterparam tring = $tring
 reset
 let tref = 4 * $tring + 2e-12
-let tstop = 10e-9 + 132 * tref
+let tstop = 14e-9 + 132 * tref
 tran 2p $&tstop 0 2p uic
 linearize v(vdd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7) v(cs0) v(cs1) v(cs2) v(cs3) v(cs4) v(chs0) v(chs1) v(chs2) v(chs3) v(chs4)
 let vh = v(vdd)[length(time)-1] / 2
@@ -182,7 +183,7 @@ let chc = (v(chs0) gt vh) + 2*(v(chs1) gt vh) + 4*(v(chs2) gt vh) + 8*(v(chs3) g
 * codes 25 ps before the reference falls, where the logic retimes them
 let e = 0
 while e lt 132
-  let idx = floor((10e-9 + e * tref + tref / 2 - 25e-12) / 2e-12 + 0.5)
+  let idx = floor((14e-9 + e * tref + tref / 2 - 25e-12) / 2e-12 + 0.5)
   let a1 = thc[idx]
   let a2 = csc[idx]
   let a3 = chc[idx]

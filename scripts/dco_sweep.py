@@ -6,6 +6,7 @@
 
     dco_sweep.py HEADER NETLIST [-w DIR] [-j JOBS]      sweep, JSON on stdout
     dco_sweep.py HEADER NETLIST --measure W,M,N,F,G,D   frequencies of code sets
+    dco_sweep.py --selftest                             known-answer tests
 
 HEADER holds the model include, .temp and the vdd, rscale, cscale and cwire
 parameters. NETLIST holds the subcircuits dco and header_bias and the kit cells.
@@ -27,6 +28,7 @@ DONE_MARK = "dco_sweep_complete"
 
 FINE_MID = 32
 GAIN_DEFAULT = 16
+DITHER_MID = 1          # one of the three dithered cells on is the zero of the MASH output
 NARROW_TOP = 15
 MID_TOP = 15
 
@@ -41,10 +43,11 @@ SOURCE_OHM = 100
 EDGE_S = 20e-12
 MAX_STEP_S = 5e-12
 
-START_S = 10e-9         # supply ramp, bias settle and ring start
-SETTLE_S = 1.5e-9       # after a mid, narrow or fine change
-SETTLE_WIDE_S = 3e-9    # after a wide change, the header gates recharge
-PERIODS = 6
+START_S = 9e-9          # supply ramp, bias settle and ring start
+SETTLE_S = 1.2e-9       # after a mid, narrow or fine change
+SETTLE_WIDE_S = 6e-9    # after a wide change, the header gates recharge
+PERIODS = 4             # 0.4 MHz resolution at 3.5 GHz with a 5 ps step
+PERIODS_MEASURE = 8
 
 
 class SweepError(Exception):
@@ -55,7 +58,7 @@ class SweepError(Exception):
 # Codes
 # ----------------------------------------------------------------------------
 
-def port_levels(wide, mid, narrow, fine=FINE_MID, gain=GAIN_DEFAULT, dith=0):
+def port_levels(wide, mid, narrow, fine=FINE_MID, gain=GAIN_DEFAULT, dith=DITHER_MID):
     """Logic level of every code port of the dco, as the logic decodes it."""
     checks = ((wide, 7), (mid, 15), (narrow, 15), (fine, 63), (gain, 31), (dith, 3))
     for value, top in checks:
@@ -87,7 +90,7 @@ DCO_PORTS = (["en", "vbp"] + CODE_PORTS + [f"p{i}" for i in range(8)] + ["vdd", 
 # Deck
 # ----------------------------------------------------------------------------
 
-def schedule(codes_list, f_min):
+def schedule(codes_list, f_min, periods):
     """Start of each step and of its measurement window."""
     steps, time, previous = [], START_S, None
     for codes in codes_list:
@@ -96,7 +99,7 @@ def schedule(codes_list, f_min):
         if previous is None:
             settle = 0.0
         window = time + settle
-        length = settle + (PERIODS + 2) / f_min
+        length = settle + (periods + 1.5) / f_min
         steps.append((time, window))
         time += length
         previous = codes
@@ -108,13 +111,13 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def deck_text(header, netlist, codes_list, title, f_min):
+def deck_text(header, netlist, codes_list, title, f_min, periods):
     """One transient that steps through the code sets and measures each."""
-    steps, stop = schedule(codes_list, f_min)
+    steps, stop = schedule(codes_list, f_min, periods)
     levels = [port_levels(*codes) for codes in codes_list]
     lines = [f"* {title}", f".include {header}", f".include {netlist}", ""]
     lines += ["Vdd      vdd     0    pwl(0 0 1n {vdd})",
-              "Ven      en_src  0    pwl(0 0 2n 0 2.02n {vdd})",
+              "Ven      en_src  0    pwl(0 0 1.2n 0 1.22n {vdd})",
               f"Ren      en_src  en   {{{SOURCE_OHM}*rscale}}",
               "Xbias    en      vbp  vdd  0  header_bias", ""]
     for port in CODE_PORTS:
@@ -137,8 +140,8 @@ def deck_text(header, netlist, codes_list, title, f_min):
               "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e} uic"]
     for k, (_, window) in enumerate(steps):
         lines.append(f"meas tran ta{k} when v(p0)={{vdd/2}} rise=1 td={window:.4e}")
-        lines.append(f"meas tran tb{k} when v(p0)={{vdd/2}} rise={PERIODS + 1} td={window:.4e}")
-        lines.append(f"let fq{k} = {PERIODS}/(tb{k}-ta{k})")
+        lines.append(f"meas tran tb{k} when v(p0)={{vdd/2}} rise={periods + 1} td={window:.4e}")
+        lines.append(f"let fq{k} = {periods}/(tb{k}-ta{k})")
         lines.append(f"echo \"sweep_f{k} = $&fq{k}\"")
     lines += ["rusage all", f"echo {DONE_MARK}", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -160,39 +163,43 @@ def header_vdd(header):
 # ngspice
 # ----------------------------------------------------------------------------
 
+def parse_log(text, count, name="deck"):
+    """Frequencies and CPU seconds from an ngspice log. Raise on any doubt."""
+    if DONE_MARK not in text:
+        raise SweepError(f"ngspice stopped before the end of {name}")
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith("error") or "simulation interrupted" in low or re.search(r"\bmeas.*failed", low):
+            raise SweepError(f"{name}: ngspice reported '{line.strip()}'")
+    values = []
+    for k in range(count):
+        found = re.findall(rf"^sweep_f{k} = ([-+0-9.eE]+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise SweepError(f"{name}: no frequency for step {k}")
+        value = float(found[0])
+        if not math.isfinite(value) or value <= 0:
+            raise SweepError(f"{name}: frequency {value} at step {k}")
+        values.append(value)
+    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    if not cpu:
+        raise SweepError(f"{name}: no analysis time")
+    return values, float(cpu[-1])
+
+
 def run_deck(path, count):
-    """Run one deck; return (frequencies in Hz, CPU seconds). Raise on any doubt."""
+    """Run one deck; return (frequencies in Hz, CPU seconds)."""
     if shutil.which("ngspice") is None:
         raise SweepError("ngspice is not installed")
     log = path.with_suffix(".log")
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = log.read_text(errors="replace")
     if status.returncode != 0:
         raise SweepError(f"ngspice exited with {status.returncode} on {path}")
-    if DONE_MARK not in text:
-        raise SweepError(f"ngspice stopped before the end of {path}")
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith("error") or "simulation interrupted" in low or re.search(r"\bmeas.*failed", low):
-            raise SweepError(f"{path}: ngspice reported '{line.strip()}'")
-    values = []
-    for k in range(count):
-        found = re.findall(rf"^sweep_f{k} = ([-+0-9.eE]+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise SweepError(f"{path}: no frequency for step {k}")
-        value = float(found[0])
-        if not math.isfinite(value) or value <= 0:
-            raise SweepError(f"{path}: frequency {value} at step {k}")
-        values.append(value)
-    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not cpu:
-        raise SweepError(f"{path}: no analysis time")
-    return values, float(cpu[-1])
+    return parse_log(log.read_text(errors="replace"), count, str(path))
 
 
-def simulate(header, netlist, workdir, name, codes_list, f_min):
+def simulate(header, netlist, workdir, name, codes_list, f_min, periods=PERIODS):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -200,7 +207,7 @@ def simulate(header, netlist, workdir, name, codes_list, f_min):
         if not path.is_file():
             raise SweepError(f"missing file {path}")
     vdd = header_vdd(header)
-    text = deck_text(header, netlist, codes_list, f"dco sweep {name}", f_min)
+    text = deck_text(header, netlist, codes_list, f"dco sweep {name}", f_min, periods)
     deck = workdir / f"{name}.sp"
     deck.write_text(fix_meas_params(text, vdd))
     return run_deck(deck, len(codes_list))
@@ -222,8 +229,15 @@ def crossing(low, high, lower=TARGET_LOW, upper=TARGET_HIGH):
 
 def probe_wide(header, netlist, workdir, wide):
     codes = [(wide, 0, 0), (wide, MID_TOP, NARROW_TOP)]
-    (low, high), cpu = simulate(header, netlist, workdir, f"probe_w{wide}", codes, 1.2e9)
+    (low, high), cpu = simulate(header, netlist, workdir, f"probe_w{wide}", codes, 1.0e9)
     return dict(wide=wide, f_low=low, f_high=high), cpu
+
+
+def estimate(probe, mid, narrow):
+    """Frequency of a code from the two probes; the period is close to linear in the load."""
+    period_low, period_high = 1 / probe["f_low"], 1 / probe["f_high"]
+    share = (mid + narrow / 10) / (MID_TOP + NARROW_TOP / 10)
+    return 1 / (period_low + (period_high - period_low) * share)
 
 
 def guess_mids(probe):
@@ -231,14 +245,8 @@ def guess_mids(probe):
     low, high = probe["f_low"], probe["f_high"]
     if not crossing(low, high, PROBE_LOW, PROBE_HIGH):
         return []
-    # the period is close to linear in the switched capacitance, so in the code
-    period_low, period_high = 1 / low, 1 / high
-    chosen = []
-    for mid in range(MID_TOP + 1):
-        bottom = 1 / (period_low + (period_high - period_low) * mid / (MID_TOP + 1.5))
-        top = 1 / (period_low + (period_high - period_low) * (mid + 1.5) / (MID_TOP + 1.5))
-        if crossing(bottom, top, PROBE_LOW, PROBE_HIGH):
-            chosen.append(mid)
+    chosen = [mid for mid in range(MID_TOP + 1)
+              if crossing(estimate(probe, mid, 0), estimate(probe, mid, NARROW_TOP), PROBE_LOW, PROBE_HIGH)]
     if not chosen:
         return []
     return list(range(max(0, chosen[0] - 1), min(MID_TOP, chosen[-1] + 1) + 1))
@@ -253,7 +261,8 @@ def sweep_wide(header, netlist, workdir, probe):
         for mid in mids:
             codes += [(wide, mid, 0), (wide, mid, NARROW_TOP)]
         tag = f"bands_w{wide}_m{mids[0]}"
-        values, used = simulate(header, netlist, workdir, tag, codes, 2.4e9)
+        slowest = min(estimate(probe, mid, 0) for mid in mids)
+        values, used = simulate(header, netlist, workdir, tag, codes, max(1.2e9, 0.8 * slowest))
         cpu += used
         for index, mid in enumerate(mids):
             bands.append(dict(wide=wide, mid=mid, f_low=values[2 * index], f_high=values[2 * index + 1]))
@@ -280,13 +289,16 @@ def unpack(header, netlist, workdir):
     return header, netlist, workdir or "dco_sweep"
 
 
-def sweep(header, netlist=None, workdir=None, jobs=2):
+def sweep(header, netlist=None, workdir=None, jobs=2, wides=range(8)):
     """Bands (wide, mid) with f at narrow 0 and 15, mid fine code, in Hz."""
     header, netlist, workdir = unpack(header, netlist, workdir)
     jobs = max(1, int(jobs))
+    wides = sorted(set(int(wide) for wide in wides))
+    if not wides or wides[0] < 0 or wides[-1] > 7:
+        raise SweepError(f"wide codes {wides} outside 0..7")
     result = Bands()
     with ThreadPoolExecutor(jobs) as pool:
-        probes = list(pool.map(lambda wide: probe_wide(header, netlist, workdir, wide), range(8)))
+        probes = list(pool.map(lambda wide: probe_wide(header, netlist, workdir, wide), wides))
         result.probes = [probe for probe, _ in probes]
         result.cpu_s = sum(cpu for _, cpu in probes)
         swept = list(pool.map(lambda probe: sweep_wide(header, netlist, workdir, probe), result.probes))
@@ -302,7 +314,7 @@ def measure(header, netlist, workdir, codes_list, f_min=1.5e9):
     for codes in codes_list:
         if len(codes) != 6:
             raise SweepError(f"code set {codes} needs wide, mid, narrow, fine, gain, dither")
-    values, _ = simulate(header, netlist, workdir, "measure", codes_list, f_min)
+    values, _ = simulate(header, netlist, workdir, "measure", codes_list, f_min, PERIODS_MEASURE)
     return values
 
 
@@ -386,15 +398,89 @@ def preset(bands, target_hz, gain=GAIN_DEFAULT):
 
 
 # ----------------------------------------------------------------------------
+# Known-answer tests
+# ----------------------------------------------------------------------------
+
+def expect_error(call, what):
+    try:
+        call()
+    except SweepError:
+        return
+    raise AssertionError(f"{what} was accepted")
+
+
+def band(wide, mid, low_ghz, high_ghz):
+    return dict(wide=wide, mid=mid, f_low=low_ghz * 1e9, f_high=high_ghz * 1e9)
+
+
+def selftest():
+    # decoding: gain 16 enables column 4 only, the others hold mid fine code
+    levels = port_levels(2, 9, 6, fine=0b101010, gain=16, dith=2)
+    assert [levels[f"w{i}"] for i in range(3)] == [0, 1, 0]
+    assert [levels[f"m{i}"] for i in range(4)] == [1, 0, 0, 1]
+    assert [levels[f"n{i}"] for i in range(4)] == [0, 1, 1, 0]
+    assert [levels[f"f{5 * i + 4}"] for i in range(6)] == [0, 1, 0, 1, 0, 1]
+    assert all(levels[f"f{5 * i + j}"] == (i == 5) for i in range(6) for j in range(4))
+    assert [levels[f"d{5 * k + 4}"] for k in range(3)] == [1, 1, 0]
+    assert all(levels[f"d{5 * k + j}"] == (k == 0) for k in range(3) for j in range(4))
+    assert CODE_PORTS[:8] == ["w0", "w1", "w2", "m0", "m1", "m2", "m3", "n0"]
+    expect_error(lambda: port_levels(8, 0, 0), "wide code 8")
+    expect_error(lambda: port_levels(0, 0, 0, gain=32), "gain 32")
+
+    # range: two bands of one wide code, overlap 40 % and 25 %, the worst is taken
+    # in either order of the list
+    bands = [band(3, 4, 2.90, 3.40), band(3, 5, 3.20, 3.70), band(3, 6, 3.575, 4.10)]
+    for order in (bands, bands[::-1]):
+        figures = range_figures(order)
+        assert abs(figures["band_overlap_pct"] - 25.0) < 1e-9, figures
+        assert figures["range_gap_mhz"] == 0.0
+        assert abs(figures["range_low_ghz"] - 2.90) < 1e-12
+        assert abs(figures["range_high_ghz"] - 4.10) < 1e-12
+
+    # a hole from 3.40 to 3.50 GHz and a top short of 4.0 GHz by 150 MHz
+    holed = [band(2, 4, 2.90, 3.40), band(2, 5, 3.50, 3.85)]
+    figures = range_figures(holed)
+    assert abs(figures["range_gap_mhz"] - 150.0) < 1e-6, figures
+    assert abs(figures["band_overlap_pct"] - (-20.0)) < 1e-9, figures
+
+    # a band that falls with the narrow code, a missing key and no bands all fail
+    expect_error(lambda: range_figures([band(3, 4, 3.4, 3.2), band(3, 5, 3.3, 3.6)]), "falling band")
+    expect_error(lambda: range_figures([dict(wide=3, mid=4, f_low=3e9)]), "band without f_high")
+    expect_error(lambda: range_figures([]), "empty sweep")
+
+    # preset: 3.33 GHz lies in bands m4 and m5, nearer the centre of m5
+    found = preset(bands, 3.33e9)
+    assert (found["wide"], found["mid"], found["fine"]) == (3, 5, FINE_MID), found
+    assert found["narrow"] == 4, found
+    expect_error(lambda: preset(bands, 5.0e9), "target outside every band")
+
+    # log reading
+    good = "sweep_f0 = 3.5e9\nsweep_f1 = 3.6e9\nTotal analysis time (seconds) = 12.5\n" + DONE_MARK
+    values, cpu = parse_log(good, 2)
+    assert values == [3.5e9, 3.6e9] and cpu == 12.5
+    expect_error(lambda: parse_log(good.replace("sweep_f1 = 3.6e9", "sweep_f1 = $&fq1"), 2), "garbled value")
+    expect_error(lambda: parse_log(good.replace(DONE_MARK, ""), 2), "log without its end mark")
+    expect_error(lambda: parse_log("Error: measure ta0 failed\n" + good, 2), "ngspice error")
+    expect_error(lambda: parse_log(good, 3), "missing step")
+    print("dco_sweep selftest: all checks passed")
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
+    if argv is None:
+        argv = sys.argv[1:]
+    if argv == ["--selftest"]:
+        return selftest()
     parser = argparse.ArgumentParser(description="Tuning sweep of the transistor DCO")
     parser.add_argument("header")
     parser.add_argument("netlist")
     parser.add_argument("-w", "--workdir", default="dco_sweep")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--wides", default="0,1,2,3,4,5,6,7", help="wide codes to sweep")
     parser.add_argument("--measure", nargs="+", metavar="W,M,N,F,G,D")
     args = parser.parse_args(argv)
     try:
@@ -403,7 +489,8 @@ def main(argv=None):
             values = measure(args.header, args.netlist, args.workdir, codes)
             print(json.dumps([dict(codes=c, f_hz=v) for c, v in zip(codes, values)], indent=1))
             return 0
-        bands = sweep(args.header, args.netlist, args.workdir, args.jobs)
+        wides = [int(text) for text in args.wides.split(",")]
+        bands = sweep(args.header, args.netlist, args.workdir, args.jobs, wides)
         print(json.dumps(dict(probes=bands.probes, bands=list(bands), cpu_s=bands.cpu_s,
                               figures=range_figures(bands)), indent=1))
     except (SweepError, ValueError) as problem:

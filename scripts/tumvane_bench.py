@@ -24,9 +24,9 @@ ROOT = Path(__file__).resolve().parent.parent
 N_LOOP          = 16
 F_REF           = 250e6
 T_REF           = 1.0 / F_REF
-REF_DELAY       = 1.0e-9          # first reference edge, after the operating point
+REF_DELAY       = 1.0e-9          # first reference edge
 REF_EDGE        = 50e-12
-MAX_STEP        = 5e-12
+MAX_STEP        = 2e-12           # 5 ps collapses the step with the transistor ring and TSPC counters
 DAC_EDGE        = 20e-12
 BRIDGE_DELAY    = 1e-12
 RESTART_OFFSET  = 10              # eighths of a UI, start error 1.25 UI
@@ -38,9 +38,8 @@ POWER_ON_EDGES  = 3               # wrapper reset and its synchroniser
 CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin)
 FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
 SPINE_LOAD      = 30e-15
-STEP_AID_FREQ   = 68e9            # about 2 ps steps
-STEP_AID_WINDOW = 16e-9           # 1088 periods of the aid
-COST_PER_FINFET = 25e-6           # CPU seconds per FinFET per time point
+COST_PER_FINFET = 25e-6           # CPU seconds per FinFET per time point, planning figure
+COST_MEASURED   = 42.5e-6         # the same, measured on the whole transistor loop at tt
 CPU_LIMIT       = 1800.0
 
 BLOCKS = ["ref_rx", "header_bias", "dco", "divider", "tdc", "outbuf"]
@@ -232,8 +231,11 @@ def dco_sweep_module():
 def bench_blocks(corner):
     sweep = dco_sweep_module()
     start = time.time()
-    bands = sweep.sweep(corner)
-    figures = sweep.range_figures(bands)
+    try:
+        bands = sweep.sweep(corner)
+        figures = sweep.range_figures(bands)
+    except sweep.SweepError as failure:
+        raise BenchError(f"DCO sweep: {failure}")
     for name in ("range_low_ghz", "range_high_ghz", "range_gap_mhz", "band_overlap_pct"):
         if name not in figures or figures[name] is None or not math.isfinite(figures[name]):
             raise BenchError(f"the DCO sweep gave no {name}")
@@ -326,15 +328,22 @@ def transistor_preset(corner, target):
     k_dco = k_start * gain / GAIN_START
     exact = 32 + (target - chosen["frequency"]) / k_dco
     fine = max(0, min(63, int(math.floor(exact))))
+
+    # one run at the chosen codes, because the interpolation above leaves a few MHz
+    check_fine = fine
+    check_f = frequencies([(wide, mid, chosen["narrow"], check_fine, gain, 1)])[0]
+    exact = check_fine + (target - check_f) / k_dco
+    fine = max(0, min(63, int(math.floor(exact))))
     fraction = max(0, min(31, int(round((exact - fine) * 32))))
 
     say("preset runs: wide " + ", ".join(f"{w}: {f / 1e9:.3f}" for w, f in enumerate(wide_f)) + " GHz")
     say(f"preset runs: wide {wide}, mid " + ", ".join(f"{m}: {f / 1e9:.3f}" for m, f in zip(mids, mid_f)) + " GHz")
     say(f"preset runs: wide {wide} mid {mid}, narrow 0 to 15 spans {band_f[0] / 1e9:.4f} to "
         f"{band_f[1] / 1e9:.4f} GHz, K_DCO {k_start / 1e6:.3f} MHz/LSB at G = {GAIN_START}")
+    say(f"preset runs: check at the chosen codes {check_f / 1e9:.4f} GHz")
     say(f"preset runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f} s CPU")
     return dict(wide=wide, mid=mid, narrow=chosen["narrow"], fine=fine, fraction=fraction, gain=gain,
-                frequency=chosen["frequency"] + (fine + fraction / 32 - 32) * k_dco, k_dco=k_dco,
+                frequency=check_f + (fine + fraction / 32 - check_fine) * k_dco, k_dco=k_dco,
                 source="transistor DCO runs")
 
 
@@ -378,7 +387,7 @@ def block_name(block, behavioural):
     return f"{block}_behav" if block in behavioural else block
 
 
-def loop_deck(corner, behavioural, cycles, stop_time, window):
+def loop_deck(corner, behavioural, stop_time, window):
     start, stop = window
     lines = [f"Tumvane closed loop, N = {N_LOOP}, corner {corner.name}", f".include {corner.header}"]
     if set(BLOCKS) - behavioural:
@@ -408,14 +417,6 @@ def loop_deck(corner, behavioural, cycles, stop_time, window):
               + " " + " ".join(bus("chs", 5)) + f" vdd_tdc 0 {block_name('tdc', behavioural)}",
               f"Xoutbuf  p0 p4 clk_out vdd_outbuf 0 {block_name('outbuf', behavioural)}",
               f"Cspine   clk_out 0 {{{SPINE_LOAD:g}*cscale}}"]
-
-    # The ring start breaks trap at a 5 ps step (timestep collapse in the FinFET models), so the step is
-    # held near 2 ps through the start. Two sines on a node of their own cancel exactly after the window,
-    # because it holds a whole number of their periods, and the step is free to grow to 5 ps after it.
-    lines += ["", "* timestep aid through the ring start",
-              f"Vaid1    aid1     0    sin(0 1 {STEP_AID_FREQ:g} 0 0)",
-              f"Vaid2    aid      aid1 sin(0 -1 {STEP_AID_FREQ:g} {STEP_AID_WINDOW:g} 0)",
-              "Caid     aid      0    1p"]
 
     lines += ["", "* logic input pins"]
     lines.append(f"Cl_ckref ckref 0 {{{CLOCK_LOAD:g}*cscale}}")
@@ -470,6 +471,21 @@ def read_log(path):
     return rows
 
 
+def error_figures(rows):
+    """First closed cycle, start error and peak error of the last cycles, in UI."""
+    closed = [i for i, r in enumerate(rows) if r["closed"]]
+    if not closed:
+        raise BenchError("the loop never closed")
+    first = closed[0]
+    if any(not r["closed"] for r in rows[first:]):
+        raise BenchError("the loop opened again after it closed")
+    if len(rows) - first < MEASURE_CYCLES + SETTLE_CYCLES // 2:
+        raise BenchError(f"only {len(rows) - first} closed cycles, too few to settle and measure lock")
+    start_error = abs(rows[first]["error"]) / 8
+    lock_error = max(abs(r["error"]) for r in rows[-MEASURE_CYCLES:]) / 8
+    return first, start_error, lock_error
+
+
 def latency_cycles(rows, first):
     """Reference cycles from a sample to the code that it sets, read at the loop close.
 
@@ -515,16 +531,17 @@ def bench_loop(corner, behavioural, codes=None):
     if transistor_blocks:
         bodies = subckt_bodies([corner.netlist])
         finfets = sum(finfet_count(bodies, b) for b in transistor_blocks)
-    points = stop_time / MAX_STEP + STEP_AID_WINDOW * (1 / 2e-12 - 1 / MAX_STEP)
+    points = stop_time / MAX_STEP
     estimate = finfets * COST_PER_FINFET * points
     say(f"run length: {last_cycle + 1} logged cycles, {stop_time * 1e9:.0f} ns, "
-        f"{points:.0f} points (2 ps steps for the first {STEP_AID_WINDOW * 1e9:.0f} ns, then {MAX_STEP * 1e12:.0f} ps)")
-    say(f"cost estimate: {finfets} FinFETs x 25 us x {points:.0f} points = {estimate / 60:.1f} CPU-min")
+        f"{points:.0f} points at {MAX_STEP * 1e12:.0f} ps")
+    say(f"cost estimate: {finfets} FinFETs x 25 us x {points:.0f} points, {estimate / 60:.1f} CPU-min "
+        f"({finfets * COST_MEASURED * points / 60:.1f} CPU-min at the {COST_MEASURED * 1e6:.1f} us measured at tt)")
     if estimate > CPU_LIMIT:
         raise BenchError(f"the transistor loop would take {estimate / 60:.0f} CPU-min, over 30 min")
 
     deck = corner.run_dir / "loop.cir"
-    deck.write_text(loop_deck(corner, behavioural, last_cycle, stop_time, window))
+    deck.write_text(loop_deck(corner, behavioural, stop_time, window))
     log_file = corner.run_dir / "loop_log.txt"
     if log_file.exists():
         log_file.unlink()
@@ -544,14 +561,7 @@ def bench_loop(corner, behavioural, codes=None):
     for k, r in enumerate(rows):
         if abs(r["time_ps"] * 1e-12 - edge_time(first_edge + k)) > T_REF / 4:
             raise BenchError(f"cycle {r['cycle']} is logged at {r['time_ps']} ps, off the reference edges")
-    closed = [i for i, r in enumerate(rows) if r["closed"]]
-    if not closed:
-        raise BenchError("the loop never closed")
-    first = closed[0]
-    if any(not r["closed"] for r in rows[first:]):
-        raise BenchError("the loop opened again after it closed")
-    if len(rows) - first < MEASURE_CYCLES + SETTLE_CYCLES // 2:
-        raise BenchError(f"only {len(rows) - first} closed cycles, too few to settle and measure lock")
+    first, start_error, lock_error = error_figures(rows)
 
     say("")
     say("phase error per reference cycle (eighths of a UI; fine code with fraction in 1/32):")
@@ -561,8 +571,6 @@ def bench_loop(corner, behavioural, codes=None):
             f"{r['fine'] + r['fraction'] / 32:>8.3f} {r['dither']:>7} {r['closed']:>7}")
     say("")
 
-    start_error = abs(rows[first]["error"]) / 8
-    lock_error = max(abs(r["error"]) for r in rows[-MEASURE_CYCLES:]) / 8
     lag = latency_cycles(rows, first)
 
     # power over the last ten reference cycles

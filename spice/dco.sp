@@ -73,33 +73,33 @@ Xinv_d14   vss    vdd    d14    d14b   INVx1_ASAP7_75t_R
 * Enable and header bank
 * ----------------------------------------------------------------------------
 * enable
-Nenp       enx    enb    vdd    vdd    pmos_lvt   l=20n   nfin=1    
-Nenn       enx    enb    vss    vss    nmos_lvt   l=20n   nfin=1    
+Nenp       enx    enb    vdd    vdd    pmos_lvt   l=20n   nfin=1
+Nenn       enx    enb    vss    vss    nmos_lvt   l=20n   nfin=1
 Nbiasp     vbpi   enb    vbp    vdd    pmos_lvt   l=20n   nfin=8      $ passes vbp when enabled
-Nbiasn     vbpi   enx    vbp    vss    nmos_lvt   l=20n   nfin=8    
+Nbiasn     vbpi   enx    vbp    vss    nmos_lvt   l=20n   nfin=8
 Nbiasu     vbpi   enx    vdd    vdd    pmos_lvt   l=20n   nfin=2      $ header gates to vdd when disabled
 Nsupd      vr     enb    vss    vss    nmos_lvt   l=20n   nfin=4      $ ring supply to vss when disabled
 
 * header: base segment and wide[2:0] segments, mirrors of the bias diode
-Nhead0     vr     vbpi   vdd    vdd    pmos_lvt   l=60n   nfin=520    $ w = 0 current; 60n for output resistance at low headroom
-Nwide0p    wx0    w0b    vdd    vdd    pmos_lvt   l=20n   nfin=1    
-Nwide0n    wx0    w0b    vss    vss    nmos_lvt   l=20n   nfin=1    
+Nhead0     vr     vbpi   vdd    vdd    pmos_lvt   l=60n   nfin=468    $ w = 0 current; 60n for output resistance at low headroom
+Nwide0p    wx0    w0b    vdd    vdd    pmos_lvt   l=20n   nfin=1
+Nwide0n    wx0    w0b    vss    vss    nmos_lvt   l=20n   nfin=1
 Nwgate0p   hg0    w0b    vbpi   vdd    pmos_lvt   l=20n   nfin=8      $ charges the segment gates within 1 ns
-Nwgate0n   hg0    wx0    vbpi   vss    nmos_lvt   l=20n   nfin=8    
-Nwgate0u   hg0    wx0    vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nhead1     vr     hg0    vdd    vdd    pmos_lvt   l=60n   nfin=220    $ 1 x 220 fins, binary weight
-Nwide1p    wx1    w1b    vdd    vdd    pmos_lvt   l=20n   nfin=1    
-Nwide1n    wx1    w1b    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nwgate1p   hg1    w1b    vbpi   vdd    pmos_lvt   l=20n   nfin=8    
-Nwgate1n   hg1    wx1    vbpi   vss    nmos_lvt   l=20n   nfin=8    
-Nwgate1u   hg1    wx1    vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nhead2     vr     hg1    vdd    vdd    pmos_lvt   l=60n   nfin=440    $ 2 x 220 fins, binary weight
-Nwide2p    wx2    w2b    vdd    vdd    pmos_lvt   l=20n   nfin=1    
-Nwide2n    wx2    w2b    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nwgate2p   hg2    w2b    vbpi   vdd    pmos_lvt   l=20n   nfin=8    
-Nwgate2n   hg2    wx2    vbpi   vss    nmos_lvt   l=20n   nfin=8    
-Nwgate2u   hg2    wx2    vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nhead3     vr     hg2    vdd    vdd    pmos_lvt   l=60n   nfin=880    $ 4 x 220 fins, binary weight
+Nwgate0n   hg0    wx0    vbpi   vss    nmos_lvt   l=20n   nfin=8
+Nwgate0u   hg0    wx0    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nhead1     vr     hg0    vdd    vdd    pmos_lvt   l=60n   nfin=198    $ 1 x 198 fins, binary weight
+Nwide1p    wx1    w1b    vdd    vdd    pmos_lvt   l=20n   nfin=1
+Nwide1n    wx1    w1b    vss    vss    nmos_lvt   l=20n   nfin=1
+Nwgate1p   hg1    w1b    vbpi   vdd    pmos_lvt   l=20n   nfin=8
+Nwgate1n   hg1    wx1    vbpi   vss    nmos_lvt   l=20n   nfin=8
+Nwgate1u   hg1    wx1    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nhead2     vr     hg1    vdd    vdd    pmos_lvt   l=60n   nfin=396    $ 2 x 198 fins, binary weight
+Nwide2p    wx2    w2b    vdd    vdd    pmos_lvt   l=20n   nfin=1
+Nwide2n    wx2    w2b    vss    vss    nmos_lvt   l=20n   nfin=1
+Nwgate2p   hg2    w2b    vbpi   vdd    pmos_lvt   l=20n   nfin=8
+Nwgate2n   hg2    wx2    vbpi   vss    nmos_lvt   l=20n   nfin=8
+Nwgate2u   hg2    wx2    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nhead3     vr     hg2    vdd    vdd    pmos_lvt   l=60n   nfin=792    $ 4 x 198 fins, binary weight
 Cdec       vr     vss    {2p*cscale}
 
 * ----------------------------------------------------------------------------
@@ -112,59 +112,59 @@ Cdec       vr     vss    {2p*cscale}
 * latch state that a four-inverter half-ring allows.
 * stage 0
 Nring0an   x0     xb3    vss    vss    nmos_slvt  l=40n   nfin=140    $ slvt keeps vr low for header headroom; 40n for flicker
-Nring0ap   x0     xb3    vr     vr     pmos_slvt  l=40n   nfin=140  
-Nring0bn   xb0    x3     vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring0bp   xb0    x3     vr     vr     pmos_slvt  l=40n   nfin=140  
+Nring0ap   x0     xb3    vr     vr     pmos_slvt  l=40n   nfin=140
+Nring0bn   xb0    x3     vss    vss    nmos_slvt  l=40n   nfin=140
+Nring0bp   xb0    x3     vr     vr     pmos_slvt  l=40n   nfin=140
 Nlatch0an  x0     xb0    vss    vss    nmos_slvt  l=40n   nfin=42     $ latch 0.3 of main keeps the pair complementary
-Nlatch0ap  x0     xb0    vr     vr     pmos_slvt  l=40n   nfin=42   
-Nlatch0bn  xb0    x0     vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch0bp  xb0    x0     vr     vr     pmos_slvt  l=40n   nfin=42   
+Nlatch0ap  x0     xb0    vr     vr     pmos_slvt  l=40n   nfin=42
+Nlatch0bn  xb0    x0     vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch0bp  xb0    x0     vr     vr     pmos_slvt  l=40n   nfin=42
 * stage 1
-Nring1an   x1     x0     vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring1ap   x1     x0     vr     vr     pmos_slvt  l=40n   nfin=140  
-Nring1bn   xb1    xb0    vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring1bp   xb1    xb0    vr     vr     pmos_slvt  l=40n   nfin=140  
-Nlatch1an  x1     xb1    vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch1ap  x1     xb1    vr     vr     pmos_slvt  l=40n   nfin=42   
-Nlatch1bn  xb1    x1     vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch1bp  xb1    x1     vr     vr     pmos_slvt  l=40n   nfin=42   
+Nring1an   x1     x0     vss    vss    nmos_slvt  l=40n   nfin=140
+Nring1ap   x1     x0     vr     vr     pmos_slvt  l=40n   nfin=140
+Nring1bn   xb1    xb0    vss    vss    nmos_slvt  l=40n   nfin=140
+Nring1bp   xb1    xb0    vr     vr     pmos_slvt  l=40n   nfin=140
+Nlatch1an  x1     xb1    vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch1ap  x1     xb1    vr     vr     pmos_slvt  l=40n   nfin=42
+Nlatch1bn  xb1    x1     vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch1bp  xb1    x1     vr     vr     pmos_slvt  l=40n   nfin=42
 * stage 2
-Nring2an   x2     x1     vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring2ap   x2     x1     vr     vr     pmos_slvt  l=40n   nfin=140  
-Nring2bn   xb2    xb1    vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring2bp   xb2    xb1    vr     vr     pmos_slvt  l=40n   nfin=140  
-Nlatch2an  x2     xb2    vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch2ap  x2     xb2    vr     vr     pmos_slvt  l=40n   nfin=42   
-Nlatch2bn  xb2    x2     vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch2bp  xb2    x2     vr     vr     pmos_slvt  l=40n   nfin=42   
+Nring2an   x2     x1     vss    vss    nmos_slvt  l=40n   nfin=140
+Nring2ap   x2     x1     vr     vr     pmos_slvt  l=40n   nfin=140
+Nring2bn   xb2    xb1    vss    vss    nmos_slvt  l=40n   nfin=140
+Nring2bp   xb2    xb1    vr     vr     pmos_slvt  l=40n   nfin=140
+Nlatch2an  x2     xb2    vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch2ap  x2     xb2    vr     vr     pmos_slvt  l=40n   nfin=42
+Nlatch2bn  xb2    x2     vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch2bp  xb2    x2     vr     vr     pmos_slvt  l=40n   nfin=42
 * stage 3
-Nring3an   x3     x2     vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring3ap   x3     x2     vr     vr     pmos_slvt  l=40n   nfin=140  
-Nring3bn   xb3    xb2    vss    vss    nmos_slvt  l=40n   nfin=140  
-Nring3bp   xb3    xb2    vr     vr     pmos_slvt  l=40n   nfin=140  
-Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=42   
-Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=42   
-Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=42   
-* fixed load, the bank capacitor held in its large state
-Nfix_x0    vdd    x0     vdd    vdd    pmos_lvt   l=100n  nfin=250    $ node capacitance sets the unit near 0.12 MHz
-Nfix_xb0   vdd    xb0    vdd    vdd    pmos_lvt   l=100n  nfin=250  
-Nfix_x1    vdd    x1     vdd    vdd    pmos_lvt   l=100n  nfin=250  
-Nfix_xb1   vdd    xb1    vdd    vdd    pmos_lvt   l=100n  nfin=250  
-Nfix_x2    vdd    x2     vdd    vdd    pmos_lvt   l=100n  nfin=250  
-Nfix_xb2   vdd    xb2    vdd    vdd    pmos_lvt   l=100n  nfin=250  
-Nfix_x3    vdd    x3     vdd    vdd    pmos_lvt   l=100n  nfin=250  
-Nfix_xb3   vdd    xb3    vdd    vdd    pmos_lvt   l=100n  nfin=250  
+Nring3an   x3     x2     vss    vss    nmos_slvt  l=40n   nfin=140
+Nring3ap   x3     x2     vr     vr     pmos_slvt  l=40n   nfin=140
+Nring3bn   xb3    xb2    vss    vss    nmos_slvt  l=40n   nfin=140
+Nring3bp   xb3    xb2    vr     vr     pmos_slvt  l=40n   nfin=140
+Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=42
+Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=42
+Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=42
+* fixed load; an ideal capacitor, so the node does not follow vdd
+Cfix_x0    x0     vss    {50f*cscale}
+Cfix_xb0   xb0    vss    {50f*cscale}
+Cfix_x1    x1     vss    {50f*cscale}
+Cfix_xb1   xb1    vss    {50f*cscale}
+Cfix_x2    x2     vss    {50f*cscale}
+Cfix_xb2   xb2    vss    {50f*cscale}
+Cfix_x3    x3     vss    {50f*cscale}
+Cfix_xb3   xb3    vss    {50f*cscale}
 
 * hold and start
-Nhold_x0   x0     enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_xb0  xb0    enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_x1   x1     enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_xb1  xb1    enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_x2   x2     enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_xb2  xb2    enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_x3   x3     enb    vss    vss    nmos_lvt   l=20n   nfin=2    
-Nhold_xb3  xb3    enb    vss    vss    nmos_lvt   l=20n   nfin=2    
+Nhold_x0   x0     enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_xb0  xb0    enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_x1   x1     enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_xb1  xb1    enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_x2   x2     enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_xb2  xb2    enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_x3   x3     enb    vss    vss    nmos_lvt   l=20n   nfin=2
+Nhold_xb3  xb3    enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Ckick_xb0  xb0    enx    {3f*cscale}
 Ckick_x0   x0     vss    {3f*cscale}
 Ckick_x1   x1     vss    {3f*cscale}
@@ -179,70 +179,70 @@ Ckick_xb3  xb3    vss    {3f*cscale}
 * ----------------------------------------------------------------------------
 * Same PMOS capacitor in both banks, so the mid step over the narrow
 * span holds over corners. Each bit loads all eight ring nodes.
-Nmid0_x0   m0b    x0     m0b    vdd    pmos_lvt   l=100n  nfin=20     $ 20 fins a node, 3 % a step at 3.5 GHz
-Nmid0_xb0  m0b    xb0    m0b    vdd    pmos_lvt   l=100n  nfin=20   
-Nmid0_x1   m0b    x1     m0b    vdd    pmos_lvt   l=100n  nfin=20   
-Nmid0_xb1  m0b    xb1    m0b    vdd    pmos_lvt   l=100n  nfin=20   
-Nmid0_x2   m0b    x2     m0b    vdd    pmos_lvt   l=100n  nfin=20   
-Nmid0_xb2  m0b    xb2    m0b    vdd    pmos_lvt   l=100n  nfin=20   
-Nmid0_x3   m0b    x3     m0b    vdd    pmos_lvt   l=100n  nfin=20   
-Nmid0_xb3  m0b    xb3    m0b    vdd    pmos_lvt   l=100n  nfin=20   
+Nmid0_x0   m0b    x0     m0b    vdd    pmos_lvt   l=100n  nfin=20     $ 20 fins a node, about 3 % a step
+Nmid0_xb0  m0b    xb0    m0b    vdd    pmos_lvt   l=100n  nfin=20
+Nmid0_x1   m0b    x1     m0b    vdd    pmos_lvt   l=100n  nfin=20
+Nmid0_xb1  m0b    xb1    m0b    vdd    pmos_lvt   l=100n  nfin=20
+Nmid0_x2   m0b    x2     m0b    vdd    pmos_lvt   l=100n  nfin=20
+Nmid0_xb2  m0b    xb2    m0b    vdd    pmos_lvt   l=100n  nfin=20
+Nmid0_x3   m0b    x3     m0b    vdd    pmos_lvt   l=100n  nfin=20
+Nmid0_xb3  m0b    xb3    m0b    vdd    pmos_lvt   l=100n  nfin=20
 Nmid1_x0   m1b    x0     m1b    vdd    pmos_lvt   l=100n  nfin=40     $ 2 x LSB
-Nmid1_xb0  m1b    xb0    m1b    vdd    pmos_lvt   l=100n  nfin=40   
-Nmid1_x1   m1b    x1     m1b    vdd    pmos_lvt   l=100n  nfin=40   
-Nmid1_xb1  m1b    xb1    m1b    vdd    pmos_lvt   l=100n  nfin=40   
-Nmid1_x2   m1b    x2     m1b    vdd    pmos_lvt   l=100n  nfin=40   
-Nmid1_xb2  m1b    xb2    m1b    vdd    pmos_lvt   l=100n  nfin=40   
-Nmid1_x3   m1b    x3     m1b    vdd    pmos_lvt   l=100n  nfin=40   
-Nmid1_xb3  m1b    xb3    m1b    vdd    pmos_lvt   l=100n  nfin=40   
+Nmid1_xb0  m1b    xb0    m1b    vdd    pmos_lvt   l=100n  nfin=40
+Nmid1_x1   m1b    x1     m1b    vdd    pmos_lvt   l=100n  nfin=40
+Nmid1_xb1  m1b    xb1    m1b    vdd    pmos_lvt   l=100n  nfin=40
+Nmid1_x2   m1b    x2     m1b    vdd    pmos_lvt   l=100n  nfin=40
+Nmid1_xb2  m1b    xb2    m1b    vdd    pmos_lvt   l=100n  nfin=40
+Nmid1_x3   m1b    x3     m1b    vdd    pmos_lvt   l=100n  nfin=40
+Nmid1_xb3  m1b    xb3    m1b    vdd    pmos_lvt   l=100n  nfin=40
 Nmid2_x0   m2b    x0     m2b    vdd    pmos_lvt   l=100n  nfin=80     $ 4 x LSB
-Nmid2_xb0  m2b    xb0    m2b    vdd    pmos_lvt   l=100n  nfin=80   
-Nmid2_x1   m2b    x1     m2b    vdd    pmos_lvt   l=100n  nfin=80   
-Nmid2_xb1  m2b    xb1    m2b    vdd    pmos_lvt   l=100n  nfin=80   
-Nmid2_x2   m2b    x2     m2b    vdd    pmos_lvt   l=100n  nfin=80   
-Nmid2_xb2  m2b    xb2    m2b    vdd    pmos_lvt   l=100n  nfin=80   
-Nmid2_x3   m2b    x3     m2b    vdd    pmos_lvt   l=100n  nfin=80   
-Nmid2_xb3  m2b    xb3    m2b    vdd    pmos_lvt   l=100n  nfin=80   
+Nmid2_xb0  m2b    xb0    m2b    vdd    pmos_lvt   l=100n  nfin=80
+Nmid2_x1   m2b    x1     m2b    vdd    pmos_lvt   l=100n  nfin=80
+Nmid2_xb1  m2b    xb1    m2b    vdd    pmos_lvt   l=100n  nfin=80
+Nmid2_x2   m2b    x2     m2b    vdd    pmos_lvt   l=100n  nfin=80
+Nmid2_xb2  m2b    xb2    m2b    vdd    pmos_lvt   l=100n  nfin=80
+Nmid2_x3   m2b    x3     m2b    vdd    pmos_lvt   l=100n  nfin=80
+Nmid2_xb3  m2b    xb3    m2b    vdd    pmos_lvt   l=100n  nfin=80
 Nmid3_x0   m3b    x0     m3b    vdd    pmos_lvt   l=100n  nfin=160    $ 8 x LSB
-Nmid3_xb0  m3b    xb0    m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nmid3_x1   m3b    x1     m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nmid3_xb1  m3b    xb1    m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nmid3_x2   m3b    x2     m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nmid3_xb2  m3b    xb2    m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nmid3_x3   m3b    x3     m3b    vdd    pmos_lvt   l=100n  nfin=160  
-Nmid3_xb3  m3b    xb3    m3b    vdd    pmos_lvt   l=100n  nfin=160  
+Nmid3_xb0  m3b    xb0    m3b    vdd    pmos_lvt   l=100n  nfin=160
+Nmid3_x1   m3b    x1     m3b    vdd    pmos_lvt   l=100n  nfin=160
+Nmid3_xb1  m3b    xb1    m3b    vdd    pmos_lvt   l=100n  nfin=160
+Nmid3_x2   m3b    x2     m3b    vdd    pmos_lvt   l=100n  nfin=160
+Nmid3_xb2  m3b    xb2    m3b    vdd    pmos_lvt   l=100n  nfin=160
+Nmid3_x3   m3b    x3     m3b    vdd    pmos_lvt   l=100n  nfin=160
+Nmid3_xb3  m3b    xb3    m3b    vdd    pmos_lvt   l=100n  nfin=160
 Nnar0_x0   n0b    x0     n0b    vdd    pmos_lvt   l=100n  nfin=2      $ 2 fins a node, mid LSB / 10
-Nnar0_xb0  n0b    xb0    n0b    vdd    pmos_lvt   l=100n  nfin=2    
-Nnar0_x1   n0b    x1     n0b    vdd    pmos_lvt   l=100n  nfin=2    
-Nnar0_xb1  n0b    xb1    n0b    vdd    pmos_lvt   l=100n  nfin=2    
-Nnar0_x2   n0b    x2     n0b    vdd    pmos_lvt   l=100n  nfin=2    
-Nnar0_xb2  n0b    xb2    n0b    vdd    pmos_lvt   l=100n  nfin=2    
-Nnar0_x3   n0b    x3     n0b    vdd    pmos_lvt   l=100n  nfin=2    
-Nnar0_xb3  n0b    xb3    n0b    vdd    pmos_lvt   l=100n  nfin=2    
+Nnar0_xb0  n0b    xb0    n0b    vdd    pmos_lvt   l=100n  nfin=2
+Nnar0_x1   n0b    x1     n0b    vdd    pmos_lvt   l=100n  nfin=2
+Nnar0_xb1  n0b    xb1    n0b    vdd    pmos_lvt   l=100n  nfin=2
+Nnar0_x2   n0b    x2     n0b    vdd    pmos_lvt   l=100n  nfin=2
+Nnar0_xb2  n0b    xb2    n0b    vdd    pmos_lvt   l=100n  nfin=2
+Nnar0_x3   n0b    x3     n0b    vdd    pmos_lvt   l=100n  nfin=2
+Nnar0_xb3  n0b    xb3    n0b    vdd    pmos_lvt   l=100n  nfin=2
 Nnar1_x0   n1b    x0     n1b    vdd    pmos_lvt   l=100n  nfin=4      $ 2 x LSB
-Nnar1_xb0  n1b    xb0    n1b    vdd    pmos_lvt   l=100n  nfin=4    
-Nnar1_x1   n1b    x1     n1b    vdd    pmos_lvt   l=100n  nfin=4    
-Nnar1_xb1  n1b    xb1    n1b    vdd    pmos_lvt   l=100n  nfin=4    
-Nnar1_x2   n1b    x2     n1b    vdd    pmos_lvt   l=100n  nfin=4    
-Nnar1_xb2  n1b    xb2    n1b    vdd    pmos_lvt   l=100n  nfin=4    
-Nnar1_x3   n1b    x3     n1b    vdd    pmos_lvt   l=100n  nfin=4    
-Nnar1_xb3  n1b    xb3    n1b    vdd    pmos_lvt   l=100n  nfin=4    
+Nnar1_xb0  n1b    xb0    n1b    vdd    pmos_lvt   l=100n  nfin=4
+Nnar1_x1   n1b    x1     n1b    vdd    pmos_lvt   l=100n  nfin=4
+Nnar1_xb1  n1b    xb1    n1b    vdd    pmos_lvt   l=100n  nfin=4
+Nnar1_x2   n1b    x2     n1b    vdd    pmos_lvt   l=100n  nfin=4
+Nnar1_xb2  n1b    xb2    n1b    vdd    pmos_lvt   l=100n  nfin=4
+Nnar1_x3   n1b    x3     n1b    vdd    pmos_lvt   l=100n  nfin=4
+Nnar1_xb3  n1b    xb3    n1b    vdd    pmos_lvt   l=100n  nfin=4
 Nnar2_x0   n2b    x0     n2b    vdd    pmos_lvt   l=100n  nfin=8      $ 4 x LSB
-Nnar2_xb0  n2b    xb0    n2b    vdd    pmos_lvt   l=100n  nfin=8    
-Nnar2_x1   n2b    x1     n2b    vdd    pmos_lvt   l=100n  nfin=8    
-Nnar2_xb1  n2b    xb1    n2b    vdd    pmos_lvt   l=100n  nfin=8    
-Nnar2_x2   n2b    x2     n2b    vdd    pmos_lvt   l=100n  nfin=8    
-Nnar2_xb2  n2b    xb2    n2b    vdd    pmos_lvt   l=100n  nfin=8    
-Nnar2_x3   n2b    x3     n2b    vdd    pmos_lvt   l=100n  nfin=8    
-Nnar2_xb3  n2b    xb3    n2b    vdd    pmos_lvt   l=100n  nfin=8    
+Nnar2_xb0  n2b    xb0    n2b    vdd    pmos_lvt   l=100n  nfin=8
+Nnar2_x1   n2b    x1     n2b    vdd    pmos_lvt   l=100n  nfin=8
+Nnar2_xb1  n2b    xb1    n2b    vdd    pmos_lvt   l=100n  nfin=8
+Nnar2_x2   n2b    x2     n2b    vdd    pmos_lvt   l=100n  nfin=8
+Nnar2_xb2  n2b    xb2    n2b    vdd    pmos_lvt   l=100n  nfin=8
+Nnar2_x3   n2b    x3     n2b    vdd    pmos_lvt   l=100n  nfin=8
+Nnar2_xb3  n2b    xb3    n2b    vdd    pmos_lvt   l=100n  nfin=8
 Nnar3_x0   n3b    x0     n3b    vdd    pmos_lvt   l=100n  nfin=16     $ 8 x LSB
-Nnar3_xb0  n3b    xb0    n3b    vdd    pmos_lvt   l=100n  nfin=16   
-Nnar3_x1   n3b    x1     n3b    vdd    pmos_lvt   l=100n  nfin=16   
-Nnar3_xb1  n3b    xb1    n3b    vdd    pmos_lvt   l=100n  nfin=16   
-Nnar3_x2   n3b    x2     n3b    vdd    pmos_lvt   l=100n  nfin=16   
-Nnar3_xb2  n3b    xb2    n3b    vdd    pmos_lvt   l=100n  nfin=16   
-Nnar3_x3   n3b    x3     n3b    vdd    pmos_lvt   l=100n  nfin=16   
-Nnar3_xb3  n3b    xb3    n3b    vdd    pmos_lvt   l=100n  nfin=16   
+Nnar3_xb0  n3b    xb0    n3b    vdd    pmos_lvt   l=100n  nfin=16
+Nnar3_x1   n3b    x1     n3b    vdd    pmos_lvt   l=100n  nfin=16
+Nnar3_xb1  n3b    xb1    n3b    vdd    pmos_lvt   l=100n  nfin=16
+Nnar3_x2   n3b    x2     n3b    vdd    pmos_lvt   l=100n  nfin=16
+Nnar3_xb2  n3b    xb2    n3b    vdd    pmos_lvt   l=100n  nfin=16
+Nnar3_x3   n3b    x3     n3b    vdd    pmos_lvt   l=100n  nfin=16
+Nnar3_xb3  n3b    xb3    n3b    vdd    pmos_lvt   l=100n  nfin=16
 
 * ----------------------------------------------------------------------------
 * Fine matrix and dithered cells
@@ -251,101 +251,101 @@ Nnar3_xb3  n3b    xb3    n3b    vdd    pmos_lvt   l=100n  nfin=16
 * are split over a complementary pair and the rest sit on single nodes,
 * placed so that every node carries the same number of units.
 Nf0_xb2    f0b    xb2    f0b    vdd    pmos_lvt   l=20n   nfin=1      $ unit load, 0.12 MHz at 3.5 GHz
-Nf1_x2     f1b    x2     f1b    vdd    pmos_lvt   l=20n   nfin=2    
-Nf2_xb1    f2b    xb1    f2b    vdd    pmos_lvt   l=20n   nfin=4    
-Nf3_x1     f3b    x1     f3b    vdd    pmos_lvt   l=20n   nfin=8    
-Nf4_xb3    f4b    xb3    f4b    vdd    pmos_lvt   l=20n   nfin=16   
-Nf5_xb2    f5b    xb2    f5b    vdd    pmos_lvt   l=20n   nfin=2    
-Nf6_x2     f6b    x2     f6b    vdd    pmos_lvt   l=20n   nfin=4    
-Nf7_xb1    f7b    xb1    f7b    vdd    pmos_lvt   l=20n   nfin=8    
-Nf8_xb3    f8b    xb3    f8b    vdd    pmos_lvt   l=20n   nfin=16   
-Nf9_x1     f9b    x1     f9b    vdd    pmos_lvt   l=20n   nfin=32   
-Nf10_xb2   f10b   xb2    f10b   vdd    pmos_lvt   l=20n   nfin=4    
-Nf11_x2    f11b   x2     f11b   vdd    pmos_lvt   l=20n   nfin=8    
-Nf12_x1    f12b   x1     f12b   vdd    pmos_lvt   l=20n   nfin=16   
-Nf13_xb1   f13b   xb1    f13b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf14_x2    f14b   x2     f14b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf14_xb2   f14b   xb2    f14b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf15_xb2   f15b   xb2    f15b   vdd    pmos_lvt   l=20n   nfin=8    
-Nf16_xb1   f16b   xb1    f16b   vdd    pmos_lvt   l=20n   nfin=16   
-Nf17_x2    f17b   x2     f17b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf18_x3    f18b   x3     f18b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf18_xb3   f18b   xb3    f18b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf19_x3    f19b   x3     f19b   vdd    pmos_lvt   l=20n   nfin=64   
-Nf19_xb3   f19b   xb3    f19b   vdd    pmos_lvt   l=20n   nfin=64   
-Nf20_x2    f20b   x2     f20b   vdd    pmos_lvt   l=20n   nfin=16   
-Nf21_xb2   f21b   xb2    f21b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf22_x2    f22b   x2     f22b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf22_xb2   f22b   xb2    f22b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf23_x3    f23b   x3     f23b   vdd    pmos_lvt   l=20n   nfin=64   
-Nf23_xb3   f23b   xb3    f23b   vdd    pmos_lvt   l=20n   nfin=64   
-Nf24_x1    f24b   x1     f24b   vdd    pmos_lvt   l=20n   nfin=128  
-Nf24_xb1   f24b   xb1    f24b   vdd    pmos_lvt   l=20n   nfin=128  
-Nf25_x3    f25b   x3     f25b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf26_x3    f26b   x3     f26b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf26_xb3   f26b   xb3    f26b   vdd    pmos_lvt   l=20n   nfin=32   
-Nf27_x1    f27b   x1     f27b   vdd    pmos_lvt   l=20n   nfin=64   
-Nf27_xb1   f27b   xb1    f27b   vdd    pmos_lvt   l=20n   nfin=64   
-Nf28_x2    f28b   x2     f28b   vdd    pmos_lvt   l=20n   nfin=128  
-Nf28_xb2   f28b   xb2    f28b   vdd    pmos_lvt   l=20n   nfin=128  
-Nf29_x0    f29b   x0     f29b   vdd    pmos_lvt   l=20n   nfin=256  
-Nf29_xb0   f29b   xb0    f29b   vdd    pmos_lvt   l=20n   nfin=256  
-Nd0_x3     d0b    x3     d0b    vdd    pmos_lvt   l=20n   nfin=1    
-Nd1_x3     d1b    x3     d1b    vdd    pmos_lvt   l=20n   nfin=2    
-Nd2_x3     d2b    x3     d2b    vdd    pmos_lvt   l=20n   nfin=4    
-Nd3_x3     d3b    x3     d3b    vdd    pmos_lvt   l=20n   nfin=8    
-Nd4_xb2    d4b    xb2    d4b    vdd    pmos_lvt   l=20n   nfin=16   
-Nd5_xb3    d5b    xb3    d5b    vdd    pmos_lvt   l=20n   nfin=1    
-Nd6_xb3    d6b    xb3    d6b    vdd    pmos_lvt   l=20n   nfin=2    
-Nd7_xb3    d7b    xb3    d7b    vdd    pmos_lvt   l=20n   nfin=4    
-Nd8_xb3    d8b    xb3    d8b    vdd    pmos_lvt   l=20n   nfin=8    
-Nd9_x3     d9b    x3     d9b    vdd    pmos_lvt   l=20n   nfin=16   
-Nd10_xb2   d10b   xb2    d10b   vdd    pmos_lvt   l=20n   nfin=1    
-Nd11_x2    d11b   x2     d11b   vdd    pmos_lvt   l=20n   nfin=2    
-Nd12_xb1   d12b   xb1    d12b   vdd    pmos_lvt   l=20n   nfin=4    
-Nd13_x1    d13b   x1     d13b   vdd    pmos_lvt   l=20n   nfin=8    
-Nd14_xb3   d14b   xb3    d14b   vdd    pmos_lvt   l=20n   nfin=16   
+Nf1_x2     f1b    x2     f1b    vdd    pmos_lvt   l=20n   nfin=2
+Nf2_xb1    f2b    xb1    f2b    vdd    pmos_lvt   l=20n   nfin=4
+Nf3_x1     f3b    x1     f3b    vdd    pmos_lvt   l=20n   nfin=8
+Nf4_xb3    f4b    xb3    f4b    vdd    pmos_lvt   l=20n   nfin=16
+Nf5_xb2    f5b    xb2    f5b    vdd    pmos_lvt   l=20n   nfin=2
+Nf6_x2     f6b    x2     f6b    vdd    pmos_lvt   l=20n   nfin=4
+Nf7_xb1    f7b    xb1    f7b    vdd    pmos_lvt   l=20n   nfin=8
+Nf8_xb3    f8b    xb3    f8b    vdd    pmos_lvt   l=20n   nfin=16
+Nf9_x1     f9b    x1     f9b    vdd    pmos_lvt   l=20n   nfin=32
+Nf10_xb2   f10b   xb2    f10b   vdd    pmos_lvt   l=20n   nfin=4
+Nf11_x2    f11b   x2     f11b   vdd    pmos_lvt   l=20n   nfin=8
+Nf12_x1    f12b   x1     f12b   vdd    pmos_lvt   l=20n   nfin=16
+Nf13_xb1   f13b   xb1    f13b   vdd    pmos_lvt   l=20n   nfin=32
+Nf14_x2    f14b   x2     f14b   vdd    pmos_lvt   l=20n   nfin=32
+Nf14_xb2   f14b   xb2    f14b   vdd    pmos_lvt   l=20n   nfin=32
+Nf15_xb2   f15b   xb2    f15b   vdd    pmos_lvt   l=20n   nfin=8
+Nf16_xb1   f16b   xb1    f16b   vdd    pmos_lvt   l=20n   nfin=16
+Nf17_x2    f17b   x2     f17b   vdd    pmos_lvt   l=20n   nfin=32
+Nf18_x3    f18b   x3     f18b   vdd    pmos_lvt   l=20n   nfin=32
+Nf18_xb3   f18b   xb3    f18b   vdd    pmos_lvt   l=20n   nfin=32
+Nf19_x3    f19b   x3     f19b   vdd    pmos_lvt   l=20n   nfin=64
+Nf19_xb3   f19b   xb3    f19b   vdd    pmos_lvt   l=20n   nfin=64
+Nf20_x2    f20b   x2     f20b   vdd    pmos_lvt   l=20n   nfin=16
+Nf21_xb2   f21b   xb2    f21b   vdd    pmos_lvt   l=20n   nfin=32
+Nf22_x2    f22b   x2     f22b   vdd    pmos_lvt   l=20n   nfin=32
+Nf22_xb2   f22b   xb2    f22b   vdd    pmos_lvt   l=20n   nfin=32
+Nf23_x3    f23b   x3     f23b   vdd    pmos_lvt   l=20n   nfin=64
+Nf23_xb3   f23b   xb3    f23b   vdd    pmos_lvt   l=20n   nfin=64
+Nf24_x1    f24b   x1     f24b   vdd    pmos_lvt   l=20n   nfin=128
+Nf24_xb1   f24b   xb1    f24b   vdd    pmos_lvt   l=20n   nfin=128
+Nf25_x3    f25b   x3     f25b   vdd    pmos_lvt   l=20n   nfin=32
+Nf26_x3    f26b   x3     f26b   vdd    pmos_lvt   l=20n   nfin=32
+Nf26_xb3   f26b   xb3    f26b   vdd    pmos_lvt   l=20n   nfin=32
+Nf27_x1    f27b   x1     f27b   vdd    pmos_lvt   l=20n   nfin=64
+Nf27_xb1   f27b   xb1    f27b   vdd    pmos_lvt   l=20n   nfin=64
+Nf28_x2    f28b   x2     f28b   vdd    pmos_lvt   l=20n   nfin=128
+Nf28_xb2   f28b   xb2    f28b   vdd    pmos_lvt   l=20n   nfin=128
+Nf29_x0    f29b   x0     f29b   vdd    pmos_lvt   l=20n   nfin=256
+Nf29_xb0   f29b   xb0    f29b   vdd    pmos_lvt   l=20n   nfin=256
+Nd0_x3     d0b    x3     d0b    vdd    pmos_lvt   l=20n   nfin=1
+Nd1_x3     d1b    x3     d1b    vdd    pmos_lvt   l=20n   nfin=2
+Nd2_x3     d2b    x3     d2b    vdd    pmos_lvt   l=20n   nfin=4
+Nd3_x3     d3b    x3     d3b    vdd    pmos_lvt   l=20n   nfin=8
+Nd4_xb2    d4b    xb2    d4b    vdd    pmos_lvt   l=20n   nfin=16
+Nd5_xb3    d5b    xb3    d5b    vdd    pmos_lvt   l=20n   nfin=1
+Nd6_xb3    d6b    xb3    d6b    vdd    pmos_lvt   l=20n   nfin=2
+Nd7_xb3    d7b    xb3    d7b    vdd    pmos_lvt   l=20n   nfin=4
+Nd8_xb3    d8b    xb3    d8b    vdd    pmos_lvt   l=20n   nfin=8
+Nd9_x3     d9b    x3     d9b    vdd    pmos_lvt   l=20n   nfin=16
+Nd10_xb2   d10b   xb2    d10b   vdd    pmos_lvt   l=20n   nfin=1
+Nd11_x2    d11b   x2     d11b   vdd    pmos_lvt   l=20n   nfin=2
+Nd12_xb1   d12b   xb1    d12b   vdd    pmos_lvt   l=20n   nfin=4
+Nd13_x1    d13b   x1     d13b   vdd    pmos_lvt   l=20n   nfin=8
+Nd14_xb3   d14b   xb3    d14b   vdd    pmos_lvt   l=20n   nfin=16
 
 * ----------------------------------------------------------------------------
 * Restorers
 * ----------------------------------------------------------------------------
 * A differential-to-CMOS stage on vdd for each complementary pair.
 Nrest0an   o0     x0     vss    vss    nmos_slvt  l=20n   nfin=12     $ slvt, flips the pair from vr = 0.35 V
-Nrest0bn   o4     xb0    vss    vss    nmos_slvt  l=20n   nfin=12   
+Nrest0bn   o4     xb0    vss    vss    nmos_slvt  l=20n   nfin=12
 Nrest0ap   o0     o4     vdd    vdd    pmos_lvt   l=20n   nfin=2      $ weak cross pair, keeps the input stage in charge
-Nrest0bp   o4     o0     vdd    vdd    pmos_lvt   l=20n   nfin=2    
+Nrest0bp   o4     o0     vdd    vdd    pmos_lvt   l=20n   nfin=2
 Nrest0z    o0     enb    vss    vss    nmos_lvt   l=20n   nfin=1      $ defined state when disabled
 Nout0n     p0     o0     vss    vss    nmos_lvt   l=20n   nfin=4      $ drives 18 sampler pins and the divider
-Nout0p     p0     o0     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nout4n     p4     o4     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout4p     p4     o4     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nrest1an   o1     xb1    vss    vss    nmos_slvt  l=20n   nfin=12   
-Nrest1bn   o5     x1     vss    vss    nmos_slvt  l=20n   nfin=12   
-Nrest1ap   o1     o5     vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nrest1bp   o5     o1     vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nrest1z    o1     enb    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nout1n     p1     o1     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout1p     p1     o1     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nout5n     p5     o5     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout5p     p5     o5     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nrest2an   o2     x2     vss    vss    nmos_slvt  l=20n   nfin=12   
-Nrest2bn   o6     xb2    vss    vss    nmos_slvt  l=20n   nfin=12   
-Nrest2ap   o2     o6     vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nrest2bp   o6     o2     vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nrest2z    o2     enb    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nout2n     p2     o2     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout2p     p2     o2     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nout6n     p6     o6     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout6p     p6     o6     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nrest3an   o3     xb3    vss    vss    nmos_slvt  l=20n   nfin=12   
-Nrest3bn   o7     x3     vss    vss    nmos_slvt  l=20n   nfin=12   
-Nrest3ap   o3     o7     vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nrest3bp   o7     o3     vdd    vdd    pmos_lvt   l=20n   nfin=2    
-Nrest3z    o3     enb    vss    vss    nmos_lvt   l=20n   nfin=1    
-Nout3n     p3     o3     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout3p     p3     o3     vdd    vdd    pmos_lvt   l=20n   nfin=6    
-Nout7n     p7     o7     vss    vss    nmos_lvt   l=20n   nfin=4    
-Nout7p     p7     o7     vdd    vdd    pmos_lvt   l=20n   nfin=6    
+Nout0p     p0     o0     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nout4n     p4     o4     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout4p     p4     o4     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nrest1an   o1     xb1    vss    vss    nmos_slvt  l=20n   nfin=12
+Nrest1bn   o5     x1     vss    vss    nmos_slvt  l=20n   nfin=12
+Nrest1ap   o1     o5     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nrest1bp   o5     o1     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nrest1z    o1     enb    vss    vss    nmos_lvt   l=20n   nfin=1
+Nout1n     p1     o1     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout1p     p1     o1     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nout5n     p5     o5     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout5p     p5     o5     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nrest2an   o2     x2     vss    vss    nmos_slvt  l=20n   nfin=12
+Nrest2bn   o6     xb2    vss    vss    nmos_slvt  l=20n   nfin=12
+Nrest2ap   o2     o6     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nrest2bp   o6     o2     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nrest2z    o2     enb    vss    vss    nmos_lvt   l=20n   nfin=1
+Nout2n     p2     o2     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout2p     p2     o2     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nout6n     p6     o6     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout6p     p6     o6     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nrest3an   o3     xb3    vss    vss    nmos_slvt  l=20n   nfin=12
+Nrest3bn   o7     x3     vss    vss    nmos_slvt  l=20n   nfin=12
+Nrest3ap   o3     o7     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nrest3bp   o7     o3     vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nrest3z    o3     enb    vss    vss    nmos_lvt   l=20n   nfin=1
+Nout3n     p3     o3     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout3p     p3     o3     vdd    vdd    pmos_lvt   l=20n   nfin=6
+Nout7n     p7     o7     vss    vss    nmos_lvt   l=20n   nfin=4
+Nout7p     p7     o7     vdd    vdd    pmos_lvt   l=20n   nfin=6
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -16,7 +16,7 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASE = re.compile(r"^(PASS|FAIL)\s+(\S+)")
+CASE = re.compile(r"^(PASS|FAIL) (\S+)$")
 
 SUITES = [
     ("logic", ["bash", "tests/logic/run.sh"]),

@@ -21,22 +21,34 @@ states. The loop transient now starts from zero with ``uic``, as the divider ben
 3. Timestep collapse at the ring start
 --------------------------------------
 
-Every loop deck with the transistor DCO stopped between 4.3 and 4.7 ns with a timestep of 6e-24 s, after
+Every loop deck with the transistor DCO stopped between 4.3 and 4.9 ns with a timestep of 6e-24 s, after
 singular-matrix warnings on internal nodes of FinFETs in the ring, its load banks, the divider or the TDC
-(schematic, loop bench, tt, 5 ps maximum step). The ring starts there, once vbp has fallen from vdd, and the
-collapse also came with the behavioural divider, TDC and output buffer. Gear, a gmin of 1e-10, ``rshunt``, a
-larger relative pivot threshold and the sparse solver each failed at the same instant, ``xmu=0.4`` failed at
-12 ps, 10.5 fF on every phase at 4.7 ns and a 4 ps step at 7.6 ns, while a 2 ps step passed at twice the CPU
-time. The deck now holds the step near 2 ps for
-the first 16 ns only: two sines on a node of their own, the second started 16 ns late, cancel exactly after
-that window, so their truncation error limits the step through the start and nowhere else.
+(schematic, loop bench, tt, 5 ps maximum step). The ring starts there, once vbp has fallen from vdd. Gear, a
+gmin of 1e-10, ``rshunt``, a larger relative pivot threshold, the sparse solver and a 1 ns supply ramp each
+failed at the same point, and a 4 ps step failed at 7.6 ns. The DCO with the header alone fails the same way
+with only its wire loads on the phases and passes with 10.5 fF on each, but with the transistor divider and TDC
+behind it the collapse stays. Holding the step near 2 ps through the first 16 ns carried the deck through the
+start, and it collapsed at 16.2 ns as soon as the step grew back to 5 ps. The loop deck now runs at a 2 ps
+maximum step throughout.
 
-4. CPU time against the planning figure
----------------------------------------
+4. CPU time of the whole transistor loop
+----------------------------------------
 
-The planning figure of 25 us per FinFET per 5 ps point came out low for the loop deck. The run with the
-transistor divider and TDC (462 FinFETs) and behavioural oscillator took 1,449 s for 250 ns, 63 us per FinFET
-per point (schematic, loop bench with ``--behavioural dco,ref_rx,header_bias,outbuf``, tt). The kit cells
-bring their extracted parasitics, the XSPICE bridges break the step at every logic edge, and the iterations
-per point rise while the ring runs. The run was cut to 33 reference cycles (142 ns), with the loop closed at
-cycle 8 from reset, so that the whole transistor loop fits in 30 minutes at a corner.
+The planning figure of 25 us per FinFET per time point came out low for the loop deck. The whole transistor
+loop (840 FinFETs, 142 ns at a 2 ps maximum step) took 2,561 s of analysis for 71,661 time points and 3.8
+Newton iterations per point, 42.5 us per FinFET per point, and its three preset runs of the DCO took 577 s more
+(schematic, loop bench, tt). The kit inverters bring their extracted parasitics, the XSPICE bridges break the
+step at every logic edge, and the 2 ps step of failure 3 doubles the points. The run is already cut to 33
+reference cycles, with the loop closed at cycle 8 from reset, so the whole transistor loop takes about 52 CPU
+minutes at tt, over the 30 minutes a corner that the specification allows. The specification's split runs
+(behavioural settling run and ten reference cycles on transistors started in lock) must stand in its place.
+
+5. Static phase error at the end of the transistor run
+------------------------------------------------------
+
+The transistor loop ended with a phase error of -2 eighths held over its last four cycles, so lock_error_ui
+came out at 0.25 UI, on the limit (schematic, loop bench, tt). Before the close the error moved by one eighth in
+eight cycles at the preset code, so the preset fine code was about 2 LSB (4 MHz) fast. The proportional path
+holds such an offset at about one eighth, and the integral path (rho = 0.3 LSB/UI per cycle) needs some 30
+cycles to take it up, longer than the 24 closed cycles of the run. A fourth preset run at the chosen codes,
+or more closed cycles, would remove it at the cost of CPU time.

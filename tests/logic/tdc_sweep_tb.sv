@@ -24,8 +24,7 @@ module tdc_sweep_tb;
 
     phase_detect dut (.*);
 
-    // Lines are "edge th cs chs": th as eight binary digits th7 .. th0, the
-    // counts in decimal. Lines starting with # or * are comments, and one
+    // Lines are "edge th cs chs" in decimal, th bit i being phase sampler i. Lines starting with # or * are comments, and one
     // of them may give the modulus as "M = 32".
     string file_name = "tests/cases/tdc_sweep_tt.txt";
 
@@ -44,10 +43,10 @@ module tdc_sweep_tb;
         integer edge_number;
         integer sample_cs;
         integer sample_chs;
+        integer sample_th;
         integer span;
         integer m;
         string  line;
-        string  digits;
         logic [7:0] code;
 
         void'($value$plusargs("sweep=%s", file_name));
@@ -95,21 +94,13 @@ module tdc_sweep_tb;
             end
             if (line == "\n")
                 continue;
-            digits = "";
-            status = $sscanf(line, "%d %s %d %d", edge_number, digits, sample_cs, sample_chs);
-            if (status != 4 || digits.len() != 8) begin
+            status = $sscanf(line, "%d %d %d %d", edge_number, sample_th, sample_cs, sample_chs);
+            if (status != 4 || sample_th < 0 || sample_th > 255) begin
                 bad_lines++;
                 $display("FAIL unparsed line: %s", line);
                 continue;
             end
-            for (int i = 0; i < 8; i++) begin
-                if (digits[i] == "1")
-                    code[7 - i] = 1'b1;
-                else if (digits[i] == "0")
-                    code[7 - i] = 1'b0;
-                else
-                    bad_lines++;
-            end
+            code = 8'(sample_th);
 
             // retime, then read the word
             th  = code;

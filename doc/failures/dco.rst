@@ -1,0 +1,68 @@
+DCO design failures
+===================
+
+1. Restorer stuck at the lowest wide code
+-----------------------------------------
+
+The first restorers had lvt input devices of 6 fins against 2-fin PMOS keepers on vdd. At wide code 0 the ring
+ran with its supply vr at 0.35 V, but p0 stayed at vdd, because a 0.35 V gate drive could not pull a keeper
+that had the full 0.7 V on its gate (schematic, scratch run of the ring deck at tt). The input devices are now
+nmos_slvt with 12 fins, and every phase toggles at wide code 0 (schematic, dco bench at tt, ss and ff).
+
+2. Common-mode latch at power-up
+--------------------------------
+
+With latch inverters of 14 and 28 fins against main inverters of 140 fins, the ring powered up with both halves
+equal and each half held as a latched loop of four inverters, so it never oscillated (schematic, scratch run at
+tt, wide code 0). The latch inverters are now 0.3 of the main inverters. A 3 fF capacitor from the enable node
+to xb0 unbalances the release, and capacitors of the same value on the other seven nodes keep the loads equal.
+
+3. Fine step twice the target
+-----------------------------
+
+In the first sizing one unit load moved 0.22 MHz at 3.42 GHz, so G = 16 gave 3.5 MHz per LSB, and the 2 MHz
+target would have needed G below 8 at 4 GHz (schematic, dco_sweep.py measure run at tt). Making the ring devices
+larger lowered the unit by only 20 % for twice the gate area. A fixed load on every node brings the unit to
+0.13 MHz at 3.6 GHz (schematic, dco_sweep.py measure run at tt); item 5 gives its final form.
+
+4. Supply step at the upper wide codes
+--------------------------------------
+
+With lvt ring devices the ring needed vr near 0.5 V at wide code 5, which left the header 0.165 V at 0.665 V,
+and a 5 % supply drop moved the frequency by -99 MHz near 4.0 GHz (schematic, dco_sweep.py measure runs at tt
+with vdd 0.7 and 0.665 V). slvt ring devices carry the same current at a lower vr, and the same drop then moved
+it by -9 MHz at wide code 5 and by -2 MHz at wide code 3 (schematic, measure runs and dco bench at tt).
+
+5. Supply step at the slow corner
+---------------------------------
+
+At ss and 125 C the step from 0.70 to 0.665 V still moved the frequency by -65 MHz at wide code 3 and by -89
+MHz at wide code 5, more than the +-64 MHz that the fine code covers in lock (schematic, dco_sweep.py measure
+runs). Two causes added up. The bias diode saw its full gate-source voltage as drain headroom, while the header
+sees only vdd - vr, and the fixed load was a PMOS capacitor held at vdd, whose capacitance follows the supply.
+The fixed load is now an ideal 50 fF capacitor on each node, and the bias replica takes its drain level from
+vss through a cascode (header bias failure 4). The same step now moves the frequency by -12 to +14 MHz at the
+wide codes that reach 3.0 to 4.0 GHz at tt, ss and ff (schematic, measure runs).
+
+6. No operating point with the ring disabled
+--------------------------------------------
+
+The dco bench first stopped before its transient, because with en low, the ring held at vss and the PMOS bank
+capacitors in their large state, gmin and source stepping both failed (schematic, signoff sim dco at tt). The
+same deck converged with every code bit at 1. The dco bench and the tuning sweep now start from zero with
+`uic` and a 1 ns supply ramp, which is also the power-up that the part sees.
+
+7. Slow settling after a wide step
+----------------------------------
+
+Two-fin pass gates at the header segment gates left the frequency 2.6 % low 4 ns after a step from wide code 2
+to 5, because the segment gates charged through them (schematic, dco_sweep.py measure run at tt). Eight-fin
+pass gates bring it within 0.3 % after 3 ns. The benches wait 5 ns after a wide step.
+
+8. Frequency at mid fine code against G
+---------------------------------------
+
+A first check of the mid fine code at G = 8 and G = 31 differed by 2.5 MHz with the dither count at 0, because
+a disabled gain column holds its first dithered cell on (schematic, dco bench at tt). With the count at 1,
+which is the zero of the MASH output, the port levels at the two settings are the same and the frequencies
+agree within 0.7 MHz.

@@ -1,0 +1,37 @@
+Header bias design failures
+===========================
+
+1. Reference core in strong inversion
+-------------------------------------
+
+The first beta multiplier had 2 and 8 fins at l=100n with 2 kOhm. It ran in strong inversion with g1 at 0.56 V,
+so the drain of the degenerated device had little headroom, and the current of a 590-fin header replica moved by
+13 % for a 5 % supply drop (schematic, scratch operating-point runs at tt, 0.665, 0.7 and 0.735 V). The core now
+has 8 and 32 fins at l=200n with 10 kOhm and runs in weak inversion. Its branch current moves by 1.7 % for the
+same drop, and the header gate-source voltage by 2.3 mV (schematic, header_bias bench at tt).
+
+2. Output filter resistor
+-------------------------
+
+A 50 kOhm, 2 pF filter between the diode and vbp first set a 1.6 MHz corner. The header gates leak 0.03 to
+0.16 uA through their oxide, depending on the wide code, which shifts vbp by up to 8 mV across the resistor,
+and the bias took about 0.5 us to settle (schematic, scratch runs at tt). The resistor was removed and 0.2 pF
+to vdd holds vbp through a wide step, so vbp settles in 5.3 ns after en rises (schematic, header_bias bench at
+tt).
+
+3. Start-up leg current
+-----------------------
+
+The pull-down of the start-up detector was an lvt device at l=200n with its gate at vdd, and it drew 12 uA, more
+than the reference core (schematic, scratch operating-point run at tt). An rvt device at l=400n draws 4.3 uA
+and still pulls the detector low while the core rests with no current.
+
+4. Drain headroom of the replica
+--------------------------------
+
+The output diode had its drain on its gate, so it kept 0.35 V of headroom while the header kept only vdd - vr,
+and at ss and 125 C its gate-source voltage rose by 5 mV from 0.665 to 0.735 V (schematic, scratch
+operating-point runs). The header current then fell 8 % for a 5 % supply drop with vr held at 0.47 V. The
+replica now feeds vbp through a PMOS cascode whose gate sits on the 95 mV across Rref, so its drain is set from
+vss as the ring supply is. With 16 fins at l=100n the dco frequency moves by -12 to +14 MHz for the supply step
+at tt, ss and ff (schematic, dco_sweep.py measure runs).

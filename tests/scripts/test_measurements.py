@@ -1,0 +1,92 @@
+# ============================================================================
+# test_measurements.py   Known answers for the range and lock figures
+# ============================================================================
+
+import pathlib
+import tempfile
+import unittest
+
+import dco_sweep
+import tumvane_bench
+
+
+def band(wide, mid, low_ghz, high_ghz):
+    return dict(wide=wide, mid=mid, f_low=low_ghz * 1e9, f_high=high_ghz * 1e9)
+
+
+def rows(errors, closed_from):
+    return [dict(cycle=k, error=e, closed=int(k >= closed_from)) for k, e in enumerate(errors)]
+
+
+class RangeFigures(unittest.TestCase):
+    def test_overlap_gap_and_reach(self):
+        bands = [band(1, 0, 2.90, 3.20), band(1, 1, 3.10, 3.40), band(1, 2, 3.35, 3.65),
+                 band(1, 3, 3.80, 4.10)]
+        figures = dco_sweep.range_figures(bands)
+        self.assertAlmostEqual(figures["range_low_ghz"], 2.90)
+        self.assertAlmostEqual(figures["range_high_ghz"], 4.10)
+        self.assertAlmostEqual(figures["range_gap_mhz"], 150.0)
+        # least of 33.3 %, 16.7 % and -50 %
+        self.assertAlmostEqual(figures["band_overlap_pct"], -50.0)
+
+    def test_least_overlap_in_either_order(self):
+        wide = [band(2, 0, 2.95, 3.55), band(2, 1, 3.35, 3.95), band(2, 2, 3.60, 4.20)]
+        for bands in (wide, list(reversed(wide))):
+            figures = dco_sweep.range_figures(bands)
+            self.assertAlmostEqual(figures["band_overlap_pct"], 100 * 0.20 / 0.60)
+            self.assertAlmostEqual(figures["range_gap_mhz"], 0.0)
+
+    def test_gap_at_the_top(self):
+        figures = dco_sweep.range_figures([band(0, 0, 2.9, 3.5), band(0, 1, 3.4, 3.9)])
+        self.assertAlmostEqual(figures["range_gap_mhz"], 100.0)
+
+    def test_missing_or_garbled_band_fails(self):
+        with self.assertRaises(dco_sweep.SweepError):
+            dco_sweep.range_figures([])
+        with self.assertRaises(dco_sweep.SweepError):
+            dco_sweep.range_figures([dict(wide=0, mid=0, f_low=3.1e9)])
+        with self.assertRaises(dco_sweep.SweepError):
+            dco_sweep.range_figures([band(0, 0, float("nan"), 3.5)])
+
+
+class LockFigures(unittest.TestCase):
+    def test_start_and_peak_error(self):
+        errors = [0, 0, 10, 8, 6, 4] + [1] * 12 + [1, -1, 2, 0, 0, -1, 1, 0, 0, -3]
+        first, start, lock = tumvane_bench.error_figures(rows(errors, 2))
+        self.assertEqual(first, 2)
+        self.assertAlmostEqual(start, 10 / 8)
+        self.assertAlmostEqual(lock, 3 / 8)
+
+    def test_sign_does_not_matter(self):
+        errors = [0, -12] + [-2] * 20 + [2] * 10
+        _, start, lock = tumvane_bench.error_figures(rows(errors, 1))
+        self.assertAlmostEqual(start, 1.5)
+        self.assertAlmostEqual(lock, 0.25)
+
+    def test_open_loop_or_reopened_fails(self):
+        with self.assertRaises(tumvane_bench.BenchError):
+            tumvane_bench.error_figures(rows([0] * 30, 99))
+        broken = rows([0] * 30, 2)
+        broken[20]["closed"] = 0
+        with self.assertRaises(tumvane_bench.BenchError):
+            tumvane_bench.error_figures(broken)
+
+    def test_too_few_closed_cycles_fails(self):
+        with self.assertRaises(tumvane_bench.BenchError):
+            tumvane_bench.error_figures(rows([0] * 12, 2))
+
+    def test_garbled_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            log = pathlib.Path(folder) / "loop_log.txt"
+            log.write_text("# header\n0 1000 5 3 43 43 0 32 0 1 1\n1 5000 21 x 171 171 0 32 0 1 1\n")
+            with self.assertRaises(tumvane_bench.BenchError):
+                tumvane_bench.read_log(log)
+            log.write_text("# header\n0 1000 5 3 43 43 0 32 0 1\n")
+            with self.assertRaises(tumvane_bench.BenchError):
+                tumvane_bench.read_log(log)
+            with self.assertRaises(tumvane_bench.BenchError):
+                tumvane_bench.read_log(pathlib.Path(folder) / "missing.txt")
+
+
+if __name__ == "__main__":
+    unittest.main()
