@@ -7,21 +7,21 @@
 * ----------------------------------------------------------------------------
 * Supplies: dco and bias on separate sources, ramped up, later 0.700 and 0.665 V
 * ----------------------------------------------------------------------------
-Vdco     vddo     0        pwl(0 0 1n {vdd} 43.5769n {vdd} 44.5769n 0.7 49.4615n 0.7 50.4615n 0.665 55.3462n 0.665 56.3462n {vdd})
-Vbias    vddb     0        pwl(0 0 1n {vdd} 43.5769n {vdd} 44.5769n 0.7 49.4615n 0.7 50.4615n 0.665 55.3462n 0.665 56.3462n {vdd})
+Vdco     vddo     0        pwl(0 0 1n {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
+Vbias    vddb     0        pwl(0 0 1n {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
 
 * ----------------------------------------------------------------------------
 * Enable and codes: logic levels through 100 ohm with 20 ps edges
 * ----------------------------------------------------------------------------
 Ven      en_s     0        pwl(0 0 2n 0 2.02n {vdd})
 Ren      en_s     en       {100*rscale}
-Vw0      w0_s     0        pwl(0 {vdd} 55.3462n {vdd} 55.3662n 0 65.9017n 0 65.9217n {vdd} 75.157n {vdd} 75.177n 0 83.7285n 0 83.7485n {vdd} 91.7588n {vdd} 91.7788n 0 99.4615n 0 99.4815n {vdd} 106.961n {vdd} 106.981n 0 114.287n 0 114.307n {vdd})
+Vw0      w0_s     0        pwl(0 {vdd} 71.3462n {vdd} 71.3662n 0 81.9017n 0 81.9217n {vdd} 91.157n {vdd} 91.177n 0 99.7285n 0 99.7485n {vdd} 107.759n {vdd} 107.779n 0 115.461n 0 115.481n {vdd} 122.961n {vdd} 122.981n 0 130.287n 0 130.307n {vdd})
 Rw0      w0_s     w0       {100*rscale}
-Vw1      w1_s     0        pwl(0 {vdd} 55.3462n {vdd} 55.3662n 0 75.157n 0 75.177n {vdd} 91.7588n {vdd} 91.7788n 0 106.961n 0 106.981n {vdd})
+Vw1      w1_s     0        pwl(0 {vdd} 71.3462n {vdd} 71.3662n 0 91.157n 0 91.177n {vdd} 107.759n {vdd} 107.779n 0 122.961n 0 122.981n {vdd})
 Rw1      w1_s     w1       {100*rscale}
-Vw2      w2_s     0        pwl(0 0 91.7588n 0 91.7788n {vdd})
+Vw2      w2_s     0        pwl(0 0 107.759n 0 107.779n {vdd})
 Rw2      w2_s     w2       {100*rscale}
-Vm0      m0_s     0        pwl(0 0 39.1923n 0 39.2123n {vdd} 43.5769n {vdd} 43.5969n 0)
+Vm0      m0_s     0        pwl(0 0 49.1923n 0 49.2123n {vdd} 53.5769n {vdd} 53.5969n 0)
 Rm0      m0_s     m0       {100*rscale}
 Vm1      m1_s     0        pwl(0 0)
 Rm1      m1_s     m1       {100*rscale}
@@ -29,13 +29,13 @@ Vm2      m2_s     0        pwl(0 0)
 Rm2      m2_s     m2       {100*rscale}
 Vm3      m3_s     0        pwl(0 {vdd})
 Rm3      m3_s     m3       {100*rscale}
-Vn0      n0_s     0        pwl(0 0 34.8077n 0 34.8277n {vdd} 39.1923n {vdd} 39.2123n 0)
+Vn0      n0_s     0        pwl(0 0 44.8077n 0 44.8277n {vdd} 49.1923n {vdd} 49.2123n 0)
 Rn0      n0_s     n0       {100*rscale}
-Vn1      n1_s     0        pwl(0 0 34.8077n 0 34.8277n {vdd} 39.1923n {vdd} 39.2123n 0)
+Vn1      n1_s     0        pwl(0 0 44.8077n 0 44.8277n {vdd} 49.1923n {vdd} 49.2123n 0)
 Rn1      n1_s     n1       {100*rscale}
-Vn2      n2_s     0        pwl(0 0 34.8077n 0 34.8277n {vdd} 39.1923n {vdd} 39.2123n 0)
+Vn2      n2_s     0        pwl(0 0 44.8077n 0 44.8277n {vdd} 49.1923n {vdd} 49.2123n 0)
 Rn2      n2_s     n2       {100*rscale}
-Vn3      n3_s     0        pwl(0 {vdd} 30.4231n {vdd} 30.4431n 0 34.8077n 0 34.8277n {vdd} 39.1923n {vdd} 39.2123n 0 43.5769n 0 43.5969n {vdd})
+Vn3      n3_s     0        pwl(0 {vdd} 40.4231n {vdd} 40.4431n 0 44.8077n 0 44.8277n {vdd} 49.1923n {vdd} 49.2123n 0 53.5769n 0 53.5969n {vdd})
 Rn3      n3_s     n3       {100*rscale}
 Vf0      f0_s     0        pwl(0 0)
 Rf0      f0_s     f0       {100*rscale}
@@ -85,7 +85,7 @@ Vf22     f22_s    0        pwl(0 0)
 Rf22     f22_s    f22      {100*rscale}
 Vf23     f23_s    0        pwl(0 0)
 Rf23     f23_s    f23      {100*rscale}
-Vf24     f24_s    0        pwl(0 0 21.6538n 0 21.6738n {vdd} 30.4231n {vdd} 30.4431n 0)
+Vf24     f24_s    0        pwl(0 0 31.6538n 0 31.6738n {vdd} 40.4231n {vdd} 40.4431n 0)
 Rf24     f24_s    f24      {100*rscale}
 Vf25     f25_s    0        pwl(0 {vdd})
 Rf25     f25_s    f25      {100*rscale}
@@ -95,7 +95,7 @@ Vf27     f27_s    0        pwl(0 {vdd})
 Rf27     f27_s    f27      {100*rscale}
 Vf28     f28_s    0        pwl(0 {vdd})
 Rf28     f28_s    f28      {100*rscale}
-Vf29     f29_s    0        pwl(0 {vdd} 21.6538n {vdd} 21.6738n 0 26.0385n 0 26.0585n {vdd})
+Vf29     f29_s    0        pwl(0 {vdd} 31.6538n {vdd} 31.6738n 0 36.0385n 0 36.0585n {vdd})
 Rf29     f29_s    f29      {100*rscale}
 Vd0      d0_s     0        pwl(0 {vdd})
 Rd0      d0_s     d0       {100*rscale}
@@ -154,79 +154,79 @@ Cload7   p7       0        {10.5f*cscale}
 set num_threads=1
 option klu
 option method=trap
-tran 1p 121.461n 0 5p uic
+tran 1p 137.461n 0 5p uic
 
 * mid: wide 3 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_mid when v(p0)=$&vhalf rise=1 td=10n
-meas tran tb_mid when v(p0)=$&vhalf rise=7 td=10n
+meas tran ta_mid when v(p0)=$&vhalf rise=1 td=20n
+meas tran tb_mid when v(p0)=$&vhalf rise=7 td=20n
 let f_mid = 6/(tb_mid-ta_mid)
 * g8: wide 3 mid 8 narrow 8 fine 32 gain 8
-meas tran ta_g8 when v(p0)=$&vhalf rise=1 td=14.3846n
-meas tran tb_g8 when v(p0)=$&vhalf rise=7 td=14.3846n
+meas tran ta_g8 when v(p0)=$&vhalf rise=1 td=24.3846n
+meas tran tb_g8 when v(p0)=$&vhalf rise=7 td=24.3846n
 let f_g8 = 6/(tb_g8-ta_g8)
 * g31: wide 3 mid 8 narrow 8 fine 32 gain 31
-meas tran ta_g31 when v(p0)=$&vhalf rise=1 td=18.7692n
-meas tran tb_g31 when v(p0)=$&vhalf rise=7 td=18.7692n
+meas tran ta_g31 when v(p0)=$&vhalf rise=1 td=28.7692n
+meas tran tb_g31 when v(p0)=$&vhalf rise=7 td=28.7692n
 let f_g31 = 6/(tb_g31-ta_g31)
 * fine16: wide 3 mid 8 narrow 8 fine 16 gain 16
-meas tran ta_fine16 when v(p0)=$&vhalf rise=1 td=23.1538n
-meas tran tb_fine16 when v(p0)=$&vhalf rise=7 td=23.1538n
+meas tran ta_fine16 when v(p0)=$&vhalf rise=1 td=33.1538n
+meas tran tb_fine16 when v(p0)=$&vhalf rise=7 td=33.1538n
 let f_fine16 = 6/(tb_fine16-ta_fine16)
 * fine48: wide 3 mid 8 narrow 8 fine 48 gain 16
-meas tran ta_fine48 when v(p0)=$&vhalf rise=1 td=27.5385n
-meas tran tb_fine48 when v(p0)=$&vhalf rise=7 td=27.5385n
+meas tran ta_fine48 when v(p0)=$&vhalf rise=1 td=37.5385n
+meas tran tb_fine48 when v(p0)=$&vhalf rise=7 td=37.5385n
 let f_fine48 = 6/(tb_fine48-ta_fine48)
 * m8n0: wide 3 mid 8 narrow 0 fine 32 gain 16
-meas tran ta_m8n0 when v(p0)=$&vhalf rise=1 td=31.9231n
-meas tran tb_m8n0 when v(p0)=$&vhalf rise=7 td=31.9231n
+meas tran ta_m8n0 when v(p0)=$&vhalf rise=1 td=41.9231n
+meas tran tb_m8n0 when v(p0)=$&vhalf rise=7 td=41.9231n
 let f_m8n0 = 6/(tb_m8n0-ta_m8n0)
 * m8n15: wide 3 mid 8 narrow 15 fine 32 gain 16
-meas tran ta_m8n15 when v(p0)=$&vhalf rise=1 td=36.3077n
-meas tran tb_m8n15 when v(p0)=$&vhalf rise=7 td=36.3077n
+meas tran ta_m8n15 when v(p0)=$&vhalf rise=1 td=46.3077n
+meas tran tb_m8n15 when v(p0)=$&vhalf rise=7 td=46.3077n
 let f_m8n15 = 6/(tb_m8n15-ta_m8n15)
 * m9n0: wide 3 mid 9 narrow 0 fine 32 gain 16
-meas tran ta_m9n0 when v(p0)=$&vhalf rise=1 td=40.6923n
-meas tran tb_m9n0 when v(p0)=$&vhalf rise=7 td=40.6923n
+meas tran ta_m9n0 when v(p0)=$&vhalf rise=1 td=50.6923n
+meas tran tb_m9n0 when v(p0)=$&vhalf rise=7 td=50.6923n
 let f_m9n0 = 6/(tb_m9n0-ta_m9n0)
 * ref: wide 3 mid 8 narrow 8 fine 32 gain 16, supply 0.700 V
-meas tran ta_ref when v(p0)=$&vhalf rise=1 td=46.5769n
-meas tran tb_ref when v(p0)=$&vhalf rise=7 td=46.5769n
+meas tran ta_ref when v(p0)=$&vhalf rise=1 td=59.5769n
+meas tran tb_ref when v(p0)=$&vhalf rise=7 td=59.5769n
 let f_ref = 6/(tb_ref-ta_ref)
 * low: wide 3 mid 8 narrow 8 fine 32 gain 16, supply 0.665 V
-meas tran ta_low when v(p0)=$&vhalf rise=1 td=52.4615n
-meas tran tb_low when v(p0)=$&vhalf rise=7 td=52.4615n
+meas tran ta_low when v(p0)=$&vhalf rise=1 td=68.4615n
+meas tran tb_low when v(p0)=$&vhalf rise=7 td=68.4615n
 let f_low = 6/(tb_low-ta_low)
 * w0: wide 0 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w0 when v(p0)=$&vhalf rise=1 td=60.3462n
-meas tran tb_w0 when v(p0)=$&vhalf rise=7 td=60.3462n
+meas tran ta_w0 when v(p0)=$&vhalf rise=1 td=76.3462n
+meas tran tb_w0 when v(p0)=$&vhalf rise=7 td=76.3462n
 let f_w0 = 6/(tb_w0-ta_w0)
 * w1: wide 1 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w1 when v(p0)=$&vhalf rise=1 td=70.9017n
-meas tran tb_w1 when v(p0)=$&vhalf rise=7 td=70.9017n
+meas tran ta_w1 when v(p0)=$&vhalf rise=1 td=86.9017n
+meas tran tb_w1 when v(p0)=$&vhalf rise=7 td=86.9017n
 let f_w1 = 6/(tb_w1-ta_w1)
 * w2: wide 2 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w2 when v(p0)=$&vhalf rise=1 td=80.157n
-meas tran tb_w2 when v(p0)=$&vhalf rise=7 td=80.157n
+meas tran ta_w2 when v(p0)=$&vhalf rise=1 td=96.157n
+meas tran tb_w2 when v(p0)=$&vhalf rise=7 td=96.157n
 let f_w2 = 6/(tb_w2-ta_w2)
 * w3: wide 3 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w3 when v(p0)=$&vhalf rise=1 td=88.7285n
-meas tran tb_w3 when v(p0)=$&vhalf rise=7 td=88.7285n
+meas tran ta_w3 when v(p0)=$&vhalf rise=1 td=104.728n
+meas tran tb_w3 when v(p0)=$&vhalf rise=7 td=104.728n
 let f_w3 = 6/(tb_w3-ta_w3)
 * w4: wide 4 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w4 when v(p0)=$&vhalf rise=1 td=96.7588n
-meas tran tb_w4 when v(p0)=$&vhalf rise=7 td=96.7588n
+meas tran ta_w4 when v(p0)=$&vhalf rise=1 td=112.759n
+meas tran tb_w4 when v(p0)=$&vhalf rise=7 td=112.759n
 let f_w4 = 6/(tb_w4-ta_w4)
 * w5: wide 5 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w5 when v(p0)=$&vhalf rise=1 td=104.461n
-meas tran tb_w5 when v(p0)=$&vhalf rise=7 td=104.461n
+meas tran ta_w5 when v(p0)=$&vhalf rise=1 td=120.461n
+meas tran tb_w5 when v(p0)=$&vhalf rise=7 td=120.461n
 let f_w5 = 6/(tb_w5-ta_w5)
 * w6: wide 6 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w6 when v(p0)=$&vhalf rise=1 td=111.961n
-meas tran tb_w6 when v(p0)=$&vhalf rise=7 td=111.961n
+meas tran ta_w6 when v(p0)=$&vhalf rise=1 td=127.961n
+meas tran tb_w6 when v(p0)=$&vhalf rise=7 td=127.961n
 let f_w6 = 6/(tb_w6-ta_w6)
 * w7: wide 7 mid 8 narrow 8 fine 32 gain 16
-meas tran ta_w7 when v(p0)=$&vhalf rise=1 td=119.287n
-meas tran tb_w7 when v(p0)=$&vhalf rise=7 td=119.287n
+meas tran ta_w7 when v(p0)=$&vhalf rise=1 td=135.287n
+meas tran tb_w7 when v(p0)=$&vhalf rise=7 td=135.287n
 let f_w7 = 6/(tb_w7-ta_w7)
 
 * phases, swing and power at the mid code
@@ -253,8 +253,8 @@ let e6 = abs((tp6-ta_mid)/per - 6/8)
 let pherr = pherr > e6 ? pherr : e6
 let e7 = abs((tp7-ta_mid)/per - 7/8)
 let pherr = pherr > e7 ? pherr : e7
-meas tran pmax max v(p0) from=10n to=12.8846n
-meas tran pmin min v(p0) from=10n to=12.8846n
+meas tran pmax max v(p0) from=20n to=22.8846n
+meas tran pmin min v(p0) from=20n to=22.8846n
 meas tran idco avg i(vdco) from=$&ta_mid to=$&tb_mid
 meas tran ibias avg i(vbias) from=$&ta_mid to=$&tb_mid
 meas tran vrmid avg v(xdco.vr) from=$&ta_mid to=$&tb_mid
@@ -339,9 +339,9 @@ echo "dco_finfets_hand = 450"
 * the mid code again at 125 C
 set fmid = "$&f_mid"
 option temp=125
-tran 1p 12.8846n 0 5p uic
-meas tran ta_hot when v(p0)=$&vhalf rise=1 td=10n
-meas tran tb_hot when v(p0)=$&vhalf rise=7 td=10n
+tran 1p 22.8846n 0 5p uic
+meas tran ta_hot when v(p0)=$&vhalf rise=1 td=20n
+meas tran tb_hot when v(p0)=$&vhalf rise=7 td=20n
 let f_hot = 6/(tb_hot-ta_hot)
 let dhot = (f_hot-$fmid)/1e6
 echo "dco_temp_to_125c_mhz = $&dhot"

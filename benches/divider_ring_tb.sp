@@ -137,16 +137,16 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * ============================================================================
-* Ring period, over 16 cycles from 12 ns
+* Ring period, over 8 cycles from 12 ns, so that a ring down to 1 GHz fits
 * ============================================================================
 
 tran 2p 22n 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
 meas tran tfirst when v(p0)=$&vh rise=1 td=12n
-meas tran tlast when v(p0)=$&vh rise=17 td=12n
+meas tran tlast when v(p0)=$&vh rise=9 td=12n
 meas tran swing_low min v(p0) from=12n to=22n
 meas tran swing_high max v(p0) from=12n to=22n
-let period = (tlast - tfirst) / 16
+let period = (tlast - tfirst) / 8
 let fring_ghz = 1e-9 / period
 let swing_pct = (swing_high - swing_low) / (2 * vh) * 100
 set tring = "$&period"

@@ -1,5 +1,5 @@
 ==========================================
-Tumvane all-digital PLL: datasheet (draft)
+Tumvane all-digital PLL: datasheet
 ==========================================
 
 1. Design
@@ -54,3 +54,180 @@ Table 2 gives what changed in carrying the hierarchy over, and why.
    Restorers on every phase         The ring runs from the header's starved supply, so the phases are restored to
                                     full swing before the divider, the TDC and the output buffer.
    ================================ ==================================================================================
+
+3. Blocks
+=========
+
+Every analog block is one hand-written subcircuit on the ASAP7 FinFETs, sized from the project's gm/ID and delay
+tables (``tables/``, made by ``make tables``). Table 3 gives the ports, the load that each bench applies, the power
+budget and the FinFET count of each block.
+
+.. table:: Table 3. Analog blocks
+
+   =========== ========================================================= ================================================ ======== =======
+   Block       Ports                                                     Bench load                                       Budget   FinFETs
+   =========== ========================================================= ================================================ ======== =======
+   ref_rx      ref_in, ckref                                             250 MHz, 50 ps edges through 100 ohm; 10 fF      0.3 mW   4
+   header_bias en, vbp                                                   header bank gates                                0.2 mW   16
+   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] divider, 18 samplers, outbuf                     6 mW     342
+   divider     ck, ckh, md[4:0], rst, cnt[4:0], cnth[4:0], ckdiv         TDC count samplers                               1 mW     242
+   tdc         ckref, p[7:0], cnt, cnth, th[7:0], cs[4:0], chs[4:0]      retiming flops of the logic (0.56 fF each)       1 mW     220
+   outbuf      p0, p4, clk_out                                           30 fF clock spine                                1 mW     16
+   =========== ========================================================= ================================================ ======== =======
+
+The FinFET counts include the kit inverters that take every logic output at the block's edge. The closed-loop
+deck holds 840 FinFETs against the plan's 1,200.
+
+3.1 Oscillator
+--------------
+
+The ring has four pseudo-differential stages of slvt inverters at l=40n, cross-coupled by latch inverters of 0.3
+of their size, and runs from the supply vr of a PMOS header. The header has a base segment and three binary
+segments (wide[2:0]), mirrored from header_bias, whose beta-multiplier current and cascoded replica hold the ring
+current nearly constant over supply. The mid and narrow banks are PMOS capacitors of one device (l=100n) on all
+eight nodes, binary weighted, with the narrow unit a tenth of the mid unit. The fine and dithered loads are one-fin
+PMOS capacitors in a matrix of six fine bits by five gain columns, and three dithered cells by five gain columns,
+spread over the nodes so that every node carries the same number of units. A disabled gain column holds the load
+of mid fine code, so the frequency at mid fine code does not depend on G. A fixed 50 fF on each node sets the unit
+load near 0.13 MHz at 3.6 GHz. Each complementary pair is restored to full swing on vdd by a differential-to-CMOS
+stage and an inverter.
+
+3.2 Divider and TDC
+-------------------
+
+The divider is a TSPC counter of ring cycles modulo M (md[4:0], 32 coded 0), clocked by p0, with a copy of the
+count taken on p4. The TDC has eight phase samplers and ten count samplers of the project's own, each a TSPC
+flip-flop of 12 FinFETs or fewer, clocked by ckref. The logic retimes their outputs on the falling edge of ckref.
+
+4. Logic
+========
+
+``tumvane_ctrl`` is clocked by ckref, with an asynchronous active-low reset released synchronously. In this
+release it holds the parts that act in lock: retiming and count selection, the phase word, the wrapped phase
+error, the loop filter, the 1-1 MASH, the fine x gain decode, the divider's modulus and reset, and the registers
+with overrides that preset every code. The phase word is 8 x K + phi in eighths of a UI, modulo 8M. The count K
+is taken from cs for phi from 2 to 5, from chs for phi of 6 and 7, and as chs + 1 for phi of 0 and 1. The loop
+filter has alpha = 17 LSB/UI and rho = 0.3 LSB/UI per cycle (registers), and the codes are registered on the
+rising edge of ckref, one reference cycle after the samples that they answer. After reset and after any change
+of M the phase restart waits 8 reference cycles, longer than the divider's wrap at M = 32. Table 4 gives the
+register map.
+
+.. table:: Table 4. Registers (16 bits, synchronous to ckref)
+
+   ====== ============ ======================================================================================
+   Addr   Name         Fields (reset value)
+   ====== ============ ======================================================================================
+   0x00   CONTROL      [0] dco_enable (0), [1] divider_reset (1), [2] lock_modulus, M = 2N else 32 (0),
+                       [3] loop_close (0), [4] dither_override (0), [6:5] dither_count (1)
+   0x01   DIVIDE       [4:0] N (14); a value outside 12 to 16 is refused and STATUS[2] is set
+   0x02   BAND         [2:0] wide (4), [6:3] mid (8), [10:7] narrow (8)
+   0x03   FINE         [4:0] fraction in 1/32 LSB (0), [10:5] fine (32), the loop's starting code
+   0x04   GAIN         [4:0] G (16)
+   0x05   ALPHA        Q8.8 LSB/UI (4352 = 17.0)
+   0x06   RHO          Q8.8 LSB/UI per cycle (77 = 0.301)
+   0x07   RESTART      [7:0] restart offset, signed eighths (0)
+   0x08   KDCO_TARGET  kHz per LSB (2000), for the gain calibration
+   0x10   STATUS       [0] closed, [1] restart pending, [2] N refused, [3] thermometer invalid, [11:6] M
+   0x11   ERROR        phase error in eighths
+   0x12   CODE         [10:0] fine and fraction in force
+   0x13   PHASE        [7:0] measured phase word, [15:8] reference phase
+   ====== ============ ======================================================================================
+
+Registers 0x09 to 0x0F are reserved for the band search, the gain calibration and lock detection. The logic
+synthesises to 3,195 Yosys generic cells, 177 of them flip-flops (``tests/logic/run.sh``, synthesis step).
+
+5. Results
+==========
+
+The figures below come from one ``signoff run signoff/tumvane.toml`` of this release in a clean clone (run of
+2026-12-20). Every figure is from the schematic. The model and the extracted layout are not built yet. Table 5
+gives the rows of the specification that this release measures.
+
+.. table:: Table 5. Measured rows (schematic, signoff run)
+
+   ============================================== ======= ======= ======= ================
+   Row                                            tt      ss      ff      Limit
+   ============================================== ======= ======= ======= ================
+   Start error of the transistor loop (UI)        1.25    1.25    --      1.0 or more
+   Peak error, last ten reference cycles (UI)     0.25    1.5     --      0.25 or less
+   Power in lock at 4.0 GHz, analog blocks (mW)   1.742   --      --      under 30 (tt)
+   Lowest frequency of any code (GHz)             1.687   2.292   1.494   3.0 or less
+   Highest frequency of any code (GHz)            6.087   4.943   7.228   4.0 or more
+   Widest gap in 3.0 to 4.0 GHz (MHz)             0       0       0       0
+   Least overlap of adjacent bands (%)            32.67   12.62   33.22   20 or more
+   Outputs unknown after reset (Icarus)           0       --      --      0
+   ============================================== ======= ======= ======= ================
+
+At tt the loop closes at cycle 8 with a phase error of 10 eighths (1.25 UI) and reaches 0 in 11 reference
+cycles. It then holds -1 to -2 eighths, because the integral path took about 2 LSB during the acquisition and
+gives it back at 0.0375 LSB a cycle, so the peak error of the last ten cycles is 0.25 UI, on the limit. clk_out
+reads 4.0019 GHz over those cycles. The power is 1.593 mW in the oscillator, 0.078 mW in the output buffer,
+0.049 mW in the header bias, 0.012 mW in the divider, 0.010 mW in the TDC and 0.0005 mW in the reference
+receiver. The logic's supply is not simulated.
+
+At ss the preset codes put the ring about 60 MHz fast (the phase drifted 2 eighths a cycle before the close), so
+the loop pulls the fine code from 63 down to 10 and does not settle within its 33 cycles. The preset runs measure
+the ring 9 ns after power-up, before the header bias has settled at ss. At ff the transistor loop stops at 7.2 ns
+with a timestep collapse in ngspice, which a 2 ps maximum step did not prevent there. The ss band overlap of
+12.6 % was measured with the same early start. These rows are pending.
+
+Table 6 gives block figures from the block benches at tt (schematic, ``make bench-NAME``).
+
+.. table:: Table 6. Block figures at tt (schematic, block benches)
+
+   ============ ====================================================== ==================
+   Block        Figure                                                 Value
+   ============ ====================================================== ==================
+   ref_rx       delay rise/fall, power                                 22.3/23.6 ps, 1.6 uW
+   ref_rx       jitter x 16 from .noise (estimate)                     0.57 ps
+   outbuf       rise/fall into 30 fF, duty, power                      19.7/15.8 ps, 49.6 %, 77 uW
+   divider      ck to cnt delay, highest working frequency             18.8 ps, 12 GHz
+   tdc          aperture, clock to q, worst metastable resolution      4.6 ps, 49.5 ps, 490 ps
+   dco          K_DCO at G = 16 (preset runs of the loop bench)        2.23 MHz/LSB
+   dco          narrow span at wide 4, mid 8                           3.903 to 4.062 GHz
+   ============ ====================================================== ==================
+
+The count selection was checked on transistors with the reference edge swept across one DCO cycle in 2 ps
+steps (``tdc_sweep`` bench at tt, 132 edges): the phase word advanced 32 + 0.061 eighths an edge and never
+slipped. With the divider and the TDC driven by the ring at its lowest wide code (``divider_ring`` bench), the
+counts and the TDC were right at tt, ss, ff and ss at -40 C.
+
+6. Verification and cost
+========================
+
+The benches run in ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, one thread each. Table 7 gives what
+each bench runs and what it costs.
+
+.. table:: Table 7. Benches and their cost
+
+   ============== ======================================================== ===============================
+   Bench          What it runs                                             Cost
+   ============== ======================================================== ===============================
+   loop           preset DCO runs, then the whole transistor loop with     about 500 s preset and 2,970 s
+                  the logic in d_cosim, 33 reference cycles, 2 ps step     analysis at tt (signoff run)
+   blocks         tuning sweep, one deck per wide code, two in parallel    3,522 s CPU at tt (signoff run)
+   logic          Icarus reset test                                        seconds
+   tdc_sweep      R1 sweep of the reference edge, 132 edges                2,851 s CPU at tt
+   divider_ring   R7 divider and TDC on the ring's lowest wide code        about 960 s CPU a corner
+   ============== ======================================================== ===============================
+
+The loop deck holds 833 FinFETs and costs 49.7 us per FinFET per time point, against the plan's 25 us, because
+the kit inverters bring their extracted parasitics, the XSPICE bridges break the step at every logic edge, and
+the step is held at 2 ps. The whole transistor loop therefore takes about 58 CPU minutes a corner, over the 30
+minutes that the specification allows, and the split runs that the specification gives for that case are the
+next step. The CI run that made Table 5 took 3,826 s of wall time on 8 cores. The ``tdc_sweep`` and
+``divider_ring`` benches are make targets outside CI.
+
+7. Design notes
+===============
+
+Each design failure met so far is kept as a short note with its cause and its fix. The notes are grouped by block.
+
+.. include:: failures/dco.rst
+.. include:: failures/header_bias.rst
+.. include:: failures/divider.rst
+.. include:: failures/tdc.rst
+.. include:: failures/ref_rx.rst
+.. include:: failures/outbuf.rst
+.. include:: failures/logic.rst
+.. include:: failures/loop.rst

@@ -33,7 +33,7 @@ Rref       s2     vss    {10k*rscale}                             $ 6.5 uA a bra
 * that the ring frequency moves least with the supply over the three corners.
 Nout1      vbp    g1     vss    vss    nmos_lvt   l=200n  nfin=64   $ 8 x Nref1, 52 uA
 Nout2      hd     vbp    vdd    vdd    pmos_lvt   l=60n   nfin=32   $ 1.6 uA a fin, as in the header
-Ncas       hd     s2     vbp    vdd    pmos_lvt   l=100n  nfin=16   $ gate on the 95 mV of Rref
+Ncas       hd     s2     vbp    vdd    pmos_lvt   l=100n  nfin=16   $ gate on the Rref drop
 
 * ----------------------------------------------------------------------------
 * Disable and start-up

@@ -7,7 +7,7 @@ DCO design failures
 The first restorers had lvt input devices of 6 fins against 2-fin PMOS keepers on vdd. At wide code 0 the ring
 ran with its supply vr at 0.35 V, but p0 stayed at vdd, because a 0.35 V gate drive could not pull a keeper
 that had the full 0.7 V on its gate (schematic, scratch run of the ring deck at tt). The input devices are now
-nmos_slvt with 12 fins, and every phase toggles at wide code 0 (schematic, dco bench at tt, ss and ff).
+nmos_slvt with 12 fins, and p0 toggles at wide code 0 (schematic, dco bench at tt, ss and ff).
 
 2. Common-mode latch at power-up
 --------------------------------

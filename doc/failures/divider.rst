@@ -28,5 +28,5 @@ The terminal count is a superset test (the next count covers every bit of md) in
 modulus register, to stay near 240 FinFETs. The test is exact for a count that rises from zero, but a new md
 takes effect at the first count that meets it, not at the wrap. In the divider bench the switch from 32 to 24 at
 count 5 gives a cycle of 24 at once (schematic, divider bench, tt, ss and ff). The count settles to the new
-modulus within one cycle of it, which is no later than a registered modulus would, and the logic waits two
-reference cycles after a change, so no register was added.
+modulus within one cycle of it, which is no later than a registered modulus would, and the logic waits eight
+reference cycles after a change, more than one wrap at M = 32, so no register was added.

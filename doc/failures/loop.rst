@@ -40,8 +40,10 @@ Newton iterations per point, 42.5 us per FinFET per point, and its three preset 
 (schematic, loop bench, tt). The kit inverters bring their extracted parasitics, the XSPICE bridges break the
 step at every logic edge, and the 2 ps step of failure 3 doubles the points. The run is already cut to 33
 reference cycles, with the loop closed at cycle 8 from reset, so the whole transistor loop takes about 52 CPU
-minutes at tt, over the 30 minutes a corner that the specification allows. The specification's split runs
-(behavioural settling run and ten reference cycles on transistors started in lock) must stand in its place.
+minutes at tt, over the 30 minutes a corner that the specification allows. It is kept whole in CI for now, where
+the signoff run of 2026-12-20 measured 2,970 s of analysis after about 500 s of preset runs at tt. The
+specification's split runs (behavioural settling run and ten reference cycles on transistors started in lock)
+are the next step.
 
 5. Static phase error at the end of the transistor run
 ------------------------------------------------------
@@ -52,3 +54,26 @@ eight cycles at the preset code, so the preset fine code was about 2 LSB (4 MHz)
 holds such an offset at about one eighth, and the integral path (rho = 0.3 LSB/UI per cycle) needs some 30
 cycles to take it up, longer than the 24 closed cycles of the run. A fourth preset run at the chosen codes,
 or more closed cycles, would remove it at the cost of CPU time.
+
+A fourth preset run at the chosen codes was then added (3.9963 GHz at fine 32 at tt). In the signoff run of
+2026-12-20 the error still went from 10 to 0 eighths in 11 cycles and then held -1 to -2, so lock_error_ui was
+again 0.25 UI (schematic, loop bench, tt). The remaining cause is the loop itself: the integral path takes about
+2 LSB during the acquisition from 1.25 UI and gives it back at 0.0375 LSB a cycle, while the TDC's dead zone
+lets the error sit at one or two eighths. The margin to the limit is nil, so the next step must either run more
+closed cycles within the split runs or start nearer 1 UI.
+
+6. Timestep collapse at ff
+--------------------------
+
+In the signoff run of 2026-12-20 the ff loop stopped at 7.2 ns with a timestep of 2.5e-24 s after a
+singular-matrix warning on an internal node of a TDC sampler, although the step was held at 2 ps (schematic,
+loop bench, ff). A copy of the same deck with ``.option klu xmu=0.4``, which the divider benches use, stopped
+earlier, at 1.6 ns. No fix has been found, so the ff lock rows are pending.
+
+7. Latency read from the run
+----------------------------
+
+The loop bench infers the latency from the first cycle at which the error moves after the close. In the signoff
+run of 2026-12-20 the free drift of the ring moved the error one cycle early, so the bench printed 0 cycles at
+tt. The logic testbench ``latency`` measures exactly one reference cycle, and the inference in the bench is not
+to be read as a measurement until it steps the phase in a cycle of its own.

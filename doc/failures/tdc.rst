@@ -27,3 +27,19 @@ bracket that it refines, with a quarter step of margin below it.
 The sign-off tool voids a run when a measure that other lines use fails, and the aperture passes timed every
 output, including those that did not change at the second reference edge (schematic, tdc bench, tt under
 signoff sim). Only outputs that changed are timed now.
+
+4. Sweep reference set from an unsettled ring
+---------------------------------------------
+
+The first sweep run read a phase step of 33.2 eighths per reference edge in place of 32.06, monotone and
+without a slip, but covering 21 ring cycles instead of one (schematic, tdc_sweep bench, tt, period taken
+from 7 to 9 ns). The ring still ran 3 % slow there, while the bias settled, and was steady from about 10 ns.
+The period is now taken from 12 ns and the reference starts at 14 ns, and the second run read 32.06 eighths
+per edge over exactly one ring cycle.
+
+5. Ring below the calibration window
+------------------------------------
+
+At ss and -40 C the lowest wide code runs the ring below 1.6 GHz, so the 16 cycles that the ring bench timed
+from 12 ns did not fit in its first transient and the run stopped (schematic, divider_ring bench, ss at
+-40 C). The bench now times 8 cycles, which fits a ring down to 1 GHz.

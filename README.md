@@ -26,7 +26,28 @@ design is pre-layout: every figure below is from the schematic or from the model
 
 ## Results
 
-RESULTS_TABLE
+The figures come from one `signoff run signoff/tumvane.toml` of this release (the run of 2026-12-20, CI's set of
+benches in a clean clone). "Schematic" is the hand-written transistor netlist in ngspice; no figure here is
+from the model or from an extracted layout yet. A limit that is not met, or a row that is not built yet, is
+listed with its reason in `signoff/pending`.
+
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Phase error that the transistor loop starts from (UI) | 1.25 | 1.25 | no value | 1.0 or more | schematic, loop bench |
+| Peak phase error over the last ten reference cycles (UI) | 0.25 | 1.5 | no value | 0.25 or less | schematic, loop bench |
+| Supply power in lock at 4.0 GHz, analog blocks (mW) | 1.742 | | | under 30 (tt) | schematic, loop bench |
+| Lowest frequency that any code reaches (GHz) | 1.687 | 2.292 | 1.494 | 3.0 or less | schematic, blocks bench |
+| Highest frequency that any code reaches (GHz) | 6.087 | 4.943 | 7.228 | 4.0 or more | schematic, blocks bench |
+| Widest gap in 3.0 to 4.0 GHz (MHz) | 0 | 0 | 0 | 0 | schematic, blocks bench |
+| Least overlap of adjacent bands (%) | 32.67 | 12.62 | 33.22 | 20 or more | schematic, blocks bench |
+| Outputs unknown after reset | 0 | | | 0 | Icarus run of the logic, logic bench |
+
+The ff loop run stops at 7.2 ns with a timestep collapse in ngspice, and the ss run does not settle within its 33
+reference cycles because its preset codes were measured before the header bias had settled. Both rows stay
+pending. At tt the whole transistor loop took 2,970 s of ngspice analysis time (833 FinFETs, 142 ns at a 2 ps maximum
+step) after about 500 s of preset runs, over the 30 minutes a corner that the specification allows, so the
+specification's split runs are the next step. The CI run that made these figures took 3,826 s of wall time. K_DCO after calibration, bandwidth, peaking, cold start, jitter, the reference spur and the
+model's agreement come with the gain calibration and the model, and are pending.
 
 ## Set-up and use
 
