@@ -100,9 +100,9 @@ reviewers.
        +-64 MHz.
      - blocks lock
      - Partly built. The header bias holds the ring current over supply, so a 5 % supply drop moves the
-       frequency by -12 to +14 MHz at the wide codes in use. Compensating narrow and mid steps in lock are not
-       built yet.
-     - Pending row ``review-supply-drift``. The DCO bench prints the frequency change for a 5 % supply drop.
+       frequency at the mid code by +13.8 MHz at tt (dco bench). Temperature is not held: 25 to 125 C moves it by
+       +918 MHz at tt, about 7 C of the fine span. Compensating narrow and mid steps in lock are not built yet.
+     - Pending row ``review-supply-drift``. The DCO bench prints the frequency change for a 5 % supply drop and for 125 C.
    * - S3
      - A phase restart two reference cycles after a change of M can read a count from before the divider's own
        wrap, a false 8 UI error at N = 12.

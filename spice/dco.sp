@@ -146,8 +146,8 @@ Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=42
 Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=42
 Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=42
 Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=42
-* fixed load; an ideal capacitor, so the node does not follow vdd
-Cfix_x0    x0     vss    {50f*cscale}
+* fixed load, an ideal capacitor that does not follow vdd
+Cfix_x0    x0     vss    {50f*cscale}                           $ sets the unit load near 0.13 MHz
 Cfix_xb0   xb0    vss    {50f*cscale}
 Cfix_x1    x1     vss    {50f*cscale}
 Cfix_xb1   xb1    vss    {50f*cscale}

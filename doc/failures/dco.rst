@@ -41,8 +41,8 @@ MHz at wide code 5, more than the +-64 MHz that the fine code covers in lock (sc
 runs). Two causes added up. The bias diode saw its full gate-source voltage as drain headroom, while the header
 sees only vdd - vr, and the fixed load was a PMOS capacitor held at vdd, whose capacitance follows the supply.
 The fixed load is now an ideal 50 fF capacitor on each node, and the bias replica takes its drain level from
-vss through a cascode (header bias failure 4). The same step now moves the frequency by -12 to +14 MHz at the
-wide codes that reach 3.0 to 4.0 GHz at tt, ss and ff (schematic, measure runs).
+vss through a cascode (header bias failure 4). The same step now moves the frequency at the mid code by +13.8
+MHz at tt, -4.8 MHz at ss and -0.4 MHz at ff (schematic, dco bench).
 
 6. No operating point with the ring disabled
 --------------------------------------------

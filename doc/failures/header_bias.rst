@@ -32,6 +32,25 @@ and still pulls the detector low while the core rests with no current.
 The output diode had its drain on its gate, so it kept 0.35 V of headroom while the header kept only vdd - vr,
 and at ss and 125 C its gate-source voltage rose by 5 mV from 0.665 to 0.735 V (schematic, scratch
 operating-point runs). The header current then fell 8 % for a 5 % supply drop with vr held at 0.47 V. The
-replica now feeds vbp through a PMOS cascode whose gate sits on the 95 mV across Rref, so its drain is set from
-vss as the ring supply is. With 16 fins at l=100n the dco frequency moves by -12 to +14 MHz for the supply step
-at tt, ss and ff (schematic, dco_sweep.py measure runs).
+replica now feeds vbp through a PMOS cascode whose gate sits on the drop across Rref, so its drain is set from
+vss as the ring supply is. With 16 fins at l=100n the dco frequency at the mid code moves by +13.8, -4.8 and
+-0.4 MHz for the step at tt, ss and ff (schematic, dco bench).
+
+5. Slow settling at the slow corner
+-----------------------------------
+
+At ss and 125 C the replica keeps only 0.08 V of drain headroom at 0.665 V, its loop is slow, and vbp takes
+15.8 ns after en rises to come within 1 mV (schematic, header_bias bench at ss, against 5.9 ns at tt). A dco
+bench that allowed 10 ns after en and 3 ns after the supply step read the step as -49 MHz at ss, against -4.8
+MHz once settled. The benches now wait 20 ns and 6 ns, and the loop must allow the bias this long before its
+first count.
+
+6. Temperature drift, open
+--------------------------
+
+The reference current is proportional to absolute temperature, and the ring runs faster when hot at the same
+current, so the frequency at the mid code rises by 918 MHz from 25 to 125 C at tt and by 1.6 GHz from -40 to
+125 C at ff (schematic, dco bench, second analysis at 125 C). The fine code covers only about 7 C of drift in
+lock, so a slow temperature change needs a new band search. A reference with a falling share of current was
+not tried.
+
