@@ -24,8 +24,9 @@ module tdc_sweep_tb;
 
     phase_detect dut (.*);
 
-    // Lines are "edge th cs chs" in decimal, th bit i being phase sampler i. Lines starting with # or * are comments, and one
-    // of them may give the modulus as "M = 32".
+    // Lines are "edge th cs chs" in decimal, th bit i being phase sampler i.
+    // Lines starting with # or * are comments, and one of them may give the
+    // modulus as "M = 32".
     string file_name = "tests/cases/tdc_sweep_tt.txt";
 
     initial begin
