@@ -2,15 +2,6 @@
 # ============================================================================
 # dco_sweep.py   Tuning sweep of the transistor DCO
 # ============================================================================
-"""Tuning sweep of the transistor DCO, one ngspice deck per wide code.
-
-    dco_sweep.py HEADER NETLIST [-w DIR] [-j JOBS]      sweep, JSON on stdout
-    dco_sweep.py HEADER NETLIST --measure W,M,N,F,G,D   frequencies of code sets
-    dco_sweep.py --selftest                             known-answer tests
-
-HEADER holds the model include, .temp and the vdd, rscale, cscale and cwire
-parameters. NETLIST holds the subcircuits dco and header_bias and the kit cells.
-"""
 
 import argparse
 import json
@@ -26,28 +17,51 @@ from pathlib import Path
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
 DONE_MARK = "dco_sweep_complete"
 
-FINE_MID = 32
-GAIN_DEFAULT = 16
-DITHER_MID = 1          # one of the three dithered cells on is the zero of the MASH output
-NARROW_TOP = 15
-MID_TOP = 15
+FINE_MID      = 32
+GAIN_DEFAULT  = 16
+DITHER_MID    = 1           # one of the three dithered cells on is the zero of the MASH output
+NARROW_TOP    = 15
+MID_TOP       = 15
+WIDE_TOP      = 7
 
-TARGET_LOW = 3.0e9
-TARGET_HIGH = 4.0e9
-PROBE_LOW = 2.8e9
-PROBE_HIGH = 4.2e9
+TARGET_LOW    = 3.0e9
+TARGET_HIGH   = 4.0e9
 
 # phase load: 18 sampler D pins and one clock pin of the kit flop
-LOAD_F = 10.5e-15
-SOURCE_OHM = 100
-EDGE_S = 20e-12
-MAX_STEP_S = 5e-12
+LOAD_F        = 10.5e-15
+SOURCE_OHM    = 100
+EDGE_S        = 20e-12
+MAX_STEP_S    = 5e-12
 
-START_S = 9e-9          # supply ramp, bias settle and ring start
-SETTLE_S = 1.2e-9       # after a mid, narrow or fine change
-SETTLE_WIDE_S = 6e-9    # after a wide change, the header gates recharge
-PERIODS = 4             # 0.4 MHz resolution at 3.5 GHz with a 5 ps step
+# At ss the header bias still reads 3.5 MHz low at 16 ns and 1.3 MHz low at 18 ns
+# (wide 4, mid 8), so every deck starts to measure at 20 ns. A wide step kicks vbp
+# by 20 to 40 mV through the segment gates, and at ss the bias then recovers as
+# slowly, 20 MHz low after 6 ns and within 1 MHz after 11 ns (wide 3 to 4 and back).
+START_S       = 20e-9
+SETTLE_WIDE_S = 11e-9
+SETTLE_S      = 1.2e-9      # after a fine, gain or dither change
+SETTLE_MIN_S  = 0.4e-9
+
+# A mid bit that is set pulls its line down through the NMOS of the kit INVx1, and
+# one that is cleared charges it through the weaker PMOS into inverted capacitors.
+# On the MSB line (1,280 fins) at tt, wide 3, mid 7 to 8 reads within 0.5 MHz after
+# 1.5 ns and mid 8 to 7 within 1 MHz only after 3.6 ns (4.0 ns at ss). The other
+# lines wait in proportion to their load, a narrow bit a tenth of the mid bit.
+SETTLE_BIT_SET_S   = 1.6e-9
+SETTLE_BIT_CLEAR_S = 4.5e-9
+
+PERIODS         = 3         # about 0.5 MHz resolution at 3.5 GHz with a 5 ps step
 PERIODS_MEASURE = 8
+
+# Limits of one sweep, by count. At ss the search can land in 20 bands, which with
+# both range ends and the probes of the two neighbouring wide codes is 44 points,
+# and the plan may hold one band more. The CPU plan takes the measured cost of a
+# DCO deck with its header bias, 15 ms a time point, 3 s for each ns at a 5 ps step.
+MAX_POINTS      = 46
+MAX_DECKS       = 6
+JOBS            = 2
+CPU_PER_POINT_S = 15e-3
+CPU_BUDGET_S    = 900.0
 
 
 class SweepError(Exception):
@@ -90,18 +104,35 @@ DCO_PORTS = (["en", "vbp"] + CODE_PORTS + [f"p{i}" for i in range(8)] + ["vdd", 
 # Deck
 # ----------------------------------------------------------------------------
 
-def schedule(codes_list, f_min, periods):
-    """Start of each step and of its measurement window."""
+def settle_time(previous, codes, settle_wide=SETTLE_WIDE_S):
+    """Wait after a change of code set, from the load on each line that moves."""
+    if previous is None:
+        return 0.0
+    if codes[0] != previous[0]:
+        return settle_wide
+    wait = SETTLE_MIN_S
+    for index, scale in ((1, 8.0), (2, 80.0)):
+        for bit in range(4):
+            before, after = previous[index] >> bit & 1, codes[index] >> bit & 1
+            if before != after:
+                full = SETTLE_BIT_SET_S if after else SETTLE_BIT_CLEAR_S
+                wait = max(wait, full * (1 << bit) / scale)
+    if tuple(codes[3:]) != tuple(previous[3:]):
+        wait = max(wait, SETTLE_S)
+    return wait
+
+
+def schedule(codes_list, f_low, periods, settle_wide=SETTLE_WIDE_S):
+    """Start of each code set and of its window, and the end of the run."""
+    if isinstance(f_low, (int, float)):
+        f_low = [f_low] * len(codes_list)
+    if len(f_low) != len(codes_list) or min(f_low) <= 0:
+        raise SweepError("each code set needs a positive lowest frequency")
     steps, time, previous = [], START_S, None
-    for codes in codes_list:
-        wide_change = previous is not None and codes[0] != previous[0]
-        settle = SETTLE_WIDE_S if wide_change else SETTLE_S
-        if previous is None:
-            settle = 0.0
-        window = time + settle
-        length = settle + (periods + 1.5) / f_min
+    for codes, frequency in zip(codes_list, f_low):
+        window = time + settle_time(previous, codes, settle_wide)
         steps.append((time, window))
-        time += length
+        time = window + (periods + 1.5) / frequency
         previous = codes
     return steps, time
 
@@ -111,9 +142,9 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def deck_text(header, netlist, codes_list, title, f_min, periods):
+def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SETTLE_WIDE_S):
     """One transient that steps through the code sets and measures each."""
-    steps, stop = schedule(codes_list, f_min, periods)
+    steps, stop = schedule(codes_list, f_low, periods, settle_wide)
     levels = [port_levels(*codes) for codes in codes_list]
     lines = [f"* {title}", f".include {header}", f".include {netlist}", ""]
     lines += ["Vdd      vdd     0    pwl(0 0 1n {vdd})",
@@ -121,7 +152,7 @@ def deck_text(header, netlist, codes_list, title, f_min, periods):
               f"Ren      en_src  en   {{{SOURCE_OHM}*rscale}}",
               "Xbias    en      vbp  vdd  0  header_bias", ""]
     for port in CODE_PORTS:
-        points, current = [(0.0, 0)], levels[0][port]
+        current = levels[0][port]
         points = [(0.0, "{vdd}" if current else 0)]
         for (start, _), state in zip(steps[1:], levels[1:]):
             if state[port] != current:
@@ -143,8 +174,9 @@ def deck_text(header, netlist, codes_list, title, f_min, periods):
         lines.append(f"meas tran tb{k} when v(p0)={{vdd/2}} rise={periods + 1} td={window:.4e}")
         lines.append(f"let fq{k} = {periods}/(tb{k}-ta{k})")
         lines.append(f"echo \"sweep_f{k} = $&fq{k}\"")
+        lines.append(f"echo \"sweep_t{k} = $&tb{k}\"")
     lines += ["rusage all", f"echo {DONE_MARK}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines), steps, stop
 
 
 def fix_meas_params(text, vdd):
@@ -163,120 +195,280 @@ def header_vdd(header):
 # ngspice
 # ----------------------------------------------------------------------------
 
+def log_number(text, name, name_of_deck):
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise SweepError(f"{name_of_deck}: no single value of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SweepError(f"{name_of_deck}: {name} reads '{found[0]}'")
+    if not math.isfinite(value) or value <= 0:
+        raise SweepError(f"{name_of_deck}: {name} = {value}")
+    return value
+
+
 def parse_log(text, count, name="deck"):
-    """Frequencies and CPU seconds from an ngspice log. Raise on any doubt."""
+    """Frequencies and window ends from an ngspice log. Raise on any doubt."""
     if DONE_MARK not in text:
         raise SweepError(f"ngspice stopped before the end of {name}")
     for line in text.splitlines():
         low = line.strip().lower()
         if low.startswith("error") or "simulation interrupted" in low or re.search(r"\bmeas.*failed", low):
             raise SweepError(f"{name}: ngspice reported '{line.strip()}'")
-    values = []
-    for k in range(count):
-        found = re.findall(rf"^sweep_f{k} = ([-+0-9.eE]+)\s*$", text, re.M)
-        if len(found) != 1:
-            raise SweepError(f"{name}: no frequency for step {k}")
-        value = float(found[0])
-        if not math.isfinite(value) or value <= 0:
-            raise SweepError(f"{name}: frequency {value} at step {k}")
-        values.append(value)
-    cpu = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not cpu:
-        raise SweepError(f"{name}: no analysis time")
-    return values, float(cpu[-1])
+    values = [log_number(text, f"sweep_f{k}", name) for k in range(count)]
+    ends = [log_number(text, f"sweep_t{k}", name) for k in range(count)]
+    return values, ends
 
 
-def run_deck(path, count):
-    """Run one deck; return (frequencies in Hz, CPU seconds)."""
+def check_windows(steps, stop, ends, name="deck"):
+    """Every measurement must end before the next code set is applied."""
+    for k, ((_, window), end) in enumerate(zip(steps, ends)):
+        limit = steps[k + 1][0] if k + 1 < len(steps) else stop
+        if not window < end <= limit:
+            raise SweepError(f"{name}: window {k} ends at {end:.4e} s, outside {window:.4e} to {limit:.4e} s")
+
+
+def run_deck(path):
+    """Run one deck in its own folder; return the log and the CPU seconds of ngspice."""
     if shutil.which("ngspice") is None:
         raise SweepError("ngspice is not installed")
     log = path.with_suffix(".log")
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    if status.returncode != 0:
-        raise SweepError(f"ngspice exited with {status.returncode} on {path}")
-    return parse_log(log.read_text(errors="replace"), count, str(path))
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise SweepError(f"ngspice exited with {process.returncode} on {path}")
+    return log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime
 
 
-def simulate(header, netlist, workdir, name, codes_list, f_min, periods=PERIODS):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    for path in (header, netlist):
-        if not path.is_file():
-            raise SweepError(f"missing file {path}")
-    vdd = header_vdd(header)
-    text = deck_text(header, netlist, codes_list, f"dco sweep {name}", f_min, periods)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(fix_meas_params(text, vdd))
-    return run_deck(deck, len(codes_list))
+class Budget:
+    """Points, decks and planned CPU of one sweep, claimed before each run."""
+
+    def __init__(self):
+        self.points, self.decks, self.cpu_plan = 0, 0, 0.0
+
+    def claim(self, name, count, stop):
+        cost = stop / MAX_STEP_S * CPU_PER_POINT_S
+        if self.points + count > MAX_POINTS:
+            raise SweepError(f"{name}: {self.points + count} frequency points, over the {MAX_POINTS} of a sweep")
+        if self.decks + 1 > MAX_DECKS:
+            raise SweepError(f"{name}: deck {self.decks + 1}, over the {MAX_DECKS} of a sweep")
+        if self.cpu_plan + cost > CPU_BUDGET_S:
+            raise SweepError(f"{name}: planned CPU {self.cpu_plan + cost:.0f} s, over {CPU_BUDGET_S:.0f} s")
+        self.points += count
+        self.decks += 1
+        self.cpu_plan += cost
+
+
+class Deck:
+    def __init__(self, header, netlist, workdir, name, codes_list, f_low, periods=PERIODS,
+                 settle_wide=SETTLE_WIDE_S):
+        workdir = Path(workdir) / name
+        workdir.mkdir(parents=True, exist_ok=True)
+        header, netlist = Path(header).resolve(), Path(netlist).resolve()
+        for path in (header, netlist):
+            if not path.is_file():
+                raise SweepError(f"missing file {path}")
+        self.name, self.codes_list = name, list(codes_list)
+        text, self.steps, self.stop = deck_text(header, netlist, self.codes_list, f"dco sweep {name}",
+                                                f_low, periods, settle_wide)
+        self.path = workdir / f"{name}.sp"
+        self.path.write_text(fix_meas_params(text, header_vdd(header)))
+
+    def run(self):
+        text, cpu = run_deck(self.path)
+        values, ends = parse_log(text, len(self.codes_list), str(self.path))
+        check_windows(self.steps, self.stop, ends, str(self.path))
+        return values, cpu
+
+
+def simulate(header, netlist, workdir, name, codes_list, f_low, periods=PERIODS, settle_wide=SETTLE_WIDE_S):
+    return Deck(header, netlist, workdir, name, codes_list, f_low, periods, settle_wide).run()
 
 
 # ----------------------------------------------------------------------------
 # Sweep
 # ----------------------------------------------------------------------------
+# Only the bands that the band search can land in for a 3.0 to 4.0 GHz target are
+# swept. The search takes the wide code with the nearest centre (mid 8, narrow 8),
+# then the mid code with the nearest centre, so a band is needed when the targets
+# nearest its centre meet the interval that its wide code serves. A band that only
+# overlaps that interval is never chosen and is left out, and no band of margin is
+# swept, because a fit of the measured bands checks the plan and adds what it
+# missed. At ss the wide steps are 2 to 7 mid steps apart, and a wider set would
+# cost 50 points or more.
+
+# (w, 7, 15) lies next to the centre and is the top of a band that the sweep keeps.
+# Wide codes above 5 are probed only when the last one probed is centred below
+# 4.0 GHz, because every probe point that no band reuses costs a frequency point.
+PROBE_MID   = 7
+PROBE_WIDES = 6
+PROBE_FLOOR = (1.2e9, 1.6e9, 2.4e9)     # lowest frequency planned: wide 0 at mid 0, wide 0 and 1, above
+PLAN_MARGIN = 0.93                      # planned frequency of a band point against its estimate
+PLAN_REACH  = 3e-3                      # the plan also takes mid codes this close to a target interval
+
 
 class Bands(list):
-    """Band list that also carries the probes and the CPU time of the sweep."""
+    """Band list that also carries the probe, the target intervals and the cost."""
     probes = None
+    targets = None
     cpu_s = 0.0
+    points = 0
+    decks = 0
 
 
 def crossing(low, high, lower=TARGET_LOW, upper=TARGET_HIGH):
     return high >= lower and low <= upper
 
 
-def probe_wide(header, netlist, workdir, wide):
-    codes = [(wide, 0, 0), (wide, MID_TOP, NARROW_TOP)]
-    (low, high), cpu = simulate(header, netlist, workdir, f"probe_w{wide}", codes, 1.0e9)
-    return dict(wide=wide, f_low=low, f_high=high), cpu
+def load_index(mid, narrow):
+    # a mid LSB is 20 fins a node and a narrow LSB 2, all of one device
+    return 10 * mid + narrow
 
 
-def estimate(probe, mid, narrow):
-    """Frequency of a code from the two probes; the period is close to linear in the load."""
-    period_low, period_high = 1 / probe["f_low"], 1 / probe["f_high"]
-    share = (mid + narrow / 10) / (MID_TOP + NARROW_TOP / 10)
-    return 1 / (period_low + (period_high - period_low) * share)
+class PeriodLine:
+    """Period of one wide code, linear in the load index."""
+
+    def __init__(self, points):
+        points = [(load_index(m, n), 1 / f) for (m, n), f in points.items()]
+        if len({x for x, _ in points}) < 2:
+            raise SweepError("a period line needs two load indices")
+        count = len(points)
+        mean_x = sum(x for x, _ in points) / count
+        mean_p = sum(p for _, p in points) / count
+        spread = sum((x - mean_x) ** 2 for x, _ in points)
+        self.slope = sum((x - mean_x) * (p - mean_p) for x, p in points) / spread
+        self.offset = mean_p - self.slope * mean_x
+        if self.slope >= 0:
+            raise SweepError("the period does not fall with the code")
+
+    def frequency(self, mid, narrow):
+        return 1 / (self.offset + self.slope * load_index(mid, narrow))
+
+    @classmethod
+    def through(cls, mid, narrow, f, relative_slope):
+        line = cls.__new__(cls)
+        period = 1 / f
+        line.slope = -relative_slope * period
+        line.offset = period - line.slope * load_index(mid, narrow)
+        return line
 
 
-def guess_mids(probe):
-    """Mid codes whose band may reach 2.8 to 4.2 GHz, with a code of margin."""
-    low, high = probe["f_low"], probe["f_high"]
-    if not crossing(low, high, PROBE_LOW, PROBE_HIGH):
+def target_intervals(centres):
+    """Targets that each wide serves, clipped to 3.0 to 4.0 GHz."""
+    wides = sorted(centres)
+    if wides != list(range(len(wides))) or any(centres[w] >= centres[w + 1] for w in wides[:-1]):
+        raise SweepError(f"wide centres do not rise with the code: {centres}")
+    intervals = {}
+    for w in wides:
+        low = TARGET_LOW if w == 0 else max(TARGET_LOW, (centres[w - 1] + centres[w]) / 2)
+        high = TARGET_HIGH if w == wides[-1] else min(TARGET_HIGH, (centres[w] + centres[w + 1]) / 2)
+        if low < high:
+            intervals[w] = (low, high)
+    return intervals
+
+
+def search_mids(line, low, high, reach=0.0):
+    """Mid codes whose interval of nearest targets meets low to high, widened by reach."""
+    low, high = low * (1 - reach), high * (1 + reach)
+    centres = [line.frequency(m, 8) for m in range(MID_TOP + 1)]
+    chosen = []
+    for m in range(MID_TOP + 1):
+        below = (centres[m - 1] + centres[m]) / 2 if m else 0.0
+        above = (centres[m] + centres[m + 1]) / 2 if m < MID_TOP else math.inf
+        if above >= low and below <= high:
+            chosen.append(m)
+    return chosen
+
+
+def probe_codes():
+    return ([(0, 0, 0)] + [(w, PROBE_MID, NARROW_TOP) for w in range(PROBE_WIDES)]
+            + [(WIDE_TOP, MID_TOP, NARROW_TOP)])
+
+
+def probe_floor(codes):
+    if codes == (0, 0, 0):
+        return PROBE_FLOOR[0]
+    return PROBE_FLOOR[1] if codes[0] <= 1 else PROBE_FLOOR[2]
+
+
+def period_lines(found):
+    """Period line of each wide code that has a point away from the range ends."""
+    ends = {(0, 0, 0), (WIDE_TOP, MID_TOP, NARROW_TOP)}
+    top = (PROBE_MID, NARROW_TOP)
+
+    # the relative slope of wide 0 stands in for a wide with one point only
+    low_end = PeriodLine({(0, 0): found[(0, 0, 0)], top: found[(0,) + top]})
+    relative = -low_end.slope / (low_end.offset + low_end.slope * load_index(*top))
+    lines = {}
+    for w in range(WIDE_TOP + 1):
+        points = {c[1:]: f for c, f in found.items() if c[0] == w and c not in ends}
+        if len({load_index(*k) for k in points}) >= 2:
+            lines[w] = PeriodLine(points)
+        elif (w,) + top in found:
+            lines[w] = PeriodLine.through(*top, found[(w,) + top], relative)
+    return lines
+
+
+def needed_bands(lines, reach=0.0):
+    """Target intervals, the bands that the search can land in, and a probe still missing."""
+    known = sorted(lines)
+    if known != list(range(len(known))):
+        raise SweepError(f"wide codes {known} are not probed from 0 up")
+    centres = {w: lines[w].frequency(8, 8) for w in known}
+    targets = target_intervals(centres)
+    wanted = {(w, m) for w, (low, high) in targets.items() for m in search_mids(lines[w], low, high, reach)}
+
+    # the last wide code probed serves up to 4.0 GHz only until its neighbour is known
+    missing = []
+    if known[-1] < WIDE_TOP and centres[known[-1]] <= TARGET_HIGH:
+        missing.append((known[-1] + 1, PROBE_MID, NARROW_TOP))
+    return targets, wanted, missing
+
+
+def band_decks(header, netlist, workdir, codes, lines, tag, jobs):
+    """Decks for the codes, consecutive wides shared out over the jobs."""
+    if not codes:
         return []
-    chosen = [mid for mid in range(MID_TOP + 1)
-              if crossing(estimate(probe, mid, 0), estimate(probe, mid, NARROW_TOP), PROBE_LOW, PROBE_HIGH)]
-    if not chosen:
-        return []
-    return list(range(max(0, chosen[0] - 1), min(MID_TOP, chosen[-1] + 1) + 1))
+    wides = sorted({c[0] for c in codes})
+    groups = [[c for c in codes if c[0] in part] for part in split(wides, jobs, codes)]
+    decks = []
+    for index, group in enumerate(g for g in groups if g):
+        f_low = []
+        for w, m, n in group:
+            line = lines.get(w) or lines[max(lines)]
+            f_low.append(PLAN_MARGIN * line.frequency(m, n))
+        decks.append(Deck(header, netlist, workdir, f"{tag}{index}", group, f_low))
+    return decks
 
 
-def sweep_wide(header, netlist, workdir, probe):
-    wide = probe["wide"]
-    mids = guess_mids(probe)
-    bands, cpu = [], 0.0
-    while mids:
-        codes = []
-        for mid in mids:
-            codes += [(wide, mid, 0), (wide, mid, NARROW_TOP)]
-        tag = f"bands_w{wide}_m{mids[0]}"
-        slowest = min(estimate(probe, mid, 0) for mid in mids)
-        values, used = simulate(header, netlist, workdir, tag, codes, max(1.2e9, 0.8 * slowest))
+def split(wides, parts, codes):
+    """Consecutive runs of wide codes, at most two, with the most even point counts."""
+    counts = [sum(1 for c in codes if c[0] == w) for w in wides]
+    if parts < 2 or len(wides) < 2:
+        return [wides]
+    cut = min(range(1, len(wides)), key=lambda k: max(sum(counts[:k]), sum(counts[k:])))
+    return [wides[:cut], wides[cut:]]
+
+
+def run_all(decks, budget, jobs):
+    for deck in decks:
+        budget.claim(deck.name, len(deck.codes_list), deck.stop)
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        results = list(pool.map(lambda deck: deck.run(), decks))
+    found, cpu = {}, 0.0
+    for deck, (values, used) in zip(decks, results):
+        found.update(zip(deck.codes_list, values))
         cpu += used
-        for index, mid in enumerate(mids):
-            bands.append(dict(wide=wide, mid=mid, f_low=values[2 * index], f_high=values[2 * index + 1]))
-        bands.sort(key=lambda band: band["mid"])
-        done = {band["mid"] for band in bands}
-        # a band at the edge of the guess that still reaches the range takes its neighbour too
-        extra = []
-        first, last = bands[0], bands[-1]
-        if first["mid"] > 0 and first["f_low"] > PROBE_LOW and crossing(first["f_low"], first["f_high"]):
-            extra.append(first["mid"] - 1)
-        if last["mid"] < MID_TOP and last["f_high"] < PROBE_HIGH and crossing(last["f_low"], last["f_high"]):
-            extra.append(last["mid"] + 1)
-        mids = [mid for mid in extra if mid not in done]
-    return bands, cpu
+    return found, cpu
+
+
+def missing_probes(found, probe):
+    return [(w, PROBE_MID, NARROW_TOP) for w in range(PROBE_WIDES, WIDE_TOP + 1)
+            if (w, PROBE_MID, NARROW_TOP) in found and (w, PROBE_MID, NARROW_TOP) not in probe]
 
 
 def unpack(header, netlist, workdir):
@@ -289,32 +481,64 @@ def unpack(header, netlist, workdir):
     return header, netlist, workdir or "dco_sweep"
 
 
-def sweep(header, netlist=None, workdir=None, jobs=2, wides=range(8)):
+def sweep(header, netlist=None, workdir=None, jobs=JOBS):
     """Bands (wide, mid) with f at narrow 0 and 15, mid fine code, in Hz."""
     header, netlist, workdir = unpack(header, netlist, workdir)
-    jobs = max(1, int(jobs))
-    wides = sorted(set(int(wide) for wide in wides))
-    if not wides or wides[0] < 0 or wides[-1] > 7:
-        raise SweepError(f"wide codes {wides} outside 0..7")
+    jobs = max(1, min(int(jobs), len(os.sched_getaffinity(0))))
+    budget = Budget()
+
+    # probe: both ends of the range and one point next to each wide centre
+    probe = probe_codes()
+    found, cpu = run_all([Deck(header, netlist, workdir, "probe", probe, [probe_floor(c) for c in probe])],
+                         budget, 1)
+
+    # bands of the plan, then checks against a fit of what was measured
+    for tag in ("bands", "check", "final"):
+        lines = period_lines(found)
+        targets, needed, missing = needed_bands(lines)
+        if tag == "bands":
+            _, planned, _ = needed_bands(lines, PLAN_REACH)
+            needed = needed | planned
+        codes = sorted(missing + [(w, m, n) for w, m in needed for n in (0, NARROW_TOP)
+                                  if (w, m, n) not in found])
+        if not codes:
+            break
+        more, used = run_all(band_decks(header, netlist, workdir, codes, lines, tag, jobs), budget, jobs)
+        found.update(more)
+        cpu += used
+    else:
+        lines = period_lines(found)
+        targets, needed, missing = needed_bands(lines)
+        if missing or any((w, m, n) not in found for w, m in needed for n in (0, NARROW_TOP)):
+            raise SweepError("the bands that the search can reach were still not all measured")
+
     result = Bands()
-    with ThreadPoolExecutor(jobs) as pool:
-        probes = list(pool.map(lambda wide: probe_wide(header, netlist, workdir, wide), wides))
-        result.probes = [probe for probe, _ in probes]
-        result.cpu_s = sum(cpu for _, cpu in probes)
-        swept = list(pool.map(lambda probe: sweep_wide(header, netlist, workdir, probe), result.probes))
-    for bands, cpu in swept:
-        result.extend(bands)
-        result.cpu_s += cpu
+    for w, m in sorted({(c[0], c[1]) for c in found}):
+        if (w, m, 0) in found and (w, m, NARROW_TOP) in found and (w, m) in needed:
+            result.append(dict(wide=w, mid=m, f_low=found[(w, m, 0)], f_high=found[(w, m, NARROW_TOP)]))
+    result.probes = [dict(codes=list(c), f_hz=found[c]) for c in probe + missing_probes(found, probe)]
+    result.targets = targets
+    result.cpu_s, result.points, result.decks = cpu, budget.points, budget.decks
+    for w, (low, high) in sorted(targets.items()):
+        mids = [b["mid"] for b in result if b["wide"] == w]
+        print(f"dco sweep: wide {w} serves {low / 1e9:.3f} to {high / 1e9:.3f} GHz, mid {mids[0]} to {mids[-1]}"
+              if mids else f"dco sweep: wide {w} serves {low / 1e9:.3f} to {high / 1e9:.3f} GHz, no band", flush=True)
+    print(f"dco sweep: {budget.points} points in {budget.decks} decks, {budget.cpu_plan:.0f} s CPU planned,"
+          f" {cpu:.0f} s used", flush=True)
+    record = dict(probes=result.probes, bands=list(result), targets={w: list(s) for w, s in targets.items()},
+                  points=result.points, decks=result.decks, cpu_s=result.cpu_s)
+    (Path(workdir) / "sweep.json").write_text(json.dumps(record, indent=1))
     return result
 
 
-def measure(header, netlist, workdir, codes_list, f_min=1.5e9):
+def measure(header, netlist, workdir, codes_list, f_min=1.5e9, periods=PERIODS_MEASURE,
+            settle_wide=SETTLE_WIDE_S):
     """Frequency in Hz of each (wide, mid, narrow, fine, gain, dither count)."""
     codes_list = [tuple(codes) for codes in codes_list]
     for codes in codes_list:
         if len(codes) != 6:
             raise SweepError(f"code set {codes} needs wide, mid, narrow, fine, gain, dither")
-    values, _ = simulate(header, netlist, workdir, "measure", codes_list, f_min, PERIODS_MEASURE)
+    values, _ = simulate(header, netlist, workdir, "measure", codes_list, f_min, periods, settle_wide)
     return values
 
 
@@ -333,12 +557,39 @@ def check_bands(bands):
             raise SweepError(f"band without a finite frequency: {band}")
 
 
+def check_targets(targets):
+    """Target intervals must tile 3.0 to 4.0 GHz in order of the wide code."""
+    reach = TARGET_LOW
+    for w in sorted(targets):
+        low, high = targets[w]
+        if not (math.isfinite(low) and math.isfinite(high)) or abs(low - reach) > 1.0 or high <= low:
+            raise SweepError(f"target intervals do not tile 3.0 to 4.0 GHz at wide {w}: {targets}")
+        reach = high
+    if abs(reach - TARGET_HIGH) > 1.0:
+        raise SweepError(f"target intervals end at {reach / 1e9:.4f} GHz")
+
+
 def range_figures(bands):
     check_bands(bands)
     points = [f for band in bands for f in (band["f_low"], band["f_high"])]
     for probe in getattr(bands, "probes", None) or []:
-        points += [probe["f_low"], probe["f_high"]]
-    spans = sorted((min(b["f_low"], b["f_high"]), max(b["f_low"], b["f_high"])) for b in bands)
+        points.append(probe["f_hz"])
+
+    # a band counts only for the targets that send the search to its wide code
+    targets = getattr(bands, "targets", None)
+    if targets is not None:
+        check_targets(targets)
+    spans = []
+    for b in bands:
+        low, high = min(b["f_low"], b["f_high"]), max(b["f_low"], b["f_high"])
+        if targets is not None:
+            if b["wide"] not in targets:
+                continue
+            low, high = max(low, targets[b["wide"]][0]), min(high, targets[b["wide"]][1])
+            if low > high:
+                continue
+        spans.append((low, high))
+    spans.sort()
 
     gap, reach = 0.0, TARGET_LOW
     for low, high in spans:
@@ -454,14 +705,64 @@ def selftest():
     assert found["narrow"] == 4, found
     expect_error(lambda: preset(bands, 5.0e9), "target outside every band")
 
-    # log reading
-    good = "sweep_f0 = 3.5e9\nsweep_f1 = 3.6e9\nTotal analysis time (seconds) = 12.5\n" + DONE_MARK
-    values, cpu = parse_log(good, 2)
-    assert values == [3.5e9, 3.6e9] and cpu == 12.5
+    # per-wide targets: wide 3 reaches 3.45 GHz, but the search sends 3.5 to 3.6 GHz
+    # to wide 2, whose bands stop at 3.5 GHz
+    split_bands = [band(2, 4, 3.00, 3.30), band(2, 5, 3.20, 3.50), band(3, 4, 3.45, 3.75),
+                   band(3, 5, 3.68, 4.05)]
+    for order in (split_bands, split_bands[::-1]):
+        listed = Bands(order)
+        listed.targets = {2: (3.0e9, 3.6e9), 3: (3.6e9, 4.0e9)}
+        figures = range_figures(listed)
+        assert abs(figures["range_gap_mhz"] - 100.0) < 1e-6, figures
+        assert abs(figures["band_overlap_pct"] - 70 / 3) < 1e-9, figures
+    assert range_figures(split_bands)["range_gap_mhz"] == 0.0
+    listed.targets = {2: (3.0e9, 3.5e9), 3: (3.6e9, 4.0e9)}
+    expect_error(lambda: range_figures(listed), "target intervals with a hole")
+
+    # targets: midpoints between centres, clipped to 3.0 to 4.0 GHz
+    intervals = target_intervals({0: 2.6e9, 1: 3.2e9, 2: 3.6e9, 3: 4.4e9})
+    assert sorted(intervals) == [1, 2], intervals
+    assert abs(intervals[1][1] - 3.4e9) < 1 and abs(intervals[2][0] - 3.4e9) < 1
+    assert intervals[1][0] == TARGET_LOW and intervals[2][1] == TARGET_HIGH
+    expect_error(lambda: target_intervals({0: 3.2e9, 1: 3.1e9}), "falling centres")
+
+    # search: period 300 ps at load index 0, falling 1 ps a step, centres at 10 m + 8
+    line = PeriodLine({(0, 0): 1 / 300e-12, (1, 0): 1 / 290e-12})
+    assert abs(line.frequency(2, 5) - 1 / 275e-12) < 1e3
+    low, high = 1 / 242e-12, 1 / 221e-12
+    assert search_mids(line, low, high) == [5, 6, 7], search_mids(line, low, high)
+    expect_error(lambda: PeriodLine({(1, 0): 3e9, (2, 0): 2.9e9}), "period rising with the code")
+
+    # waits: a set bit pulls its line down faster than a cleared one is charged
+    assert abs(settle_time((3, 7, 8), (3, 8, 8)) - SETTLE_BIT_CLEAR_S / 2) < 1e-15
+    assert abs(settle_time((3, 8, 8), (3, 7, 8)) - SETTLE_BIT_CLEAR_S) < 1e-15
+    assert abs(settle_time((3, 0, 0), (3, 8, 0)) - SETTLE_BIT_SET_S) < 1e-15
+    assert settle_time((3, 8, 0), (3, 8, 15)) == SETTLE_MIN_S
+    assert settle_time((2, 8, 15), (3, 8, 15)) == SETTLE_WIDE_S
+    steps, stop = schedule([(3, 7, 8), (3, 8, 8)], 2e9, 4)
+    assert steps[0] == (START_S, START_S) and abs(steps[1][0] - (START_S + 2.75e-9)) < 1e-15
+    assert abs(stop - (steps[1][1] + 2.75e-9)) < 1e-15
+    expect_error(lambda: schedule([(3, 7, 8)], [0.0], 4), "zero frequency")
+
+    # limits by count, claimed before a run
+    budget = Budget()
+    budget.claim("first", 30, 50e-9)
+    expect_error(lambda: budget.claim("second", MAX_POINTS - 29, 10e-9), "too many points")
+    expect_error(lambda: budget.claim("third", 1, CPU_BUDGET_S / CPU_PER_POINT_S * MAX_STEP_S), "CPU plan")
+
+    # log reading and windows
+    good = ("sweep_f0 = 3.5e9\nsweep_t0 = 2.2e-8\nsweep_f1 = 3.6e9\nsweep_t1 = 2.5e-8\n"
+            "Total analysis time (seconds) = 12.5\n" + DONE_MARK)
+    values, ends = parse_log(good, 2)
+    assert values == [3.5e9, 3.6e9] and ends == [2.2e-8, 2.5e-8]
     expect_error(lambda: parse_log(good.replace("sweep_f1 = 3.6e9", "sweep_f1 = $&fq1"), 2), "garbled value")
     expect_error(lambda: parse_log(good.replace(DONE_MARK, ""), 2), "log without its end mark")
     expect_error(lambda: parse_log("Error: measure ta0 failed\n" + good, 2), "ngspice error")
     expect_error(lambda: parse_log(good, 3), "missing step")
+    expect_error(lambda: parse_log(good + "\nsweep_f0 = 3.4e9", 2), "repeated value")
+    check_windows([(20e-9, 20e-9), (23e-9, 24e-9)], 27e-9, [22e-9, 26e-9])
+    expect_error(lambda: check_windows([(20e-9, 20e-9), (23e-9, 24e-9)], 27e-9, [23.5e-9, 26e-9]),
+                 "window past the next code set")
     print("dco_sweep selftest: all checks passed")
     return 0
 
@@ -479,8 +780,7 @@ def main(argv=None):
     parser.add_argument("header")
     parser.add_argument("netlist")
     parser.add_argument("-w", "--workdir", default="dco_sweep")
-    parser.add_argument("-j", "--jobs", type=int, default=2)
-    parser.add_argument("--wides", default="0,1,2,3,4,5,6,7", help="wide codes to sweep")
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS)
     parser.add_argument("--measure", nargs="+", metavar="W,M,N,F,G,D")
     args = parser.parse_args(argv)
     try:
@@ -489,9 +789,10 @@ def main(argv=None):
             values = measure(args.header, args.netlist, args.workdir, codes)
             print(json.dumps([dict(codes=c, f_hz=v) for c, v in zip(codes, values)], indent=1))
             return 0
-        wides = [int(text) for text in args.wides.split(",")]
-        bands = sweep(args.header, args.netlist, args.workdir, args.jobs, wides)
+        bands = sweep(args.header, args.netlist, args.workdir, args.jobs)
         print(json.dumps(dict(probes=bands.probes, bands=list(bands), cpu_s=bands.cpu_s,
+                              points=bands.points, decks=bands.decks,
+                              targets={w: list(span) for w, span in bands.targets.items()},
                               figures=range_figures(bands)), indent=1))
     except (SweepError, ValueError) as problem:
         print(f"dco_sweep: {problem}", file=sys.stderr)

@@ -66,3 +66,23 @@ A first check of the mid fine code at G = 8 and G = 31 differed by 2.5 MHz with 
 a disabled gain column holds its first dithered cell on (schematic, dco bench at tt). With the count at 1,
 which is the zero of the MASH output, the port levels at the two settings are the same and the frequencies
 agree within 0.7 MHz.
+
+9. Band readings taken before the bias settled
+----------------------------------------------
+
+The signoff run of 2026-12-20 gave a least band overlap of 12.6 % at ss, against 32.7 % at tt (schematic, blocks
+bench). The tuning sweep measured from 9 ns after power-up, but at ss the header bias still reads 3.5 MHz low at
+16 ns and 1.3 MHz low at 18 ns (wide 4, mid 8). A wide step also kicks vbp by 20 to 40 mV through the segment
+gates, and at ss the frequency is then 20 MHz low after 6 ns and within 1 MHz after 11 ns. The sweep now starts
+at 20 ns and waits 11 ns after a wide step, and every adjacent pair of bands at ss overlaps by 31 to 35 %
+(schematic, blocks bench, signoff sim at ss).
+
+10. Settling of the mid bank's lines
+------------------------------------
+
+The mid MSB line carries about 1,280 fins of capacitor load behind one kit INVx1, and the sweep read a band 1.2 ns
+after a mid change. At tt, wide 3, a step from mid 7 to 8 reads within 0.5 MHz after 1.5 ns, but 8 to 7 reads
+within 1 MHz only after 3.6 ns (4.0 ns at ss), because a cleared bit charges its line through the weaker PMOS
+(schematic, scratch DCO runs of the sweep script). The sweep steps its codes upward, so the MSB line is only set
+during a sweep, and waits 1.6 ns for a set bit and 4.5 ns for a cleared one, scaled by each line's load. The mid
+drivers themselves are not yet sized to their loads.
