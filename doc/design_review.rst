@@ -70,7 +70,10 @@ that covers it.
      - breaks CI
      - The project's own samplers, the second retiming stage in the logic, stepped sweeps, and the split loop run
        where a corner would take over 30 minutes.
-     - Each bench prints its CPU time and the loop run its FinFET count. The CI script prints its wall time.
+     - Each bench prints its CPU time and the loop runs their FinFET counts and their cost estimate beside the
+       measured cost. The whole transistor loop took about 58 CPU minutes at tt, so the split runs serve in its
+       place at every corner (``loop`` bench). The tuning sweep covers only the bands that the band search can
+       land in (``blocks`` bench). The CI script prints its wall time.
 
 2. Second review of the plan
 ============================

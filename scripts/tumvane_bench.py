@@ -13,6 +13,7 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,18 +30,48 @@ REF_EDGE        = 50e-12
 MAX_STEP        = 2e-12           # 5 ps collapses the step with the transistor ring and TSPC counters
 DAC_EDGE        = 20e-12
 BRIDGE_DELAY    = 1e-12
-RESTART_OFFSET  = 10              # eighths of a UI, start error 1.25 UI
-CLOSE_CYCLE     = 0               # loop close set from reset
-RESTART_WAIT    = 8               # the loop closes at this cycle
-SETTLE_CYCLES   = 14
 MEASURE_CYCLES  = 10
 POWER_ON_EDGES  = 3               # wrapper reset and its synchroniser
 CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin)
 FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
 SPINE_LOAD      = 30e-15
-COST_PER_FINFET = 25e-6           # CPU seconds per FinFET per time point, planning figure
-COST_MEASURED   = 42.5e-6         # the same, measured on the whole transistor loop at tt
-CPU_LIMIT       = 1800.0
+# CPU seconds per FinFET per nominal point (stop time over maximum step). The settling run at tt
+# took 58.5 us, because the fitted divider's edges add a third more points than the nominal count.
+COST_MEASURED   = 60e-6
+CPU_LIMIT       = 1800.0          # one run, 30 CPU-min
+
+
+class Run:
+    """One closed-loop run: its blocks, logic presets and length in reference cycles."""
+
+    def __init__(self, name, behavioural, restart_offset, restart_wait, settle_cycles, max_step,
+                 method="trap"):
+        self.name = name
+        self.behavioural = set(behavioural)
+        self.restart_offset = restart_offset      # eighths of a UI
+        self.restart_wait = restart_wait          # the loop closes at this cycle
+        self.settle_cycles = settle_cycles        # closed cycles before the measured ten
+        self.max_step = max_step
+        self.method = method
+
+
+# Both split runs preset the logic past its restart wait, so the loop closes at cycle 3
+# (21 ns, after the header bias has settled at ss). They integrate with gear, which carried
+# them through reference edges where trap collapsed the time step.
+
+# settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error
+SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=10, restart_wait=3,
+                 settle_cycles=14, max_step=MAX_STEP, method="gear")
+
+# ten cycles on transistors, started in lock, with a step of 8 TDC steps at the close
+STEP_RUN = Run("step", set(), restart_offset=8, restart_wait=3, settle_cycles=0, max_step=MAX_STEP,
+               method="gear")
+
+# one run with every block behavioural, for trials of the logic
+BEHAVIOURAL_RUN = Run("behavioural", set(), restart_offset=10, restart_wait=8,
+                      settle_cycles=14, max_step=MAX_STEP)
+
+COUNT_SLIP_EIGHTHS = 4            # a cycle's error moving half a UI or more is a count error
 
 BLOCKS = ["ref_rx", "header_bias", "dco", "divider", "tdc", "outbuf"]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -124,8 +155,8 @@ class Corner:
 DONE_MARK = "tumvane_run_complete"
 
 
-def control_head():
-    return [".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu", "option method=trap"]
+def control_head(method="trap"):
+    return [".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu", f"option method={method}"]
 
 
 def control_tail():
@@ -290,18 +321,20 @@ def transistor_preset(corner, target):
     work = corner.run_dir / "preset"
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    def frequencies(codes):
+    def frequencies(codes, f_min=2.2e9, **coarse):
         try:
-            found = sweep.measure(corner.header, corner.netlist, work, codes, f_min=2.5e9)
+            found = sweep.measure(corner.header, corner.netlist, work, codes, f_min=f_min, **coarse)
         except sweep.SweepError as failure:
             raise BenchError(f"DCO measurement: {failure}")
         if len(found) != len(codes):
             raise BenchError("the DCO measurement returned the wrong number of frequencies")
         return found
 
-    # wide code nearest the target at the centre of its mid and narrow range
+    # Wide code nearest the target at the centre of its mid and narrow range. The probe only
+    # picks a wide code, so it counts three periods and waits 3 ns after each wide step, far
+    # less than the 11 ns that a band reading needs at ss.
     centre = [(wide, 8, 8, 32, GAIN_START, 1) for wide in range(8)]
-    wide_f = frequencies(centre)
+    wide_f = frequencies(centre, f_min=[1.6e9, 2.0e9] + [2.4e9] * 6, periods=3, settle_wide=3e-9)
     wide = min(range(8), key=lambda w: abs(wide_f[w] - target))
 
     # mid code, period taken as linear in the code between measured points
@@ -344,14 +377,25 @@ def transistor_preset(corner, target):
     say(f"preset runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f} s CPU")
     return dict(wide=wide, mid=mid, narrow=chosen["narrow"], fine=fine, fraction=fraction, gain=gain,
                 frequency=check_f + (fine + fraction / 32 - check_fine) * k_dco, k_dco=k_dco,
-                source="transistor DCO runs")
+                fit_hz=check_f, fit_fine=check_fine, fit_dither=1, source="transistor DCO runs")
+
+
+def fitted_dco(preset):
+    """dco_behav parameters that give the transistor DCO's frequency and gain at the preset codes."""
+    shape = BEHAVIOURAL_DCO
+    gain = preset["gain"]
+    k_unit = preset["k_dco"] / gain / 1e9
+    loads = gain * (preset["fit_fine"] + preset["fit_dither"]) + 33 * (31 - gain)
+    band = preset["fit_hz"] / 1e9 - k_unit * (loads - 1023) - shape["narrow_step"] * (preset["narrow"] - 8)
+    scale = shape["wide_ratio"] ** preset["wide"] * (1 + shape["mid_step"] * (preset["mid"] - 8))
+    return dict(f_wide0=band / scale, k_unit=k_unit)
 
 
 # ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
 
-def build_logic(run_dir, preset):
+def build_logic(folder, preset, run):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
     lines = [
@@ -362,18 +406,18 @@ def build_logic(run_dir, preset):
         f"`define PRESET_FINE           {preset['fine']}",
         f"`define PRESET_FRAC           {preset['fraction']}",
         f"`define PRESET_GAIN           {preset['gain']}",
-        f"`define PRESET_RESTART_OFFSET {RESTART_OFFSET}",
-        f"`define PRESET_CLOSE_CYCLE    {CLOSE_CYCLE}",
-        f"`define PRESET_RESTART_WAIT   {RESTART_WAIT}",
+        f"`define PRESET_RESTART_OFFSET {run.restart_offset}",
+        f"`define PRESET_CLOSE_CYCLE    0",
+        f"`define PRESET_RESTART_WAIT   {run.restart_wait}",
         f"`define PRESET_LOG            \"loop_log.txt\"",
     ]
-    (run_dir / "preset.vh").write_text("\n".join(lines) + "\n")
+    (folder / "preset.vh").write_text("\n".join(lines) + "\n")
     sources = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     wrapper = ROOT / "benches" / "cosim" / "tumvane_cosim.sv"
     if not sources or not wrapper.is_file():
         raise BenchError("the logic sources or the co-simulation wrapper are missing")
-    status = subprocess.run(["iverilog", "-g2012", "-I", str(run_dir), "-s", "tumvane_cosim",
-                             "-o", str(run_dir / "tumvane.vvp"), *sources, str(wrapper)],
+    status = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "tumvane_cosim",
+                             "-o", str(folder / "tumvane.vvp"), *sources, str(wrapper)],
                             capture_output=True, text=True, stdin=subprocess.DEVNULL)
     if status.returncode != 0:
         raise BenchError("iverilog failed:\n" + status.stdout + status.stderr)
@@ -387,29 +431,37 @@ def block_name(block, behavioural):
     return f"{block}_behav" if block in behavioural else block
 
 
-def loop_deck(corner, behavioural, stop_time, window):
+def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=None):
+    behavioural = run.behavioural
     start, stop = window
-    lines = [f"Tumvane closed loop, N = {N_LOOP}, corner {corner.name}", f".include {corner.header}"]
+    lines = [f"Tumvane closed loop, N = {N_LOOP}, corner {corner.name}, {run.name} run",
+             f".include {header or corner.header}"]
     if set(BLOCKS) - behavioural:
         lines.append(f".include {corner.netlist}")
     for block in sorted(behavioural):
         lines.append(f".include {ROOT / 'benches' / 'behavioural' / (block + '_behav.sp')}")
+    dco_fit = ""
+    if dco_params and "dco" in behavioural:
+        dco_fit = " " + " ".join(f"{key}={value:.8g}" for key, value in dco_params.items())
 
     lines += ["", "* supplies, one per block"]
     for block in BLOCKS:
         lines.append(f"Vdd_{block:<12} vdd_{block:<12} 0 {{vdd}}")
     lines.append("Vtie_high        tie_high         0 {vdd}")
 
+    # A pulse source's corners are breakpoints, and the OSDI devices collapsed the time step
+    # at them, so the reference is a smooth square wave with 50 ps edges (10 to 90 %).
+    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * F_REF * REF_EDGE)
     lines += ["", "* reference through 100 ohm, 50 ps edges",
-              f"Vref     ref_src  0  pulse(0 {{vdd}} {REF_DELAY:g} {REF_EDGE:g} {REF_EDGE:g} "
-              f"{T_REF / 2 - REF_EDGE:g} {T_REF:g})",
+              f"Bref     ref_src  0  V = {{vdd}}*0.5*(1 + tanh({sharpness:.4g}*sin(2*pi*{F_REF:g}"
+              f"*(time - {REF_DELAY + REF_EDGE / 2:g}))))",
               "Rref     ref_src  ref_in  {100*rscale}"]
 
     lines += ["", "* analog blocks",
               f"Xref_rx  ref_in ckref vdd_ref_rx 0 {block_name('ref_rx', behavioural)}",
               f"Xheader  dco_en vbp vdd_header_bias 0 {block_name('header_bias', behavioural)}",
               "Xdco     dco_en vbp " + " ".join(DCO_CODE_NODES) + " " + " ".join(bus("p", 8))
-              + f" vdd_dco 0 {block_name('dco', behavioural)}",
+              + f" vdd_dco 0 {block_name('dco', behavioural)}{dco_fit}",
               "Xdivider p0 p4 " + " ".join(bus("md", 5)) + " div_rst " + " ".join(bus("cnt", 5))
               + " " + " ".join(bus("cnth", 5)) + f" ckdiv vdd_divider 0 {block_name('divider', behavioural)}",
               "Xtdc     ckref " + " ".join(bus("p", 8)) + " " + " ".join(bus("cnt", 5)) + " "
@@ -428,7 +480,7 @@ def loop_deck(corner, behavioural, stop_time, window):
               f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
               f".model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
               f"t_rise={DAC_EDGE:g} t_fall={DAC_EDGE:g}",
-              f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{corner.run_dir / 'tumvane.vvp'}\"] "
+              f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{folder / 'tumvane.vvp'}\"] "
               f"delay={BRIDGE_DELAY:g}"]
     logic_in = ["tie_high" if n == "reset_n" else n for n in LOGIC_INPUTS]
     lines.append("Ato_logic   [" + " ".join(logic_in) + "]")
@@ -438,9 +490,9 @@ def loop_deck(corner, behavioural, stop_time, window):
     lines.append("Afrom_logic [" + " ".join("l_" + n for n in LOGIC_OUTPUTS) + "]")
     lines.append("+           [" + " ".join(LOGIC_OUTPUTS) + "] from_logic")
 
-    lines += ["", "* run"] + control_head()
+    lines += ["", "* run"] + control_head(run.method)
     lines.append("save " + " ".join(f"i(Vdd_{b})" for b in BLOCKS) + " v(ckref) v(p0) v(clk_out)")
-    lines.append(f"tran 1p {stop_time:.4g} 0 {MAX_STEP:g} uic")
+    lines.append(f"tran 1p {stop_time:.4g} 0 {run.max_step:g} uic")
     for block in BLOCKS:
         lines.append(f"meas tran i_{block} avg i(Vdd_{block}) from={start:.6g} to={stop:.6g}")
     lines.append(f"meas tran out_rise1 when v(clk_out)={corner.vdd / 2:g} rise=1 from={start:.6g}")
@@ -471,19 +523,43 @@ def read_log(path):
     return rows
 
 
-def error_figures(rows):
-    """First closed cycle, start error and peak error of the last cycles, in UI."""
+def closed_rows(rows, least):
+    """Index of the first closed cycle; the loop must stay closed for at least `least` cycles."""
     closed = [i for i, r in enumerate(rows) if r["closed"]]
     if not closed:
         raise BenchError("the loop never closed")
     first = closed[0]
     if any(not r["closed"] for r in rows[first:]):
         raise BenchError("the loop opened again after it closed")
-    if len(rows) - first < MEASURE_CYCLES + SETTLE_CYCLES // 2:
-        raise BenchError(f"only {len(rows) - first} closed cycles, too few to settle and measure lock")
+    if len(rows) - first < least:
+        raise BenchError(f"only {len(rows) - first} closed cycles, {least} needed")
+    return first
+
+
+def error_figures(rows, settle_cycles=SETTLE_RUN.settle_cycles // 2):
+    """First closed cycle, start error and peak error of the last cycles, in UI."""
+    first = closed_rows(rows, MEASURE_CYCLES + settle_cycles)
     start_error = abs(rows[first]["error"]) / 8
     lock_error = max(abs(r["error"]) for r in rows[-MEASURE_CYCLES:]) / 8
     return first, start_error, lock_error
+
+
+def step_figures(rows):
+    """Count slips and the error taken back after the step, from the closed cycles.
+
+    Between two reference edges the reference phase advances by exactly 8N eighths, so a
+    count that is wrong by one ring cycle moves the error by 8 eighths, far more than the
+    loop corrects in one cycle.
+    """
+    first = closed_rows(rows, MEASURE_CYCLES)
+    errors = [r["error"] for r in rows[first:]]
+    slips = sum(1 for a, b in zip(errors, errors[1:]) if abs(b - a) >= COUNT_SLIP_EIGHTHS)
+    step = errors[0]
+    if step == 0:
+        raise BenchError("the step run started with no phase error")
+    taken_back = (step - errors[-1]) / 8 * (1 if step > 0 else -1)
+    return dict(count_slips=slips, step_ui=abs(step) / 8, step_end_ui=abs(errors[-1]) / 8,
+                step_correction_ui=taken_back)
 
 
 def latency_cycles(rows, first):
@@ -499,111 +575,214 @@ def latency_cycles(rows, first):
     return None
 
 
-def bench_loop(corner, behavioural, codes=None):
-    target = N_LOOP * F_REF
-    say(f"corner: {corner.name}, run folder {corner.run_dir}")
-    say("blocks as behavioural models: " + (", ".join(sorted(behavioural)) or "none"))
+# ----------------------------------------------------------------------------
+# Loop runs
+# ----------------------------------------------------------------------------
 
-    # preset codes
-    if codes:
-        keys = ("wide", "mid", "narrow", "fine", "fraction", "gain")
-        preset = dict(zip(keys, codes), source="given on the command line")
-    elif "dco" in behavioural:
-        preset = behavioural_preset(target)
-    else:
-        preset = transistor_preset(corner, target)
-    say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
-        "({source})".format(**preset))
+# At FF and -40 C the loop decks collapse their time step in a TDC sampler, where the
+# BSIM-CMG gate-tunnelling model returns non-finite values in a fast edge. The loop runs
+# alone use a generated copy of that card with igcmod=0; every other bench keeps the kit's.
+GATE_CURRENT_OFF = ("7nm_FF.pm",)
 
-    # logic
-    build_logic(corner.run_dir, preset)
 
-    # run length by count of reference cycles
-    last_cycle = RESTART_WAIT + SETTLE_CYCLES + MEASURE_CYCLES
+def loop_header(corner):
+    """The corner's header, or a copy whose model card has the gate current switched off."""
+    text = corner.header.read_text()
+    found = re.findall(r"^\s*\.include\s+(\S+)", text, re.M | re.I)
+    cards = [Path(path) for path in found if Path(path).name in GATE_CURRENT_OFF]
+    if not cards:
+        return corner.header, None
+    card = cards[0]
+    if not card.is_file():
+        raise BenchError(f"missing model card {card}")
+    original = card.read_text()
+    changed, count = re.subn(r"(\bigcmod\s*=\s*)1\b", r"\g<1>0", original)
+    if count == 0:
+        raise BenchError(f"{card.name} has no igcmod = 1 to switch off")
+    copy = corner.run_dir / f"{card.stem}_igcmod0{card.suffix}"
+    copy.write_text(f"* Generated by tumvane_bench.py from {card}: igcmod = 0 in {count} models, "
+                    f"for the loop runs alone.\n" + changed)
+    header = corner.run_dir / "header_loop.spice"
+    header.write_text(text.replace(str(card), str(copy)))
+    return header, f"{card.name} with igcmod = 0 in {count} models (generated copy)"
+
+def edge_time(k):
+    """Time of reference edge k, counted from 1."""
+    return REF_DELAY + REF_EDGE / 2 + (k - 1) * T_REF
+
+
+def loop_run(corner, run, preset, dco_params=None, header=None):
+    """Build, cost and run one closed-loop deck in its own folder; return its log rows and text."""
+    folder = corner.run_dir / run.name
+    folder.mkdir(parents=True, exist_ok=True)
+    build_logic(folder, preset, run)
+
+    last_cycle = run.restart_wait + run.settle_cycles + MEASURE_CYCLES
     edges = POWER_ON_EDGES + last_cycle + 1
-    edge_time = lambda k: REF_DELAY + REF_EDGE / 2 + (k - 1) * T_REF
     stop_time = edge_time(edges) + T_REF / 4
     window = (edge_time(edges - MEASURE_CYCLES), edge_time(edges))
 
-    # cost before the run
-    transistor_blocks = [b for b in BLOCKS if b not in behavioural]
+    # cost before the run, from the measured figure
+    transistor_blocks = [b for b in BLOCKS if b not in run.behavioural]
     finfets = 0
     if transistor_blocks:
         bodies = subckt_bodies([corner.netlist])
         finfets = sum(finfet_count(bodies, b) for b in transistor_blocks)
-    points = stop_time / MAX_STEP
-    estimate = finfets * COST_PER_FINFET * points
-    say(f"run length: {last_cycle + 1} logged cycles, {stop_time * 1e9:.0f} ns, "
-        f"{points:.0f} points at {MAX_STEP * 1e12:.0f} ps")
-    say(f"cost estimate: {finfets} FinFETs x 25 us x {points:.0f} points, {estimate / 60:.1f} CPU-min "
-        f"({finfets * COST_MEASURED * points / 60:.1f} CPU-min at the {COST_MEASURED * 1e6:.1f} us measured at tt)")
+    points = stop_time / run.max_step
+    estimate = finfets * COST_MEASURED * points
+    say(f"{run.name} run: {last_cycle + 1} logged cycles, {stop_time * 1e9:.0f} ns, {points:.0f} points at "
+        f"{run.max_step * 1e12:.0f} ps, {finfets} FinFETs, estimate {estimate / 60:.1f} CPU-min at "
+        f"{COST_MEASURED * 1e6:.0f} us per FinFET per nominal point")
     if estimate > CPU_LIMIT:
-        raise BenchError(f"the transistor loop would take {estimate / 60:.0f} CPU-min, over 30 min")
+        raise BenchError(f"the {run.name} run would take {estimate / 60:.0f} CPU-min, over "
+                         f"{CPU_LIMIT / 60:.0f}")
 
-    deck = corner.run_dir / "loop.cir"
-    deck.write_text(loop_deck(corner, behavioural, stop_time, window))
-    log_file = corner.run_dir / "loop_log.txt"
+    deck = folder / "loop.cir"
+    deck.write_text(loop_deck(corner, run, folder, stop_time, window, dco_params, header))
+    log_file = folder / "loop_log.txt"
     if log_file.exists():
         log_file.unlink()
-    text = run_ngspice(deck, corner.run_dir / "loop.log")
+    text = run_ngspice(deck, folder / "loop.log")
     cpu = analysis_time(text)
 
-    # phase error trajectory
     rows = read_log(log_file)
     if not rows:
-        raise BenchError("the log holds no cycle")
+        raise BenchError(f"the {run.name} run logged no cycle")
     first_edge = round((rows[0]["time_ps"] * 1e-12 - edge_time(1)) / T_REF) + 1
     expected = list(range(edges - first_edge + 1))
     cycles = [r["cycle"] for r in rows]
     if cycles != expected:
-        raise BenchError(f"the log holds cycles {cycles[0]}..{cycles[-1]} ({len(rows)} rows), "
+        raise BenchError(f"the {run.name} log holds cycles {cycles[0]}..{cycles[-1]} ({len(rows)} rows), "
                          f"expected 0..{expected[-1]}")
     for k, r in enumerate(rows):
         if abs(r["time_ps"] * 1e-12 - edge_time(first_edge + k)) > T_REF / 4:
             raise BenchError(f"cycle {r['cycle']} is logged at {r['time_ps']} ps, off the reference edges")
-    first, start_error, lock_error = error_figures(rows)
 
+    points_run = re.findall(r"Transient timepoints\s*=\s*(\d+)", text)
+    per_device = cpu / (finfets * points) * 1e6 if finfets else 0.0
+    say(f"{run.name} run: estimate {estimate:.0f} s, measured {cpu:.0f} s, {per_device:.1f} us per FinFET per "
+        f"nominal point" + (f", {points_run[-1]} time points" if points_run else ""))
+    return dict(rows=rows, text=text, cpu=cpu, finfets=finfets)
+
+
+def print_rows(title, rows):
     say("")
-    say("phase error per reference cycle (eighths of a UI; fine code with fraction in 1/32):")
+    say(f"{title} (phase error in eighths of a UI; fine code with fraction in 1/32):")
     say(f"{'cycle':>6} {'time_ns':>8} {'count':>6} {'phi':>4} {'error':>6} {'fine':>8} {'dither':>7} {'closed':>7}")
     for r in rows:
         say(f"{r['cycle']:>6} {r['time_ps'] / 1000:>8.2f} {r['count']:>6} {r['phi']:>4} {r['error']:>6} "
             f"{r['fine'] + r['fraction'] / 32:>8.3f} {r['dither']:>7} {r['closed']:>7}")
     say("")
 
-    lag = latency_cycles(rows, first)
 
-    # power over the last ten reference cycles
-    powers = {}
-    for block in BLOCKS:
-        powers[block] = -measured(text, f"i_{block}") * corner.vdd * 1e3 + 0.0
-    total = sum(powers.values())
-    out_period = measured(text, "out_span") / (N_LOOP * MEASURE_CYCLES)
-
-    figure("start_error_ui", start_error)
-    figure("lock_error_ui", lock_error)
-    figure("power_mw", total)
+def print_power(corner, result):
+    powers = {block: -measured(result["text"], f"i_{block}") * corner.vdd * 1e3 + 0.0 for block in BLOCKS}
+    figure("power_mw", sum(powers.values()))
     for block in BLOCKS:
         figure(f"power_{block}_mw", powers[block])
-    figure("loop_cpu_s", cpu)
-    figure("loop_finfets", finfets)
+    out_period = measured(result["text"], "out_span") / (N_LOOP * MEASURE_CYCLES)
     say(f"clk_out over the last ten reference cycles: {1e-9 / out_period:.4f} GHz "
-        f"(target {target / 1e9:.3f} GHz)")
-    if lag is None:
-        say("latency seen: not resolved, the error never moved after the close")
+        f"(target {N_LOOP * F_REF / 1e9:.3f} GHz)")
+
+
+def compare_card(corner, header, preset):
+    """Frequency at the preset codes on the generated card, against the kit card's preset run."""
+    sweep = dco_sweep_module()
+    codes = (preset["wide"], preset["mid"], preset["narrow"], preset["fit_fine"], preset["gain"],
+             preset["fit_dither"])
+    try:
+        found = sweep.measure(header, corner.netlist, corner.run_dir / "card_check", [codes], f_min=2.5e9)
+    except sweep.SweepError as failure:
+        raise BenchError(f"DCO run on the generated card: {failure}")
+    shift = (found[0] - preset["fit_hz"]) / 1e6
+    say(f"generated card: {found[0] / 1e9:.4f} GHz at the preset codes against {preset['fit_hz'] / 1e9:.4f} GHz "
+        f"on the kit card")
+    figure("card_shift_mhz", shift)
+
+
+def preset_codes(corner, codes):
+    if codes:
+        keys = ("wide", "mid", "narrow", "fine", "fraction", "gain")
+        return dict(zip(keys, codes), source="given on the command line")
+    return transistor_preset(corner, N_LOOP * F_REF)
+
+
+def bench_loop(corner, codes=None):
+    """Split runs: the settling run on the fitted oscillator and divider, and ten transistor cycles."""
+    say(f"corner: {corner.name}, run folder {corner.run_dir}")
+    preset = preset_codes(corner, codes)
+    say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
+        "({source})".format(**preset))
+    dco_params = fitted_dco(preset) if "fit_hz" in preset else None
+    if dco_params:
+        say(f"settling run oscillator: f_wide0 {dco_params['f_wide0']:.6f} GHz, k_unit "
+            f"{dco_params['k_unit'] * 1e6:.3f} kHz per unit load, fitted at the preset codes")
     else:
-        say(f"latency seen: {lag} reference cycle(s) from a sample to its code, plus the driver delay "
-            f"(the code set at cycle {rows[first]['cycle']} first moves the error logged at cycle "
-            f"{rows[first]['cycle'] + lag + 1})")
-    say("power: analog blocks only; the logic supply is not simulated"
-        + ("; behavioural blocks draw no supply current" if behavioural else ""))
-    points_run = re.findall(r"Transient timepoints\s*=\s*(\d+)", text)
-    iterations = re.findall(r"Transient iterations\s*=\s*(\d+)", text)
-    say(f"cost: estimate {estimate:.0f} s, measured {cpu:.0f} s")
-    if points_run and iterations:
-        per_device = cpu / (finfets * int(points_run[-1])) * 1e6 if finfets else 0.0
-        say(f"cost detail: {points_run[-1]} time points, {iterations[-1]} Newton iterations, "
-            f"{per_device:.1f} us per FinFET per time point")
+        say("settling run oscillator: behavioural defaults, no transistor fit (trial codes)")
+
+    header, card = loop_header(corner)
+    if card:
+        say(f"model card of both loop runs: {card}")
+        if "fit_hz" in preset:
+            compare_card(corner, header, preset)
+
+    runs = [(SETTLE_RUN, dco_params), (STEP_RUN, None)]
+    with ThreadPoolExecutor(max(1, min(len(runs), len(os.sched_getaffinity(0))))) as pool:
+        futures = [pool.submit(loop_run, corner, run, preset, params, header) for run, params in runs]
+    results, failures = {}, []
+    for (run, _), future in zip(runs, futures):
+        try:
+            results[run.name] = future.result()
+        except BenchError as failure:
+            failures.append(f"{run.name} run: {failure}")
+
+    settle = results.get("settle")
+    if settle:
+        print_rows("settling run, fitted oscillator and divider", settle["rows"])
+        first, start_error, lock_error = error_figures(settle["rows"])
+        figure("start_error_ui", start_error)
+        figure("lock_error_ui", lock_error)
+        figure("settle_cpu_s", settle["cpu"])
+
+    step = results.get("step")
+    if step:
+        print_rows("step run, every block on transistors", step["rows"])
+        found = step_figures(step["rows"])
+        figure("count_slips", found["count_slips"])
+        figure("step_ui", found["step_ui"])
+        figure("step_end_ui", found["step_end_ui"])
+        figure("step_correction_ui", found["step_correction_ui"])
+        print_power(corner, step)
+        figure("step_cpu_s", step["cpu"])
+        figure("loop_finfets", step["finfets"])
+        say("power: analog blocks only, over the step run's ten cycles; the logic supply is not simulated")
+
+    if failures:
+        raise BenchError("; ".join(failures))
+    figure("loop_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+def bench_behavioural(corner, chosen, codes=None):
+    """One run with the chosen blocks behavioural, for trials of the logic and the wiring."""
+    say(f"corner: {corner.name}, run folder {corner.run_dir}")
+    say("blocks as behavioural models: " + ", ".join(sorted(chosen)))
+    if codes:
+        preset = preset_codes(corner, codes)
+    elif "dco" in chosen:
+        preset = behavioural_preset(N_LOOP * F_REF)
+    else:
+        preset = transistor_preset(corner, N_LOOP * F_REF)
+    say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
+        "({source})".format(**preset))
+    run = Run(BEHAVIOURAL_RUN.name, chosen, BEHAVIOURAL_RUN.restart_offset, BEHAVIOURAL_RUN.restart_wait,
+              BEHAVIOURAL_RUN.settle_cycles, BEHAVIOURAL_RUN.max_step)
+    result = loop_run(corner, run, preset)
+    print_rows("behavioural run", result["rows"])
+    first, start_error, lock_error = error_figures(result["rows"])
+    lag = latency_cycles(result["rows"], first)
+    figure("start_error_ui", start_error)
+    figure("lock_error_ui", lock_error)
+    say("latency seen: " + ("not resolved" if lag is None else f"{lag} reference cycle(s)"))
 
 
 # ----------------------------------------------------------------------------
@@ -639,9 +818,9 @@ def main():
             corner = Corner() if "SIGNOFF_DIR" in os.environ else Corner(args.corner)
             if chosen != set(BLOCKS) and corner.netlist is None:
                 raise BenchError("a mixed run needs SIGNOFF_NETLIST for its transistor blocks")
-            bench_loop(corner, chosen, codes)
+            bench_behavioural(corner, chosen, codes)
         else:
-            bench_loop(Corner(), set(), codes)
+            bench_loop(Corner(), codes)
     except BenchError as failure:
         print(f"tumvane_bench failed: {failure}", file=sys.stderr)
         say(f"FAILED: {failure}")

@@ -6,13 +6,10 @@
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
 + p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
++ params: f_wide0=2.6 wide_ratio=1.15 mid_step=0.03 narrow_step=0.010 k_unit=0.125e-3
 
-* tuning targets at the typical corner
-.param f_wide0     = 2.6
-.param wide_ratio  = 1.15
-.param mid_step    = 0.03
-.param narrow_step = 0.010
-.param k_unit      = 0.125e-3
+* The defaults are the typical targets. A split loop run passes f_wide0 and
+* k_unit fitted to the transistor DCO at its preset codes.
 .param load_mid    = 1023
 .param sharpness   = 6
 

@@ -38,12 +38,15 @@ The planning figure of 25 us per FinFET per time point came out low for the loop
 loop (840 FinFETs, 142 ns at a 2 ps maximum step) took 2,561 s of analysis for 71,661 time points and 3.8
 Newton iterations per point, 42.5 us per FinFET per point, and its three preset runs of the DCO took 577 s more
 (schematic, loop bench, tt). The kit inverters bring their extracted parasitics, the XSPICE bridges break the
-step at every logic edge, and the 2 ps step of failure 3 doubles the points. The run is already cut to 33
-reference cycles, with the loop closed at cycle 8 from reset, so the whole transistor loop takes about 52 CPU
-minutes at tt, over the 30 minutes a corner that the specification allows. It is kept whole in CI for now, where
-the signoff run of 2026-12-20 measured 2,970 s of analysis after about 500 s of preset runs at tt. The
-specification's split runs (behavioural settling run and ten reference cycles on transistors started in lock)
-are the next step.
+step at every logic edge, and the 2 ps step of failure 3 doubles the points. In the signoff run of 2026-12-20 it
+took 2,970 s of analysis after about 500 s of preset runs at tt, over the 30 minutes a corner that the
+specification allows, and the CI run took 3,826 s of wall time.
+
+The specification's split runs now serve in its place at every corner. The settling run takes the oscillator
+and the divider as behavioural models fitted to the preset runs of the transistor DCO at the corner (frequency
+at the preset codes and K_DCO), with the reference receiver, header bias, TDC and output buffer on transistors
+(257 FinFETs). The step run has every block on transistors for ten reference cycles after a close in lock. Both
+start with the logic preset past its restart wait. Table 7 of the datasheet gives their costs.
 
 5. Static phase error at the end of the transistor run
 ------------------------------------------------------
@@ -68,7 +71,13 @@ closed cycles within the split runs or start nearer 1 UI.
 In the signoff run of 2026-12-20 the ff loop stopped at 7.2 ns with a timestep of 2.5e-24 s after a
 singular-matrix warning on an internal node of a TDC sampler, although the step was held at 2 ps (schematic,
 loop bench, ff). A copy of the same deck with ``.option klu xmu=0.4``, which the divider benches use, stopped
-earlier, at 1.6 ns. No fix has been found, so the ff lock rows are pending.
+earlier, at 1.6 ns. The split runs stopped the same way on the kit's fast card: the settling run at 2.77 ns
+(5 ps step) and the step run at 7.18 ns on the same sampler node (schematic, loop bench, ff, 2026-12-20). On a
+generated copy of the card with ``igcmod=0``, which drops the gate-tunnelling current, the settling run
+completed at a 2 ps step with lock_error_ui of 0.125 UI (schematic, scratch run at ff). The loop bench now
+writes that copy in its run folder at ff and uses it for the two loop runs alone. It also measures the DCO at
+the preset codes on the copy and prints the shift from the kit card's preset run as ``card_shift_mhz``.
+Every other bench, and the preset runs, keep the kit's card.
 
 7. Latency read from the run
 ----------------------------
@@ -77,3 +86,23 @@ The loop bench infers the latency from the first cycle at which the error moves 
 run of 2026-12-20 the free drift of the ring moved the error one cycle early, so the bench printed 0 cycles at
 tt. The logic testbench ``latency`` measures exactly one reference cycle, and the inference in the bench is not
 to be read as a measurement until it steps the phase in a cycle of its own.
+
+8. Timestep collapse at reference edges
+---------------------------------------
+
+The first settling runs stopped with a timestep of 2.5e-24 s at 19.0 ns at tt and at ss, and the first ff step
+run at 65.0 ns, each exactly where the reference pulse starts an edge (schematic, loop bench, 2 ps step). The
+node named was the supply current of the reference receiver or of the output buffer, or the output of the
+fitted divider's bridge. Gear carried the tt settling run through, but not the ss one, and a 1.9 ps step carried
+the ss run past 19 ns, so the failure followed the breakpoints of the pulse source. The reference is now a
+smooth square wave (a hyperbolic tangent of a sine, 50 ps edges from 10 to 90 %) behind the same 100 ohm, with
+no breakpoints, and both loop runs integrate with gear.
+
+9. Short windows in the preset runs
+-----------------------------------
+
+The preset runs sized every measurement window for 2.5 GHz, but wide code 0 runs at 2.04 to 2.12 GHz at mid
+code 8, so its eight periods ran into the next code's window. A check added to the sweep script's deck, that
+each window ends before the next code set starts, stopped the preset runs at tt and ff (schematic, loop bench,
+2026-12-20). The wide probe now sizes its windows from 1.6 GHz at wide code 0 and 2.0 GHz at wide code 1.
+

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_measurements.py   Known answers for the range and lock figures
+# test_measurements.py   Known answers for the range, lock and step figures
 # ============================================================================
 
 import pathlib
@@ -48,6 +48,31 @@ class RangeFigures(unittest.TestCase):
         with self.assertRaises(dco_sweep.SweepError):
             dco_sweep.range_figures([band(0, 0, float("nan"), 3.5)])
 
+    def test_gap_follows_the_wide_that_the_search_picks(self):
+        # wide 3 reaches 3.45 GHz, but 3.5 to 3.6 GHz is sent to wide 2, which stops at 3.5
+        picked = [band(2, 4, 3.00, 3.30), band(2, 5, 3.20, 3.50), band(3, 4, 3.45, 3.75),
+                  band(3, 5, 3.68, 4.05)]
+        for order in (picked, list(reversed(picked))):
+            bands = dco_sweep.Bands(order)
+            bands.targets = {2: (3.0e9, 3.6e9), 3: (3.6e9, 4.0e9)}
+            bands.probes = [dict(codes=[0, 0, 0], f_hz=1.70e9), dict(codes=[7, 15, 15], f_hz=6.1e9)]
+            figures = dco_sweep.range_figures(bands)
+            self.assertAlmostEqual(figures["range_gap_mhz"], 100.0)
+            # least of 33.3 % (wide 2) and 23.3 % (wide 3)
+            self.assertAlmostEqual(figures["band_overlap_pct"], 70 / 3)
+            self.assertAlmostEqual(figures["range_low_ghz"], 1.70)
+            self.assertAlmostEqual(figures["range_high_ghz"], 6.10)
+        self.assertAlmostEqual(dco_sweep.range_figures(picked)["range_gap_mhz"], 0.0)
+
+    def test_targets_that_leave_a_hole_fail(self):
+        bands = dco_sweep.Bands([band(2, 4, 3.00, 3.30), band(2, 5, 3.20, 3.50)])
+        bands.targets = {2: (3.0e9, 3.4e9), 3: (3.5e9, 4.0e9)}
+        with self.assertRaises(dco_sweep.SweepError):
+            dco_sweep.range_figures(bands)
+        bands.targets = {2: (3.0e9, float("nan"))}
+        with self.assertRaises(dco_sweep.SweepError):
+            dco_sweep.range_figures(bands)
+
 
 class LockFigures(unittest.TestCase):
     def test_start_and_peak_error(self):
@@ -86,6 +111,37 @@ class LockFigures(unittest.TestCase):
                 tumvane_bench.read_log(log)
             with self.assertRaises(tumvane_bench.BenchError):
                 tumvane_bench.read_log(pathlib.Path(folder) / "missing.txt")
+
+
+class StepFigures(unittest.TestCase):
+    def test_correction_and_slips(self):
+        errors = [0, 0, 8, 7, 6, 5, 4, 3, 3, 2, 2, 1]
+        found = tumvane_bench.step_figures(rows(errors, 2))
+        self.assertEqual(found["count_slips"], 0)
+        self.assertAlmostEqual(found["step_ui"], 1.0)
+        self.assertAlmostEqual(found["step_end_ui"], 1 / 8)
+        self.assertAlmostEqual(found["step_correction_ui"], 7 / 8)
+
+    def test_negative_step_takes_back_the_same(self):
+        errors = [0, -8, -7, -6, -5, -4, -3, -3, -2, -2, -1]
+        found = tumvane_bench.step_figures(rows(errors, 1))
+        self.assertAlmostEqual(found["step_correction_ui"], 7 / 8)
+
+    def test_wrong_sign_reads_negative(self):
+        errors = [0, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17]
+        found = tumvane_bench.step_figures(rows(errors, 1))
+        self.assertAlmostEqual(found["step_correction_ui"], -9 / 8)
+
+    def test_a_slipped_count_is_counted(self):
+        errors = [0, 8, 7, 6, -2, -3, -2, -1, -1, 0, 0]
+        found = tumvane_bench.step_figures(rows(errors, 1))
+        self.assertEqual(found["count_slips"], 1)
+
+    def test_no_step_or_too_few_cycles_fails(self):
+        with self.assertRaises(tumvane_bench.BenchError):
+            tumvane_bench.step_figures(rows([0] * 12, 1))
+        with self.assertRaises(tumvane_bench.BenchError):
+            tumvane_bench.step_figures(rows([0, 8, 7, 6], 1))
 
 
 if __name__ == "__main__":
