@@ -140,36 +140,47 @@ synthesises to 3,195 Yosys generic cells, 177 of them flip-flops (``tests/logic/
 ==========
 
 The figures below come from one ``signoff run signoff/tumvane.toml`` of this release in a clean clone (run of
-2026-12-20). Every figure is from the schematic. The model and the extracted layout are not built yet. Table 5
-gives the rows of the specification that this release measures.
+2026-12-21). Every figure is from the schematic. The model and the extracted layout are not built yet. The
+closed loop on transistors costs about 58 CPU minutes a corner, so the loop bench makes the specification's two
+split runs in its place at every corner. The settling run takes the oscillator and the divider as behavioural
+models fitted to transistor DCO runs at the corner (the frequency at the preset codes and K_DCO), with the
+reference receiver, header bias, TDC and output buffer on transistors. The step run has every block on
+transistors for ten reference cycles after a close in lock that carries a 1 UI step. Both runs start with the
+logic preset past its restart wait, so the loop closes at the fourth reference edge out of reset (25 ns), and both
+integrate with gear at a 2 ps maximum step. At ff both use a generated copy of the fast model card with
+``igcmod=0`` (design note 6 of the loop). Table 5 gives the rows of the specification that this release measures,
+with the project's own rows for the step run.
 
-.. table:: Table 5. Measured rows (schematic, signoff run)
+.. table:: Table 5. Measured rows (schematic, signoff run of 2026-12-21)
 
-   ============================================== ======= ======= ======= ================
-   Row                                            tt      ss      ff      Limit
-   ============================================== ======= ======= ======= ================
-   Start error of the transistor loop (UI)        1.25    1.25    --      1.0 or more
-   Peak error, last ten reference cycles (UI)     0.25    1.5     --      0.25 or less
-   Power in lock at 4.0 GHz, analog blocks (mW)   1.742   --      --      under 30 (tt)
-   Lowest frequency of any code (GHz)             1.687   2.292   1.494   3.0 or less
-   Highest frequency of any code (GHz)            6.087   4.943   7.228   4.0 or more
-   Widest gap in 3.0 to 4.0 GHz (MHz)             0       0       0       0
-   Least overlap of adjacent bands (%)            32.67   12.62   33.22   20 or more
-   Outputs unknown after reset (Icarus)           0       --      --      0
-   ============================================== ======= ======= ======= ================
+   ================================================== ======= ======= ======= ================ =============
+   Row                                                tt      ss      ff      Limit            Run
+   ================================================== ======= ======= ======= ================ =============
+   Start error (UI)                                   1.25    1.25    1.25    1.0 or more      settling
+   Peak error, last ten reference cycles (UI)         0.125   0.125   0.125   0.25 or less     settling
+   Power in lock at 4.0 GHz, analog blocks (mW)       1.743   2.142   2.414   under 30 (tt)    step
+   Cycles whose error moves half a UI or more         0       0       0       0                step
+   Error taken back in ten cycles after 1 UI (UI)     1       1       1       0.5 or more      step
+   Lowest frequency of any code (GHz)                 1.687   2.321   1.495   3.0 or less      blocks
+   Highest frequency of any code (GHz)                6.078   4.944   7.227   4.0 or more      blocks
+   Widest gap in 3.0 to 4.0 GHz (MHz)                 0       0       0       0                blocks
+   Least overlap of adjacent bands (%)                33.25   30.98   33.83   20 or more       blocks
+   Outputs unknown after reset (Icarus)               0       --      --      0                logic
+   ================================================== ======= ======= ======= ================ =============
 
-At tt the loop closes at cycle 8 with a phase error of 10 eighths (1.25 UI) and reaches 0 in 11 reference
-cycles. It then holds -1 to -2 eighths, because the integral path took about 2 LSB during the acquisition and
-gives it back at 0.0375 LSB a cycle, so the peak error of the last ten cycles is 0.25 UI, on the limit. clk_out
-reads 4.0019 GHz over those cycles. The power is 1.593 mW in the oscillator, 0.078 mW in the output buffer,
-0.049 mW in the header bias, 0.012 mW in the divider, 0.010 mW in the TDC and 0.0005 mW in the reference
-receiver. The logic's supply is not simulated.
+In the settling run the error goes from 10 eighths at the close to 0 in 13 or 14 reference cycles at every
+corner, then holds -1 eighth, so the peak error of the last ten cycles is 0.125 UI. The hold is the dead zone of
+the 8-phase TDC. In the step run the 1 UI step is taken back to 0 within the ten cycles at every corner, with no
+count slip, and clk_out averages 4.025 GHz over those cycles at tt as the loop pulls the phase in. The power at
+tt is 1.593 mW in the oscillator, 0.078 mW in the output buffer, 0.049 mW in the header bias, 0.012 mW in the
+divider, 0.009 mW in the TDC and 0.0005 mW in the reference receiver. At ff the output buffer draws 0.699 mW
+against 0.081 mW at ss, which is not yet explained. The logic's supply is not simulated.
 
-At ss the preset codes put the ring about 60 MHz fast (the phase drifted 2 eighths a cycle before the close), so
-the loop pulls the fine code from 63 down to 10 and does not settle within its 33 cycles. The preset runs measure
-the ring 9 ns after power-up, before the header bias has settled at ss. At ff the transistor loop stops at 7.2 ns
-with a timestep collapse in ngspice, which a 2 ps maximum step did not prevent there. The ss band overlap of
-12.6 % was measured with the same early start. These rows are pending.
+The preset codes come from four short runs of the transistor DCO at the corner. They chose wide 4, mid 8,
+narrow 9 and G = 15 at tt, wide 5, mid 7, narrow 5 and G = 20 at ss, and wide 4, mid 7, narrow 12 and G = 11 at
+ff. The tuning sweep measures only the bands that the band search can land in for a 3.0 to 4.0 GHz target:
+31 frequency points at tt, 46 at ss and 25 at ff, against the plan's 40. At ss the wide steps are 2 to 7 mid steps
+apart, so 20 bands can be chosen there.
 
 Table 6 gives block figures from the block benches at tt (schematic, ``make bench-NAME``).
 
@@ -196,27 +207,29 @@ counts and the TDC were right at tt, ss, ff and ss at -40 C.
 ========================
 
 The benches run in ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, one thread each. Table 7 gives what
-each bench runs and what it costs.
+each bench runs and what it cost in the signoff run of 2026-12-21.
 
-.. table:: Table 7. Benches and their cost
+.. table:: Table 7. Benches and their CPU time (signoff run of 2026-12-21, 8 cores)
 
    ============== ======================================================== ===============================
-   Bench          What it runs                                             Cost
+   Bench          What it runs                                             CPU time (tt / ss / ff)
    ============== ======================================================== ===============================
-   loop           preset DCO runs, then the whole transistor loop with     about 500 s preset and 2,970 s
-                  the logic in d_cosim, 33 reference cycles, 2 ps step     analysis at tt (signoff run)
-   blocks         tuning sweep, one deck per wide code, two in parallel    3,522 s CPU at tt (signoff run)
+   loop           four preset DCO runs, then the settling run (257         3,516 / 3,466 / 3,853 s
+                  FinFETs, 122 ns) and the step run (833 FinFETs, 66 ns)
+                  side by side, 2 ps maximum step
+   blocks         tuning sweep of the bands that the search can land in,   994 / 1,171 / 1,033 s
+                  two decks side by side
    logic          Icarus reset test                                        seconds
-   tdc_sweep      R1 sweep of the reference edge, 132 edges                2,851 s CPU at tt
-   divider_ring   R7 divider and TDC on the ring's lowest wide code        about 960 s CPU a corner
+   tdc_sweep      R1 sweep of the reference edge, 132 edges                2,851 s at tt (earlier run)
+   divider_ring   R7 divider and TDC on the ring's lowest wide code        about 960 s a corner (earlier run)
    ============== ======================================================== ===============================
 
-The loop deck holds 833 FinFETs and costs 49.7 us per FinFET per time point, against the plan's 25 us, because
-the kit inverters bring their extracted parasitics, the XSPICE bridges break the step at every logic edge, and
-the step is held at 2 ps. The whole transistor loop therefore takes about 58 CPU minutes a corner, over the 30
-minutes that the specification allows, and the split runs that the specification gives for that case are the
-next step. The CI run that made Table 5 took 3,826 s of wall time on 8 cores. The ``tdc_sweep`` and
-``divider_ring`` benches are make targets outside CI.
+At tt the loop bench spent 821 s in the preset runs, 1,045 s in the settling run and 1,882 s in the step run. A
+loop deck cost 67 to 73 us per FinFET per nominal time point in this run, with every core busy, against 45 to
+61 us in runs of the same decks on a lighter load, and the bench's cost gate uses 60 us. The step run therefore
+took 31 to 33 CPU minutes, over the 30 minutes a run that the gate allows for its estimate. The CI run took 3,099 s
+of wall time on 8 cores, and its benches took 234 CPU minutes, over the budget of about 200 that keeps a 2-core
+machine within CI's limit. The ``tdc_sweep`` and ``divider_ring`` benches are make targets outside CI.
 
 7. Design notes
 ===============

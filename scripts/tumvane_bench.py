@@ -35,8 +35,9 @@ POWER_ON_EDGES  = 3               # wrapper reset and its synchroniser
 CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin)
 FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
 SPINE_LOAD      = 30e-15
-# CPU seconds per FinFET per nominal point (stop time over maximum step). The settling run at tt
-# took 58.5 us, because the fitted divider's edges add a third more points than the nominal count.
+# CPU seconds per FinFET per nominal point (stop time over maximum step). The split runs took
+# 45 to 61 us at tt, ss and ff with the machine loaded, because logic and divider edges add
+# points beyond the nominal count.
 COST_MEASURED   = 60e-6
 CPU_LIMIT       = 1800.0          # one run, 30 CPU-min
 
@@ -56,7 +57,7 @@ class Run:
 
 
 # Both split runs preset the logic past its restart wait, so the loop closes at cycle 3
-# (21 ns, after the header bias has settled at ss). They integrate with gear, which carried
+# (25 ns, after the header bias has settled at ss). They integrate with gear, which carried
 # them through reference edges where trap collapsed the time step.
 
 # settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error
@@ -579,9 +580,9 @@ def latency_cycles(rows, first):
 # Loop runs
 # ----------------------------------------------------------------------------
 
-# At FF and -40 C the loop decks collapse their time step in a TDC sampler, where the
-# BSIM-CMG gate-tunnelling model returns non-finite values in a fast edge. The loop runs
-# alone use a generated copy of that card with igcmod=0; every other bench keeps the kit's.
+# At FF and -40 C the loop decks collapse their time step in a TDC sampler on the kit's card,
+# and run through on a copy with igcmod=0, which drops the gate-tunnelling current. The loop
+# runs alone use that generated copy. Every other bench keeps the kit's card.
 GATE_CURRENT_OFF = ("7nm_FF.pm",)
 
 

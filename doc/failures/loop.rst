@@ -65,6 +65,10 @@ again 0.25 UI (schematic, loop bench, tt). The remaining cause is the loop itsel
 lets the error sit at one or two eighths. The margin to the limit is nil, so the next step must either run more
 closed cycles within the split runs or start nearer 1 UI.
 
+The settling run of the split loop has 24 closed cycles, and its oscillator is fitted to the DCO at the preset
+codes, so it starts on frequency. Its error reaches 0 in 13 or 14 cycles and holds -1 eighth over the last ten
+at every corner, so lock_error_ui is 0.125 UI (schematic, loop bench, signoff run of 2026-12-21).
+
 6. Timestep collapse at ff
 --------------------------
 

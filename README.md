@@ -26,28 +26,42 @@ design is pre-layout: every figure below is from the schematic or from the model
 
 ## Results
 
-The figures come from one `signoff run signoff/tumvane.toml` of this release (the run of 2026-12-20, CI's set of
+The figures come from one `signoff run signoff/tumvane.toml` of this release (the run of 2026-12-21, CI's set of
 benches in a clean clone). "Schematic" is the hand-written transistor netlist in ngspice; no figure here is
 from the model or from an extracted layout yet. A limit that is not met, or a row that is not built yet, is
 listed with its reason in `signoff/pending`.
 
+The closed loop on transistors costs about 58 CPU minutes a corner, over the 30 minutes that the specification
+allows, so the loop bench makes the specification's two split runs at every corner. The settling run takes the
+oscillator and the divider as behavioural models fitted to transistor DCO runs at the corner, with the reference
+receiver, header bias, TDC and output buffer on transistors. It starts from preset codes with a phase error of
+1.25 UI. The step run has every block on transistors for ten reference cycles after a close in lock that carries
+a 1 UI step (8 TDC steps). At ff both runs use a generated copy of the fast model card with `igcmod=0`, because
+the kit's card collapses the time step in a TDC sampler there. The DCO at the preset codes moves by -0.08 MHz
+on that copy.
+
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error that the transistor loop starts from (UI) | 1.25 | 1.25 | no value | 1.0 or more | schematic, loop bench |
-| Peak phase error over the last ten reference cycles (UI) | 0.25 | 1.5 | no value | 0.25 or less | schematic, loop bench |
-| Supply power in lock at 4.0 GHz, analog blocks (mW) | 1.742 | | | under 30 (tt) | schematic, loop bench |
-| Lowest frequency that any code reaches (GHz) | 1.687 | 2.292 | 1.494 | 3.0 or less | schematic, blocks bench |
-| Highest frequency that any code reaches (GHz) | 6.087 | 4.943 | 7.228 | 4.0 or more | schematic, blocks bench |
+| Phase error that the loop starts from (UI) | 1.25 | 1.25 | 1.25 | 1.0 or more | schematic, loop bench, settling run |
+| Peak phase error over the last ten reference cycles (UI) | 0.125 | 0.125 | 0.125 | 0.25 or less | schematic, loop bench, settling run |
+| Supply power in lock at 4.0 GHz, analog blocks (mW) | 1.743 | 2.142 | 2.414 | under 30 (tt) | schematic, loop bench, step run |
+| Cycles whose error moves half a UI or more (count slips) | 0 | 0 | 0 | 0 | schematic, loop bench, step run |
+| Error taken back in ten cycles after the 1 UI step (UI) | 1 | 1 | 1 | 0.5 or more | schematic, loop bench, step run |
+| Lowest frequency that any code reaches (GHz) | 1.687 | 2.321 | 1.495 | 3.0 or less | schematic, blocks bench |
+| Highest frequency that any code reaches (GHz) | 6.078 | 4.944 | 7.227 | 4.0 or more | schematic, blocks bench |
 | Widest gap in 3.0 to 4.0 GHz (MHz) | 0 | 0 | 0 | 0 | schematic, blocks bench |
-| Least overlap of adjacent bands (%) | 32.67 | 12.62 | 33.22 | 20 or more | schematic, blocks bench |
+| Least overlap of adjacent bands (%) | 33.25 | 30.98 | 33.83 | 20 or more | schematic, blocks bench |
 | Outputs unknown after reset | 0 | | | 0 | Icarus run of the logic, logic bench |
 
-The ff loop run stops at 7.2 ns with a timestep collapse in ngspice, and the ss run does not settle within its 33
-reference cycles because its preset codes were measured before the header bias had settled. Both rows stay
-pending. At tt the whole transistor loop took 2,970 s of ngspice analysis time (833 FinFETs, 142 ns at a 2 ps maximum
-step) after about 500 s of preset runs, over the 30 minutes a corner that the specification allows, so the
-specification's split runs are the next step. The CI run that made these figures took 3,826 s of wall time. K_DCO after calibration, bandwidth, peaking, cold start, jitter, the reference spur and the
-model's agreement come with the gain calibration and the model, and are pending.
+The last two loop rows are the project's own rows for the step run, which must show the right count and a
+correction of the right sign. The ff figures of the loop bench are on the generated card. K_DCO after
+calibration, bandwidth, peaking, cold start, jitter, the reference spur and the model's agreement come with the
+gain calibration and the model, and are pending.
+
+The CI run that made these figures took 3,099 s of wall time on 8 cores. Its benches took 234 CPU minutes in all
+(blocks 53, loop 181), over the budget of about 200 that a 2-core machine needs, because a loop deck cost 67 to
+73 us per FinFET per time point with every core busy, against 45 to 61 us in runs on a lighter load. That item
+is pending.
 
 ## Set-up and use
 
@@ -61,7 +75,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic and runs the main job: the closed loop on transistors at the typical corner, printing its results |
+| `make loop` | Builds the logic and runs the main job: the split loop runs at the typical corner (settling run and transistor step run), printing their results |
 | `make test` | Builds the logic and runs every test that CI runs (logic testbenches, lint, synthesis, unit tests of the measurement scripts) |
 
 CI runs `.ci/run`: it installs what the machine lacks, builds from source, runs `make test`, prints
