@@ -68,10 +68,6 @@ SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=10, restart_wait=3
 STEP_RUN = Run("step", set(), restart_offset=8, restart_wait=3, settle_cycles=0, max_step=MAX_STEP,
                method="gear")
 
-# one run with every block behavioural, for trials of the logic
-BEHAVIOURAL_RUN = Run("behavioural", set(), restart_offset=10, restart_wait=8,
-                      settle_cycles=14, max_step=MAX_STEP)
-
 COUNT_SLIP_EIGHTHS = 4            # a cycle's error moving half a UI or more is a count error
 
 BLOCKS = ["ref_rx", "header_bias", "dco", "divider", "tdc", "outbuf"]
@@ -740,7 +736,7 @@ def bench_loop(corner, codes=None):
     settle = results.get("settle")
     if settle:
         print_rows("settling run, fitted oscillator and divider", settle["rows"])
-        first, start_error, lock_error = error_figures(settle["rows"])
+        _, start_error, lock_error = error_figures(settle["rows"])
         figure("start_error_ui", start_error)
         figure("lock_error_ui", lock_error)
         figure("settle_cpu_s", settle["cpu"])
@@ -775,8 +771,7 @@ def bench_behavioural(corner, chosen, codes=None):
         preset = transistor_preset(corner, N_LOOP * F_REF)
     say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
         "({source})".format(**preset))
-    run = Run(BEHAVIOURAL_RUN.name, chosen, BEHAVIOURAL_RUN.restart_offset, BEHAVIOURAL_RUN.restart_wait,
-              BEHAVIOURAL_RUN.settle_cycles, BEHAVIOURAL_RUN.max_step)
+    run = Run("behavioural", chosen, restart_offset=10, restart_wait=8, settle_cycles=14, max_step=MAX_STEP)
     result = loop_run(corner, run, preset)
     print_rows("behavioural run", result["rows"])
     first, start_error, lock_error = error_figures(result["rows"])
