@@ -385,7 +385,9 @@ def fitted_dco(preset):
     loads = gain * (preset["fit_fine"] + preset["fit_dither"]) + 33 * (31 - gain)
     band = preset["fit_hz"] / 1e9 - k_unit * (loads - 1023) - shape["narrow_step"] * (preset["narrow"] - 8)
     scale = shape["wide_ratio"] ** preset["wide"] * (1 + shape["mid_step"] * (preset["mid"] - 8))
-    return dict(f_wide0=band / scale, k_unit=k_unit)
+    # the shape goes to the deck too, so the fit never rests on the subcircuit's defaults
+    return dict(f_wide0=band / scale, wide_ratio=shape["wide_ratio"], mid_step=shape["mid_step"],
+                narrow_step=shape["narrow_step"], k_unit=k_unit)
 
 
 # ----------------------------------------------------------------------------
