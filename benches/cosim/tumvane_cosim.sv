@@ -8,26 +8,30 @@
 // so the vectors below are packed to make the node lists read in bus order,
 // LSB first within each bus.
 //
-//   inputs  (20 nodes)   ckref reset_n th0 .. th7 cs0 .. cs4 chs0 .. chs4
-//   outputs (63 nodes)   w0 w1 w2 m0 .. m3 n0 .. n3 f0 .. f29 d0 .. d14
-//                        md0 .. md4 div_rst dco_en
+//   inputs  (28 nodes)   ckref reset_n th0 .. th15 cs0 .. cs4 chs0 .. chs4
+//   outputs (65 nodes)   w0 w1 w2 m0 .. m3 n0 .. n3 f0 .. f29 d0 .. d14
+//                        md0 .. md4 div_rst dco_en bias_bypass locked
 //
 // The Icarus shim passes one 32-bit word per port and drops the rest, so
-// the outputs are split over two ports (w0 .. f20, then f21 .. dco_en). The
-// XSPICE output list runs on across them unchanged.
+// the outputs are split over three ports (w0 .. f20, f21 .. bias_bypass,
+// then locked). The XSPICE output list runs on across them unchanged.
 //
 // d_cosim delays its outputs by 1 ns unless the model card says otherwise,
 // which would add a quarter cycle to the loop latency. Use
 //   .model ctrl d_cosim simulation="ivlng" sim_args=["tumvane.vvp"] delay=1e-12
 //
 // reset_n may be tied high: the wrapper asserts its own reset from 1 ps to
-// the first ckref edge. The presets are the register values after reset, so the ring
-// runs at the preset codes with M = 2N from time zero. They are written
-// again through the register port on cycles 0 to 7 (cycle 0 is the first
-// edge out of the reset synchroniser), which changes nothing. The loop
-// closes at the first edge after PRESET_CLOSE_CYCLE that the restart wait
-// allows, cycle 10 at the earliest. PRESET_CLOSE_CYCLE 0 sets loop close
-// from reset, and the loop closes at cycle PRESET_RESTART_WAIT.
+// 500 ps. The presets are the register values after reset, so
+// the ring runs at the preset codes with M = 2N from time zero and the
+// start-up sequencer stays off. They are written again through the register
+// port on cycles 0 to 7 (cycle 0 is the first edge out of the reset
+// synchroniser), which changes nothing. The loop closes at the first edge
+// after PRESET_CLOSE_CYCLE that the restart wait allows, cycle 10 at the
+// earliest. PRESET_CLOSE_CYCLE 0 sets loop close from reset, and the loop
+// closes at cycle PRESET_RESTART_WAIT. bias_bypass is 1 until the close and
+// 0 from the close on, and the log's phase error is in sixteenths of a UI.
+// PRESET_FILTER_ENGAGED 1 holds the wrapper's bias_bypass node at 0 from
+// time zero, for runs that start in lock with vbp preset on the filter.
 //
 // Presets come from preset.vh in the compile folder. Every define is
 // optional, with the default below.
@@ -41,14 +45,15 @@
 //   PRESET_GAIN             gain columns                  16
 //   PRESET_ALPHA            Q8.8 LSB/UI                 4352
 //   PRESET_RHO              Q8.8 LSB/UI per cycle         77
-//   PRESET_RESTART_OFFSET   eighths of a UI, signed        0
+//   PRESET_RESTART_OFFSET   sixteenths of a UI, signed     0
 //   PRESET_CLOSE_CYCLE      cycle that sets loop close,    9
 //                           0 from reset, negative open
 //   PRESET_DITHER_OVERRIDE  1 holds the dither count       0
 //   PRESET_DITHER_COUNT     held dither ones, 0..3         1
-//   PRESET_PHI_CS_FIRST     first fraction read from cs    2
-//   PRESET_PHI_CHS_FIRST    first fraction read from chs   6
+//   PRESET_PHI_CS_FIRST     first fraction read from cs    4
+//   PRESET_PHI_CHS_FIRST    first fraction read from chs  12
 //   PRESET_RESTART_WAIT     cycles before a restart        8
+//   PRESET_FILTER_ENGAGED   1 holds bias_bypass at 0       0
 //   PRESET_LOG              log file           "loop_log.txt"
 //
 
@@ -96,22 +101,26 @@
 `define PRESET_DITHER_COUNT 1
 `endif
 `ifndef PRESET_PHI_CS_FIRST
-`define PRESET_PHI_CS_FIRST 2
+`define PRESET_PHI_CS_FIRST 4
 `endif
 `ifndef PRESET_PHI_CHS_FIRST
-`define PRESET_PHI_CHS_FIRST 6
+`define PRESET_PHI_CHS_FIRST 12
 `endif
 `ifndef PRESET_RESTART_WAIT
 `define PRESET_RESTART_WAIT 8
+`endif
+`ifndef PRESET_FILTER_ENGAGED
+`define PRESET_FILTER_ENGAGED 0
 `endif
 `ifndef PRESET_LOG
 `define PRESET_LOG "loop_log.txt"
 `endif
 
 module tumvane_cosim (
-    input  logic [19:0] din,
+    input  logic [27:0] din,
     output logic [31:0] dout_first,
-    output logic [30:0] dout_second
+    output logic [31:0] dout_second,
+    output logic [0:0]  dout_third
 );
 
     // ------------------------------------------------------------------------
@@ -119,9 +128,9 @@ module tumvane_cosim (
     // ------------------------------------------------------------------------
     logic       ckref;
     logic       reset_node_n;
-    logic [7:0] th;
-    logic [4:0] cs;
-    logic [4:0] chs;
+    logic [15:0] th;
+    logic [4:0]  cs;
+    logic [4:0]  chs;
 
     logic [2:0]  wide;
     logic [3:0]  mid;
@@ -131,12 +140,14 @@ module tumvane_cosim (
     logic [4:0]  md;
     logic        div_rst;
     logic        dco_en;
+    logic        bias_bypass;
+    logic        locked;
 
-    assign ckref        = din[19];
-    assign reset_node_n = din[18];
+    assign ckref        = din[27];
+    assign reset_node_n = din[26];
 
-    for (genvar i = 0; i < 8; i++) begin : g_th
-        assign th[i] = din[17 - i];
+    for (genvar i = 0; i < 16; i++) begin : g_th
+        assign th[i] = din[25 - i];
     end
 
     for (genvar i = 0; i < 5; i++) begin : g_counts
@@ -144,33 +155,41 @@ module tumvane_cosim (
         assign chs[i] = din[4 - i];
     end
 
-    logic [62:0] out_bus;
+    logic [64:0] out_bus;
 
-    assign out_bus = {dco_en, div_rst, md, dctl, fctl, narrow, mid, wide};
+    // A run started in lock keeps the filter engaged from time zero, so the
+    // bias core's own start does not reach vbp through the bypass.
+    logic bias_bypass_node;
+
+    assign bias_bypass_node = (`PRESET_FILTER_ENGAGED != 0) ? 1'b0 : bias_bypass;
+    assign out_bus = {locked, bias_bypass_node, dco_en, div_rst, md, dctl, fctl, narrow, mid, wide};
 
     for (genvar k = 0; k < 32; k++) begin : g_out_first
         assign dout_first[31 - k] = out_bus[k];
     end
 
-    for (genvar k = 32; k < 63; k++) begin : g_out_second
-        assign dout_second[62 - k] = out_bus[k];
+    for (genvar k = 32; k < 64; k++) begin : g_out_second
+        assign dout_second[63 - k] = out_bus[k];
     end
+
+    assign dout_third[0] = out_bus[64];
 
     // ------------------------------------------------------------------------
     // Power-on reset
     // ------------------------------------------------------------------------
-    // Reset is asserted 1 ps after time zero and held until the first ckref
-    // edge. An edge at time zero can race the flops' sensitivity and be
-    // missed, and outputs settled at time zero are not passed to ngspice, so
-    // the codes would read 0 until the first ckref edge.
+    // Reset is asserted 1 ps after time zero and released at 500 ps, before
+    // the loop benches' first reference edge at 1 ns, so the synchroniser
+    // lets the controller out on the second edge. An edge at time zero can
+    // race the flops' sensitivity and be missed, and outputs settled at time
+    // zero are not passed to ngspice, so the codes would read 0 until the
+    // first ckref edge.
     logic [1:0] power_on_q = 2'd0;
     logic       reset_n;
 
-    initial #1 power_on_q = 2'd1;
-
-    always @(posedge ckref)
-        if (power_on_q == 2'd1)
-            power_on_q <= 2'd2;
+    initial begin
+        #1   power_on_q = 2'd1;
+        #499 power_on_q = 2'd2;
+    end
 
     assign reset_n = (power_on_q == 2'd0) ? 1'b1 :
                      (power_on_q == 2'd1) ? 1'b0 : (reset_node_n !== 1'b0);
@@ -223,7 +242,9 @@ module tumvane_cosim (
         .dctl           (dctl),
         .md             (md),
         .div_rst        (div_rst),
-        .dco_en         (dco_en)
+        .dco_en         (dco_en),
+        .bias_bypass    (bias_bypass),
+        .locked         (locked)
     );
 
     // ------------------------------------------------------------------------
@@ -279,7 +300,7 @@ module tumvane_cosim (
 
     initial begin
         log_file = $fopen(`PRESET_LOG, "w");
-        $fdisplay(log_file, "# cycle time_ps K phi phase_word reference error_eighths fine fraction dither_ones closed");
+        $fdisplay(log_file, "# cycle time_ps K phi phase_word reference error_sixteenths fine fraction dither_ones closed");
     end
 
     longint log_time;

@@ -6,28 +6,29 @@
 
 module cosim_tb;
 
-    logic [19:0] din;
+    logic [27:0] din;
     logic [31:0] dout_first;
-    logic [30:0] dout_second;
+    logic [31:0] dout_second;
+    logic [0:0]  dout_third;
 
-    tumvane_cosim dut (.din, .dout_first, .dout_second);
+    tumvane_cosim dut (.din, .dout_first, .dout_second, .dout_third);
 
     // Preset written by run.sh: N 12, wide 6, mid 3, narrow 1, fine 40,
     // fraction 8, gain 17, so the cells read w1 w2 m0 m1 n0, f15 f19 f25..f29,
-    // d0..d4, md3 md4 and dco_en in node order.
-    localparam string EXPECTED = "011110010000000000000000001000100000111111111100000000000001101";
+    // d0..d4, md3 md4, dco_en and bias_bypass in node order.
+    localparam string EXPECTED = "01111001000000000000000000100010000011111111110000000000000110110";
 
     logic ckref = 1'b0;
-    logic [7:0] th = 8'h0f;
+    logic [15:0] th = 16'h00ff;
     logic [4:0] cs = 5'd5;
     logic [4:0] chs = 5'd6;
 
     // nodes in list order, LSB first within each bus
     always_comb begin
-        din[19] = ckref;
-        din[18] = 1'b1;
-        for (int i = 0; i < 8; i++)
-            din[17 - i] = th[i];
+        din[27] = ckref;
+        din[26] = 1'b1;
+        for (int i = 0; i < 16; i++)
+            din[25 - i] = th[i];
         for (int i = 0; i < 5; i++) begin
             din[9 - i] = cs[i];
             din[4 - i] = chs[i];
@@ -36,9 +37,9 @@ module cosim_tb;
 
     function automatic string node_string();
         string text = "";
-        for (int k = 0; k < 63; k++) begin
+        for (int k = 0; k < 65; k++) begin
             logic value;
-            value = (k < 32) ? dout_first[31 - k] : dout_second[62 - k];
+            value = (k < 32) ? dout_first[31 - k] : (k < 64) ? dout_second[63 - k] : dout_third[0];
             text = {text, (value === 1'b1) ? "1" : (value === 1'b0) ? "0" : "x"};
         end
         return text;
@@ -68,7 +69,7 @@ module cosim_tb;
         end
         nodes = node_string();
         $display("nodes at %0d ps %s", $time, nodes);
-        if (nodes.substr(0, 40) != expected.substr(0, 40) || nodes.substr(56, 62) != expected.substr(56, 62)) begin
+        if (nodes.substr(0, 40) != expected.substr(0, 40) || nodes.substr(56, 64) != expected.substr(56, 64)) begin
             failures++;
             $display("FAIL codes moved with the loop open");
         end

@@ -11,7 +11,7 @@ module latency_tb;
 
     logic        ckref = 1'b0;
     logic        reset_n;
-    logic [7:0]  th;
+    logic [15:0] th;
     logic [4:0]  cs;
     logic [4:0]  chs;
     logic        reg_write;
@@ -26,6 +26,8 @@ module latency_tb;
     logic [4:0]  md;
     logic        div_rst;
     logic        dco_en;
+    logic        bias_bypass;
+    logic        locked;
 
     tumvane_ctrl dut (.*);
     ring_model   ring (.ckref, .md, .div_rst, .th, .cs, .chs);
@@ -68,7 +70,7 @@ module latency_tb;
         realtime step_time;
 
         ring.period     = REFERENCE / N;
-        ring.start_time = 0.3 * REFERENCE / N / 8.0 + 1.0;
+        ring.start_time = 0.3 * REFERENCE / N / 16.0 + 1.0;
 
         reset_n        = 1'b0;
         reg_write      = 1'b0;
@@ -87,10 +89,10 @@ module latency_tb;
             failures++;
         end
 
-        // Delay the ring by two eighths of a UI just after one sampling edge.
+        // Delay the ring by four sixteenths of a UI just after one sampling edge.
         @(posedge ckref);
         #1000;
-        ring.start_time = ring.start_time + 2.0 * ring.period / 8.0;
+        ring.start_time = ring.start_time + 4.0 * ring.period / 16.0;
         code_before = fine_from_cells(fctl);
 
         // sampling edge of the delayed ring
@@ -109,7 +111,7 @@ module latency_tb;
         $display("latency_sampling_edge_ps = %0.0f", step_time);
         $display("latency_first_change_ps = %0.0f", first_change);
         $display("latency_cycles = %0.4f", (first_change - step_time) / REFERENCE);
-        $display("latency_error_eighths = %0d", sample_error);
+        $display("latency_error_sixteenths = %0d", sample_error);
         $display("fine before %0d, half cycle later %0d, at next edge %0d, just after %0d",
                  code_before, code_at_half, code_at_edge, code_after_edge);
 
@@ -117,8 +119,8 @@ module latency_tb;
             $display("FAIL first change not one reference cycle after the sampling edge");
             failures++;
         end
-        if (sample_error != 2) begin
-            $display("FAIL error of a two-eighth lag read as %0d", sample_error);
+        if (sample_error != 4) begin
+            $display("FAIL error of a four-sixteenth lag read as %0d", sample_error);
             failures++;
         end
         if (code_at_half != code_before || code_at_edge != code_before) begin

@@ -8,7 +8,7 @@ module reset_tb;
 
     logic        ckref = 1'b0;
     logic        reset_n;
-    logic [7:0]  th;
+    logic [15:0] th;
     logic [4:0]  cs;
     logic [4:0]  chs;
     logic        reg_write;
@@ -23,18 +23,21 @@ module reset_tb;
     logic [4:0]  md;
     logic        div_rst;
     logic        dco_en;
+    logic        bias_bypass;
+    logic        locked;
 
     tumvane_ctrl dut (.*);
 
     always #2000 ckref = ~ckref;
 
-    integer unknown_bits = 0;
-    integer checks       = 0;
+    integer unknown_bits   = 0;
+    integer checks         = 0;
+    integer release_errors = 0;
 
     // drive outputs
-    function automatic integer unknown_count(input logic [62:0] bits);
+    function automatic integer unknown_count(input logic [64:0] bits);
         integer total = 0;
-        for (int i = 0; i < 63; i++)
+        for (int i = 0; i < 65; i++)
             if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 total++;
         return total;
@@ -42,7 +45,7 @@ module reset_tb;
 
     task automatic check_outputs(input string when);
         integer found;
-        found = unknown_count({wide, mid, narrow, fctl, dctl, md, div_rst, dco_en});
+        found = unknown_count({wide, mid, narrow, fctl, dctl, md, div_rst, dco_en, bias_bypass, locked});
         checks++;
         if (found != 0)
             $display("unknown drive outputs %s: %0d", when, found);
@@ -54,7 +57,7 @@ module reset_tb;
         for (int address = 0; address < 32; address++) begin
             reg_address = 5'(address);
             #1;
-            found = unknown_count({47'd0, reg_read_data});
+            found = unknown_count({49'd0, reg_read_data});
             checks++;
             if (found != 0)
                 $display("unknown register read %s at 0x%02h: %0d", when, address, found);
@@ -82,16 +85,44 @@ module reset_tb;
         end
 
         // valid samples, every register readable
-        th  = 8'h0f;
+        th  = 16'h00ff;
         cs  = 5'd3;
         chs = 5'd3;
         repeat (4) @(posedge ckref);
         #100 check_registers("after reset");
         check_outputs("after reset, valid samples");
 
+        // through the start-up sequence as far as a stopped ring lets it go
+        repeat (400) begin
+            @(posedge ckref);
+            #100 check_outputs("in the start-up sequence");
+        end
+
+        // Reset released between edges must take effect at the second
+        // ckref edge: writes on the first two edges are lost, the third lands.
+        reset_n = 1'b0;
+        #100 check_outputs("in a second reset");
+        @(posedge ckref);
+        #1000 reset_n = 1'b1;
+        reg_address    = 5'h04;
+        reg_write_data = 16'd9;
+        reg_write      = 1'b1;
+        for (int edge_number = 1; edge_number <= 3; edge_number++) begin
+            @(posedge ckref);
+            #100;
+            checks++;
+            if (reg_read_data !== ((edge_number < 3) ? 16'd16 : 16'd9)) begin
+                release_errors++;
+                $display("gain reads %0d after edge %0d of the release", reg_read_data, edge_number);
+            end
+        end
+        reg_write = 1'b0;
+        check_outputs("after the second release");
+
         $display("reset_checks = %0d", checks);
+        $display("reset_release_errors = %0d", release_errors);
         $display("reset_unknown_outputs = %0d", unknown_bits);
-        if (unknown_bits == 0)
+        if (unknown_bits == 0 && release_errors == 0)
             $display("RESULT PASS reset");
         else
             $display("RESULT FAIL reset");

@@ -8,7 +8,7 @@ module ring_model (
     input  logic       ckref,
     input  logic [4:0] md,
     input  logic       div_rst,
-    output logic [7:0] th,
+    output logic [15:0] th,
     output logic [4:0] cs,
     output logic [4:0] chs
 );
@@ -74,25 +74,25 @@ module ring_model (
         end
     endtask
 
-    function automatic logic [7:0] phases_at(input realtime now);
+    function automatic logic [15:0] phases_at(input realtime now);
         real position;
-        integer eighth;
-        position = (now - start_time) / period;
-        position = position - $floor(position);
-        eighth   = $rtoi($floor(position * 8.0));
-        for (int i = 0; i < 8; i++)
-            phases_at[i] = (((eighth - i + 8) % 8) < 4);
+        integer sixteenth;
+        position  = (now - start_time) / period;
+        position  = position - $floor(position);
+        sixteenth = $rtoi($floor(position * 16.0));
+        for (int i = 0; i < 16; i++)
+            phases_at[i] = (((sixteenth - i + 16) % 16) < 8);
     endfunction
 
     initial begin
-        th  = 8'h0f;
+        th  = 16'h00ff;
         cs  = '0;
         chs = '0;
     end
 
     always @(posedge ckref) begin
         realtime now;
-        logic [7:0] sample_th;
+        logic [15:0] sample_th;
         integer     sample_cs;
         integer     sample_chs;
         now = $realtime;

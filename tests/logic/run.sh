@@ -55,12 +55,38 @@ bench() {
 
 bench reset        tests/logic/reset_tb.sv "${rtl[@]}"
 bench phase_detect tests/logic/phase_detect_tb.sv rtl/phase_detect.sv
-bench phase_detect_moved -Pphase_detect_tb.PHI_CS_FIRST=3 -Pphase_detect_tb.PHI_CHS_FIRST=7 \
+bench phase_detect_moved -Pphase_detect_tb.PHI_CS_FIRST=6 -Pphase_detect_tb.PHI_CHS_FIRST=14 \
     tests/logic/phase_detect_tb.sv rtl/phase_detect.sv
 bench latency      tests/logic/latency_tb.sv tests/logic/ring_model.sv "${rtl[@]}"
 bench filter_mash  tests/logic/filter_mash_tb.sv rtl/loop_filter.sv rtl/mash11.sv
+bench gain_decode  tests/logic/gain_decode_tb.sv rtl/gain_decode.sv
 bench modulus      tests/logic/modulus_tb.sv tests/logic/ring_model.sv "${rtl[@]}"
 bench tdc_sweep    tests/logic/tdc_sweep_tb.sv rtl/phase_detect.sv
+
+# ----------------------------------------------------------------------------
+# Start-up sequence on the behavioural oscillator, one case a run
+# ----------------------------------------------------------------------------
+coldstart_cases=(cold_start_tt cold_start_ss cold_start_ff_hot ring_dead ring_2n out_of_range
+                 calibration_fails tracking registers)
+
+if need iverilog && need vvp && iverilog -g2012 -o "$work/coldstart.vvp" tests/logic/coldstart_tb.sv \
+        tests/logic/dco_model.sv "${rtl[@]}" > "$work/coldstart_build.log" 2>&1; then
+    for name in "${coldstart_cases[@]}"; do
+        log="$work/$name.log"
+        timeout 600 vvp -n "$work/coldstart.vvp" "+case=$name" > "$log" 2>&1
+        grep -v 'finish called' "$log" | grep -v '^RESULT' | head -20
+        if grep -q "^RESULT PASS $name\$" "$log" && ! grep -q "^RESULT FAIL" "$log"; then
+            report "$name" pass
+        else
+            report "$name" fail
+        fi
+    done
+else
+    cat "$work/coldstart_build.log" 2>/dev/null
+    for name in "${coldstart_cases[@]}"; do
+        report "$name" fail
+    done
+fi
 
 # ----------------------------------------------------------------------------
 # Co-simulation wrapper: defaults build, presets reach the nodes in order
@@ -89,6 +115,26 @@ PRESET
     "$root/benches/cosim/tumvane_cosim.sv" "${rtl[@]/#/$root/}") > "$work/cosim_bench.out"
 cat "$work/cosim_bench.out"
 grep -q "^PASS cosim$" "$work/cosim_bench.out" && passed=$((passed + 1)) || failed=$((failed + 1))
+
+# preset codes closed at once past the restart wait, as the loop bench runs them
+mkdir -p "$work/cosim_close"
+cat > "$work/cosim_close/preset.vh" << 'PRESET'
+`define PRESET_N              14
+`define PRESET_WIDE           3
+`define PRESET_MID            9
+`define PRESET_NARROW         13
+`define PRESET_FINE           34
+`define PRESET_FRAC           0
+`define PRESET_GAIN           16
+`define PRESET_RESTART_OFFSET 20
+`define PRESET_CLOSE_CYCLE    0
+`define PRESET_RESTART_WAIT   8
+PRESET
+(cd "$work/cosim_close" && bench cosim_close -I "$work/cosim_close" "$root/tests/logic/cosim_close_tb.sv" \
+    "$root/tests/logic/dco_model.sv" "$root/benches/cosim/tumvane_cosim.sv" "${rtl[@]/#/$root/}") \
+    > "$work/cosim_close_bench.out"
+cat "$work/cosim_close_bench.out"
+grep -q "^PASS cosim_close$" "$work/cosim_close_bench.out" && passed=$((passed + 1)) || failed=$((failed + 1))
 
 # ----------------------------------------------------------------------------
 # Lint and synthesis

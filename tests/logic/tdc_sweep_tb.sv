@@ -8,7 +8,7 @@ module tdc_sweep_tb;
 
     logic              clk = 1'b1;
     logic              reset_n;
-    logic [7:0]        th;
+    logic [15:0]       th;
     logic [4:0]        cs;
     logic [4:0]        chs;
     logic [5:0]        modulus;
@@ -16,18 +16,24 @@ module tdc_sweep_tb;
     logic              restart;
     logic signed [7:0] restart_offset;
     logic [4:0]        count;
-    logic [2:0]        phi;
-    logic [7:0]        phase_word;
-    logic [7:0]        reference;
-    logic signed [8:0] phase_error;
+    logic [3:0]        phi;
+    logic [8:0]        phase_word;
+    logic [8:0]        advance;
+    logic [8:0]        reference;
+    logic signed [9:0] phase_error;
     logic              code_invalid;
+    logic              measure = 1'b0;
+    logic [3:0]        window_log2 = 4'd3;
+    logic              measured;
+    logic [17:0]       frequency;
+    logic              slow;
 
     phase_detect dut (.*);
 
-    // Lines are "edge th cs chs" in decimal, th bit i being phase sampler i.
-    // Lines starting with # or * are comments, and one of them may give the
-    // modulus as "M = 32".
-    string file_name = "tests/cases/tdc_sweep_tt.txt";
+    // Lines are "edge th cs chs" in decimal, th bit k being the sampler of
+    // phase k/16. Lines starting with # or * are comments, and one of them
+    // may give the modulus as "M = 32".
+    string file_name = "tests/cases/tdc_sweep16_tt.txt";
 
     initial begin
         integer file;
@@ -48,11 +54,11 @@ module tdc_sweep_tb;
         integer span;
         integer m;
         string  line;
-        logic [7:0] code;
+        logic [15:0] code;
 
         void'($value$plusargs("sweep=%s", file_name));
         reset_n        = 1'b0;
-        th             = 8'h0f;
+        th             = 16'h00ff;
         cs             = '0;
         chs            = '0;
         modulus        = 6'd32;
@@ -96,12 +102,12 @@ module tdc_sweep_tb;
             if (line == "\n")
                 continue;
             status = $sscanf(line, "%d %d %d %d", edge_number, sample_th, sample_cs, sample_chs);
-            if (status != 4 || sample_th < 0 || sample_th > 255) begin
+            if (status != 4 || sample_th < 0 || sample_th > 65535) begin
                 bad_lines++;
                 $display("FAIL unparsed line: %s", line);
                 continue;
             end
-            code = 8'(sample_th);
+            code = 16'(sample_th);
 
             // retime, then read the word
             th  = code;
@@ -109,7 +115,7 @@ module tdc_sweep_tb;
             chs = 5'(sample_chs);
             #1000 clk = 1'b0;
             #1000;
-            span = 8 * modulus;
+            span = 16 * modulus;
             if (code_invalid)
                 invalid_codes++;
             if (previous_word >= 0) begin
@@ -119,8 +125,8 @@ module tdc_sweep_tb;
                     step_lowest = step;
                 if (step > step_highest)
                     step_highest = step;
-                // 32 eighths a step and a little more, never back, never a slip
-                if (step < 32 || step > 35) begin
+                // 64 sixteenths a step and a little more, never back, never a slip
+                if (step < 64 || step > 70) begin
                     failures++;
                     if (failures < 20)
                         $display("FAIL edge %0d: word %0d after %0d, step %0d (th %b cs %0d chs %0d)",
@@ -138,11 +144,11 @@ module tdc_sweep_tb;
         $display("tdc_sweep_edges = %0d", edges);
         $display("tdc_sweep_unparsed_lines = %0d", bad_lines);
         $display("tdc_sweep_invalid_codes = %0d", invalid_codes);
-        $display("tdc_sweep_step_lowest_eighths = %0d", step_lowest);
-        $display("tdc_sweep_step_highest_eighths = %0d", step_highest);
-        $display("tdc_sweep_extra_advance_eighths = %0d", advance_total - 32 * (edges - 1));
+        $display("tdc_sweep_step_lowest_sixteenths = %0d", step_lowest);
+        $display("tdc_sweep_step_highest_sixteenths = %0d", step_highest);
+        $display("tdc_sweep_extra_advance_sixteenths = %0d", advance_total - 64 * (edges - 1));
         $display("tdc_sweep_failures = %0d", failures);
-        if (edges < 2 || bad_lines != 0 || failures != 0 || advance_total <= 32 * (edges - 1))
+        if (edges < 2 || bad_lines != 0 || failures != 0 || advance_total <= 64 * (edges - 1))
             $display("RESULT FAIL tdc_sweep");
         else
             $display("RESULT PASS tdc_sweep");
