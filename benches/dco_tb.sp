@@ -5,29 +5,36 @@
 .include ../spice/header_bias.sp
 
 * ----------------------------------------------------------------------------
-* Supplies: dco and bias on separate sources, ramped up, later 0.700 and 0.665 V
+* Supplies: dco and bias on separate sources, later 0.700 and 0.665 V
 * ----------------------------------------------------------------------------
-Vdco     vddo     0        pwl(0 0 1n {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
-Vbias    vddb     0        pwl(0 0 1n {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
+Vdco     vddo     0        pwl(0 {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
+Vbias    vddb     0        pwl(0 {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
 
 * ----------------------------------------------------------------------------
 * Enable and codes: logic levels through 100 ohm with 20 ps edges
 * ----------------------------------------------------------------------------
-Ven      en_s     0        pwl(0 0 2n 0 2.02n {vdd})
+* The deck starts from an operating point with the bias and the ring enabled,
+* so vbp is settled on the filter capacitor at once. The ring is held from
+* 0.5 ns and released at 2 ns, to start as in use.
+Ven      en_s     0        pwl(0 {vdd} 0.5n {vdd} 0.52n 0 2n 0 2.02n {vdd})
 Ren      en_s     en       {100*rscale}
+Vben     ben_s    0        {vdd}
+Rben     ben_s    bias_en  {100*rscale}
+Vby      by_s     0        {vdd}
+Rby      by_s     bypass   {100*rscale}
 Vw0      w0_s     0        pwl(0 {vdd} 71.3462n {vdd} 71.3662n 0 81.9017n 0 81.9217n {vdd} 91.157n {vdd} 91.177n 0 99.7285n 0 99.7485n {vdd} 107.759n {vdd} 107.779n 0 115.461n 0 115.481n {vdd} 122.961n {vdd} 122.981n 0 130.287n 0 130.307n {vdd})
 Rw0      w0_s     w0       {100*rscale}
 Vw1      w1_s     0        pwl(0 {vdd} 71.3462n {vdd} 71.3662n 0 91.157n 0 91.177n {vdd} 107.759n {vdd} 107.779n 0 122.961n 0 122.981n {vdd})
 Rw1      w1_s     w1       {100*rscale}
 Vw2      w2_s     0        pwl(0 0 107.759n 0 107.779n {vdd})
 Rw2      w2_s     w2       {100*rscale}
-Vm0      m0_s     0        pwl(0 0 49.1923n 0 49.2123n {vdd} 53.5769n {vdd} 53.5969n 0)
+Vm0      m0_s     0        pwl(0 {vdd} 14n {vdd} 14.02n 0 49.1923n 0 49.2123n {vdd} 53.5769n {vdd} 53.5969n 0)
 Rm0      m0_s     m0       {100*rscale}
-Vm1      m1_s     0        pwl(0 0)
+Vm1      m1_s     0        pwl(0 {vdd} 14n {vdd} 14.02n 0)
 Rm1      m1_s     m1       {100*rscale}
-Vm2      m2_s     0        pwl(0 0)
+Vm2      m2_s     0        pwl(0 {vdd} 14n {vdd} 14.02n 0)
 Rm2      m2_s     m2       {100*rscale}
-Vm3      m3_s     0        pwl(0 {vdd})
+Vm3      m3_s     0        pwl(0 0 14n 0 14.02n {vdd})
 Rm3      m3_s     m3       {100*rscale}
 Vn0      n0_s     0        pwl(0 0 44.8077n 0 44.8277n {vdd} 49.1923n {vdd} 49.2123n 0)
 Rn0      n0_s     n0       {100*rscale}
@@ -131,7 +138,7 @@ Rd14     d14_s    d14      {100*rscale}
 * ----------------------------------------------------------------------------
 * Block under test
 * ----------------------------------------------------------------------------
-Xbias    en vbp vddb 0 header_bias
+Xbias    bias_en bypass vbp vddb 0 header_bias
 Xdco     en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
 +        f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 +        d10 d11 d12 d13 d14 p0 p1 p2 p3 p4 p5 p6 p7 vddo 0 dco
@@ -154,8 +161,12 @@ Cload7   p7       0        {10.5f*cscale}
 set num_threads=1
 option klu
 option method=trap
-tran 1p 137.461n 0 5p uic
+tran 1p 137.461n 0 5p
 
+* mid 7 to 8 at 14 ns, every mid line switching: read 0.8 ns after the change
+meas tran ta_m78 when v(p0)=$&vhalf rise=1 td=14.8n
+meas tran tb_m78 when v(p0)=$&vhalf rise=4 td=14.8n
+let f_m78 = 3/(tb_m78-ta_m78)
 * mid: wide 3 mid 8 narrow 8 fine 32 gain 16
 meas tran ta_mid when v(p0)=$&vhalf rise=1 td=20n
 meas tran tb_mid when v(p0)=$&vhalf rise=7 td=20n
@@ -300,6 +311,11 @@ echo "dco_kdco_g16_mhz = $&kd"
 echo "dco_kdco_g16_mhz_hand = 1.9"
 echo "dco_kunit_mhz = $&ku"
 echo "dco_kunit_mhz_hand = 0.12"
+let fr = f_m78/1e9
+echo "dco_f_after_mid_7_to_8_ghz = $&fr"
+let dm = (f_m78-f_mid)/1e6
+echo "dco_mid_7_to_8_error_mhz = $&dm"
+echo "dco_mid_7_to_8_error_mhz_hand = 0"
 let ms = (f_m9n0-f_m8n0)/1e6
 let ns = (f_m8n15-f_m8n0)/15e6
 echo "dco_mid_step_mhz = $&ms"
@@ -333,13 +349,13 @@ echo "dco_start_ns = $&ts"
 echo "dco_start_ns_hand = 5"
 echo "dco_vr_mid_v = $&vrmid"
 echo "dco_vr_mid_v_hand = 0.45"
-echo "dco_finfets = 334"
-echo "dco_finfets_hand = 450"
+echo "dco_finfets = 344"
+echo "dco_finfets_limit = 700"
 
 * the mid code again at 125 C
 set fmid = "$&f_mid"
 option temp=125
-tran 1p 22.8846n 0 5p uic
+tran 1p 22.8846n 0 5p
 meas tran ta_hot when v(p0)=$&vhalf rise=1 td=20n
 meas tran tb_hot when v(p0)=$&vhalf rise=7 td=20n
 let f_hot = 6/(tb_hot-ta_hot)

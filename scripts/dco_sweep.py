@@ -33,19 +33,20 @@ SOURCE_OHM    = 100
 EDGE_S        = 20e-12
 MAX_STEP_S    = 5e-12
 
-# At ss the header bias still reads 3.5 MHz low at 16 ns and 1.3 MHz low at 18 ns
-# (wide 4, mid 8), so every deck starts to measure at 20 ns. A wide step kicks vbp
-# by 20 to 40 mV through the segment gates, and at ss the bias then recovers as
-# slowly, 20 MHz low after 6 ns and within 1 MHz after 11 ns (wide 3 to 4 and back).
-START_S       = 20e-9
+# A deck starts from an operating point, so the bias is settled at time zero and the
+# ring is released at 1.2 ns. At ss (wide 4, mid 8) the reading at 5 ns is within
+# 0.4 MHz of five more up to 21 ns (schematic, scratch DCO run, 2026-12-21). The wide
+# settle dates from a bias that recovered 20 MHz low after 6 ns and within 1 MHz after
+# 11 ns from the kick of a wide step, and has not been measured on the filtered bias.
+START_S       = 5e-9
 SETTLE_WIDE_S = 11e-9
 SETTLE_S      = 1.2e-9      # after a fine, gain or dither change
 SETTLE_MIN_S  = 0.4e-9
 
-# A mid bit that is set pulls its line down through the NMOS of the kit INVx1, and
-# one that is cleared charges it through the weaker PMOS into inverted capacitors.
-# On the MSB line (1,280 fins) at tt, wide 3, mid 7 to 8 reads within 0.5 MHz after
-# 1.5 ns and mid 8 to 7 within 1 MHz only after 3.6 ns (4.0 ns at ss). The other
+# Each mid line has a driver sized to its load. At wide 3, mid 7 to 8 and 8 to 7 both
+# read within 1 MHz of the settled value 0.7 ns after the change at tt and ss
+# (schematic, scratch DCO runs, 2026-12-21). The waits below date from a single kit
+# INVx1 on each line and are kept, since they cost under 2 ns a mid step. The other
 # lines wait in proportion to their load, a narrow bit a tenth of the mid bit.
 SETTLE_BIT_SET_S   = 1.6e-9
 SETTLE_BIT_CLEAR_S = 4.5e-9
@@ -147,10 +148,18 @@ def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SE
     steps, stop = schedule(codes_list, f_low, periods, settle_wide)
     levels = [port_levels(*codes) for codes in codes_list]
     lines = [f"* {title}", f".include {header}", f".include {netlist}", ""]
-    lines += ["Vdd      vdd     0    pwl(0 0 1n {vdd})",
-              "Ven      en_src  0    pwl(0 0 1.2n 0 1.22n {vdd})",
+    # The deck starts from an operating point with the bias and the ring enabled,
+    # so vbp is settled on the filter capacitor at once, where a cold start takes
+    # 0.26 to 1.37 us (schematic, header_bias noise bench at ff and ss). The ring
+    # is then held for 0.7 ns and released, to start as in use.
+    lines += ["Vdd      vdd     0    {vdd}",
+              "Ven      en_src  0    pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.2n 0 1.22n {vdd})",
               f"Ren      en_src  en   {{{SOURCE_OHM}*rscale}}",
-              "Xbias    en      vbp  vdd  0  header_bias", ""]
+              "Vbias    bias_src 0   {vdd}",
+              f"Rbias    bias_src bias_en {{{SOURCE_OHM}*rscale}}",
+              "Vbypass  bypass_src 0 {vdd}",
+              f"Rbypass  bypass_src bypass {{{SOURCE_OHM}*rscale}}",
+              "Xbias    bias_en bypass vbp  vdd  0  header_bias", ""]
     for port in CODE_PORTS:
         current = levels[0][port]
         points = [(0.0, "{vdd}" if current else 0)]
@@ -168,7 +177,7 @@ def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SE
     for i in range(8):
         lines.append(f"Cload{i}   p{i}      0    {{{LOAD_F:.3e}*cscale}}")
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu",
-              "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e} uic"]
+              "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e}"]
     for k, (_, window) in enumerate(steps):
         lines.append(f"meas tran ta{k} when v(p0)={{vdd/2}} rise=1 td={window:.4e}")
         lines.append(f"meas tran tb{k} when v(p0)={{vdd/2}} rise={periods + 1} td={window:.4e}")

@@ -15,10 +15,10 @@ Xinv_en    vss    vdd    en     enb    INVx1_ASAP7_75t_R
 Xinv_w0    vss    vdd    w0     w0b    INVx1_ASAP7_75t_R
 Xinv_w1    vss    vdd    w1     w1b    INVx1_ASAP7_75t_R
 Xinv_w2    vss    vdd    w2     w2b    INVx1_ASAP7_75t_R
-Xinv_m0    vss    vdd    m0     m0b    INVx1_ASAP7_75t_R
-Xinv_m1    vss    vdd    m1     m1b    INVx1_ASAP7_75t_R
-Xinv_m2    vss    vdd    m2     m2b    INVx1_ASAP7_75t_R
-Xinv_m3    vss    vdd    m3     m3b    INVx1_ASAP7_75t_R
+Xinv_m0    vss    vdd    m0     m0k    INVx1_ASAP7_75t_R
+Xinv_m1    vss    vdd    m1     m1k    INVx1_ASAP7_75t_R
+Xinv_m2    vss    vdd    m2     m2k    INVx1_ASAP7_75t_R
+Xinv_m3    vss    vdd    m3     m3k    INVx1_ASAP7_75t_R
 Xinv_n0    vss    vdd    n0     n0b    INVx1_ASAP7_75t_R
 Xinv_n1    vss    vdd    n1     n1b    INVx1_ASAP7_75t_R
 Xinv_n2    vss    vdd    n2     n2b    INVx1_ASAP7_75t_R
@@ -75,30 +75,28 @@ Xinv_d14   vss    vdd    d14    d14b   INVx1_ASAP7_75t_R
 * enable
 Nenp       enx    enb    vdd    vdd    pmos_lvt   l=20n   nfin=1
 Nenn       enx    enb    vss    vss    nmos_lvt   l=20n   nfin=1
-Nbiasp     vbpi   enb    vbp    vdd    pmos_lvt   l=20n   nfin=8      $ passes vbp when enabled
-Nbiasn     vbpi   enx    vbp    vss    nmos_lvt   l=20n   nfin=8
-Nbiasu     vbpi   enx    vdd    vdd    pmos_lvt   l=20n   nfin=2      $ header gates to vdd when disabled
 Nsupd      vr     enb    vss    vss    nmos_lvt   l=20n   nfin=4      $ ring supply to vss when disabled
 
 * header: base segment and wide[2:0] segments, mirrors of the bias diode
-Nhead0     vr     vbpi   vdd    vdd    pmos_lvt   l=60n   nfin=468    $ w = 0 current; 60n for output resistance at low headroom
+* The base segment takes the filtered vbp with no switch, whose channel noise
+* would reach its gate unfiltered, and header_bias holds vbp at vdd while
+* disabled. Each wide segment has one NMOS switch, because an off PMOS switch
+* leaks from vdd into vbp and so through the filter resistor.
+Nhead0     vr     vbp    vdd    vdd    pmos_lvt   l=60n   nfin=468    $ w = 0 current; 60n for output resistance at low headroom
 Nwide0p    wx0    w0b    vdd    vdd    pmos_lvt   l=20n   nfin=1
 Nwide0n    wx0    w0b    vss    vss    nmos_lvt   l=20n   nfin=1
-Nwgate0p   hg0    w0b    vbpi   vdd    pmos_lvt   l=20n   nfin=8      $ charges the segment gates within 1 ns
-Nwgate0n   hg0    wx0    vbpi   vss    nmos_lvt   l=20n   nfin=8
-Nwgate0u   hg0    wx0    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nwgate0n   hg0    wx0    vbp    vss    nmos_slvt  l=20n   nfin=32     $ 32 fins for switch noise under 1.4e-8 at ff
+Nwgate0u   hg0    wx0    vdd    vdd    pmos_rvt   l=40n   nfin=2      $ rvt at 40n, off it leaks into vbp
 Nhead1     vr     hg0    vdd    vdd    pmos_lvt   l=60n   nfin=198    $ 1 x 198 fins, binary weight
 Nwide1p    wx1    w1b    vdd    vdd    pmos_lvt   l=20n   nfin=1
 Nwide1n    wx1    w1b    vss    vss    nmos_lvt   l=20n   nfin=1
-Nwgate1p   hg1    w1b    vbpi   vdd    pmos_lvt   l=20n   nfin=8
-Nwgate1n   hg1    wx1    vbpi   vss    nmos_lvt   l=20n   nfin=8
-Nwgate1u   hg1    wx1    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nwgate1n   hg1    wx1    vbp    vss    nmos_slvt  l=20n   nfin=32
+Nwgate1u   hg1    wx1    vdd    vdd    pmos_rvt   l=40n   nfin=2
 Nhead2     vr     hg1    vdd    vdd    pmos_lvt   l=60n   nfin=396    $ 2 x 198 fins, binary weight
 Nwide2p    wx2    w2b    vdd    vdd    pmos_lvt   l=20n   nfin=1
 Nwide2n    wx2    w2b    vss    vss    nmos_lvt   l=20n   nfin=1
-Nwgate2p   hg2    w2b    vbpi   vdd    pmos_lvt   l=20n   nfin=8
-Nwgate2n   hg2    wx2    vbpi   vss    nmos_lvt   l=20n   nfin=8
-Nwgate2u   hg2    wx2    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nwgate2n   hg2    wx2    vbp    vss    nmos_slvt  l=20n   nfin=32
+Nwgate2u   hg2    wx2    vdd    vdd    pmos_rvt   l=40n   nfin=2
 Nhead3     vr     hg2    vdd    vdd    pmos_lvt   l=60n   nfin=792    $ 4 x 198 fins, binary weight
 Cdec       vr     vss    {2p*cscale}
 
@@ -173,6 +171,29 @@ Ckick_x2   x2     vss    {3f*cscale}
 Ckick_xb2  xb2    vss    {3f*cscale}
 Ckick_x3   x3     vss    {3f*cscale}
 Ckick_xb3  xb3    vss    {3f*cscale}
+
+* ----------------------------------------------------------------------------
+* Mid line drivers
+* ----------------------------------------------------------------------------
+* Two own inverters after the kit inverter drive each mid line, the last sized
+* to its bank. A cleared bit charges the line into inverted capacitors, so the
+* PMOS is 1.5 x the NMOS.
+Nmdrv0ap   m0x    m0k    vdd    vdd    pmos_lvt   l=20n   nfin=2
+Nmdrv0an   m0x    m0k    vss    vss    nmos_lvt   l=20n   nfin=1
+Nmdrv0bp   m0b    m0x    vdd    vdd    pmos_lvt   l=20n   nfin=6      $ 160 fins of bank, tau near 0.1 ns
+Nmdrv0bn   m0b    m0x    vss    vss    nmos_lvt   l=20n   nfin=4
+Nmdrv1ap   m1x    m1k    vdd    vdd    pmos_lvt   l=20n   nfin=3
+Nmdrv1an   m1x    m1k    vss    vss    nmos_lvt   l=20n   nfin=2
+Nmdrv1bp   m1b    m1x    vdd    vdd    pmos_lvt   l=20n   nfin=12     $ 320 fins
+Nmdrv1bn   m1b    m1x    vss    vss    nmos_lvt   l=20n   nfin=8
+Nmdrv2ap   m2x    m2k    vdd    vdd    pmos_lvt   l=20n   nfin=5
+Nmdrv2an   m2x    m2k    vss    vss    nmos_lvt   l=20n   nfin=3
+Nmdrv2bp   m2b    m2x    vdd    vdd    pmos_lvt   l=20n   nfin=24     $ 640 fins
+Nmdrv2bn   m2b    m2x    vss    vss    nmos_lvt   l=20n   nfin=16
+Nmdrv3ap   m3x    m3k    vdd    vdd    pmos_lvt   l=20n   nfin=9
+Nmdrv3an   m3x    m3k    vss    vss    nmos_lvt   l=20n   nfin=6
+Nmdrv3bp   m3b    m3x    vdd    vdd    pmos_lvt   l=20n   nfin=48     $ 1,280 fins, 16 x the kit INVx1
+Nmdrv3bn   m3b    m3x    vss    vss    nmos_lvt   l=20n   nfin=32
 
 * ----------------------------------------------------------------------------
 * Mid and narrow banks
@@ -351,7 +372,6 @@ Nout7p     p7     o7     vdd    vdd    pmos_lvt   l=20n   nfin=6
 * Wire loads
 * ----------------------------------------------------------------------------
 Cw_enx     enx    vss    {cwire*cscale}
-Cw_vbpi    vbpi   vss    {cwire*cscale}
 Cw_vr      vr     vss    {cwire*cscale}
 Cw_wx0     wx0    vss    {cwire*cscale}
 Cw_wx1     wx1    vss    {cwire*cscale}
@@ -387,6 +407,14 @@ Cw_enb     enb    vss    {cwire*cscale}
 Cw_w0b     w0b    vss    {cwire*cscale}
 Cw_w1b     w1b    vss    {cwire*cscale}
 Cw_w2b     w2b    vss    {cwire*cscale}
+Cw_m0k     m0k    vss    {cwire*cscale}
+Cw_m0x     m0x    vss    {cwire*cscale}
+Cw_m1k     m1k    vss    {cwire*cscale}
+Cw_m1x     m1x    vss    {cwire*cscale}
+Cw_m2k     m2k    vss    {cwire*cscale}
+Cw_m2x     m2x    vss    {cwire*cscale}
+Cw_m3k     m3k    vss    {cwire*cscale}
+Cw_m3x     m3x    vss    {cwire*cscale}
 Cw_m0b     m0b    vss    {cwire*cscale}
 Cw_m1b     m1b    vss    {cwire*cscale}
 Cw_m2b     m2b    vss    {cwire*cscale}

@@ -2,7 +2,7 @@
 * header_bias_behav.sp   Behavioural header bias for loop runs
 * ============================================================================
 
-.subckt header_bias_behav en vbp vdd vss
+.subckt header_bias_behav en bypass vbp vdd vss
 
 * header gate voltage, off (vdd) while en is low
 .param vbp_on = 0.25

@@ -86,3 +86,53 @@ within 1 MHz only after 3.6 ns (4.0 ns at ss), because a cleared bit charges its
 (schematic, scratch DCO runs of the sweep script). The sweep steps its codes upward, so the MSB line is only set
 during a sweep, and waits 1.6 ns for a set bit and 4.5 ns for a cleared one, scaled by each line's load. The mid
 drivers themselves are not yet sized to their loads.
+
+11. Noise and leakage of the header's gate switches
+---------------------------------------------------
+
+With vbp filtered in header_bias, the noise bench still read 3.2e-8/sqrt(Hz) at 0.7 MHz at ff, against 3e-8,
+with a white floor of 2.1e-8 where the header alone gives 9.4e-9 (schematic, scratch runs of the header_bias noise
+bench with 16-fin NMOS segment switches). The channel noise of the switch between vbp and each segment's gate
+reaches the gate unfiltered. The PMOS half of each switch, off with its source at vdd, also leaked up to 7.7 nA a
+fin into vbp at 125 C (schematic, scratch operating-point runs at ff), and the filter resistor turns that leakage
+into a step of vbp when the bypass opens. The enable pass gates between vbp and the header are removed, because
+header_bias pulls vbp to vdd when disabled, each segment switch is now one slvt NMOS of 32 fins, and the segment
+pull-ups are rvt at l=40n. The noise at 0.7 MHz is 2.5e-8 at ff, and vbp moves by 1.2 mV when the bypass opens at
+ss (schematic, header_bias noise bench, 2026-12-21).
+
+12. Operating point with the filtered bias
+------------------------------------------
+
+The benches started from zero with `uic` (item 6), but the 90 pF filter of header_bias takes 0.26 to 1.4 us to
+charge after enable (schematic, header_bias noise bench at ff and ss), far past the 20 ns at which the tuning
+sweep starts to measure. An operating point with the bias enabled and the ring held failed in one deck of the
+sweep at tt, as in item 6, because the header then drives the held ring (schematic, blocks bench at tt). The
+benches and the sweep now start from an operating point with the bias and the ring both enabled, hold the ring
+for 0.7 ns and release it. That operating point converged for all 144 first codes tried (wide 0 to 7, mid 0, 8
+and 15, narrow 0 and 15, at tt, ss and ff), and vbp then moves by a few uV over the first 50 ns
+(schematic, scratch runs of the sweep's deck). With this start the least band overlap is 32.32, 33.23 and
+32.78 % at tt, ss and ff, with no gap (schematic, blocks bench, signoff sim, 2026-12-21). The operating point
+is not proof against every state. A second one at 0.665 V in a trial of the dco bench failed at tt (item 14).
+
+13. Mid line drivers
+--------------------
+
+The mid MSB line carries about 1,280 fins of capacitor load, and behind one kit INVx1 a change from mid 8 to 7
+read within 1 MHz only 3.6 ns after the change (item 10). At wide 3 and tt a reading 0.65 ns after that change
+was still 156 MHz high, and 2.3 ns after it 9 MHz high (schematic, scratch DCO run, 2026-12-21). Two inverters of
+the project's own now follow the kit inverter on each mid line, the last sized to its bank (4 and 6 fins on the
+LSB line up to 32 and 48 fins on the MSB line). Mid 7 to 8 and 8 to 7 then read within 1 MHz of the settled
+value 0.7 ns after the change at tt and at ss (schematic, scratch DCO runs, 2026-12-21). The dco bench reads
+-0.48, +0.82 and +1.71 MHz against the settled mid code 0.8 ns after a change from mid 7 to 8 at tt, ss and ff
+(schematic, dco bench, 2026-12-21).
+
+14. Supply step with the filtered bias, open
+--------------------------------------------
+
+The dco bench reads the frequency 5 ns after the supply steps from 0.700 to 0.665 V. With the filtered bias it
+reads +10.9 MHz at tt, -117.7 MHz at ss and +30.7 MHz at ff, against the +-64 MHz that the fine code covers
+(schematic, dco bench, 2026-12-21). The 90 pF filter holds vbp to vdd, so the header keeps its gate-source
+voltage through the step and loses current with its headroom before the replica can move vbp, which at ss takes
+about 1 us with the bypass closed and 26 us with it open. A trial version of the bench that ran each supply from
+its own operating point read +14.7 MHz at ss and +4.4 MHz at ff once settled, but its second operating point
+failed at tt, so it was not kept. No fix is made yet.

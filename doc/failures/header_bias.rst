@@ -49,8 +49,27 @@ first count.
 --------------------------
 
 The reference current is proportional to absolute temperature, and the ring runs faster when hot at the same
-current, so the frequency at the mid code rises by 918 MHz from 25 to 125 C at tt and by 1.6 GHz from -40 to
-125 C at ff (schematic, dco bench, second analysis at 125 C). The fine code covers only about 7 C of drift in
-lock, so a slow temperature change needs a new band search. A reference with a falling share of current was
-not tried.
+current, so the frequency at the mid code rises by 918 MHz from 25 to 125 C at tt and by 1.6 GHz from -40 to 125 C
+at ff (schematic, dco bench, second analysis at 125 C). The fine code covers only about 7 C of drift in lock, so a
+slow temperature change needs a new band search. With the filtered bias of item 7 the dco drift bench reads -14.9
+and +26.1 % at -40 and 125 C against 25 C at tt, -15.8 and +26.3 % at ss and -14.5 and +23.1 % at ff (schematic,
+dco drift bench, 2026-12-21). A replica current taken wholly from a Vgs/R loop (40 kOhm, mirrored into 650 fins)
+was tried in scratch runs of the same deck: it held +0.8 and +0.4 % at tt, but read -5.9 and +6.0 % at ss and +3.5
+and -3.5 % at ff, widened the frequency at 25 C over the corners from 3.02 to 4.27 GHz to 2.81 to 4.70 GHz, and
+drew 0.24 mW at ff, so it was not kept.
 
+7. Header current noise
+-----------------------
+
+The 6.5 uA core was mirrored about 290 times into the header, and vbp was held only by 0.2 pF and the replica's
+1/gm, so `.noise` of the bias driving a 1,062-fin header gave a relative header current noise of
+7.8e-7/sqrt(Hz), flat from 100 kHz to 100 MHz (schematic, design review run at tt). The loop passes that noise
+from its integral zero at 0.7 MHz up to its bandwidth, about 40 ps of jitter against a bias share of 1 ps. The
+core now runs four times the current through 2.5 kOhm, the replica takes 156 uA instead of 52 uA, and vbp is
+filtered by 200 kOhm and 90 pF to vdd. A switch across the resistor, closed while bias_bypass is high, keeps the
+settling after enable and after a wide step on the replica's own time constant. The relative noise at 0.7 MHz
+is now 1.9e-8, 1.3e-8 and 2.5e-8 /sqrt(Hz) at tt, ss and ff against 3e-8, resistor noise included (schematic,
+header_bias noise bench, 2026-12-21). The filter slows the start. With the bypass closed, vbp comes within 1 mV
+0.42, 1.37 and 0.26 us after enable at tt, ss and ff, so the start-up sequence must allow 1.4 us for the bias.
+When the bypass opens, vbp moves by 0.14, 1.19 and 0.04 mV, and at ss it is back within 1 mV of its final value
+4.5 us later (same bench).
