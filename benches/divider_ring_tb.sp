@@ -1,18 +1,20 @@
-* divider and tdc driven by the ring at its lowest wide code
+* divider and tdc driven by the ring, at its lowest wide code unless the codes are set
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/header_bias.sp
 .include ../spice/dco.sp
 .include ../spice/divider.sp
 .include ../spice/tdc.sp
+.include ../spice/outbuf.sp
 
 * ============================================================================
 * Ring codes and reference
 * ============================================================================
 
 * lowest wide code, the lowest ring supply and the slowest phase edges; the
-* reference steps three eighths and 2 ps of a ring cycle per edge, so twelve
-* edges visit every eighth
+* reference steps two cycles, three sixteenths and 2 ps per edge, so twelve
+* edges visit twelve sixteenths. The bias starts at its operating point and
+* the ring runs from the start, so the run starts at 8 ns.
 .param wide   = 0
 .param mid    = 8
 .param narrow = 8
@@ -20,13 +22,14 @@
 .param gain   = 16
 .param dith   = 1
 .param tring  = 300p
-.param tref   = {4*tring + 3*tring/8 + 2p}
-.param tstart = 14n
+.param tref   = {2*tring + 3*tring/16 + 2p}
+.param tstart = 8n
 
 Vdd   vdd   0     {vdd}
 Vbias enbias 0    {vdd}
-Ven   en    0     pwl(0 0 1.5n 0 1.52n {vdd})
-Vrst  rst   0     pwl(0 {vdd} 6n {vdd} 6.02n 0)
+Vbyp  bypass 0    {vdd}
+Ven   en    0     {vdd}
+Vrst  rst   0     pwl(0 {vdd} 3n {vdd} 3.02n 0)
 Vmd   md    0     0
 
 * reference through 100 ohm, 50 ps edges
@@ -92,10 +95,10 @@ Vd13   d13   0  {vdd*((floor((gain)/8) - 2*floor((gain)/16)) > 0.5 ? (floor((dit
 Vd14   d14   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((dith)/4) - 2*floor((dith)/8)) : 0)}
 
 * ============================================================================
-* Ring, divider and TDC
+* Ring, divider, TDC and output buffer
 * ============================================================================
 
-X1    enbias vbp vdd 0 header_bias
+X1    enbias bypass vbp vdd 0 header_bias
 X2    en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3
 +     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29
 +     d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
@@ -104,7 +107,10 @@ X3    p0 p4 md md md md md rst cnt0 cnt1 cnt2 cnt3 cnt4
 +     cnth0 cnth1 cnth2 cnth3 cnth4 ckdiv vdd 0 divider
 X4    ckref p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
 +     cnth0 cnth1 cnth2 cnth3 cnth4 th0 th1 th2 th3 th4 th5 th6 th7
++     th8 th9 th10 th11 th12 th13 th14 th15
 +     cs0 cs1 cs2 cs3 cs4 chs0 chs1 chs2 chs3 chs4 vdd 0 tdc
+X5    p0 p4 clk_out vdd 0 outbuf
+Cspine clk_out 0  {30f*cscale}
 
 * retiming flop D pins (DFFHQNx1_ASAP7_75t_R, 0.56 fF in its TT Liberty)
 Clth0  th0   0     {0.56e-15*cscale}
@@ -115,6 +121,14 @@ Clth4  th4   0     {0.56e-15*cscale}
 Clth5  th5   0     {0.56e-15*cscale}
 Clth6  th6   0     {0.56e-15*cscale}
 Clth7  th7   0     {0.56e-15*cscale}
+Clth8  th8   0     {0.56e-15*cscale}
+Clth9  th9   0     {0.56e-15*cscale}
+Clth10 th10  0     {0.56e-15*cscale}
+Clth11 th11  0     {0.56e-15*cscale}
+Clth12 th12  0     {0.56e-15*cscale}
+Clth13 th13  0     {0.56e-15*cscale}
+Clth14 th14  0     {0.56e-15*cscale}
+Clth15 th15  0     {0.56e-15*cscale}
 Clcs0  cs0   0     {0.56e-15*cscale}
 Clcs1  cs1   0     {0.56e-15*cscale}
 Clcs2  cs2   0     {0.56e-15*cscale}
@@ -127,6 +141,28 @@ Clchs3 chs3  0     {0.56e-15*cscale}
 Clchs4 chs4  0     {0.56e-15*cscale}
 Cdv   ckdiv 0     {0.56e-15*cscale}
 
+* bias at its operating point
+* The header bias holds vbp on a 70 pF filter, which takes 0.3 to 1.2 us to
+* charge from zero, so its nodes start at the operating point of header_bias
+* alone (schematic, op runs of 2026-12-21 at tt, ss, ff and ff at 0.665 V
+* and 125 C). The corner is told apart by vdd and cscale.
+.param bias_vbp  = {cscale < 0.9 ? (vdd < 0.7 ? 0.28365 : 0.38252) : (cscale > 1.1 ? 0.24131 : 0.34734)}
+.param bias_g1   = {cscale < 0.9 ? (vdd < 0.7 ? 0.33172 : 0.33022) : (cscale > 1.1 ? 0.34958 : 0.33843)}
+.param bias_pc   = {cscale < 0.9 ? (vdd < 0.7 ? 0.35678 : 0.39973) : (cscale > 1.1 ? 0.34973 : 0.3738)}
+.param bias_s2   = {cscale < 0.9 ? (vdd < 0.7 ? 0.084515 : 0.051359) : (cscale > 1.1 ? 0.086035 : 0.064966)}
+.param bias_hd   = {cscale < 0.9 ? (vdd < 0.7 ? 0.56651 : 0.49997) : (cscale > 1.1 ? 0.58281 : 0.53337)}
+.param bias_sx   = {cscale < 0.9 ? (vdd < 0.7 ? 0.63652 : 0.66318) : (cscale > 1.1 ? 0.63991 : 0.66265)}
+.ic v(vdd)={vdd} v(vbp)={bias_vbp} v(x1.vbd)={bias_vbp} v(x1.g1)={bias_g1}
++   v(x1.pc)={bias_pc} v(x1.s2)={bias_s2} v(x1.hd)={bias_hd} v(x1.sx)={bias_sx}
++   v(x1.enx)={vdd} v(x1.byx)={vdd}
+
+* ring started unbalanced
+* Released from its disabled state at ff, 0.665 V and 125 C, with the bias
+* already settled, the ring stayed in its common-mode latch state (schematic,
+* divider_ring at the highest code, 2026-12-21). It is enabled from the start
+* with one node of each inverting pair set high.
+.ic v(x2.x0)={0.7*vdd} v(x2.xb1)={0.7*vdd} v(x2.x2)={0.7*vdd} v(x2.xb3)={0.7*vdd}
+
 * KLU and trap with light damping, set here because reset drops options given
 * in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient
 * stalls now and then with a timestep of 1e-23 s, at ff and on the ring decks.
@@ -137,15 +173,15 @@ pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
 
 * ============================================================================
-* Ring period, over 8 cycles from 12 ns, so that a ring down to 1 GHz fits
+* Ring period, over 8 cycles from 6 ns, so that a ring down to 1 GHz fits
 * ============================================================================
 
-tran 2p 22n 0 2p uic
+tran 2p 16n 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
-meas tran tfirst when v(p0)=$&vh rise=1 td=12n
-meas tran tlast when v(p0)=$&vh rise=9 td=12n
-meas tran swing_low min v(p0) from=12n to=22n
-meas tran swing_high max v(p0) from=12n to=22n
+meas tran tfirst when v(p0)=$&vh rise=1 td=6n
+meas tran tlast when v(p0)=$&vh rise=9 td=6n
+meas tran swing_low min v(p0) from=6n to=16n
+meas tran swing_high max v(p0) from=6n to=16n
 let period = (tlast - tfirst) / 8
 let fring_ghz = 1e-9 / period
 let swing_pct = (swing_high - swing_low) / (2 * vh) * 100
@@ -154,18 +190,18 @@ set fring = "$&fring_ghz"
 set swing = "$&swing_pct"
 
 * ============================================================================
-* Run, 12 reference edges
+* Run, 12 reference edges and 42 ring cycles
 * ============================================================================
 
 setplot const
 alterparam tring = $tring
 reset
-let tref = 4 * $tring * (1 + 3 / 32) + 2e-12
-let tstop = 14e-9 + 12 * tref
+let tref = $tring * (2 + 3 / 16) + 2e-12
+let tstop = 8e-9 + 42 * $tring
 tran 2p $&tstop 0 2p uic
 let vh = v(vdd)[length(time)-1] / 2
 
-* divider, 40 ring cycles from 14 ns, cnt read at 0.6 and cnth at 0.1 of a
+* divider, 40 ring cycles from 8 ns, cnt read at 0.6 and cnth at 0.1 of a
 * cycle after p0 rises
 let period = $tring
 let count_errors = 0
@@ -173,7 +209,7 @@ let copy_errors = 0
 let before = -1
 let k = 1
 while k le 40
-  meas tran tk when v(p0)=$&vh rise=$&k td=14n
+  meas tran tk when v(p0)=$&vh rise=$&k td=8n
   let tc = tk + 0.6 * period
   let th = tk + 0.1 * period
   meas tran c0 find v(cnt0) at=$&tc
@@ -204,7 +240,7 @@ end
 * tdc codes 25 ps before the reference falls, judged by the post script
 let e = 0
 while e lt 12
-  let ts = 14e-9 + e * tref + tref / 2 - 25e-12
+  let ts = 8e-9 + e * tref + tref / 2 - 25e-12
   meas tran s0 find v(th0) at=$&ts
   meas tran s1 find v(th1) at=$&ts
   meas tran s2 find v(th2) at=$&ts
@@ -213,6 +249,14 @@ while e lt 12
   meas tran s5 find v(th5) at=$&ts
   meas tran s6 find v(th6) at=$&ts
   meas tran s7 find v(th7) at=$&ts
+  meas tran s8 find v(th8) at=$&ts
+  meas tran s9 find v(th9) at=$&ts
+  meas tran s10 find v(th10) at=$&ts
+  meas tran s11 find v(th11) at=$&ts
+  meas tran s12 find v(th12) at=$&ts
+  meas tran s13 find v(th13) at=$&ts
+  meas tran s14 find v(th14) at=$&ts
+  meas tran s15 find v(th15) at=$&ts
   meas tran a0 find v(cs0) at=$&ts
   meas tran a1 find v(cs1) at=$&ts
   meas tran a2 find v(cs2) at=$&ts
@@ -224,6 +268,8 @@ while e lt 12
   meas tran b3 find v(chs3) at=$&ts
   meas tran b4 find v(chs4) at=$&ts
   let thc = (s0 gt vh) + 2*(s1 gt vh) + 4*(s2 gt vh) + 8*(s3 gt vh) + 16*(s4 gt vh) + 32*(s5 gt vh) + 64*(s6 gt vh) + 128*(s7 gt vh)
+  let thc = thc + 256*(s8 gt vh) + 512*(s9 gt vh) + 1024*(s10 gt vh) + 2048*(s11 gt vh)
+  let thc = thc + 4096*(s12 gt vh) + 8192*(s13 gt vh) + 16384*(s14 gt vh) + 32768*(s15 gt vh)
   let csc = (a0 gt vh) + 2*(a1 gt vh) + 4*(a2 gt vh) + 8*(a3 gt vh) + 16*(a4 gt vh)
   let chc = (b0 gt vh) + 2*(b1 gt vh) + 4*(b2 gt vh) + 8*(b3 gt vh) + 16*(b4 gt vh)
   echo sweep $&e $&thc $&csc $&chc

@@ -221,17 +221,17 @@ end
 * ============================================================================
 
 echo cnt_delay_ps = $cnt_delay
-echo cnt_delay_ps_hand = 25
+echo cnt_delay_ps_hand = 35
 echo cnth_delay_ps = $cnth_delay
-echo cnth_delay_ps_hand = 25
+echo cnth_delay_ps_hand = 35
 echo cnth_after_cnt_ps = $cnth_after
 echo cnth_after_cnt_ps_hand = 125
 echo fmax_ghz = $fmax
 echo fmax_ghz_hand = 8
 echo power_uw = $power
-echo power_uw_hand = 15
+echo power_uw_hand = 24
 echo power_budget_uw = 1000
-echo finfets = 242
+echo finfets = 250
 rusage all
 .endc
 

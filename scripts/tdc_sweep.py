@@ -2,21 +2,16 @@
 # ============================================================================
 # tdc_sweep.py   Phase word check of the TDC sweep codes
 # ============================================================================
-"""Read the codes of the TDC sweep bench and check the phase word.
-
-    tdc_sweep.py LOG [-o FILE --command TEXT --corner NAME]   codes from a run log
-    tdc_sweep.py --codes FILE                                 codes from a written file
-    tdc_sweep.py                                              $SIGNOFF_DIR/run.log (post script)
-    tdc_sweep.py --selftest                                   known-answer tests
-"""
+"""Check the phase word of the TDC sweep codes, from a run log or a codes file."""
 
 import argparse
 import os
 import sys
 
 MODULUS = 32
-EIGHTHS = 8
-MIN_EDGES = 130
+PHASES = 16
+MIN_EDGES = 64
+CYCLES_PER_EDGE = 4
 
 
 class SweepError(Exception):
@@ -27,25 +22,28 @@ class SweepError(Exception):
 # Phase word, as the logic forms it
 # ----------------------------------------------------------------------------
 
-def fraction(therm):
+def fraction(therm, phases=PHASES):
     """Index i with th(i) = 1 and th(i+1) = 0; None unless exactly one exists."""
-    bits = [(therm >> i) & 1 for i in range(EIGHTHS)]
-    found = [i for i in range(EIGHTHS) if bits[i] == 1 and bits[(i + 1) % EIGHTHS] == 0]
+    bits = [(therm >> i) & 1 for i in range(phases)]
+    found = [i for i in range(phases) if bits[i] == 1 and bits[(i + 1) % phases] == 0]
     return found[0] if len(found) == 1 else None
 
 
-def phase_word(therm, count, count_half, modulus=MODULUS):
-    """8 x K + phi, with K taken from the copy whose transition lies farther away."""
-    phi = fraction(therm)
+def phase_word(therm, count, count_half, modulus=MODULUS, phases=PHASES):
+    """phases x K + phi, with K taken from the copy whose transition lies farther away.
+
+    cs moves just after p0 and is read from a quarter to three quarters of the
+    cycle, chs moves just after p4 and is read in the rest."""
+    phi = fraction(therm, phases)
     if phi is None:
         return None
-    if 2 <= phi <= 5:
+    if phases // 4 <= phi < 3 * phases // 4:
         k = count
-    elif phi >= 6:
+    elif phi >= 3 * phases // 4:
         k = count_half
     else:
         k = (count_half + 1) % modulus
-    return EIGHTHS * k + phi
+    return phases * k + phi
 
 
 # ----------------------------------------------------------------------------
@@ -67,13 +65,15 @@ def read_log(path):
 
 
 def read_codes(path):
-    """Rows from a codes file: a comment line, then 'edge th cs chs'."""
+    """Rows from a codes file: a comment line naming the command, then 'edge th cs chs'."""
     rows = []
     with open(path) as codes:
         lines = codes.read().splitlines()
     if not lines or not lines[0].startswith("#"):
         raise SweepError(f"{path}: first line must be a comment naming the command")
     for line in lines[1:]:
+        if line.startswith("#"):
+            continue
         fields = line.split()
         if len(fields) != 4:
             raise SweepError(f"{path}: garbled line: {line.strip()}")
@@ -92,23 +92,25 @@ def parse_int(text, path):
 # Check
 # ----------------------------------------------------------------------------
 
-def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=32):
+def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=None, phases=PHASES):
     """Figures of the sweep; raises SweepError on input that can't be judged."""
+    if advance is None:
+        advance = CYCLES_PER_EDGE * phases
     if len(rows) < min_edges:
         raise SweepError(f"{len(rows)} reference edges, {min_edges} needed")
     for index, row in enumerate(rows):
         if row[0] != index:
             raise SweepError(f"edge {row[0]} out of order at line {index + 1}")
-        if row[1] > 255 or row[2] >= modulus or row[3] >= modulus:
+        if row[1] >= 1 << phases or row[2] >= modulus or row[3] >= modulus:
             raise SweepError(f"code out of range at edge {row[0]}: {row}")
 
-    span = EIGHTHS * modulus
-    words = [phase_word(th, cs, chs, modulus) for _, th, cs, chs in rows]
+    span = phases * modulus
+    words = [phase_word(th, cs, chs, modulus, phases) for _, th, cs, chs in rows]
     bad_codes = sum(word is None for word in words)
 
-    # Each edge moves the word by a whole number of eighths (32 for four ring
-    # cycles) plus a fraction of one, so a good step is advance or advance + 1
-    # and anything else is a slip.
+    # Each edge moves the word by a whole number of steps (64 sixteenths for
+    # four ring cycles) plus a fraction of one, so a good step is advance or
+    # advance + 1 and anything else is a slip.
     slips = 0
     steps = []
     previous = None
@@ -129,14 +131,15 @@ def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=32):
         "sweep_edges": len(rows),
         "sweep_bad_codes": bad_codes,
         "sweep_slips": slips,
-        "sweep_span_eighths": excess,
-        "sweep_step_eighths": excess / len(steps),
+        "sweep_span_steps": excess,
+        "sweep_step_steps": excess / len(steps),
     }
 
 
-def write_codes(rows, path, command, corner):
+def write_codes(rows, path, command, corner, modulus=MODULUS):
     with open(path, "w") as out:
         out.write(f"# generated by: {command} (corner {corner}); edge th cs chs\n")
+        out.write(f"# M = {modulus}\n")
         for row in rows:
             out.write(" ".join(str(value) for value in row) + "\n")
 
@@ -145,26 +148,27 @@ def write_codes(rows, path, command, corner):
 # Known-answer tests
 # ----------------------------------------------------------------------------
 
-def synthetic(edges, slide_eighths, start=0.3, cnt_delay=0.6, glitch_edge=None):
-    """Codes of an ideal ring sampled at a reference 4 cycles + slide later each edge.
+def synthetic(edges, slide, start=0.3, cnt_delay=1.2, glitch_edge=None, phases=PHASES, cycles=CYCLES_PER_EDGE):
+    """Codes of an ideal ring sampled at a reference `cycles` ring cycles + slide later each edge.
 
-    The count changes cnt_delay eighths after p0 and its copy cnt_delay eighths
-    after p4, in units of one eighth of the ring period."""
+    slide, start and cnt_delay are in steps of one phase. The count changes
+    cnt_delay steps after p0 and its copy cnt_delay steps after p4."""
     rows = []
+    half = phases // 2
     for edge in range(edges):
-        position = start + edge * (32 + slide_eighths)
-        cycle, eighth = divmod(position, EIGHTHS)
-        phi = int(eighth)
+        position = start + edge * (cycles * phases + slide)
+        cycle, step = divmod(position, phases)
+        phi = int(step)
         therm = 0
-        for i in range(EIGHTHS):
-            if (eighth - i) % EIGHTHS < 4:
+        for i in range(phases):
+            if (step - i) % phases < half:
                 therm |= 1 << i
-        count = int(cycle) if eighth >= cnt_delay else int(cycle) - 1
-        count_half = int(cycle) if eighth >= 4 + cnt_delay else int(cycle) - 1
+        count = int(cycle) if step >= cnt_delay else int(cycle) - 1
+        count_half = int(cycle) if step >= half + cnt_delay else int(cycle) - 1
         if edge == glitch_edge:
             count += 1
         rows.append((edge, therm, count % MODULUS, count_half % MODULUS))
-        assert fraction(therm) == phi
+        assert fraction(therm, phases) == phi
     return rows
 
 
@@ -175,47 +179,58 @@ def selftest():
         if not condition:
             failures.append(name)
 
-    good = check(synthetic(132, 0.064))
+    # 2 ps at 4 GHz is 0.128 of a sixteenth
+    good = check(synthetic(132, 0.128))
     expect("clean sweep has no slip", good["sweep_slips"] == 0 and good["sweep_bad_codes"] == 0)
-    expect("clean sweep covers one ring cycle", 8 <= good["sweep_span_eighths"] <= 9)
-    expect("step is 2 ps in eighths", abs(good["sweep_step_eighths"] - 0.064) < 0.01)
+    expect("clean sweep covers one ring cycle", 16 <= good["sweep_span_steps"] <= 17)
+    expect("step is 2 ps in sixteenths", abs(good["sweep_step_steps"] - 0.128) < 0.01)
 
-    late = check(synthetic(132, 0.064, cnt_delay=2.5))
-    expect("count later than 2 eighths slips", late["sweep_slips"] > 0)
+    late = check(synthetic(132, 0.128, cnt_delay=4.5))
+    expect("count later than 4 sixteenths slips", late["sweep_slips"] > 0)
 
-    glitch = check(synthetic(132, 0.064, glitch_edge=40))
+    early = check(synthetic(132, 0.128, cnt_delay=-4.5))
+    expect("count 4 sixteenths early slips", early["sweep_slips"] > 0)
+
+    glitch = check(synthetic(132, 0.128, glitch_edge=40))
     expect("one wrong count is two slips", glitch["sweep_slips"] == 2)
 
-    backward = check(synthetic(132, -0.064))
+    backward = check(synthetic(132, -0.128))
     expect("backward slide is caught", backward["sweep_slips"] > 0)
 
-    doubled = check(synthetic(132, 0.128))
-    expect("double slide spans two cycles", 16 <= doubled["sweep_span_eighths"] <= 18)
+    doubled = check(synthetic(132, 0.256))
+    expect("double slide spans two cycles", 32 <= doubled["sweep_span_steps"] <= 34)
 
-    coarse = check(synthetic(12, 3.064), min_edges=12, advance=35)
-    expect("three eighths a step", coarse["sweep_slips"] == 0)
-    expect("three eighths is a slip at 32", check(synthetic(12, 3.064), min_edges=12)["sweep_slips"] > 0)
+    coarse = synthetic(12, 3.128, cycles=2)
+    expect("three sixteenths a step", check(coarse, min_edges=12, advance=35)["sweep_slips"] == 0)
+    expect("three sixteenths is a slip at 32", check(coarse, min_edges=12, advance=32)["sweep_slips"] > 0)
 
-    bubble = synthetic(132, 0.064)
-    bubble[10] = (10, 0b01010101, bubble[10][2], bubble[10][3])
+    eighths = check(synthetic(132, 0.064, cnt_delay=0.6, phases=8), phases=8)
+    expect("eight phases still read", eighths["sweep_slips"] == 0 and eighths["sweep_bad_codes"] == 0)
+
+    bubble = synthetic(132, 0.128)
+    bubble[10] = (10, 0b0101010101010101, bubble[10][2], bubble[10][3])
     expect("bubble code is counted", check(bubble)["sweep_bad_codes"] == 1)
 
-    expect("fraction of five ones", fraction(0b00011111) == 4)
-    expect("fraction wraps", fraction(0b10000111) == 2)
-    expect("phi 0 takes the copy plus one", phase_word(0b11100001, 5, 4) == 40)
-    expect("phi 7 takes the copy", phase_word(0b11110000, 6, 5) == 47)
-    expect("phi 3 takes the count", phase_word(0b00001111, 5, 4) == 43)
+    expect("fraction of nine ones", fraction(0x01ff) == 8)
+    expect("fraction wraps", fraction(0x807f) == 6)
+    expect("phi 0 takes the copy plus one", phase_word(0xfe01, 5, 4) == 80)
+    expect("phi 15 takes the copy", phase_word(0xff00, 6, 5) == 95)
+    expect("phi 12 takes the copy", phase_word(0x1fe0, 6, 5) == 92)
+    expect("phi 11 takes the count", phase_word(0x0ff0, 5, 4) == 91)
+    expect("phi 4 takes the count", phase_word(0x001f, 5, 4) == 84)
+    expect("phi 3 takes the copy plus one", phase_word(0xf80f, 5, 4) == 83)
 
-    for name, rows in (("short sweep", synthetic(20, 0.064)),
-                       ("edge out of order", [(1, 15, 0, 0)] + synthetic(131, 0.064)[1:]),
-                       ("count out of range", [(0, 15, 40, 0)] + synthetic(132, 0.064)[1:])):
+    for name, rows in (("short sweep", synthetic(20, 0.128)),
+                       ("edge out of order", [(1, 255, 0, 0)] + synthetic(131, 0.128)[1:]),
+                       ("count out of range", [(0, 255, 40, 0)] + synthetic(132, 0.128)[1:]),
+                       ("code out of range", [(0, 1 << 16, 0, 0)] + synthetic(132, 0.128)[1:])):
         try:
             check(rows)
             failures.append(f"{name} must fail")
         except SweepError:
             pass
 
-    for text in ("", "no comment\n0 15 0 0\n", "# c\n0 15 0\n", "# c\n0 15 x 0\n"):
+    for text in ("", "no comment\n0 255 0 0\n", "# c\n0 255 0\n", "# c\n0 255 x 0\n"):
         path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"tdc_sweep_selftest_{os.getpid()}.txt")
         with open(path, "w") as handle:
             handle.write(text)
@@ -226,6 +241,14 @@ def selftest():
             pass
         finally:
             os.remove(path)
+
+    path = os.path.join(os.environ.get("TMPDIR", "/tmp"), f"tdc_sweep_selftest_{os.getpid()}.txt")
+    rows = synthetic(132, 0.128)
+    try:
+        write_codes(rows, path, "selftest", "tt")
+        expect("written codes read back", read_codes(path) == rows)
+    finally:
+        os.remove(path)
 
     for name in failures:
         print(f"FAIL {name}")
@@ -245,7 +268,8 @@ def main():
     parser.add_argument("--command", default="signoff sim signoff/tumvane.toml tdc_sweep",
                         help="command named in the first line of the codes file")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--advance", type=int, default=32, help="whole eighths between reference edges")
+    parser.add_argument("--advance", type=int, help="whole steps between reference edges (4 cycles)")
+    parser.add_argument("--phases", type=int, default=PHASES, choices=(8, 16))
     parser.add_argument("--min-edges", type=int, default=MIN_EDGES)
     parser.add_argument("--selftest", action="store_true")
     args = parser.parse_args()
@@ -262,7 +286,7 @@ def main():
                     raise SweepError("no log given and SIGNOFF_DIR is not set")
                 log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
             rows = read_log(log)
-        figures = check(rows, min_edges=args.min_edges, advance=args.advance)
+        figures = check(rows, min_edges=args.min_edges, advance=args.advance, phases=args.phases)
     except (OSError, ValueError, SweepError) as error:
         print(f"tdc_sweep: {error}", file=sys.stderr)
         return 1

@@ -69,6 +69,18 @@ Cw3   n2   vss  {cwire*cscale}
 .subckt divider ck ckh md0 md1 md2 md3 md4 rst cnt0 cnt1 cnt2 cnt3 cnt4
 + cnth0 cnth1 cnth2 cnth3 cnth4 ckdiv vdd vss
 
+* clock buffers
+* The ring phases carry equal loads, so the counter's 41 clock fins hang on
+* these buffers, not on p0. Both are alike so that p0 and p4 see the same load.
+Nck1n  ckb   ck    vss  vss  nmos_lvt  l=20n  nfin=1    $ minimum, 2 fins on the ring phase
+Nck1p  ckb   ck    vdd  vdd  pmos_lvt  l=20n  nfin=1    $ as Nck1n
+Nck2n  ckd   ckb   vss  vss  nmos_lvt  l=20n  nfin=4    $ fan-out 4 from Nck1n, 5 into the 41 clock fins
+Nck2p  ckd   ckb   vdd  vdd  pmos_lvt  l=20n  nfin=4    $ as Nck2n
+Nckh1n ckhb  ckh   vss  vss  nmos_lvt  l=20n  nfin=1    $ as Nck1n
+Nckh1p ckhb  ckh   vdd  vdd  pmos_lvt  l=20n  nfin=1    $ as Nck1n
+Nckh2n ckhd  ckhb  vss  vss  nmos_lvt  l=20n  nfin=4    $ as Nck2n, so p4 sees the load of p0
+Nckh2p ckhd  ckhb  vdd  vdd  pmos_lvt  l=20n  nfin=4    $ as Nck2n
+
 * control inputs
 Xmd0  vss  vdd  md0  mdb0  INVx1_ASAP7_75t_R
 Xmd1  vss  vdd  md1  mdb1  INVx1_ASAP7_75t_R
@@ -92,11 +104,11 @@ Nz11  nzb  nz   vdd  vdd  pmos_lvt  l=20n  nfin=1    $ as Nz1
 Nz12  nzb  nz   vss  vss  nmos_lvt  l=20n  nfin=1    $ as Nz1
 
 * count flip-flops, D = inc & clrb
-Xq0   qb0  clrb ck   cnt0 qb0  vdd  vss  divider_dff
-Xq1   inc1 clrb ck   cnt1 qb1  vdd  vss  divider_dff
-Xq2   inc2 clrb ck   cnt2 qb2  vdd  vss  divider_dff
-Xq3   inc3 clrb ck   cnt3 qb3  vdd  vss  divider_dff
-Xq4   inc4 clrb ck   cnt4 qb4  vdd  vss  divider_dff
+Xq0   qb0  clrb ckd  cnt0 qb0  vdd  vss  divider_dff
+Xq1   inc1 clrb ckd  cnt1 qb1  vdd  vss  divider_dff
+Xq2   inc2 clrb ckd  cnt2 qb2  vdd  vss  divider_dff
+Xq3   inc3 clrb ckd  cnt3 qb3  vdd  vss  divider_dff
+Xq4   inc4 clrb ckd  cnt4 qb4  vdd  vss  divider_dff
 
 * carry chain
 Nc1   c2b  cnt0 vdd  vdd  pmos_lvt  l=20n  nfin=1    $ NAND2, carry path sized for 8 GHz at ff
@@ -209,14 +221,14 @@ Nh23  a12  g4   vdd  vdd  pmos_lvt  l=20n  nfin=1    $ as Nh21
 Nh24  hset ckdivb b9 vss  nmos_lvt  l=20n  nfin=1    $ as Nh21
 Nh25  b9   g3   vss  vss  nmos_lvt  l=20n  nfin=1    $ as Nh21
 Nh26  b9   g4   vss  vss  nmos_lvt  l=20n  nfin=1    $ as Nh21
-Xh    hset clrb ck   ckdiv ckdivb vdd vss  divider_dff
+Xh    hset clrb ckd  ckdiv ckdivb vdd vss  divider_dff
 
 * copy on ckh
-Xh0   cnt0 ck   ckh  cnth0 vdd  vss  divider_copy
-Xh1   cnt1 ck   ckh  cnth1 vdd  vss  divider_copy
-Xh2   cnt2 ck   ckh  cnth2 vdd  vss  divider_copy
-Xh3   cnt3 ck   ckh  cnth3 vdd  vss  divider_copy
-Xh4   cnt4 ck   ckh  cnth4 vdd  vss  divider_copy
+Xh0   cnt0 ckd  ckhd cnth0 vdd  vss  divider_copy
+Xh1   cnt1 ckd  ckhd cnth1 vdd  vss  divider_copy
+Xh2   cnt2 ckd  ckhd cnth2 vdd  vss  divider_copy
+Xh3   cnt3 ckd  ckhd cnth3 vdd  vss  divider_copy
+Xh4   cnt4 ckd  ckhd cnth4 vdd  vss  divider_copy
 
 * wire load
 Cw1   mdb0 vss  {cwire*cscale}
@@ -293,5 +305,9 @@ Cw71  cnth1 vss {cwire*cscale}
 Cw72  cnth2 vss {cwire*cscale}
 Cw73  cnth3 vss {cwire*cscale}
 Cw74  cnth4 vss {cwire*cscale}
+Cw75  ckb  vss  {cwire*cscale}
+Cw76  ckd  vss  {cwire*cscale}
+Cw77  ckhb vss  {cwire*cscale}
+Cw78  ckhd vss  {cwire*cscale}
 
 .ends divider

@@ -30,3 +30,16 @@ takes effect at the first count that meets it, not at the wrap. In the divider b
 count 5 gives a cycle of 24 at once (schematic, divider bench, tt, ss and ff). The count settles to the new
 modulus within one cycle of it, which is no later than a registered modulus would, and the logic waits eight
 reference cycles after a change, more than one wrap at M = 32, so no register was added.
+
+4. Counter clock on p0
+----------------------
+
+The counter's six flip-flops and five copy latches put 41 clock fins on p0, so that p0 carried about 49 fins
+against 4 on most phases and lagged them by 5 to 6 ps, a third of a step of the 16-phase TDC (design review R12).
+The counter is now clocked through two inverters from p0 and two alike from p4, which leave 2 fins on each
+phase, and the TDC carries on each of the other six phases a dummy inverter with the input of the divider's
+buffer and the output buffer together. In the ring part of the tdc bench at tt the eight ring steps read 29.7 to
+32.1 ps against 31.23 ps. A copy of that run with the divider and the output buffer replaced by the same dummy
+on p0 and p4 read every step within 0.04 ps of it (schematic, tdc bench and its scratch copy, 2026-12-21), so
+the spread that remains comes from the ring at those codes, not from its loads. The count now follows p0 by
+29.6 ps (schematic, tdc_sweep bench, tt, 2026-12-21).

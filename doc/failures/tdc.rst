@@ -43,3 +43,43 @@ per edge over exactly one ring cycle.
 At ss and -40 C the lowest wide code runs the ring below 1.6 GHz, so the 16 cycles that the ring bench timed
 from 12 ns did not fit in its first transient and the run stopped (schematic, divider_ring bench, ss at
 -40 C). The bench now times 8 cycles, which fits a ring down to 1 GHz.
+
+6. Odd phases late behind full-swing ring edges
+-----------------------------------------------
+
+The first interpolators, pairs of minimum inverters driven straight from the restored ring phases, gave steps of
+26.3 and 4.9 ps in turn in place of 15.6 ps (schematic, scratch run of the sixteen interpolators and samplers on
+copies of the ring's output drivers at 4 GHz, tt, 2026-12-21). The restored phases switch in about 10 ps, far
+less than the 31 ps between them, so the first inverter of an odd pair takes its output to the contention level
+before the second one switches. Up to 8 fF more on the output only brought the steps to 18.8 and 12.4 ps. Each
+ring phase now drives a ramp, a minimum inverter with 3 fF that switches in about 50 ps, and the interpolators
+average two ramps. The NMOS devices of the ramp and the interpolators are rvt, so that rising and falling
+outputs reach the contention level alike. The same scratch run then gave 15.9 and 15.3 ps at tt, 16.4 and 14.9
+ps at ss, and 16.2 and 15.1 ps at ff.
+
+7. Ring benches stalled on the bias filter
+------------------------------------------
+
+With the 70 pF filter on vbp, the ring in the tdc, tdc_sweep and divider_ring benches did not start within the
+run: vbp was still 0.69 V at 6 ns and the ring supply 12 mV (schematic, ring part of the tdc bench, tt,
+2026-12-21). The operating point of the whole deck fails on a singular matrix, so these benches still start with
+``uic``. The header_bias nodes now start at the operating point of header_bias alone at each corner, and the ring
+starts enabled with one node of each inverting pair set high, because at ff, 0.665 V and 125 C a release from the
+disabled state left it in its common-mode latch state (schematic, divider_ring at the highest code,
+2026-12-21). At tt the ring then ran at 3.96 GHz from 4 ns and moved 0.3 % over the next 16 ns.
+
+8. Sliding codes read ten sixteenths high
+-----------------------------------------
+
+The first run of the sliding phases read every fraction 10 sixteenths above its hand value, with every code a
+single run and every count right (schematic, tdc bench, tt, 2026-12-21). The phase path from a ring phase to its
+sampled phase had been added to the sampling offset instead of taken from it. It is subtracted now, and the next
+run read all 16 fractions right.
+
+9. Sweep short of one ring cycle
+--------------------------------
+
+The first 16-phase sweep, 66 reference edges at a nominal 4 ps, advanced only 3.4 ps an edge and covered
+fractions 1 to 15, 14 sixteenths in all (schematic, tdc_sweep bench, tt, 2026-12-21). The ring period over the
+sweep averaged about 0.15 ps more than its reading from 6 to 10 ns, as the bias settles. At a nominal 5 ps the
+next run advanced 4.3 ps an edge over 18 sixteenths, every fraction, with no bad code and no slip.
