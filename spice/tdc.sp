@@ -153,19 +153,21 @@ Xh4   cnth4 ck  chs4 vdd  vss  tdc_sampler
 
 * dummy phase loads
 * p0 and p4 also drive the divider's clock buffer and the output buffer, so
-* each other phase carries one inverter of their combined input.
-Nd1n  dummy1 p1  vss  vss  nmos_lvt  l=20n  nfin=3    $ divider buffer (1 fin) and outbuf input (2 fins)
-Nd1p  dummy1 p1  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd2n  dummy2 p2  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd2p  dummy2 p2  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd3n  dummy3 p3  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd3p  dummy3 p3  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd5n  dummy5 p5  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd5p  dummy5 p5  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd6n  dummy6 p6  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd6p  dummy6 p6  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd7n  dummy7 p7  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd7p  dummy7 p7  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+* each other phase carries the gates of one inverter of their combined input.
+* They are gate loads alone: a dummy inverter with an unloaded output
+* collapsed the loop deck's time step at ff.
+Nd1n  vss    p1  vss  vss  nmos_lvt  l=20n  nfin=3    $ divider buffer (1 fin) and outbuf input (2 fins)
+Nd1p  vdd    p1  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd2n  vss    p2  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd2p  vdd    p2  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd3n  vss    p3  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd3p  vdd    p3  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd5n  vss    p5  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd5p  vdd    p5  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd6n  vss    p6  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd6p  vdd    p6  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd7n  vss    p7  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
+Nd7p  vdd    p7  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
 
 * wire load
 Cw1   ckb  vss  {cwire*cscale}
@@ -196,11 +198,5 @@ Cw25  chs1 vss  {cwire*cscale}
 Cw26  chs2 vss  {cwire*cscale}
 Cw27  chs3 vss  {cwire*cscale}
 Cw28  chs4 vss  {cwire*cscale}
-Cw29  dummy1 vss {cwire*cscale}
-Cw30  dummy2 vss {cwire*cscale}
-Cw31  dummy3 vss {cwire*cscale}
-Cw32  dummy5 vss {cwire*cscale}
-Cw33  dummy6 vss {cwire*cscale}
-Cw34  dummy7 vss {cwire*cscale}
 
 .ends tdc
