@@ -28,10 +28,11 @@ T_REF           = 1.0 / F_REF
 REF_DELAY       = 1.0e-9          # first reference edge
 REF_EDGE        = 50e-12
 MAX_STEP        = 2e-12           # 5 ps collapses the step with the transistor ring and TSPC counters
+SETTLE_STEP     = 2e-12
 DAC_EDGE        = 20e-12
 BRIDGE_DELAY    = 1e-12
 MEASURE_CYCLES  = 10
-POWER_ON_EDGES  = 3               # wrapper reset and its synchroniser
+POWER_ON_EDGES  = 2               # the reset synchroniser, after the wrapper releases reset at 500 ps
 CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin)
 FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
 SPINE_LOAD      = 30e-15
@@ -46,29 +47,35 @@ class Run:
     """One closed-loop run: its blocks, logic presets and length in reference cycles."""
 
     def __init__(self, name, behavioural, restart_offset, restart_wait, settle_cycles, max_step,
-                 method="trap"):
+                 method="trap", edges=False):
         self.name = name
+        self.edges = edges                        # write ckref, p0 and clk_out for the edge times
         self.behavioural = set(behavioural)
-        self.restart_offset = restart_offset      # eighths of a UI
+        self.restart_offset = restart_offset      # sixteenths of a UI, one TDC step each
         self.restart_wait = restart_wait          # the loop closes at this cycle
         self.settle_cycles = settle_cycles        # closed cycles before the measured ten
         self.max_step = max_step
         self.method = method
 
 
-# Both split runs preset the logic past its restart wait, so the loop closes at cycle 3
-# (25 ns, after the header bias has settled at ss). They integrate with gear, which carried
-# them through reference edges where trap collapsed the time step.
+# Both split runs preset the logic past its restart wait and integrate with gear, which
+# carried them through reference edges where trap collapsed the time step.
 
-# settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error
-SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=10, restart_wait=3,
-                 settle_cycles=14, max_step=MAX_STEP, method="gear")
+# Settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error. Its
+# ring is behavioural, so it need not wait for the header bias. At tt it ran at a 3 ps
+# step and collapsed at 45 ps with 4 ps (scratch runs, 2026-12-21); 3 ps is not yet tried at
+# ss and ff, so it keeps the 2 ps of the step run.
+SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=20, restart_wait=1,
+                 settle_cycles=10, max_step=SETTLE_STEP, method="gear")
 
-# ten cycles on transistors, started in lock, with a step of 8 TDC steps at the close
-STEP_RUN = Run("step", set(), restart_offset=8, restart_wait=3, settle_cycles=0, max_step=MAX_STEP,
-               method="gear")
+# Ten cycles on transistors, started in lock, with a step of 16 TDC steps at the close. The
+# run starts with vbp at its operating point, so the loop closes at cycle 1 (13 ns).
+STEP_RUN = Run("step", set(), restart_offset=16, restart_wait=1, settle_cycles=0, max_step=MAX_STEP,
+               method="gear", edges=True)
+EDGE_WAVE = "step_wave.txt"
 
-COUNT_SLIP_EIGHTHS = 4            # a cycle's error moving half a UI or more is a count error
+PHASES          = 16              # TDC steps a UI
+COUNT_SLIP      = PHASES // 2     # a cycle's error moving half a UI or more is a count error
 
 BLOCKS = ["ref_rx", "header_bias", "dco", "divider", "tdc", "outbuf"]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -86,8 +93,33 @@ def bus(name, width):
 
 
 DCO_CODE_NODES = bus("w", 3) + bus("m", 4) + bus("n", 4) + bus("f", 30) + bus("d", 15)
-LOGIC_INPUTS   = ["ckref", "reset_n"] + bus("th", 8) + bus("cs", 5) + bus("chs", 5)
-LOGIC_OUTPUTS  = DCO_CODE_NODES + bus("md", 5) + ["div_rst", "dco_en"]
+LOGIC_INPUTS   = ["ckref", "reset_n"] + bus("th", 16) + bus("cs", 5) + bus("chs", 5)
+LOGIC_OUTPUTS  = DCO_CODE_NODES + bus("md", 5) + ["div_rst", "dco_en", "bias_bypass", "locked"]
+
+# Block ports in the loop deck. Every port keeps its own name as its net, except these; a
+# block whose port list differs from this one is not wired.
+BLOCK_PORTS = {
+    "ref_rx":      ["ref_in", "ckref", "vdd", "vss"],
+    "header_bias": ["en", "bypass", "vbp", "vdd", "vss"],
+    "dco":         ["en", "vbp"] + DCO_CODE_NODES + bus("p", 8) + ["vdd", "vss"],
+    "divider":     ["ck", "ckh"] + bus("md", 5) + ["rst"] + bus("cnt", 5) + bus("cnth", 5) + ["ckdiv", "vdd", "vss"],
+    "tdc":         ["ckref"] + bus("p", 8) + bus("cnt", 5) + bus("cnth", 5) + bus("th", 16) + bus("cs", 5)
+                   + bus("chs", 5) + ["vdd", "vss"],
+    "outbuf":      ["p0", "p4", "clk_out", "vdd", "vss"],
+}
+BLOCK_NETS = {
+    "header_bias": dict(en="dco_en", bypass="bias_bypass"),
+    "dco":         dict(en="dco_en"),
+    "divider":     dict(ck="p0", ckh="p4", rst="div_rst"),
+}
+
+
+def block_nodes(block, ports):
+    if [p.lower() for p in ports] != [p.lower() for p in BLOCK_PORTS[block]]:
+        raise BenchError(f"{block} has ports {' '.join(ports)}, the loop deck wires "
+                         f"{' '.join(BLOCK_PORTS[block])}")
+    rename = dict(BLOCK_NETS.get(block, {}), vdd=f"vdd_{block}", vss="0")
+    return [rename.get(p, p) for p in BLOCK_PORTS[block]]
 
 
 class BenchError(Exception):
@@ -317,6 +349,7 @@ def transistor_preset(corner, target):
     sweep = dco_sweep_module()
     work = corner.run_dir / "preset"
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    points = []
 
     def frequencies(codes, f_min=2.2e9, **coarse):
         try:
@@ -325,6 +358,7 @@ def transistor_preset(corner, target):
             raise BenchError(f"DCO measurement: {failure}")
         if len(found) != len(codes):
             raise BenchError("the DCO measurement returned the wrong number of frequencies")
+        points.extend(zip(codes, found))
         return found
 
     # Wide code nearest the target at the centre of its mid and narrow range. The probe only
@@ -333,6 +367,9 @@ def transistor_preset(corner, target):
     centre = [(wide, 8, 8, 32, GAIN_START, 1) for wide in range(8)]
     wide_f = frequencies(centre, f_min=[1.6e9, 2.0e9] + [2.4e9] * 6, periods=3, settle_wide=3e-9)
     wide = min(range(8), key=lambda w: abs(wide_f[w] - target))
+    # the probe's short settle is enough to pick a code, not to fit, so its point at the
+    # chosen code is left to the mid run
+    points.remove((centre[wide], wide_f[wide]))
 
     # mid code, period taken as linear in the code between measured points
     mids = [0, 4, 8, 12, 15]
@@ -374,7 +411,7 @@ def transistor_preset(corner, target):
     say(f"preset runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f} s CPU")
     return dict(wide=wide, mid=mid, narrow=chosen["narrow"], fine=fine, fraction=fraction, gain=gain,
                 frequency=check_f + (fine + fraction / 32 - check_fine) * k_dco, k_dco=k_dco,
-                fit_hz=check_f, fit_fine=check_fine, fit_dither=1, source="transistor DCO runs")
+                fit_hz=check_f, fit_fine=check_fine, fit_dither=1, points=points, source="transistor DCO runs")
 
 
 def fitted_dco(preset):
@@ -408,6 +445,7 @@ def build_logic(folder, preset, run):
         f"`define PRESET_RESTART_OFFSET {run.restart_offset}",
         f"`define PRESET_CLOSE_CYCLE    0",
         f"`define PRESET_RESTART_WAIT   {run.restart_wait}",
+        "`define PRESET_FILTER_ENGAGED 1",
         f"`define PRESET_LOG            \"loop_log.txt\"",
     ]
     (folder / "preset.vh").write_text("\n".join(lines) + "\n")
@@ -430,7 +468,7 @@ def block_name(block, behavioural):
     return f"{block}_behav" if block in behavioural else block
 
 
-def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=None):
+def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=None, vbp=None):
     behavioural = run.behavioural
     start, stop = window
     lines = [f"Tumvane closed loop, N = {N_LOOP}, corner {corner.name}, {run.name} run",
@@ -456,22 +494,33 @@ def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=No
               f"*(time - {REF_DELAY + REF_EDGE / 2:g}))))",
               "Rref     ref_src  ref_in  {100*rscale}"]
 
-    lines += ["", "* analog blocks",
-              f"Xref_rx  ref_in ckref vdd_ref_rx 0 {block_name('ref_rx', behavioural)}",
-              f"Xheader  dco_en vbp vdd_header_bias 0 {block_name('header_bias', behavioural)}",
-              "Xdco     dco_en vbp " + " ".join(DCO_CODE_NODES) + " " + " ".join(bus("p", 8))
-              + f" vdd_dco 0 {block_name('dco', behavioural)}{dco_fit}",
-              "Xdivider p0 p4 " + " ".join(bus("md", 5)) + " div_rst " + " ".join(bus("cnt", 5))
-              + " " + " ".join(bus("cnth", 5)) + f" ckdiv vdd_divider 0 {block_name('divider', behavioural)}",
-              "Xtdc     ckref " + " ".join(bus("p", 8)) + " " + " ".join(bus("cnt", 5)) + " "
-              + " ".join(bus("cnth", 5)) + " " + " ".join(bus("th", 8)) + " " + " ".join(bus("cs", 5))
-              + " " + " ".join(bus("chs", 5)) + f" vdd_tdc 0 {block_name('tdc', behavioural)}",
-              f"Xoutbuf  p0 p4 clk_out vdd_outbuf 0 {block_name('outbuf', behavioural)}",
-              f"Cspine   clk_out 0 {{{SPINE_LOAD:g}*cscale}}"]
+    lines += ["", "* analog blocks"]
+    sources = [corner.netlist] if set(BLOCKS) - behavioural else []
+    sources += [ROOT / "benches" / "behavioural" / (block + "_behav.sp") for block in sorted(behavioural)]
+    bodies = subckt_bodies(sources)
+    for block in BLOCKS:
+        name = block_name(block, behavioural)
+        if name not in bodies:
+            raise BenchError(f"no subckt {name} for the loop deck")
+        nodes = block_nodes(block, bodies[name][0])
+        fit = dco_fit if block == "dco" else ""
+        lines.append(f"X{block:<9} " + " ".join(nodes) + f" {name}{fit}")
+    lines.append(f"Cspine     clk_out 0 {{{SPINE_LOAD:g}*cscale}}")
+    if vbp is not None and "header_bias" not in behavioural:
+        # The filter takes microseconds to charge, so the bias starts at its operating point.
+        # Its capacitor hangs from vdd, so the supplies start at vdd too, or their step at
+        # time zero would lift vbp by vdd.
+        levels = [f"v(vbp)={vbp['vbp']:.5f}"] + [f"v(vdd_{b})={corner.vdd:g}" for b in BLOCKS]
+        levels += [f"v(xheader_bias.{n})={v:.5f}" for n, v in sorted(vbp.items()) if n != "vbp"]
+        lines.append(".ic " + " ".join(levels))
+    if "dco" not in behavioural:
+        # Released from rest at ss the ring can stay in its common-mode latch state, so it
+        # starts with one node of each inverting pair high.
+        lines.append(".ic " + " ".join(f"v(xdco.{n})={0.7 * corner.vdd:.4f}" for n in ("x0", "xb1", "x2", "xb3")))
 
     lines += ["", "* logic input pins"]
     lines.append(f"Cl_ckref ckref 0 {{{CLOCK_LOAD:g}*cscale}}")
-    for node in bus("th", 8) + bus("cs", 5) + bus("chs", 5):
+    for node in bus("th", 16) + bus("cs", 5) + bus("chs", 5):
         lines.append(f"Cl_{node:<5} {node:<5} 0 {{{FLOP_D_LOAD:g}*cscale}}")
 
     lines += ["", "* logic, Icarus through d_cosim; its supply is not simulated",
@@ -490,8 +539,11 @@ def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=No
     lines.append("+           [" + " ".join(LOGIC_OUTPUTS) + "] from_logic")
 
     lines += ["", "* run"] + control_head(run.method)
-    lines.append("save " + " ".join(f"i(Vdd_{b})" for b in BLOCKS) + " v(ckref) v(p0) v(clk_out)")
+    lines.append("save " + " ".join(f"i(Vdd_{b})" for b in BLOCKS) + " v(ckref) v(clk_out) "
+                 + " ".join(f"v(p{i})" for i in range(8)))
     lines.append(f"tran 1p {stop_time:.4g} 0 {run.max_step:g} uic")
+    if run.edges:
+        lines.append(f"wrdata {EDGE_WAVE} v(ckref) v(clk_out) " + " ".join(f"v(p{i})" for i in range(8)))
     for block in BLOCKS:
         lines.append(f"meas tran i_{block} avg i(Vdd_{block}) from={start:.6g} to={stop:.6g}")
     lines.append(f"meas tran out_rise1 when v(clk_out)={corner.vdd / 2:g} rise=1 from={start:.6g}")
@@ -538,27 +590,50 @@ def closed_rows(rows, least):
 def error_figures(rows, settle_cycles=SETTLE_RUN.settle_cycles // 2):
     """First closed cycle, start error and peak error of the last cycles, in UI."""
     first = closed_rows(rows, MEASURE_CYCLES + settle_cycles)
-    start_error = abs(rows[first]["error"]) / 8
-    lock_error = max(abs(r["error"]) for r in rows[-MEASURE_CYCLES:]) / 8
+    start_error = abs(rows[first]["error"]) / PHASES
+    lock_error = max(abs(r["error"]) for r in rows[-MEASURE_CYCLES:]) / PHASES
     return first, start_error, lock_error
 
 
 def step_figures(rows):
     """Count slips and the error taken back after the step, from the closed cycles.
 
-    Between two reference edges the reference phase advances by exactly 8N eighths, so a
-    count that is wrong by one ring cycle moves the error by 8 eighths, far more than the
+    Between two reference edges the reference phase advances by exactly 16N sixteenths, so a
+    count that is wrong by one ring cycle moves the error by 16 sixteenths, far more than the
     loop corrects in one cycle.
     """
     first = closed_rows(rows, MEASURE_CYCLES)
     errors = [r["error"] for r in rows[first:]]
-    slips = sum(1 for a, b in zip(errors, errors[1:]) if abs(b - a) >= COUNT_SLIP_EIGHTHS)
+    slips = sum(1 for a, b in zip(errors, errors[1:]) if abs(b - a) >= COUNT_SLIP)
     step = errors[0]
     if step == 0:
         raise BenchError("the step run started with no phase error")
-    taken_back = (step - errors[-1]) / 8 * (1 if step > 0 else -1)
-    return dict(count_slips=slips, step_ui=abs(step) / 8, step_end_ui=abs(errors[-1]) / 8,
+    taken_back = (step - errors[-1]) / PHASES * (1 if step > 0 else -1)
+    return dict(count_slips=slips, step_ui=abs(step) / PHASES, step_end_ui=abs(errors[-1]) / PHASES,
                 step_correction_ui=taken_back)
+
+
+def step_edges(corner, folder):
+    """Rising edges of ckref, clk_out and p0 .. p7 from the step run's waveform."""
+    times, waves = read_wave(folder / EDGE_WAVE, 10)
+    level = corner.vdd / 2
+    return [rising_edges(times, wave, level) for wave in waves]
+
+
+def continuous_errors(reference, ring, origin, step_ui, cycles):
+    """Phase error in UI from the edge times at reference edges origin .. origin + cycles - 1.
+
+    The error at the origin edge is the step, as the restart sets it, and it moves only as
+    the ring's phase departs from N cycles a reference cycle.
+    """
+    def phase_at(time):
+        after = next((i for i, e in enumerate(ring) if e > time), None)
+        if after is None or after == 0:
+            raise BenchError("the step run has no ring edge around a reference edge")
+        return after - 1 + (time - ring[after - 1]) / (ring[after] - ring[after - 1])
+
+    start = phase_at(reference[origin])
+    return [start + step_ui + N_LOOP * k - phase_at(reference[origin + k]) for k in range(cycles)], start
 
 
 def latency_cycles(rows, first):
@@ -610,7 +685,7 @@ def edge_time(k):
     return REF_DELAY + REF_EDGE / 2 + (k - 1) * T_REF
 
 
-def loop_run(corner, run, preset, dco_params=None, header=None):
+def loop_run(corner, run, preset, dco_params=None, header=None, vbp=None):
     """Build, cost and run one closed-loop deck in its own folder; return its log rows and text."""
     folder = corner.run_dir / run.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -637,7 +712,7 @@ def loop_run(corner, run, preset, dco_params=None, header=None):
                          f"{CPU_LIMIT / 60:.0f}")
 
     deck = folder / "loop.cir"
-    deck.write_text(loop_deck(corner, run, folder, stop_time, window, dco_params, header))
+    deck.write_text(loop_deck(corner, run, folder, stop_time, window, dco_params, header, vbp))
     log_file = folder / "loop_log.txt"
     if log_file.exists():
         log_file.unlink()
@@ -664,9 +739,86 @@ def loop_run(corner, run, preset, dco_params=None, header=None):
     return dict(rows=rows, text=text, cpu=cpu, finfets=finfets)
 
 
+def step_fit_file(corner, preset, positions, path):
+    """Fit file for the model's step run, from the loop bench's own DCO runs."""
+    tdc = []
+    for k in range(8):
+        a, b = positions[k], positions[(k + 1) % 8]
+        tdc += [a, (a + ((b - a) % 1.0) / 2) % 1.0]
+    tdc = [(x - tdc[0]) % 1.0 for x in tdc]
+    lines = [f"# Generated by tumvane_bench.py loop at corner {corner.name}: the preset's schematic DCO runs",
+             "# and the ring phases of the step run. The step response is noiseless, so no noise is given.",
+             f"corner          {corner.name}", f"f_ref_hz        {F_REF:g}"]
+    for codes, f in preset["points"]:
+        lines.append("dco             " + " ".join(str(c) for c in codes) + f" {f:.7e}")
+    lines.append("tdc_phase_ui    " + " ".join(f"{x:.5f}" for x in tdc))
+    for key in ("ref_jitter_s", "ring_fm_white", "ring_fm_flicker", "bias_rel_white", "bias_rel_flicker"):
+        lines.append(f"{key:<15} 0")
+    lines.append("bias_sensitivity 1")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def step_comparison(corner, preset, step, folder):
+    """Transistor and model phase error after the step, as continuous phase from the edge times."""
+    reference, output, *phases = step_edges(corner, folder)
+    rows = step["rows"]
+    first = closed_rows(rows, MEASURE_CYCLES)
+    close_time = rows[first]["time_ps"] * 1e-12 - T_REF
+    origin = min(range(len(reference)), key=lambda k: abs(reference[k] - close_time))
+    if abs(reference[origin] - close_time) > T_REF / 4:
+        raise BenchError("no reference edge where the restart sample was taken")
+    step_ui = STEP_RUN.restart_offset / 16
+    cycles = min(MEASURE_CYCLES + 1, len(reference) - origin)
+    errors, start = continuous_errors(reference, phases[0], origin, step_ui, cycles)
+
+    # ring phase positions over the cycle before the sampling edge
+    period = T_REF / N_LOOP
+    base = max(e for e in phases[0] if e < reference[origin])
+    positions = []
+    for i in range(8):
+        near = [e for e in phases[i] if base <= e < base + period]
+        if len(near) != 1:
+            raise BenchError(f"phase p{i} has {len(near)} edges in one ring cycle")
+        positions.append((near[0] - base) / period)
+    say("step run: ring phases at " + ", ".join(f"{x:.4f}" for x in positions) + " UI")
+
+    fit = folder / "step_fit.txt"
+    step_fit_file(corner, preset, positions, fit)
+    codes = ",".join(str(preset[k]) for k in ("wide", "mid", "narrow", "fine", "fraction", "gain"))
+    output_text, _, _ = model_call(folder, ["step", "--fit", str(fit), "--codes", codes, "--step",
+                                         str(STEP_RUN.restart_offset), "--start-phase", f"{start % 1.0:.6f}",
+                                         "--cycles", str(cycles)], "model_step")
+    model = []
+    for line in output_text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#") or "=" in line:
+            continue
+        if len(words) != 4:
+            raise BenchError(f"unparsed line of the model's step run: {line!r}")
+        model.append(float(words[2]))
+    if len(model) != cycles:
+        raise BenchError(f"the model's step run gave {len(model)} cycles, {cycles} expected")
+    say("")
+    say("step response, continuous phase error from the edge times (UI):")
+    say(f"{'cycle':>6} {'transistor':>11} {'model':>9}")
+    for k, (a, b) in enumerate(zip(errors, model)):
+        say(f"{k:>6} {a:>11.4f} {b:>9.4f}")
+    worst = max(abs(a - b) for a, b in zip(errors, model))
+    figure("step_error_pct", worst / step_ui * 100)
+
+    # reference spur from the output edges of the measured cycles
+    window = [e for e in output if reference[origin] <= e <= reference[origin + cycles - 1]]
+    edges_file = folder / "clk_out_edges.txt"
+    edges_file.write_text("\n".join(f"{e:.15e}" for e in window) + "\n")
+    _, values, _ = model_call(folder, ["spur", "--edges", str(edges_file), "--f-ref", f"{F_REF:g}"], "spur")
+    if "reference_spur_dbc" not in values:
+        raise BenchError("the spur read printed no reference_spur_dbc")
+    figure("reference_spur_dbc", values["reference_spur_dbc"])
+
+
 def print_rows(title, rows):
     say("")
-    say(f"{title} (phase error in eighths of a UI; fine code with fraction in 1/32):")
+    say(f"{title} (phase error in sixteenths of a UI; fine code with fraction in 1/32):")
     say(f"{'cycle':>6} {'time_ns':>8} {'count':>6} {'phi':>4} {'error':>6} {'fine':>8} {'dither':>7} {'closed':>7}")
     for r in rows:
         say(f"{r['cycle']:>6} {r['time_ps'] / 1000:>8.2f} {r['count']:>6} {r['phi']:>4} {r['error']:>6} "
@@ -725,9 +877,11 @@ def bench_loop(corner, codes=None):
         if "fit_hz" in preset:
             compare_card(corner, header, preset)
 
+    vbp = bias_point(corner, corner.run_dir / "bias", preset["wide"])
+    say(f"vbp at its operating point: {vbp['vbp']:.4f} V, where both runs start")
     runs = [(SETTLE_RUN, dco_params), (STEP_RUN, None)]
     with ThreadPoolExecutor(max(1, min(len(runs), len(os.sched_getaffinity(0))))) as pool:
-        futures = [pool.submit(loop_run, corner, run, preset, params, header) for run, params in runs]
+        futures = [pool.submit(loop_run, corner, run, preset, params, header, vbp) for run, params in runs]
     results, failures = {}, []
     for (run, _), future in zip(runs, futures):
         try:
@@ -753,6 +907,13 @@ def bench_loop(corner, codes=None):
         figure("step_correction_ui", found["step_correction_ui"])
         print_power(corner, step)
         figure("step_cpu_s", step["cpu"])
+        if "points" in preset:
+            try:
+                step_comparison(corner, preset, step, corner.run_dir / STEP_RUN.name)
+            except BenchError as failure:
+                failures.append(f"step comparison: {failure}")
+        else:
+            say("step comparison: not made, the preset codes were given without DCO runs")
         figure("loop_finfets", step["finfets"])
         say("power: analog blocks only, over the step run's ten cycles; the logic supply is not simulated")
 
@@ -773,7 +934,7 @@ def bench_behavioural(corner, chosen, codes=None):
         preset = transistor_preset(corner, N_LOOP * F_REF)
     say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
         "({source})".format(**preset))
-    run = Run("behavioural", chosen, restart_offset=10, restart_wait=8, settle_cycles=14, max_step=MAX_STEP)
+    run = Run("behavioural", chosen, restart_offset=20, restart_wait=8, settle_cycles=14, max_step=MAX_STEP)
     result = loop_run(corner, run, preset)
     print_rows("behavioural run", result["rows"])
     first, start_error, lock_error = error_figures(result["rows"])
@@ -784,12 +945,561 @@ def bench_behavioural(corner, chosen, codes=None):
 
 
 # ----------------------------------------------------------------------------
+# Model bench: short transistor runs, the fit file and the loop model
+# ----------------------------------------------------------------------------
+
+MODEL_BINARY   = ROOT / "build" / "model" / "tumvane_model"
+MODEL_ENDS     = (("low", 12), ("high", 16))
+MODEL_MIDS     = (0, 8, 15)
+MODEL_FINES    = (16, 48)         # 32 codes apart, as the gain calibration counts
+MODEL_JOBS     = 3
+
+# ISF: charge kicks into ring node x0, spaced so that they walk over the cycle
+ISF_KICKS      = 24
+ISF_SPACING    = 2 + 1 / ISF_KICKS    # periods between kicks
+ISF_CHARGE     = 1.0e-15
+ISF_RISE       = 0.5e-12
+ISF_FLAT       = 1.0e-12
+ISF_STEP       = 2.5e-12          # 100 points a cycle at 4 GHz
+ISF_LEAD       = 2e-9             # unkicked cycles that set the period
+# The deck starts from an operating point with the bias settled, so the ring needs only its
+# own start after its release at 1.2 ns.
+ISF_START      = 6e-9
+ISF_DRIFT      = 2e-4             # period change allowed from the first kick to the last
+ISF_LOAD       = 10.5e-15         # phase load, as in the tuning sweep
+NOISE_HF       = 100e6            # white part of the device noise
+NOISE_LF       = 1e3              # flicker part
+# The receiver's gain at its trip point is several hundred, so its noise is referred to the
+# input and taken over the band that a 50 ps edge passes (0.35 / 50 ps, rounded up).
+REF_NOISE_BAND = 10e9
+BOLTZMANN      = 1.380649e-23
+
+
+def dco_points(corner, name, codes, f_low, periods=8, settle_wide=None):
+    sweep = dco_sweep_module()
+    extra = {} if settle_wide is None else dict(settle_wide=settle_wide)
+    try:
+        values, cpu = sweep.simulate(corner.header, corner.netlist, corner.run_dir / "model", name,
+                                     codes, f_low, periods, **extra)
+    except sweep.SweepError as failure:
+        raise BenchError(f"DCO run {name}: {failure}")
+    if len(values) != len(codes):
+        raise BenchError(f"DCO run {name} returned {len(values)} frequencies for {len(codes)} codes")
+    return list(zip(codes, values)), cpu
+
+
+def subckt_text(netlist, name):
+    """The .subckt block of one cell, continuation lines joined."""
+    lines, inside, found = [], False, []
+    for raw in Path(netlist).read_text(errors="replace").splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() == name:
+            inside = True
+        if inside:
+            found.append(line)
+            if words and words[0].lower() == ".ends":
+                break
+    if not found or found[-1].split()[0].lower() != ".ends":
+        raise BenchError(f"no complete subckt {name} in {netlist}")
+    return found
+
+
+def ring_probe_subckt(netlist):
+    """dco with ring nodes x0, xb0, xb3 and the ring supply vr brought out as ports."""
+    found = subckt_text(netlist, "dco")
+    head = found[0].split()
+    ports = [w for w in head[2:] if "=" not in w]
+    for node in ("x0", "xb0", "xb3", "vr"):
+        if node in ports:
+            raise BenchError(f"dco already has a port {node}")
+    body = " ".join(found[1:-1]).split()
+    for node in ("x0", "xb0", "xb3", "vr"):
+        if node not in body:
+            raise BenchError(f"dco has no node {node}")
+    text = [".subckt dco_probe " + " ".join(ports + ["x0", "xb0", "xb3", "vr"])]
+    return text + found[1:-1] + [".ends dco_probe"], ports
+
+
+def stage_devices(netlist):
+    """Devices of the ring stage that drives x0: drain on x0, gate on a ring node.
+
+    The hold devices on x0 are gated by the enable and are off while the ring runs, and the
+    bank loads are MOS capacitors, so neither is taken.
+    """
+    devices = []
+    for line in subckt_text(netlist, "dco")[1:-1]:
+        words = ["0" if w == "vss" else w for w in line.split("$")[0].split()]
+        if len(words) < 6 or not words[0].lower().startswith("n"):
+            continue
+        drain, gate, source = words[1:4]
+        if drain == "x0" and gate in ("xb3", "xb0") and source in ("0", "vr"):
+            devices.append(words)
+    if len(devices) < 2:
+        raise BenchError(f"found {len(devices)} ring devices that drive x0, expected a stage")
+    return devices
+
+
+def cycle_mean(phases, values):
+    """Mean over one cycle of samples taken at scattered phases, trapezoidal on the circle."""
+    pairs = sorted(zip([p % 1.0 for p in phases], values))
+    total = 0.0
+    for (p0, v0), (p1, v1) in zip(pairs, pairs[1:] + [(pairs[0][0] + 1.0, pairs[0][1])]):
+        total += (p1 - p0) * (v0 + v1) / 2
+    return total
+
+
+def isf_deck(corner, folder, codes, f_est):
+    """DCO at fixed codes with charge kicks into x0; returns the deck text and the kick times."""
+    sweep = dco_sweep_module()
+    levels = sweep.port_levels(*codes)
+    probe, ports = ring_probe_subckt(corner.netlist)
+    start = ISF_START + ISF_LEAD
+    period = 1 / f_est
+    kicks = [start + k * ISF_SPACING * period for k in range(ISF_KICKS)]
+    stop = kicks[-1] + 3 * period
+    current = ISF_CHARGE / (ISF_FLAT + ISF_RISE)
+    points = ["0 0"]
+    for t in kicks:
+        points += [f"{t:.6e} 0", f"{t + ISF_RISE:.6e} {current:.4e}",
+                   f"{t + ISF_RISE + ISF_FLAT:.6e} {current:.4e}", f"{t + 2 * ISF_RISE + ISF_FLAT:.6e} 0"]
+    lines = [f"* ring ISF, corner {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += probe
+    # As in the sweep's decks, the run starts from an operating point with the bias and the
+    # ring enabled, holds the ring from 0.5 ns and releases it at 1.2 ns. A start from zero
+    # left the ring in its common-mode latch state at ss.
+    lines += ["Vdd      vdd     0    {vdd}",
+              "Ven      en_src  0    pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.2n 0 1.22n {vdd})",
+              f"Ren      en_src  en   {{{sweep.SOURCE_OHM}*rscale}}"]
+    lines.append(header_bias_line(corner.netlist, "Xbias", en="vdd", bypass="vdd", vbp="vbp", vdd="vdd", vss="0"))
+    for port in sweep.CODE_PORTS:
+        lines.append(f"V{port:<7} {port} 0 {{vdd}}" if levels[port] else f"V{port:<7} {port} 0 0")
+    nodes = ["0" if p == "vss" else p for p in ports]
+    lines.append("Xdco " + " ".join(nodes) + " x0 xb0 xb3 vr dco_probe")
+    for i in range(8):
+        lines.append(f"Cload{i}   p{i}      0    {{{ISF_LOAD:.3e}*cscale}}")
+    lines.append("Ikick 0 x0 pwl(" + " ".join(points) + ")")
+    lines += control_head("trap")
+    lines.append(f"tran 1p {stop:.6e} 0 {ISF_STEP:g}")
+    lines.append(f"wrdata isf_wave.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) "
+                 f"v(x0) v(xb0) v(xb3) v(vr)")
+    lines += control_tail()
+    return "\n".join(lines) + "\n", kicks, stop
+
+
+def header_bias_line(netlist, name, **nodes):
+    bodies = subckt_bodies([netlist])
+    if "header_bias" not in bodies:
+        raise BenchError("no subckt header_bias in the netlist")
+    ports = bodies["header_bias"][0]
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise BenchError(f"header_bias port(s) {missing} have no connection in the model bench")
+    return f"{name} " + " ".join(nodes[p] for p in ports) + " header_bias"
+
+
+def read_wave(path, columns):
+    """wrdata output: pairs of time and value columns, one pair per vector."""
+    if not path.is_file():
+        raise BenchError(f"ngspice wrote no {path.name}")
+    times, values = [], [[] for _ in range(columns)]
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 * columns:
+            raise BenchError(f"unparsed line in {path.name}: {line[:80]!r}")
+        numbers = [float(w) for w in words]
+        times.append(numbers[0])
+        for k in range(columns):
+            values[k].append(numbers[2 * k + 1])
+    if len(times) < 100:
+        raise BenchError(f"{path.name} holds only {len(times)} points")
+    return times, values
+
+
+def rising_edges(times, wave, level):
+    edges = []
+    for k in range(1, len(times)):
+        if wave[k - 1] < level <= wave[k]:
+            edges.append(times[k - 1] + (level - wave[k - 1]) / (wave[k] - wave[k - 1]) * (times[k] - times[k - 1]))
+    return edges
+
+
+def value_at(times, wave, t):
+    lo, hi = 0, len(times) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if times[mid] <= t:
+            lo = mid
+        else:
+            hi = mid
+    span = times[hi] - times[lo]
+    return wave[lo] + (wave[hi] - wave[lo]) * ((t - times[lo]) / span if span > 0 else 0)
+
+
+def isf_from_wave(corner, times, waves, kicks):
+    """Delay per kick charge (s/C) against the kick's phase, and the bias points at each kick."""
+    edges = rising_edges(times, waves[0], corner.vdd / 2)
+    lead = [e for e in edges if kicks[0] - ISF_LEAD + 0.5e-9 < e < kicks[0]]
+    if len(lead) < 4:
+        raise BenchError("too few unkicked cycles before the first kick")
+    period = (lead[-1] - lead[0]) / (len(lead) - 1)
+
+    def offset(before):
+        # phase of the last edge before a time, against the unkicked edge train
+        chosen = [e for e in edges if e < before]
+        last = chosen[-1]
+        return (last - lead[0]) - round((last - lead[0]) / period) * period
+
+    # the ring must hold its period over the run, or a drift reads as a kick's shift
+    tail = [e for e in edges if e > kicks[-1] + ISF_RISE * 2 + ISF_FLAT]
+    if len(tail) < 3:
+        raise BenchError("too few cycles after the last kick")
+    drift = ((tail[-1] - tail[0]) / (len(tail) - 1) - period) / period
+    if abs(drift) > ISF_DRIFT:
+        raise BenchError(f"the ring's period moved {drift * 100:.3f} % over the ISF run")
+
+    h, phases, bias = [], [], []
+    boundaries = kicks + [kicks[-1] + 3 * period]
+    for k, t in enumerate(kicks):
+        shift = offset(boundaries[k + 1]) - offset(t)
+        h.append(shift / ISF_CHARGE)
+        phases.append(((t - lead[0]) / period) % 1.0)
+        bias.append(tuple(value_at(times, waves[c], t) for c in (8, 9, 10, 11)))
+    positions = []
+    for i in range(8):
+        phase_edges = rising_edges(times, waves[i], corner.vdd / 2)
+        near = [e for e in phase_edges if lead[0] <= e < lead[0] + period]
+        if len(near) != 1:
+            raise BenchError(f"phase p{i} has {len(near)} edges in the reference cycle")
+        positions.append(((near[0] - lead[0]) / period) % 1.0)
+    return dict(period=period, h=h, phases=phases, bias=bias, positions=positions)
+
+
+def stage_noise_deck(corner, devices, bias):
+    """.noise of the x0 stage at each bias point, its short-circuit current read through a CCVS."""
+    lines = [f"* ring stage noise, corner {corner.name}", f".include {corner.header}",
+             "Vout  x0 0 0", "Hsense sense 0 Vout 1", "Vg3 xb3 0 dc 0 ac 1", "Vg0 xb0 0 0", "Vr vr 0 0"]
+    for words in devices:
+        lines.append(" ".join(words))
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1"]
+    for k, (x0, xb0, xb3, vr) in enumerate(bias):
+        lines += [f"alter Vout dc = {x0:.5f}", f"alter Vg0 dc = {xb0:.5f}", f"alter Vg3 dc = {xb3:.5f}",
+                  f"alter Vr dc = {vr:.5f}",
+                  f"noise v(sense) Vg3 lin 1 {NOISE_HF:g} {NOISE_HF:g}",
+                  "let hf = onoise_spectrum", f"echo \"stage_hf_{k} = $&hf\"",
+                  f"noise v(sense) Vg3 lin 1 {NOISE_LF:g} {NOISE_LF:g}",
+                  "let lf = onoise_spectrum", f"echo \"stage_lf_{k} = $&lf\""]
+    lines += control_tail()
+    return "\n".join(lines) + "\n"
+
+
+def ref_noise_deck(corner):
+    """Receiver at its trip point: output noise, and the output slope on a reference edge."""
+    ramp = REF_EDGE / 0.8
+    load = f"{{{CLOCK_LOAD + 2 * FLOP_D_LOAD:g}*cscale}}"
+    lines = [f"* reference receiver noise, corner {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}", "Vdd vdd 0 {vdd}", "Vin src 0 dc 0 ac 1", "Rsrc src ref_in {100*rscale}",
+             "Xrx ref_in ckref vdd 0 ref_rx", f"Cload ckref 0 {load}",
+             f"Vedge edge_src 0 pwl(0 0 20p 0 {20e-12 + ramp:.4g} {{vdd}})", "Redge edge_src edge_in {100*rscale}",
+             "Xedge edge_in edge_out vdd 0 ref_rx", f"Cedge edge_out 0 {load}",
+             ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option itl1=1000 itl6=1000",
+             f"tran 0.1p 200p 0 0.2p",
+             f"meas tran t_low when v(edge_out)={0.4 * corner.vdd:g}",
+             f"meas tran t_high when v(edge_out)={0.6 * corner.vdd:g}",
+             f"let slope = {0.2 * corner.vdd:g}/abs(t_high - t_low)",
+             "echo \"ref_slope_v_per_s = $&slope\"",
+             f"dc Vin 0 {corner.vdd:g} 1m",
+             f"meas dc trip when v(ckref)={corner.vdd / 2:g}",
+             "echo \"ref_trip_v = $&trip\"",
+             "alter Vin dc = $&trip",
+             f"noise v(ckref) Vin dec 10 1e4 {REF_NOISE_BAND:g}",
+             "setplot noise2",
+             "let inoise = inoise_total",
+             "echo \"ref_inoise_v = $&inoise\""]
+    lines += control_tail()
+    return "\n".join(lines) + "\n"
+
+
+def header_fins(netlist, wide):
+    """Header fins on at a wide code: the base segment and the binary segments."""
+    fins = {}
+    for line in subckt_text(netlist, "dco")[1:-1]:
+        words = line.split("$")[0].split()
+        if words and re.match(r"nhead(\d)$", words[0], re.I):
+            found = [w for w in words if w.lower().startswith("nfin=")]
+            if not found:
+                raise BenchError(f"{words[0]} has no nfin")
+            fins[int(words[0][5:])] = int(found[0].split("=")[1])
+    if sorted(fins) != [0, 1, 2, 3]:
+        raise BenchError(f"header segments {sorted(fins)} in dco, expected 0 to 3")
+    return fins[0] + sum(fins[k + 1] for k in range(3) if wide >> k & 1)
+
+
+def header_noise_deck(corner, fins, vr, bypass="0"):
+    """header_bias driving the header at the wide code in force, drain held at the ring supply."""
+    lines = [f"* header current noise, corner {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}", "Vdd vdd 0 {vdd}", f"Vr vr 0 {vr:.5f}", "Hsense sense 0 Vr 1", "Vac ac_in 0 dc 0 ac 1", "Rac ac_in 0 1",
+             header_bias_line(corner.netlist, "Xbias", en="vdd", bypass=bypass, vbp="vbp", vdd="vdd", vss="0"),
+             f"Nhead vr vbp vdd vdd pmos_lvt l=60n nfin={fins}",
+             ".control", f"pre_osdi {OSDI}", "set num_threads=1",
+             "op", "let idc = abs(i(Vr))", "echo \"header_current_a = $&idc\"",
+             "let vgate = v(vbp)", "echo \"header_vbp_v = $&vgate\""]
+    for tag, f in (("lf", 1e3), ("mid", 1e6), ("hf", 10e6)):
+        lines += [f"noise v(sense) Vac lin 1 {f:g} {f:g}", "let n = onoise_spectrum",
+                  f"echo \"header_noise_{tag} = $&n\""]
+    lines += control_tail()
+    return "\n".join(lines) + "\n"
+
+
+def bias_nodes(netlist):
+    """Internal nodes of header_bias that carry a DC level (every device node but its ports)."""
+    bodies = subckt_bodies([netlist])
+    ports, body = bodies["header_bias"]
+    nodes = set()
+    for words in body:
+        if words[0][0].lower() == "n":
+            nodes.update(words[1:5])
+    return sorted(n for n in nodes if n not in ports and "=" not in n)
+
+
+def bias_point(corner, folder, wide, vr=0.45):
+    """vbp with the header at a wide code, to start a deck with uic.
+
+    It is taken with the filter bypassed, as the DCO runs that set the codes take it, so the
+    run starts on their frequency. The runs then engage the filter, which holds it.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "bias_point.cir"
+    nodes = bias_nodes(corner.netlist)
+    text = header_noise_deck(corner, header_fins(corner.netlist, wide), vr, bypass="vdd")
+    prints = "".join(f"let level = v(xbias.{n})\necho \"bias_node_{n} = $&level\"\n" for n in nodes)
+    deck.write_text(text.replace('echo "header_vbp_v = $&vgate"\n', 'echo "header_vbp_v = $&vgate"\n' + prints))
+    text = run_ngspice(deck, folder / "bias_point.log")
+    if measured(text, "header_current_a") < 1e-5:
+        raise BenchError("the header bias did not start at its operating point")
+    levels = {n: measured(text, f"bias_node_{n}") for n in nodes}
+    levels["vbp"] = measured(text, "header_vbp_v")
+    return levels
+
+
+def model_call(folder, args, name, allow_incomplete=False):
+    """Run the loop model; return its output and the figures it printed.
+
+    The model exits with 1 when a run completed but a loop did not lock, and with other codes
+    when it could not run. The first is a result that its rows judge, where the caller allows it.
+    """
+    if not MODEL_BINARY.is_file():
+        raise BenchError(f"the loop model is not built ({MODEL_BINARY}); run make build")
+    log = folder / f"{name}.log"
+    status = subprocess.run([str(MODEL_BINARY), *args], capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=900)
+    log.write_text(status.stdout + status.stderr)
+    if status.returncode != 0 and not (allow_incomplete and status.returncode == 1):
+        raise BenchError(f"tumvane_model {args[0]} failed ({status.returncode}): "
+                         + (status.stderr.strip().splitlines() or ["no message"])[-1] + f", see {log}")
+    values = {}
+    for line in status.stdout.splitlines():
+        found = re.match(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if found:
+            try:
+                values[found.group(1)] = float(found.group(2))
+            except ValueError:
+                raise BenchError(f"tumvane_model {args[0]} printed {line.strip()!r}")
+    return status.stdout, values, status.returncode
+
+
+def fit_file_text(corner, points, tdc, noise):
+    lines = [f"# Generated by tumvane_bench.py model at corner {corner.name}: schematic runs of this bench",
+             f"corner          {corner.name}", f"f_ref_hz        {F_REF:g}"]
+    for (wide, mid, narrow, fine, gain, dither), f in points:
+        lines.append(f"dco             {wide} {mid} {narrow} {fine} {gain} {dither} {f:.7e}")
+    lines.append("tdc_phase_ui    " + " ".join(f"{x:.5f}" for x in tdc))
+    for key in ("ref_jitter_s", "ring_fm_white", "ring_fm_flicker", "bias_rel_white", "bias_rel_flicker",
+                "bias_sensitivity"):
+        lines.append(f"{key:<15} {noise[key]:.5e}")
+    return "\n".join(lines) + "\n"
+
+
+def parallel(calls):
+    """Run the calls side by side, no more than the cores allow, and raise the first failure."""
+    jobs = max(1, min(MODEL_JOBS, len(calls), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(call) for call in calls]
+    return [future.result() for future in futures]
+
+
+def noise_runs(corner, folder, isf, points_high, f_high):
+    """Ring, header and receiver noise at the high end's bias points."""
+    devices = stage_devices(corner.netlist)
+    deck = folder / "stage_noise.cir"
+    deck.write_text(stage_noise_deck(corner, devices, isf["bias"]))
+    text = run_ngspice(deck, folder / "stage_noise.log")
+    white, flicker_root = [], []
+    for k in range(len(isf["bias"])):
+        hf = measured(text, f"stage_hf_{k}")
+        lf = measured(text, f"stage_lf_{k}")
+        white.append(hf ** 2)
+        flicker_root.append(math.sqrt(max(lf ** 2 - hf ** 2, 0.0) * NOISE_LF))
+    # eight ring nodes, each driven by a stage like this one
+    nodes = 8
+    h, phases = isf["h"], isf["phases"]
+    ring_white = f_high ** 2 * nodes * cycle_mean(phases, [a * a * b for a, b in zip(h, white)])
+    ring_flicker = f_high ** 2 * nodes * cycle_mean(phases, [a * b for a, b in zip(h, flicker_root)]) ** 2
+    say(f"ring stage: ISF delay rms {math.sqrt(cycle_mean(phases, [a * a for a in h])) * 1e-3:.4g} ps/fC, "
+        f"mean {cycle_mean(phases, h) * 1e-3:.4g} ps/fC over {len(h)} kicks")
+    say(f"ring stage: white current noise {math.sqrt(min(white)):.3g} to {math.sqrt(max(white)):.3g} A/rtHz "
+        f"over the cycle")
+
+    wide = points_high[0]
+    vr = sum(b[3] for b in isf["bias"]) / len(isf["bias"])
+    fins = header_fins(corner.netlist, wide)
+    deck = folder / "header_noise.cir"
+    deck.write_text(header_noise_deck(corner, fins, vr))
+    text = run_ngspice(deck, folder / "header_noise.log")
+    current = measured(text, "header_current_a")
+    if current < 1e-5:
+        raise BenchError(f"the header carries {current:.3g} A at its operating point, the bias did not start")
+    rel = {tag: measured(text, f"header_noise_{tag}") / current for tag in ("lf", "mid", "hf")}
+    say(f"header: {fins} fins at {vr:.3f} V, {current * 1e3:.3f} mA, relative noise "
+        f"{rel['lf']:.3g} at 1 kHz, {rel['mid']:.3g} at 1 MHz, {rel['hf']:.3g} /rtHz at 10 MHz "
+        f"(budget 3e-8 above 0.7 MHz)")
+
+    deck = folder / "ref_noise.cir"
+    deck.write_text(ref_noise_deck(corner))
+    text = run_ngspice(deck, folder / "ref_noise.log")
+    slope = 0.8 * corner.vdd / REF_EDGE
+    jitter = measured(text, "ref_inoise_v") / slope
+    say(f"reference receiver: trip {measured(text, 'ref_trip_v'):.3f} V, input noise to "
+        f"{REF_NOISE_BAND / 1e9:.0f} GHz {measured(text, 'ref_inoise_v') * 1e6:.1f} uV rms, output slope "
+        f"{measured(text, 'ref_slope_v_per_s') * 1e-9:.2f} V/ns, {jitter * 1e15:.1f} fs an edge")
+    flicker_1mhz = math.sqrt(max(rel["mid"] ** 2 - rel["hf"] ** 2, 0.0))
+    return dict(ring_fm_white=ring_white, ring_fm_flicker=ring_flicker, bias_rel_white=rel["hf"],
+                bias_rel_flicker=flicker_1mhz, ref_jitter_s=jitter)
+
+
+def bench_model(corner):
+    """Short transistor runs at the corner, the fit file, then the loop model's rows."""
+    say(f"corner: {corner.name}, run folder {corner.run_dir}")
+    folder = corner.run_dir / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = 0.0
+
+    # wide codes at the centre of mid and narrow
+    probe_codes = [(wide, 8, 8, 32, GAIN_START, 1) for wide in range(8)]
+    probe, used = dco_points(corner, "probe", probe_codes, [1.6e9, 2.0e9] + [2.4e9] * 6, periods=3,
+                             settle_wide=3e-9)
+    cpu += used
+    say("probe: " + ", ".join(f"wide {c[0]} {f / 1e9:.3f}" for c, f in probe) + " GHz")
+
+    # both ends: mid line, narrow ends and fine codes 32 apart, in the band nearest each target
+    ends = {}
+    for name, n in MODEL_ENDS:
+        target = n * F_REF
+        wide = min(range(8), key=lambda w: abs(probe[w][1] - target))
+        codes = [(wide, mid, 8, 32, GAIN_START, 1) for mid in MODEL_MIDS if mid != 8]
+        codes += [(wide, 8, narrow, 32, GAIN_START, 1) for narrow in (0, 15)]
+        codes += [(wide, 8, 8, fine, GAIN_START, 1) for fine in MODEL_FINES]
+        codes += [(wide, 8, 8, MODEL_FINES[1], 24, 1)]
+        ends[name] = dict(n=n, wide=wide, codes=codes)
+    # ISF at the 4.0 GHz band centre, beside the two ends' runs
+    high = ends["high"]["wide"]
+    f_high = probe[high][1]
+    isf_codes = (high, 8, 8, 32, GAIN_START, 1)
+    deck = folder / "isf.cir"
+    text, kicks, stop = isf_deck(corner, folder, isf_codes, f_high)
+    deck.write_text(text)
+    say(f"ISF run: {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:.1f} fC, {stop * 1e9:.1f} ns at "
+        f"{ISF_STEP * 1e12:.2f} ps")
+
+    def isf_run():
+        log = run_ngspice(deck, folder / "isf.log")
+        return analysis_time(log)
+
+    calls = [lambda e=e, name=name: dco_points(corner, f"end_{name}", e["codes"], 0.6 * e["n"] * F_REF)
+             for name, e in ends.items()]
+    *found, isf_cpu = parallel(calls + [isf_run])
+    cpu += isf_cpu
+    # A probe point reads after a 3 ns wide settle, which is enough to pick a code but not to
+    # fit, so a wide code measured again in a band run keeps only the band run's points.
+    band_wides = {e["wide"] for e in ends.values()}
+    points = [(c, f) for c, f in probe if c[0] not in band_wides]
+    for (name, e), (got, used) in zip(ends.items(), found):
+        points += got
+        cpu += used
+        k = (got[-2][1] - got[-3][1]) / (MODEL_FINES[1] - MODEL_FINES[0])
+        say(f"{name} end: wide {e['wide']}, K_DCO {k / 1e6:.3f} MHz/LSB at G = {GAIN_START} (untrimmed)")
+
+    # sensitivity of the frequency to the header current, from the segments either side
+    lower, upper = max(0, high - 1), min(7, high + 1)
+    sensitivity = (math.log(probe[upper][1] / probe[lower][1])
+                   / math.log(header_fins(corner.netlist, upper) / header_fins(corner.netlist, lower)))
+    say(f"d ln f / d ln I: {sensitivity:.3f}, from wide {lower} and {upper} (header current taken as "
+        f"its fin count)")
+
+    times, waves = read_wave(folder / "isf_wave.txt", 12)
+    isf = isf_from_wave(corner, times, waves, kicks)
+    say("ISF run: ring phases at " + ", ".join(f"{x:.4f}" for x in isf["positions"]) + " UI")
+    noise = noise_runs(corner, folder, isf, isf_codes, 1 / isf["period"])
+    noise["bias_sensitivity"] = sensitivity
+    # the interpolated phases are taken midway between their ring phases
+    tdc = []
+    for k in range(8):
+        a, b = isf["positions"][k], isf["positions"][(k + 1) % 8]
+        tdc += [a, (a + ((b - a) % 1.0) / 2) % 1.0]
+    base = tdc[0]
+    tdc = [(x - base) % 1.0 for x in tdc]
+
+    fit = folder / "fit.txt"
+    fit.write_text(fit_file_text(corner, points, tdc, noise))
+
+    # gain calibration in the model, then K counted on transistors at the codes it chose
+    checks = {}
+    for name, e in ends.items():
+        _, values, status = model_call(folder, ["calibrate", "--fit", str(fit), "--n", str(e["n"])],
+                                       f"calibrate_{name}", allow_incomplete=True)
+        needed = ("wide", "mid", "narrow", "gain", "dtw1", "dtw2")
+        missing = [k for k in needed if k not in values]
+        if missing:
+            raise BenchError(f"the model's calibration at N = {e['n']} printed no {missing}")
+        c = {k: int(values[k]) for k in needed}
+        if status != 0:
+            say(f"{name} end: the model's cold start at N = {e['n']} did not lock, so K is not counted on "
+                f"transistors there (see calibrate_{name}.log)")
+            continue
+        checks[name] = c
+        say(f"{name} end: calibrated to wide {c['wide']}, mid {c['mid']}, narrow {c['narrow']}, G = {c['gain']}, "
+            f"DTW {c['dtw1']} and {c['dtw2']}")
+    found = parallel([lambda c=c, name=name: dco_points(
+        corner, f"check_{name}", [(c["wide"], c["mid"], c["narrow"], c["dtw1"], c["gain"], 1),
+                                  (c["wide"], c["mid"], c["narrow"], c["dtw2"], c["gain"], 1)],
+        0.6 * ends[name]["n"] * F_REF) for name, c in checks.items()]) if checks else []
+    for got, used in found:
+        points += got
+        cpu += used
+    fit.write_text(fit_file_text(corner, points, tdc, noise))
+
+    output, values, status = model_call(folder, ["rows", "--fit", str(fit)], "rows", allow_incomplete=True)
+    if status != 0:
+        say("the model's rows are incomplete: a loop did not lock, see rows.log")
+    # the bench's own CPU figure closes its output, so the program's is renamed
+    say(re.sub(r"^model_cpu_s =", "model_program_cpu_s =", output.rstrip(), flags=re.M))
+    figure("model_transistor_cpu_s", cpu)
+    figure("model_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+# ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="Tumvane command benches")
-    parser.add_argument("bench", choices=["blocks", "loop"])
+    parser.add_argument("bench", choices=["blocks", "model", "loop"])
     parser.add_argument("--behavioural", nargs="?", const="all", default="",
                         help="run the loop with behavioural blocks (all, or a comma list)")
     parser.add_argument("--codes", help="preset codes wide,mid,narrow,fine,fraction,gain in place of "
@@ -807,6 +1517,11 @@ def main():
             if args.behavioural:
                 raise BenchError("the blocks bench has no behavioural mode")
             bench_blocks(Corner())
+            return 0
+        if args.bench == "model":
+            if args.behavioural or codes:
+                raise BenchError("the model bench takes no behavioural blocks or codes")
+            bench_model(Corner())
             return 0
         if args.behavioural:
             chosen = set(BLOCKS) if args.behavioural == "all" else set(args.behavioural.split(","))

@@ -2,12 +2,14 @@
 # ============================================================================
 # run_tests.py   Runs every test suite and lists the misses
 # ============================================================================
-"""Runs the logic testbenches and the unit tests of the measurement scripts.
+"""Runs the logic testbenches, the unit tests of the measurement scripts, the sweep
+scripts' self-tests and the loop model's tests.
 
 Each suite prints one line per case, `PASS name` or `FAIL name`. A case that
 fails and has a row `test-NAME` in signoff/pending is a listed miss: it is
 printed as such and does not fail the run. A listed miss that passes fails the
-run, so the list stays true.
+run, so the list stays true. Every case in EXPECTED must report, so a case
+that is deleted or stops printing fails the run.
 """
 
 import pathlib
@@ -21,7 +23,53 @@ CASE = re.compile(r"^(PASS|FAIL) (\S+)$")
 SUITES = [
     ("logic", ["bash", "tests/logic/run.sh"]),
     ("scripts", [sys.executable, "tests/scripts/run_unit.py"]),
+    ("selftests", ["bash", "tests/scripts/selftests.sh"]),
+    ("model", ["bash", "tests/model/run.sh"]),
 ]
+
+EXPECTED = {
+    "logic": [
+        "reset", "phase_detect", "phase_detect_moved", "latency", "filter_mash", "gain_decode",
+        "modulus", "tdc_sweep", "cold_start_tt", "cold_start_ss", "cold_start_ff_hot", "ring_dead",
+        "ring_2n", "out_of_range", "calibration_fails", "tracking", "registers", "cosim_build",
+        "cosim", "cosim_close", "lint", "synth",
+    ],
+    "scripts": [
+        "ContinuousPhase.test_cycle_mean_weights_scattered_phases",
+        "ContinuousPhase.test_edges_missing_around_a_reference_edge_fail",
+        "ContinuousPhase.test_fast_ring_takes_the_error_back",
+        "ContinuousPhase.test_locked_ring_holds_the_step",
+        "LockFigures.test_garbled_log_fails",
+        "LockFigures.test_open_loop_or_reopened_fails",
+        "LockFigures.test_sign_does_not_matter",
+        "LockFigures.test_start_and_peak_error",
+        "LockFigures.test_too_few_closed_cycles_fails",
+        "RangeFigures.test_gap_at_the_top",
+        "RangeFigures.test_gap_follows_the_wide_that_the_search_picks",
+        "RangeFigures.test_least_overlap_in_either_order",
+        "RangeFigures.test_missing_or_garbled_band_fails",
+        "RangeFigures.test_overlap_gap_and_reach",
+        "RangeFigures.test_targets_that_leave_a_hole_fail",
+        "StepFigures.test_a_slipped_count_is_counted",
+        "StepFigures.test_correction_and_slips",
+        "StepFigures.test_negative_step_takes_back_the_same",
+        "StepFigures.test_no_step_or_too_few_cycles_fails",
+        "StepFigures.test_wrong_sign_reads_negative",
+    ],
+    "selftests": ["dco_sweep_selftest", "tdc_sweep_selftest"],
+    "model": [
+        "build", "count_whole_cycles", "count_resolution", "kdco_known", "kdco_sign", "spread_both_orders",
+        "worst_both_orders", "bandwidth_second_order", "bandwidth_high_peaking", "bandwidth_no_crossing",
+        "bandwidth_garbled", "tone_amplitude", "spur_known_tone", "spur_harmonic", "spur_worst_both_orders",
+        "spur_with_jitter_and_offset", "spur_missing_file", "spur_garbled", "spur_short_record",
+        "jitter_white", "jitter_tones", "jitter_short_record", "noise_white_variance",
+        "noise_flicker_density", "noise_seeded", "fit_residual_every_point", "fit_exact_law",
+        "fit_unknown_key", "fit_garbled_number", "fit_missing_key", "fit_repeated_key", "fit_short_dco_line",
+        "fit_code_range", "fit_phase_count", "fit_phase_order", "fit_one_wide_code", "fit_missing_file",
+        "option_garbled", "step_positive", "step_negative", "spur_command", "spur_command_missing",
+        "calibrate_n12", "calibrate_n16", "rows_made_up", "bandwidth_closed_form",
+    ],
+}
 
 
 def listed_misses():
@@ -43,6 +91,18 @@ def run_suite(name, command):
         cases = [("FAIL", f"{name}-ran-no-case")]
     elif proc.returncode != 0 and all(verdict == "PASS" for verdict, _ in cases):
         cases.append(("FAIL", f"{name}-exit-{proc.returncode}"))
+
+    # expected cases that did not report, and cases reported twice
+    reported = [case for _, case in cases]
+    for case in EXPECTED.get(name, []):
+        if case not in reported:
+            cases.append(("FAIL", f"{case}-did-not-report"))
+    for case in sorted(set(reported)):
+        if reported.count(case) > 1:
+            cases.append(("FAIL", f"{case}-reported-{reported.count(case)}-times"))
+    for case in reported:
+        if case not in EXPECTED.get(name, []) and not case.startswith(f"{name}-"):
+            print(f"unlisted case {case} ({name} suite)")
     return cases
 
 

@@ -76,14 +76,14 @@ class RangeFigures(unittest.TestCase):
 
 class LockFigures(unittest.TestCase):
     def test_start_and_peak_error(self):
-        errors = [0, 0, 10, 8, 6, 4] + [1] * 12 + [1, -1, 2, 0, 0, -1, 1, 0, 0, -3]
+        errors = [0, 0, 20, 16, 12, 8] + [2] * 12 + [2, -2, 4, 0, 0, -2, 2, 0, 0, -6]
         first, start, lock = tumvane_bench.error_figures(rows(errors, 2))
         self.assertEqual(first, 2)
-        self.assertAlmostEqual(start, 10 / 8)
-        self.assertAlmostEqual(lock, 3 / 8)
+        self.assertAlmostEqual(start, 20 / 16)
+        self.assertAlmostEqual(lock, 6 / 16)
 
     def test_sign_does_not_matter(self):
-        errors = [0, -12] + [-2] * 20 + [2] * 10
+        errors = [0, -24] + [-4] * 20 + [4] * 10
         _, start, lock = tumvane_bench.error_figures(rows(errors, 1))
         self.assertAlmostEqual(start, 1.5)
         self.assertAlmostEqual(lock, 0.25)
@@ -115,25 +115,25 @@ class LockFigures(unittest.TestCase):
 
 class StepFigures(unittest.TestCase):
     def test_correction_and_slips(self):
-        errors = [0, 0, 8, 7, 6, 5, 4, 3, 3, 2, 2, 1]
+        errors = [0, 0, 16, 14, 12, 10, 8, 6, 6, 4, 4, 2]
         found = tumvane_bench.step_figures(rows(errors, 2))
         self.assertEqual(found["count_slips"], 0)
         self.assertAlmostEqual(found["step_ui"], 1.0)
-        self.assertAlmostEqual(found["step_end_ui"], 1 / 8)
-        self.assertAlmostEqual(found["step_correction_ui"], 7 / 8)
+        self.assertAlmostEqual(found["step_end_ui"], 2 / 16)
+        self.assertAlmostEqual(found["step_correction_ui"], 14 / 16)
 
     def test_negative_step_takes_back_the_same(self):
-        errors = [0, -8, -7, -6, -5, -4, -3, -3, -2, -2, -1]
+        errors = [0, -16, -14, -12, -10, -8, -6, -6, -4, -4, -2]
         found = tumvane_bench.step_figures(rows(errors, 1))
-        self.assertAlmostEqual(found["step_correction_ui"], 7 / 8)
+        self.assertAlmostEqual(found["step_correction_ui"], 14 / 16)
 
     def test_wrong_sign_reads_negative(self):
-        errors = [0, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17]
+        errors = [0, 16, 18, 20, 22, 24, 26, 28, 30, 32, 34]
         found = tumvane_bench.step_figures(rows(errors, 1))
-        self.assertAlmostEqual(found["step_correction_ui"], -9 / 8)
+        self.assertAlmostEqual(found["step_correction_ui"], -18 / 16)
 
     def test_a_slipped_count_is_counted(self):
-        errors = [0, 8, 7, 6, -2, -3, -2, -1, -1, 0, 0]
+        errors = [0, 16, 14, 12, -4, -6, -4, -2, -2, 0, 0]
         found = tumvane_bench.step_figures(rows(errors, 1))
         self.assertEqual(found["count_slips"], 1)
 
@@ -141,7 +141,46 @@ class StepFigures(unittest.TestCase):
         with self.assertRaises(tumvane_bench.BenchError):
             tumvane_bench.step_figures(rows([0] * 12, 1))
         with self.assertRaises(tumvane_bench.BenchError):
-            tumvane_bench.step_figures(rows([0, 8, 7, 6], 1))
+            tumvane_bench.step_figures(rows([0, 16, 14, 12], 1))
+
+
+class ContinuousPhase(unittest.TestCase):
+    """Phase error from edge times: a ring at exactly N x fref holds the step."""
+
+    def edges(self, period, start, count):
+        return [start + k * period for k in range(count)]
+
+    def test_locked_ring_holds_the_step(self):
+        t_ref = 4e-9
+        reference = self.edges(t_ref, 1e-9, 6)
+        ring = self.edges(t_ref / 16, 0.9e-9, 16 * 7)
+        errors, start = tumvane_bench.continuous_errors(reference, ring, 1, 1.0, 5)
+        for value in errors:
+            self.assertAlmostEqual(value, 1.0, places=9)
+        self.assertAlmostEqual(start % 1.0, 0.4, places=9)
+
+    def test_fast_ring_takes_the_error_back(self):
+        t_ref = 4e-9
+        reference = self.edges(t_ref, 1e-9, 6)
+        ring = self.edges(t_ref / 16.25, 0.9e-9, 16 * 8)
+        errors, _ = tumvane_bench.continuous_errors(reference, ring, 1, 1.0, 5)
+        for k, value in enumerate(errors):
+            self.assertAlmostEqual(value, 1.0 - 0.25 * k, places=6)
+
+    def test_edges_missing_around_a_reference_edge_fail(self):
+        reference = [1e-9, 5e-9]
+        with self.assertRaises(tumvane_bench.BenchError):
+            tumvane_bench.continuous_errors(reference, [2e-9, 2.25e-9], 0, 1.0, 2)
+
+    def test_cycle_mean_weights_scattered_phases(self):
+        # a sine sampled unevenly averages to zero, a constant to itself
+        phases = [0.0, 0.1, 0.15, 0.5, 0.9]
+        import math
+        self.assertAlmostEqual(tumvane_bench.cycle_mean(phases, [2.0] * 5), 2.0)
+        value = tumvane_bench.cycle_mean(phases, [math.sin(2 * math.pi * p) for p in phases])
+        self.assertLess(abs(value), 0.1)
+        self.assertAlmostEqual(tumvane_bench.cycle_mean([0.75, 0.25], [1.0, 3.0]), 2.0)
+        self.assertAlmostEqual(tumvane_bench.cycle_mean([0.25, 0.75], [3.0, 1.0]), 2.0)
 
 
 if __name__ == "__main__":
