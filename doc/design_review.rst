@@ -113,3 +113,112 @@ reviewers.
      - The logic waits 8 reference cycles (64 ring cycles or more) after reset and after any change of M.
      - Logic test ``modulus``: M from 32 to 2N, starting count swept over 0 to 31, N = 12 to 16, worst false
        error 0 eighths, and 64 eighths with a one-cycle wait.
+
+3. Review of the first transistor loop
+======================================
+
+The first loop that locked on transistors at typical was read as a design review reads it: the netlists, the
+benches, the logic and its tests, and the loop bench's figures, with short runs where a number was in doubt. The
+findings continue the numbering of Table 1. Table 3 gives each one with its fix and the test or run that covers it.
+A fix that is not built yet is listed in ``signoff/pending``.
+
+.. list-table:: Table 3. Findings of the review of the first transistor loop
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run that covers it
+   * - R9
+     - A 6.5 uA core mirrored about 290 times into the header, with vbp held by 0.2 pF, gives a relative header
+       current noise of 7.8e-7/rtHz and about 40 ps of jitter.
+     - misses a row
+     - Built. The core runs at 26 uA a branch with a lower mirror ratio, and vbp is filtered by 200 kohm and
+       90 pF, sized against the header's gate leakage (vbp moves 1.19 mV at ss when the filter engages).
+     - ``header_bias_noise`` bench (``.noise`` with the real header devices at their drain voltage): 1.92e-8,
+       1.29e-8 and 2.49e-8/rtHz at 0.7 MHz at tt, ss and ff against 3e-8 (schematic, 2026-12-21). The model
+       bench measures the same noise at its corner and prints the bias line of the jitter by source.
+   * - R10
+     - The core current is nearly PTAT, so the frequency at fixed codes rises about 2.6e-3/K and a part that locks
+       cold loses lock as it warms.
+     - breaks lock in service
+     - Tracking in lock is built: narrow steps when the integral passes +-16 LSB, and mid steps with narrow moved
+       by the mid step counted in narrow codes. A bias of near-zero temperature coefficient is not built: one
+       attempt (a Vgs/R share) is recorded in the dco failure notes.
+     - Logic test ``tracking`` (a 300 MHz drift and back in lock, behavioural ring). ``dco_drift`` bench prints
+       the drift at fixed codes at -40 and 125 C at each process corner: -14.9 % and +26.1 % at tt (schematic).
+       Pending row ``review-supply-drift``.
+   * - R11
+     - At fast and hot the highest codes pass 8 GHz, where a count modulo 32 aliases, so a probe there steers
+       the search the wrong way.
+     - blocks lock
+     - Built. Every probe sits at most one wide or mid step above a code already counted at or below N x fref,
+       starting at wide 4, mid 5, narrow 3.
+     - Logic test ``cold_start_ff_hot`` (a table whose top code reaches 8.6 GHz; highest probe 4.40 GHz), which
+       fails when the search starts at the top code. The logic bench repeats it on the model.
+   * - R12
+     - p0 drives about 49 fins and the other phases 4 to 13, so p0 lags by 5 to 6 ps.
+     - degrades jitter
+     - The divider is clocked through its own buffer and every other phase carries a matched dummy load in the TDC.
+     - ``tdc`` bench prints the 16 phase spacings under the real next stages.
+   * - R13
+     - The loop bench gated its CPU on a planning figure of 25 us per FinFET per point.
+     - gate that cannot fire
+     - The gate uses the measured 60 us, and each run prints its estimate beside the measured cost.
+     - Loop bench output.
+   * - R14
+     - Tests that could not fail: a reversed gain decode, a first-order MASH, N outside 12 to 16, an
+       asynchronous reset release, a deleted case, and sweep self-tests that CI did not run.
+     - test that cannot fail
+     - A case for each, checked once against the mutation on a copy. The test runner keeps a list of expected
+       cases, and CI runs the sweep scripts' self-tests.
+     - Logic tests ``gain_decode``, ``filter_mash``, ``registers``, ``reset``, ``cold_start_ff_hot``,
+       ``ring_dead``, ``ring_2n``, ``out_of_range`` and ``calibration_fails``; the ``selftests`` suite; the
+       runner's expected cases.
+   * - R15
+     - The fast-corner loop deck collapses its time step in an OSDI device on the kit's card.
+     - blocks lock at ff
+     - No circuit is changed. The loop runs alone use a generated copy of the fast card with ``igcmod=0``.
+     - Loop bench at ff: the figures name the card, and ``card_shift_mhz`` compares the DCO at the preset codes
+       on both cards.
+   * - R16
+     - The sweep read a band's low end before the mid MSB line settled, and started before the ss bias settled.
+     - misses a row at ss
+     - Mid drivers sized to their loads. Every DCO deck starts from an operating point with the bias settled.
+     - ``dco`` bench repeats one code after a mid change from 7 to 8 and prints both readings.
+   * - R17
+     - A 300 kHz filter on vbp still leaves 4.7 ps from the bias, and a filter slow enough to meet the line
+       settles too slowly for a cold start.
+     - misses a row
+     - The noise is cut at its source before the filter, and a switch bypasses the filter resistor during the
+       bias settle, search and calibration.
+     - Jitter row by source from the model, with the bias ``.noise`` through the loop's own transfer; cold start
+       row, with the bias settle in the sequence.
+   * - R18
+     - With 8 TDC phases the phase wanders over a 31 ps dead zone, about 9 ps rms.
+     - misses a row
+     - 16 phases by interpolating adjacent ring phases.
+     - Jitter row from the quantized time-domain model with noise, which prints the TDC line.
+   * - R19
+     - No scale of a zero-TC bias covers both range ends at the slow crossings, because the frequency goes as
+       1/(Rref x Cfix).
+     - misses a row
+     - Not built: the fixed load is still ideal, and the range margin is not checked at the crossings.
+     - Pending row ``review-range-margin``; ``make crossings``.
+   * - R20
+     - A fixed narrow recentre at a mid step in lock leaves up to 1.7 UI, and the mid MSB driver is slow.
+     - breaks lock in service
+     - The mid step is counted in narrow codes at calibration and narrow moves by that count. Each mid bit has
+       a driver sized to its load.
+     - Logic test ``tracking`` (peak phase error 2 sixteenths at the mid steps, behavioural ring).
+   * - R21
+     - Ten transistor cycles after a small step cannot show 20 % agreement, a rectangular window leaks -31 dBc,
+       and the CPU table did not close.
+     - misses a row; breaks CI
+     - A step of 16 TDC steps, compared as continuous phase from the edge times with the model started from the
+       sub-step phase. The spur is read from the edge times through a Blackman-Harris window. Each bench prints
+       its CPU time and CI prints the sum.
+     - Loop bench: ``step_error_pct`` and ``reference_spur_dbc`` from the step run. CI prints its wall time and
+       the CPU time of every bench.

@@ -956,7 +956,7 @@ MODEL_JOBS     = 3
 
 # ISF: charge kicks into ring node x0, spaced so that they walk over the cycle
 ISF_KICKS      = 24
-ISF_SPACING    = 2 + 1 / ISF_KICKS    # periods between kicks
+ISF_SPACING    = 3 + 1 / ISF_KICKS    # periods between kicks
 ISF_CHARGE     = 1.0e-15
 ISF_RISE       = 0.5e-12
 ISF_FLAT       = 1.0e-12
@@ -965,7 +965,6 @@ ISF_LEAD       = 2e-9             # unkicked cycles that set the period
 # The deck starts from an operating point with the bias settled, so the ring needs only its
 # own start after its release at 1.2 ns.
 ISF_START      = 6e-9
-ISF_DRIFT      = 2e-4             # period change allowed from the first kick to the last
 ISF_LOAD       = 10.5e-15         # phase load, as in the tuning sweep
 NOISE_HF       = 100e6            # white part of the device noise
 NOISE_LF       = 1e3              # flicker part
@@ -1150,24 +1149,18 @@ def isf_from_wave(corner, times, waves, kicks):
         raise BenchError("too few unkicked cycles before the first kick")
     period = (lead[-1] - lead[0]) / (len(lead) - 1)
 
-    def offset(before):
-        # phase of the last edge before a time, against the unkicked edge train
-        chosen = [e for e in edges if e < before]
-        last = chosen[-1]
-        return (last - lead[0]) - round((last - lead[0]) / period) * period
-
-    # the ring must hold its period over the run, or a drift reads as a kick's shift
-    tail = [e for e in edges if e > kicks[-1] + ISF_RISE * 2 + ISF_FLAT]
-    if len(tail) < 3:
-        raise BenchError("too few cycles after the last kick")
-    drift = ((tail[-1] - tail[0]) / (len(tail) - 1) - period) / period
-    if abs(drift) > ISF_DRIFT:
-        raise BenchError(f"the ring's period moved {drift * 100:.3f} % over the ISF run")
-
+    # Each kick's shift is read against the period of the two cycles either side of it, so
+    # a slow drift of the ring's period over the run does not read as a shift. The cycle
+    # just after a kick is skipped while the ring's amplitude recovers.
     h, phases, bias = [], [], []
-    boundaries = kicks + [kicks[-1] + 3 * period]
     for k, t in enumerate(kicks):
-        shift = offset(boundaries[k + 1]) - offset(t)
+        before = [e for e in edges if e < t][-2:]
+        after = [e for e in edges if e > t + ISF_RISE * 2 + ISF_FLAT][1:3]
+        if len(before) < 2 or len(after) < 2 or (k + 1 < len(kicks) and after[-1] >= kicks[k + 1]):
+            raise BenchError(f"kick {k} has too few ring edges around it")
+        local = ((before[1] - before[0]) + (after[1] - after[0])) / 2
+        span = after[0] - before[1]
+        shift = span - round(span / local) * local
         h.append(shift / ISF_CHARGE)
         phases.append(((t - lead[0]) / period) % 1.0)
         bias.append(tuple(value_at(times, waves[c], t) for c in (8, 9, 10, 11)))
