@@ -7,11 +7,13 @@ Tumvane all-digital PLL: datasheet
 
 Tumvane is an integer-N all-digital PLL for the PHY of a wide stacked-memory interface. It multiplies a 250 MHz
 reference by N = 12 to 16 to give 3.0 to 4.0 GHz from one 0.7 V supply (0.665 to 0.735 V) over -40 to 125 C, on
-the ASAP7 predictive FinFET models. The oscillator is a four-stage pseudo-differential ring whose eight phases are
-also the fine part of the time-to-digital converter (TDC). A TSPC divider counts ring cycles, and the TDC samples
-the count, its half-cycle copy and the eight phases on each reference edge. The logic retimes the samples on the
-falling edge of the reference, forms the phase word, filters the wrapped phase error and drives the oscillator's
-codes on the next rising edge, so the loop has exactly one reference cycle of latency.
+the ASAP7 predictive FinFET models. The oscillator is a four-stage pseudo-differential ring whose eight phases,
+with eight more interpolated between them, are the fine part of the time-to-digital converter (TDC). A TSPC
+divider counts ring cycles, and the TDC samples the count, its half-cycle copy and the sixteen phases on each
+reference edge. The logic retimes the samples on the falling edge of the reference, forms the phase word in
+sixteenths of a UI, filters the wrapped phase error and drives the oscillator's codes on the next rising edge, so
+the loop has exactly one reference cycle of latency. From reset the logic settles the bias, finds the band,
+calibrates K_DCO, and acquires and holds lock by itself.
 
 2. Tuning hierarchy
 ===================
@@ -68,23 +70,30 @@ budget and the FinFET count of each block.
    Block       Ports                                                     Bench load                                       Budget   FinFETs
    =========== ========================================================= ================================================ ======== =======
    ref_rx      ref_in, ckref                                             250 MHz, 50 ps edges through 100 ohm; 10 fF      0.3 mW   4
-   header_bias en, vbp                                                   header bank gates                                0.2 mW   16
-   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] divider, 18 samplers, outbuf                     6 mW     342
-   divider     ck, ckh, md[4:0], rst, cnt[4:0], cnth[4:0], ckdiv         TDC count samplers                               1 mW     242
-   tdc         ckref, p[7:0], cnt, cnth, th[7:0], cs[4:0], chs[4:0]      retiming flops of the logic (0.56 fF each)       1 mW     220
+   header_bias en, bypass, vbp                                           header devices at their drain voltage            0.2 mW   24
+   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] TDC, divider buffers, outbuf                     6 mW     344
+   divider     ck, ckh, md[4:0], rst, cnt[4:0], cnth[4:0], ckdiv         TDC count samplers                               1 mW     250
+   tdc         ckref, p[7:0], cnt, cnth, th[15:0], cs[4:0], chs[4:0]     retiming flops of the logic (0.56 fF each)       1 mW     392
    outbuf      p0, p4, clk_out                                           30 fF clock spine                                1 mW     16
    =========== ========================================================= ================================================ ======== =======
 
 The FinFET counts include the kit inverters that take every logic output at the block's edge. The closed-loop
-deck holds 840 FinFETs against the plan's 1,200.
+deck holds 1,030 FinFETs against the plan's 1,200.
 
 3.1 Oscillator
 --------------
 
 The ring has four pseudo-differential stages of slvt inverters at l=40n, cross-coupled by latch inverters of 0.3
 of their size, and runs from the supply vr of a PMOS header. The header has a base segment and three binary
-segments (wide[2:0]), mirrored from header_bias, whose beta-multiplier current and cascoded replica hold the ring
-current nearly constant over supply. The mid and narrow banks are PMOS capacitors of one device (l=100n) on all
+segments (wide[2:0]), each switched onto vbp by one slvt NMOS. header_bias mirrors a beta-multiplier current of
+26 uA a branch into a cascoded replica of the header, and filters vbp by 200 kohm and 90 pF, a 9 kHz corner. A
+switch across the resistor (bypass) speeds the bias settle, the search and the calibration, and is opened before
+acquisition. The resistor is sized against the gate leakage on vbp, which moves vbp by 1.19 mV at ss when the
+filter engages. The relative header current noise at 0.7 MHz is 1.92e-8, 1.29e-8 and 2.49e-8/rtHz at tt, ss and
+ff against 3e-8 (schematic, header_bias_noise bench, 2026-12-21). The bias is close to PTAT, so the frequency at
+fixed codes still moves by -14.9 % and +26.1 % from 25 C to -40 and 125 C at tt (schematic, dco_drift bench), and
+tracking in lock carries the loop over that drift. Each mid line has two inverters of the project's own after
+the kit inverter, the last sized to its bank. The mid and narrow banks are PMOS capacitors of one device (l=100n) on all
 eight nodes, binary weighted, with the narrow unit a tenth of the mid unit. The fine and dithered loads are one-fin
 PMOS capacitors in a matrix of six fine bits by five gain columns, and three dithered cells by five gain columns,
 spread over the nodes so that every node carries the same number of units. A disabled gain column holds the load
@@ -95,48 +104,146 @@ stage and an inverter.
 3.2 Divider and TDC
 -------------------
 
-The divider is a TSPC counter of ring cycles modulo M (md[4:0], 32 coded 0), clocked by p0, with a copy of the
-count taken on p4. The TDC has eight phase samplers and ten count samplers of the project's own, each a TSPC
-flip-flop of 12 FinFETs or fewer, clocked by ckref. The logic retimes their outputs on the falling edge of ckref.
+The divider is a TSPC counter of ring cycles modulo M (md[4:0], 32 coded 0), clocked through its own buffers by
+p0, with a copy of the count taken on p4. Every other ring phase carries a matched gate load, so the eight phases
+are loaded alike. In the TDC each ring phase drives a slow ramp, and adjacent ramps are averaged into the eight
+odd phases, because the restored phases switch in about 10 ps, too fast to interpolate directly. Sixteen phase
+samplers and ten count samplers of the project's own, each a TSPC flip-flop of 12 FinFETs or fewer, are clocked
+by ckref. The sixteen steps are 14.49 to 16.53 ps at 4.003 GHz against 15.6 ps (schematic, tdc bench at tt). The
+logic retimes the samples on the falling edge of ckref.
 
 4. Logic
 ========
 
-``tumvane_ctrl`` is clocked by ckref, with an asynchronous active-low reset released synchronously. In this
-release it holds the parts that act in lock: retiming and count selection, the phase word, the wrapped phase
-error, the loop filter, the 1-1 MASH, the fine x gain decode, the divider's modulus and reset, and the registers
-with overrides that preset every code. The phase word is 8 x K + phi in eighths of a UI, modulo 8M. The count K
-is taken from cs for phi from 2 to 5, from chs for phi of 6 and 7, and as chs + 1 for phi of 0 and 1. The loop
-filter has alpha = 17 LSB/UI and rho = 0.3 LSB/UI per cycle (registers), and the codes are registered on the
-rising edge of ckref, one reference cycle after the samples that they answer. After reset and after any change
-of M the phase restart waits 8 reference cycles, longer than the divider's wrap at M = 32. Table 4 gives the
-register map.
+``tumvane_ctrl`` is clocked by ckref, with an asynchronous active-low reset released on the second ckref edge.
+From reset (CONTROL.start = 1) its sequencer walks through the states of Table 4 with no help from outside. The
+divider counts modulo 32 during the search and the calibration, so a count over one reference cycle is
+unambiguous below 8 GHz and a stopped ring reads zero, and modulo 2N in lock. After any change of M the logic
+waits 8 reference cycles before it uses a count.
 
-.. table:: Table 4. Registers (16 bits, synchronous to ckref)
+.. table:: Table 4. Start-up and lock sequence
+
+   ===== ============= ====================================================================================
+   State Name          Action
+   ===== ============= ====================================================================================
+   1     BIAS          filter bypassed, 250 reference cycles (1 us) for the header bias to settle
+   2     ALIVE         the count must advance in an 8-cycle window, else the ring-dead flag
+   3     WIDE          binary search of wide against N x fref, first probe wide 4, mid 5, narrow 3
+   4     MID           binary search of mid
+   5     NARROW        binary search of narrow
+   6     CHECK         the count at the chosen codes within about 31 MHz of N x fref, else out of range
+   7     CALIBRATE     counts at fine 16 and 48 over 128 cycles, G stepped by target over measured slope,
+                       up to 5 times, until K_DCO is within 6/64 of the target; the nearest G is kept and
+                       flagged when none is; the mid step is counted in narrow codes
+   8     NARROW_AGAIN  narrow search at the calibrated G
+   9     CHECK_AGAIN   range check again
+   10    ENGAGE        filter engaged (bypass open), M = 2N
+   11    ACQUIRE       loop closed with a phase restart; lock after 64 cycles within +-2 TDC steps and a count
+                       within one narrow step of N x fref, else RELOCK after 1,024 cycles
+   12    LOCKED        tracking: narrow steps when the integral passes +-16 LSB, mid steps at a narrow rail
+                       with narrow moved by the counted mid step; loss after 8 cycles beyond +-1 UI, a wrong
+                       count or the fine code at a rail
+   13    RELOCK        back to ALIVE with the filter bypassed
+   14    FAIL          a flag is set; only a register write restarts the sequence
+   ===== ============= ====================================================================================
+
+Every probe of the search sits at most one wide or mid step above a code already counted at or below N x fref,
+so no probe passes 8 GHz while each wide step is under 2:1. The phase word is 16 x K + phi in sixteenths of a UI,
+modulo 16M, and the count is taken from the copy whose transition lies farther from the sampling instant. The loop
+filter has alpha = 17 LSB/UI and rho = 0.3 LSB/UI per cycle, and the codes are registered on the rising edge of
+ckref, one reference cycle after the samples that they answer. With start = 0 the registers preset every code,
+as the transistor loop runs use them. Table 5 gives the register map.
+
+.. table:: Table 5. Registers (16 bits, synchronous to ckref)
 
    ====== ============ ======================================================================================
    Addr   Name         Fields (reset value)
    ====== ============ ======================================================================================
-   0x00   CONTROL      [0] dco_enable (0), [1] divider_reset (1), [2] lock_modulus, M = 2N else 32 (0),
-                       [3] loop_close (0), [4] dither_override (0), [6:5] dither_count (1)
-   0x01   DIVIDE       [4:0] N (14); a value outside 12 to 16 is refused and STATUS[2] is set
-   0x02   BAND         [2:0] wide (4), [6:3] mid (8), [10:7] narrow (8)
-   0x03   FINE         [4:0] fraction in 1/32 LSB (0), [10:5] fine (32), the loop's starting code
-   0x04   GAIN         [4:0] G (16)
+   0x00   CONTROL      [0] dco_enable (0), [1] divider_reset (1), [2] lock_modulus (0), [3] loop_close (0),
+                       [4] dither_override (0), [6:5] dither_count (1), [7] start, runs the sequencer (1)
+   0x01   DIVIDE       [4:0] N (14); a value outside 12 to 16 is refused and flagged; a new N restarts the
+                       sequence
+   0x02   BAND         [2:0] wide (4), [6:3] mid (8), [10:7] narrow (8), presets
+   0x03   FINE         [4:0] fraction in 1/32 LSB (0), [10:5] fine (32), preset
+   0x04   GAIN         [4:0] G (16), preset and the calibration's first G
    0x05   ALPHA        Q8.8 LSB/UI (4352 = 17.0)
    0x06   RHO          Q8.8 LSB/UI per cycle (77 = 0.301)
-   0x07   RESTART      [7:0] restart offset, signed eighths (0)
-   0x08   KDCO_TARGET  kHz per LSB (2000), for the gain calibration
-   0x10   STATUS       [0] closed, [1] restart pending, [2] N refused, [3] thermometer invalid, [11:6] M
-   0x11   ERROR        phase error in eighths
+   0x07   RESTART      [7:0] restart offset, signed sixteenths (0)
+   0x08   KDCO_TARGET  kHz per LSB (2000)
+   0x09   WINDOW       [3:0] log2 of the count window, 3 to 9 (7), [11:8] lock count tolerance (6)
+   0x10   STATUS       [0] locked, [1] ring dead, [2] out of range, [3] calibration failed, [4] N refused,
+                       [5] closed, [6] waiting, [7] thermometer invalid, [11:8] state
+   0x11   ERROR        phase error in sixteenths
    0x12   CODE         [10:0] fine and fraction in force
-   0x13   PHASE        [7:0] measured phase word, [15:8] reference phase
+   0x13   PHASE        [8:0] measured phase word
+   0x14   REFERENCE    [8:0] reference phase
+   0x15   CODES        [2:0] wide, [6:3] mid, [10:7] narrow, [15:11] G in force
+   0x16   COUNT        last frequency count over the window
+   0x17   STEPS        narrow step in fine LSBs and mid step in narrow codes, as calibrated
+   0x18   MID_STEP     [11:0] mid step in fine LSBs
+   0x19   LOCK_COUNT   [9:0] count tolerance in lock
    ====== ============ ======================================================================================
 
-Registers 0x09 to 0x0F are reserved for the band search, the gain calibration and lock detection. The logic
-synthesises to 3,195 Yosys generic cells, 177 of them flip-flops (``tests/logic/run.sh``, synthesis step).
+The logic synthesises to 9,444 Yosys generic cells, about 660 of them flip-flops (``tests/logic/run.sh``,
+synthesis step). Its tests run on Icarus with a behavioural ring, and each was checked once against the mutation
+that it is aimed at, applied to a copy (design review R14).
 
-5. Results
+5. Loop model
+=============
+
+The model is an event-driven C++ simulator of the loop around the Verilated ``tumvane_ctrl`` (``model/``, built by
+``make build``). The model bench fits it at each corner from short transistor runs and runs it, so the rows of
+bandwidth, peaking, cold start, jitter and K_DCO after calibration come from the model, with K_DCO itself
+counted on the transistor DCO at the codes that the model's calibration chose.
+
+Reference edge n falls at t_n = nT + sigma_ref g_n, with T = 1/f_ref and g_n a seeded Gaussian. The ring's
+phase theta (in cycles) advances at the frequency of the codes in force plus a noise term,
+
+    d theta / dt = 1 / T_dco(codes) + delta_f(t),
+
+where the period law, for each wide code w, is linear in the switched loads:
+
+    T_dco = a_w - b_mid,w mid - b_narrow,w narrow - b_unit,w U.
+
+U is the count of fine and dithered unit loads switched, taken from the logic's own ``gain_decode``. A wide code
+with six points or more that vary mid, narrow and U gets its own four terms. The others share the ratios of the
+fitted codes, scaled by a tau_w fitted linear in ln tau against w. The codes reach the ring 15 ps after the
+ckref edge. The divider steps at each whole cycle of theta, modulo M, and the two count samples read the count
+after the p0 and p4 transitions. TDC bit k reads high when frac(theta - pos_k) < 0.5, with pos_k the phase
+positions measured on transistors. The logic sees these samples at the ckref rise and retimes them on the fall.
+
+delta_f is held over half reference cycles. The ring's part has the density S_f = S_w + A/f, with S_w from the
+ISF and ``.noise`` below. The bias part is (s f_0)^2 (n_w^2 + n_f^2 x 1 MHz / f), with s = d ln f / d ln I and
+n_w, n_f the header's relative current noise above and at 1 MHz. Flicker is a bank of first-order processes, three
+a decade from 1 kHz. The MASH 1-1 dither is the logic's own.
+
+The model bench measures its inputs on transistors at the corner: DCO frequencies at the probe codes and at both
+range ends (mid, narrow, fine and gain moved one at a time), the ring's ISF from 24 charge kicks of 1 fC into one
+ring node, read as the delay of the next edges against the local period, ``.noise`` of the ring stage that
+drives that node at the kick's bias points, ``.noise`` of header_bias driving the header at its drain voltage, and
+``.noise`` of the reference receiver at its trip point. The ring's frequency noise is
+
+    S_w = f_0^2 x 8 x mean_x[ h(x)^2 i_n^2(x) ],    A = f_0^2 x 8 x (mean_x[ h(x) i_f(x) ])^2,
+
+with h(x) the delay per unit charge at phase x, i_n^2 and i_f^2 the stage's white and flicker current noise at
+that bias point, and eight ring nodes. The interpolated TDC phases are taken midway between their ring phases.
+
+Bandwidth and peaking come from 20 tones of 0.25 UI on the reference edges, 0.49 to 40 MHz, each over 2,048
+cycles; the bandwidth fit takes the -3 dB crossing of the closed-loop phase transfer. Jitter is integrated from
+10 kHz to 100 MHz over 262,144 reference cycles with every source seeded. The TDC line is the quadrature
+difference between the quantized loop and the same loop without quantization, and each other line is its source
+alone. The measurement code (counted K_DCO, bandwidth fit, spur read, jitter integration) has known-answer tests
+(``tests/model``).
+
+Two plots are drawn by ``scripts/make_plots.py`` from a model bench run at tt (the scratch run of 2026-12-21,
+schematic inputs, because the signoff run's tt model bench stopped in its ISF read, section 6).
+``doc/tuning_curves.png`` gives the fitted frequency (GHz) against mid code for each wide code, at narrow 0 and
+15, one colour a wide code from wide 0 (black, lowest) to wide 7 (grey, highest). ``doc/phase_noise.png`` gives
+the model's phase noise at 4 GHz (dBc/Hz against offset in Hz) by source: the whole quantized loop (black), the
+ring (red), the header bias (blue), the dither (green), the reference receiver (orange), and the loop without
+TDC quantization (purple). The quantized loop's excess below 1 MHz is the phase's wander across a TDC step.
+
+6. Results
 ==========
 
 The figures below come from one ``signoff run signoff/tumvane.toml`` of this release in a clean clone (run of
@@ -203,7 +310,7 @@ steps (``tdc_sweep`` bench at tt, 132 edges): the phase word advanced 32 + 0.061
 slipped. With the divider and the TDC driven by the ring at its lowest wide code (``divider_ring`` bench), the
 counts and the TDC were right at tt, ss, ff and ss at -40 C.
 
-6. Verification and cost
+7. Verification and cost
 ========================
 
 The benches run in ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, one thread each. Table 7 gives what
@@ -231,7 +338,7 @@ took 31 to 33 CPU minutes, over the 30 minutes a run that the gate allows for it
 of wall time on 8 cores, and its benches took 234 CPU minutes, over the budget of about 200 that keeps a 2-core
 machine within CI's limit. The ``tdc_sweep`` and ``divider_ring`` benches are make targets outside CI.
 
-7. Design notes
+8. Design notes
 ===============
 
 Each design failure met so far is kept as a short note with its cause and its fix. The notes are grouped by block.

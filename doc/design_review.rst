@@ -161,7 +161,8 @@ A fix that is not built yet is listed in ``signoff/pending``.
    * - R12
      - p0 drives about 49 fins and the other phases 4 to 13, so p0 lags by 5 to 6 ps.
      - degrades jitter
-     - The divider is clocked through its own buffer and every other phase carries a matched dummy load in the TDC.
+     - The divider is clocked through its own buffers and every other ring phase carries a matched gate load in
+       the TDC.
      - ``tdc`` bench prints the 16 phase spacings under the real next stages.
    * - R13
      - The loop bench gated its CPU on a planning figure of 25 us per FinFET per point.

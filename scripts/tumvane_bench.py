@@ -510,7 +510,10 @@ def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=No
         # The filter takes microseconds to charge, so the bias starts at its operating point.
         # Its capacitor hangs from vdd, so the supplies start at vdd too, or their step at
         # time zero would lift vbp by vdd.
-        levels = [f"v(vbp)={vbp['vbp']:.5f}"] + [f"v(vdd_{b})={corner.vdd:g}" for b in BLOCKS]
+        # A behavioural block's supply has no device on it, and an initial condition there
+        # stopped ngspice at the start, so only the transistor blocks' supplies are set.
+        levels = [f"v(vbp)={vbp['vbp']:.5f}"] + [f"v(vdd_{b})={corner.vdd:g}" for b in BLOCKS
+                                                  if b not in behavioural]
         levels += [f"v(xheader_bias.{n})={v:.5f}" for n, v in sorted(vbp.items()) if n != "vbp"]
         lines.append(".ic " + " ".join(levels))
     if "dco" not in behavioural:
@@ -771,15 +774,16 @@ def step_comparison(corner, preset, step, folder):
     cycles = min(MEASURE_CYCLES + 1, len(reference) - origin)
     errors, start = continuous_errors(reference, phases[0], origin, step_ui, cycles)
 
-    # ring phase positions over the cycle before the sampling edge
-    period = T_REF / N_LOOP
+    # ring phase positions over the ring cycle before the sampling edge, with the window
+    # opened a sixteenth early, so that p0's next edge stays outside it
     base = max(e for e in phases[0] if e < reference[origin])
+    period = min(e for e in phases[0] if e > base) - base
     positions = []
     for i in range(8):
-        near = [e for e in phases[i] if base <= e < base + period]
+        near = [e for e in phases[i] if base - period / 16 <= e < base + period * 15 / 16]
         if len(near) != 1:
             raise BenchError(f"phase p{i} has {len(near)} edges in one ring cycle")
-        positions.append((near[0] - base) / period)
+        positions.append(((near[0] - base) / period) % 1.0)
     say("step run: ring phases at " + ", ".join(f"{x:.4f}" for x in positions) + " UI")
 
     fit = folder / "step_fit.txt"
@@ -1164,10 +1168,12 @@ def isf_from_wave(corner, times, waves, kicks):
         h.append(shift / ISF_CHARGE)
         phases.append(((t - lead[0]) / period) % 1.0)
         bias.append(tuple(value_at(times, waves[c], t) for c in (8, 9, 10, 11)))
+    # each phase's first edge from a sixteenth of a cycle before p0's, so that p0's next edge,
+    # a period later less any drift, stays outside the window
     positions = []
     for i in range(8):
         phase_edges = rising_edges(times, waves[i], corner.vdd / 2)
-        near = [e for e in phase_edges if lead[0] <= e < lead[0] + period]
+        near = [e for e in phase_edges if lead[0] - period / 16 <= e < lead[0] + period * 15 / 16]
         if len(near) != 1:
             raise BenchError(f"phase p{i} has {len(near)} edges in the reference cycle")
         positions.append(((near[0] - lead[0]) / period) % 1.0)

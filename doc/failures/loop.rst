@@ -110,3 +110,52 @@ code 8, so its eight periods ran into the next code's window. A check added to t
 each window ends before the next code set starts, stopped the preset runs at tt and ff (schematic, loop bench,
 2026-12-20). The wide probe now sizes its windows from 1.6 GHz at wide code 0 and 2.0 GHz at wide code 1.
 
+
+10. Filtered bias lifted by the supply at time zero
+---------------------------------------------------
+
+With the filtered header bias the loop runs start vbp at its operating point, because the 90 pF filter takes
+microseconds to charge. The first step run at tt then counted exactly N x fref at every edge with the ring's
+current near zero: vbp read 1.04 V at 3 ns (schematic, scratch loop run, 2026-12-21). With ``uic`` every node that
+has no initial condition starts at 0 V, the supplies included, and the filter capacitor, which hangs from vdd,
+carried vbp up by the supply's step at time zero. The runs now also start every supply, and every internal node
+of header_bias, at its operating point, and vbp then holds 0.3484 V against 0.3475 V set.
+
+11. Ring held in its latch state
+--------------------------------
+
+Released from rest at ss, the ring of the model bench's ISF run stayed in its common-mode latch state and never
+oscillated (schematic, model bench at ss, 2026-12-21). The ISF run now starts from an operating point with the
+bias and the ring enabled and releases the ring at 1.2 ns, as the sweep's decks do, and the loop runs, which
+start with ``uic``, start with one node of each inverting pair high.
+
+12. Drift read as a kick's shift
+--------------------------------
+
+The ISF run read each kick's delay against the period of the unkicked cycles at its start. At ff the ring's period
+drifted by 0.056 % over the run, which reads as a shift comparable to a kick's (schematic, model bench at ff,
+2026-12-21). Each kick is now read against the period of the cycles either side of it, with kicks three cycles
+apart. At tt and ff the rms delay per charge is then 0.235 and 0.243 ps/fC.
+
+13. Settling run at a longer step
+---------------------------------
+
+With the behavioural ring the settling run ran at a 4 ps maximum step at tt with the 8-phase TDC, and its error
+trajectory matched the 2 ps run within one TDC step (schematic, scratch runs, 2026-12-21). With the 16-phase TDC
+it collapsed at 45 ps at 4 ps and ran at 3 ps. A 3 ps step is not yet tried at ss and ff, so both loop runs keep
+2 ps. The transistor step run also ran at 3 ps at tt, where the model agreement read 16.45 % and the reference
+spur -54.49 dBc (scratch run).
+
+14. Settling run stopped at its start, and the phases misread in the step comparison
+-------------------------------------------------------------------------------------
+
+In the signoff run of 2026-12-21 (commit 5a150b5) every settling run stopped at time zero with "out of
+memory", and every step comparison stopped on "phase p0 has 2 edges in one ring cycle", so the loop bench voided
+its figures at every corner. The settling run's initial conditions set the supplies of the behavioural oscillator
+and divider, nodes with no device on them, and ngspice stopped on those two alone (scratch runs of the same deck
+at 2 ns). The step comparison looked for each ring phase over one ideal ring period from a p0 edge, and the ring,
+pulling in the step at 4.024 GHz, put its next p0 edge inside that window. Initial conditions now go only to the
+transistor blocks' supplies, and the phase window is one measured ring period, opened a sixteenth early. The
+fixed settling deck runs through its first 2 ns at tt, and the fixed comparison reads 6.7 % and -52.3 dBc from
+that run's own tt step waveform with the tt fit file as the model's law (scratch runs, 2026-12-21). The model
+bench's ISF read had the same window fault at tt and is fixed alike.

@@ -83,3 +83,12 @@ The first 16-phase sweep, 66 reference edges at a nominal 4 ps, advanced only 3.
 fractions 1 to 15, 14 sixteenths in all (schematic, tdc_sweep bench, tt, 2026-12-21). The ring period over the
 sweep averaged about 0.15 ps more than its reading from 6 to 10 ns, as the bias settles. At a nominal 5 ps the
 next run advanced 4.3 ps an edge over 18 sixteenths, every fraction, with no bad code and no slip.
+
+10. Dummy loads that collapsed the loop's time step
+---------------------------------------------------
+
+The matched dummy loads on p1 to p3 and p5 to p7 were first inverters with unloaded outputs. The loop deck at ff
+stopped at 3.39 ns with a timestep of 2.5e-24 s in the first dummy's NMOS (schematic, scratch loop run at ff on
+the generated card, 2026-12-21), an OSDI device evaluated on a very fast edge, as in the loop's note on the ff
+collapse. Each dummy is now the gates of the inverter alone, with drain and source on its rail, which keeps the
+gate load that it matches and drops the fast internal node.

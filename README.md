@@ -6,16 +6,18 @@ predictive FinFET models. Its oscillator is a four-stage pseudo-differential rin
 tuning hierarchy and the K_DCO calibration of an LC oscillator (*A Small-Area Solenoid Inductor Based Digitally
 Controlled Oscillator*, Section III): a PMOS header bank takes the wide step, a switched MOS-capacitor bank the
 mid step, switched loads the narrow step and the fine code with three dithered cells, and gain columns set how many
-fine loads one LSB switches. The ring's eight phases are also the fine part of the time-to-digital converter. The
-design is pre-layout: every figure below is from the schematic or from the model, as tagged.
+fine loads one LSB switches. The ring's eight phases, with eight more interpolated between them, are the fine
+part of the time-to-digital converter. From reset the logic settles the bias, searches the bands, calibrates
+K_DCO and locks by itself. The design is pre-layout: every figure below is from the schematic or from the model,
+as tagged.
 
 ```
  ref_in --> [ref_rx] --ckref--+--------------------------+---------------> logic clock
                               |                          |
                               v                          v
-                 p[7:0] --> [tdc: 8 phase samplers   [tumvane_ctrl: retiming, phase word,
-                 cnt    -->  + 10 count samplers] --> loop filter, MASH 1-1, gain decode,
-                                                      modulus, registers]
+                 p[7:0] --> [tdc: 16 phase samplers  [tumvane_ctrl: sequencer, band search,
+                 cnt    -->  + 10 count samplers] --> gain calibration, phase word, loop
+                                                      filter, MASH 1-1, lock detect, registers]
                    ^    ^                                  |  wide mid narrow fine x gain dither m
                    |    |                                  v
  [header_bias] -vbp-> [dco: header bank, ring, mid bank, narrow loads,
@@ -76,15 +78,17 @@ Two commands do all the set-up and the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make loop` | Builds the logic and runs the main job: the split loop runs at the typical corner (settling run and transistor step run), printing their results |
-| `make test` | Builds the logic and runs every test that CI runs (logic testbenches, lint, synthesis, unit tests of the measurement scripts) |
+| `make test` | Builds the logic and the loop model and runs every test that CI runs (logic testbenches, lint, synthesis, unit tests of the measurement scripts, the sweep scripts' self-tests, the model's known-answer tests) |
 
 CI runs `.ci/run`: it installs what the machine lacks, builds from source, runs `make test`, prints
 `signoff/pending` and runs `signoff run signoff/tumvane.toml` whole.
 
 Other targets: `make bench-NAME` runs one block bench at the typical corner (NAME is ref_rx, header_bias, dco,
 divider, tdc or outbuf; `CORNER=ss` or `ff` selects another corner), `make blocks` runs the tuning sweep,
-`make loop-behavioural` closes the loop on behavioural blocks, and `make tables` regenerates the gm/ID and delay
-tables.
+`make loop-behavioural` closes the loop on behavioural blocks, `make model-bench` runs the model bench,
+`make -j3 crossings` runs each block's bench at the specification's crossings, `make dco-fits` remakes the DCO fit
+files that the logic bench reads, and `make tables` regenerates the gm/ID and delay tables.
+`scripts/make_plots.py` draws the datasheet's plots from a signoff run's folders.
 
 ## Layout of the repository
 
@@ -93,8 +97,9 @@ tables.
 | `spice/` | One hand-written subcircuit per block |
 | `benches/` | ngspice block benches, sizing-table benches, behavioural stand-ins and the co-simulation wrapper |
 | `rtl/` | Synthesisable SystemVerilog of the logic |
+| `model/` | Event-driven C++ loop model around the Verilated logic, and its measurement code |
 | `scripts/` | The tuning sweep, the closed-loop bench and the table generator |
 | `tables/` | Generated gm/ID and delay tables |
-| `tests/` | Logic testbenches, unit tests, project-written cases (`tests/cases/`) |
+| `tests/` | Logic testbenches, the logic bench around the model, model and unit tests, planted faults, project-written cases (`tests/cases/`) |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `doc/` | Datasheet, design review record, design failure notes and attempt records |
