@@ -246,69 +246,63 @@ TDC quantization (purple). The quantized loop's excess below 1 MHz is the phase'
 6. Results
 ==========
 
-The figures below come from one ``signoff run signoff/tumvane.toml`` of this release in a clean clone (run of
-2026-12-21). Every figure is from the schematic. The model and the extracted layout are not built yet. The
-closed loop on transistors costs about 58 CPU minutes a corner, so the loop bench makes the specification's two
-split runs in its place at every corner. The settling run takes the oscillator and the divider as behavioural
-models fitted to transistor DCO runs at the corner (the frequency at the preset codes and K_DCO), with the
-reference receiver, header bias, TDC and output buffer on transistors. The step run has every block on
-transistors for ten reference cycles after a close in lock that carries a 1 UI step. Both runs start with the
-logic preset past its restart wait, so the loop closes at the fourth reference edge out of reset (25 ns), and both
-integrate with gear at a 2 ps maximum step. At ff both use a generated copy of the fast model card with
-``igcmod=0`` (design note 6 of the loop). Table 5 gives the rows of the specification that this release measures,
-with the project's own rows for the step run.
+The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit 5a150b5) and,
+where that run's loop and model benches stopped on faults fixed since (design notes 14 of the loop), from
+scratch runs of the fixed benches on that run's own netlists and waveforms. Each figure names its run, and every
+figure is from the schematic or from the model fitted to schematic runs. The whole closed loop on transistors
+costs more than 30 minutes a corner, so the loop bench makes the specification's two split runs. The settling run
+takes the oscillator and the divider as behavioural models fitted to transistor DCO runs at the corner, with the
+reference receiver, header bias, TDC and output buffer on transistors, from preset codes and a 1.25 UI error. The
+step run has every block on transistors for ten reference cycles after a close in lock that carries a 1 UI step
+(16 TDC steps). Both runs start with the bias at its operating point and the filter engaged, the logic preset
+past its restart wait, so the loop closes at 13 ns, and both integrate with gear at a 2 ps maximum step. At ff
+both use a generated copy of the fast model card with ``igcmod=0`` (design note 6 of the loop), on which the DCO
+at the preset codes moves by -1.02 MHz. Table 6 gives the rows.
 
-.. table:: Table 5. Measured rows (schematic, signoff run of 2026-12-21)
+.. table:: Table 6. Measured rows
 
-   ================================================== ======= ======= ======= ================ =============
-   Row                                                tt      ss      ff      Limit            Run
-   ================================================== ======= ======= ======= ================ =============
-   Start error (UI)                                   1.25    1.25    1.25    1.0 or more      settling
-   Peak error, last ten reference cycles (UI)         0.125   0.125   0.125   0.25 or less     settling
-   Power in lock at 4.0 GHz, analog blocks (mW)       1.743   2.142   2.414   under 30 (tt)    step
-   Cycles whose error moves half a UI or more         0       0       0       0                step
-   Error taken back in ten cycles after 1 UI (UI)     1       1       1       0.5 or more      step
-   Lowest frequency of any code (GHz)                 1.687   2.321   1.495   3.0 or less      blocks
-   Highest frequency of any code (GHz)                6.078   4.944   7.227   4.0 or more      blocks
-   Widest gap in 3.0 to 4.0 GHz (MHz)                 0       0       0       0                blocks
-   Least overlap of adjacent bands (%)                33.25   30.98   33.83   20 or more       blocks
-   Outputs unknown after reset (Icarus)               0       --      --      0                logic
-   ================================================== ======= ======= ======= ================ =============
+   ================================================== ======= ======= ======= ============== ==================
+   Row                                                tt      ss      ff      Limit          Run
+   ================================================== ======= ======= ======= ============== ==================
+   Lowest frequency of any code (GHz)                 1.687   2.334   1.495   3.0 or less    signoff, blocks
+   Highest frequency of any code (GHz)                6.094   4.978   7.213   4.0 or more    signoff, blocks
+   Widest gap in 3.0 to 4.0 GHz (MHz)                 0       0       0       0              signoff, blocks
+   Least overlap of adjacent bands (%)                32.77   33.16   32.44   20 or more     signoff, blocks
+   K_DCO error after calibration, 3.0 GHz (%)         1.772   2.043   --      15 or less     model (1)
+   K_DCO error after calibration, 4.0 GHz (%)         6.239   2.344   --      15 or less     model (1)
+   K_DCO spread before calibration (%)                24.60   14.70   --      reported       model (1)
+   Bandwidth at N = 12 / 16 (MHz)                     7.91 /  8.04 /  --      6 to 10        model (1)
+                                                      8.46    7.81
+   Peaking at N = 12 / 16 (dB)                        0.68 /  0.63 /  --      under 2        model (1)
+                                                      0.71    0.62
+   Cold start to lock, worst N (us)                   9.76    9.85    --      under 20       model (1)
+   Random jitter, 10 kHz to 100 MHz at 4 GHz (ps)     3.873   3.484   --      under 5        model (1)
+   Cycles whose error moves half a UI or more         0       0       0       0              signoff, step
+   Error taken back in ten cycles after 1 UI (UI)     0.875   0.9375  0.8125  0.5 or more    signoff, step
+   Power in lock at 4.0 GHz, analog blocks (mW)       1.937   2.237   2.668   under 30 (tt)  signoff, step
+   Model agreement on the step (%)                    6.74    9.77    5.98    under 20       step (2)
+   Reference spur (dBc)                               -52.32  -51.52  -54.97  under -35      step (2)
+   Outputs unknown after reset (Icarus)               0       --      --      0              signoff, logic
+   Failed checks of the logic bench                   0       --      --      0              signoff, logic
+   ================================================== ======= ======= ======= ============== ==================
 
-In the settling run the error goes from 10 eighths at the close to 0 in 13 or 14 reference cycles at every
-corner, then holds -1 eighth, so the peak error of the last ten cycles is 0.125 UI. The hold is the dead zone of
-the 8-phase TDC. In the step run the 1 UI step is taken back to 0 within the ten cycles at every corner, with no
-count slip, and clk_out averages 4.025 GHz over those cycles at tt as the loop pulls the phase in. The power at
-tt is 1.593 mW in the oscillator, 0.078 mW in the output buffer, 0.049 mW in the header bias, 0.012 mW in the
-divider, 0.009 mW in the TDC and 0.0005 mW in the reference receiver. At ff the output buffer draws 0.699 mW
-against 0.081 mW at ss, which is not yet explained. The logic's supply is not simulated.
+(1) tt: a scratch model bench run of 2026-12-21 on this release's netlists, because the signoff run's tt model
+bench stopped in its ISF read. ss: the signoff run. At ff the signoff run's model bench stopped when its K_DCO
+check run did not oscillate (listed as ``ring-start-latch``), so the model rows at ff are not measured.
+(2) ff: the signoff run. tt and ss: the fixed comparison on the signoff run's own step waveforms, with the model's
+law taken from the committed tt fit file and from the scratch ss fit, in place of the loop bench's preset runs.
 
-The preset codes come from four short runs of the transistor DCO at the corner. They chose wide 4, mid 8,
-narrow 9 and G = 15 at tt, wide 5, mid 7, narrow 5 and G = 20 at ss, and wide 4, mid 7, narrow 12 and G = 11 at
-ff. The tuning sweep measures only the bands that the band search can land in for a 3.0 to 4.0 GHz target:
-31 frequency points at tt, 46 at ss and 25 at ff, against the plan's 40. At ss the wide steps are 2 to 7 mid steps
-apart, so 20 bands can be chosen there.
+The settling run's lock figures (start error 1.25 UI, peak error over the last ten cycles) are given in the
+design notes of the loop from the fixed settling runs. In the step run the error at tt falls from 16 to 2
+sixteenths over the ten cycles, with no count slip, and clk_out averages 4.024 GHz as the loop pulls the phase
+in. At tt the power is 1.591 mW in the oscillator, 0.150 mW in the header bias, 0.097 mW in the TDC, 0.078 mW in
+the output buffer, 0.020 mW in the divider and 0.0005 mW in the reference receiver. The logic's supply is not
+simulated. The jitter at tt is 3.706 ps from the TDC's quantization, 0.830 ps from the ring, 0.498 ps from the
+header bias, 0.565 ps from the dither and 0.015 ps from the reference receiver (model), so the 16-phase TDC's
+dead zone dominates, as the review foresaw.
 
-Table 6 gives block figures from the block benches at tt (schematic, ``make bench-NAME``).
-
-.. table:: Table 6. Block figures at tt (schematic, block benches)
-
-   ============ ====================================================== ==================
-   Block        Figure                                                 Value
-   ============ ====================================================== ==================
-   ref_rx       delay rise/fall, power                                 22.3/23.6 ps, 1.6 uW
-   ref_rx       jitter x 16 from .noise (estimate)                     0.57 ps
-   outbuf       rise/fall into 30 fF, duty, power                      19.7/15.8 ps, 49.6 %, 77 uW
-   divider      ck to cnt delay, highest working frequency             18.8 ps, 12 GHz
-   tdc          aperture, clock to q, worst metastable resolution      4.6 ps, 49.5 ps, 490 ps
-   dco          K_DCO at G = 16 (preset runs of the loop bench)        2.23 MHz/LSB
-   dco          narrow span at wide 4, mid 8                           3.903 to 4.062 GHz
-   ============ ====================================================== ==================
-
-The count selection was checked on transistors with the reference edge swept across one DCO cycle in 2 ps
-steps (``tdc_sweep`` bench at tt, 132 edges): the phase word advanced 32 + 0.061 eighths an edge and never
-slipped. With the divider and the TDC driven by the ring at its lowest wide code (``divider_ring`` bench), the
-counts and the TDC were right at tt, ss, ff and ss at -40 C.
+The preset codes came from short transistor DCO runs at each corner: wide 4, mid 8, narrow 9, G = 14 at tt,
+wide 4, mid 8, narrow 10, G = 20 at ss, and wide 4, mid 7, narrow 12, G = 11 at ff (signoff run).
 
 7. Verification and cost
 ========================
@@ -321,22 +315,20 @@ each bench runs and what it cost in the signoff run of 2026-12-21.
    ============== ======================================================== ===============================
    Bench          What it runs                                             CPU time (tt / ss / ff)
    ============== ======================================================== ===============================
-   loop           four preset DCO runs, then the settling run (257         3,516 / 3,466 / 3,853 s
-                  FinFETs, 122 ns) and the step run (833 FinFETs, 66 ns)
-                  side by side, 2 ps maximum step
-   blocks         tuning sweep of the bands that the search can land in,   994 / 1,171 / 1,033 s
-                  two decks side by side
-   logic          Icarus reset test                                        seconds
-   tdc_sweep      R1 sweep of the reference edge, 132 edges                2,851 s at tt (earlier run)
-   divider_ring   R7 divider and TDC on the ring's lowest wide code        about 960 s a corner (earlier run)
+   blocks         tuning sweep of the bands that the search can land in    715 / 852 / 713 s
+   model          probe, both range ends and the ISF run (three side by    -- / 1,078 s / --
+                  side), .noise runs, the model's calibration, the K_DCO
+                  check runs, then the model's rows (12 s)
+   loop           preset DCO runs, then the step run (1,030 FinFETs,       preset 493 / 494 / 502 s,
+                  54 ns) and the settling run (436 FinFETs, 94 ns)         step 1,523 / 1,392 / 1,679 s
+   logic          Icarus reset test and the logic bench on the tt fit      seconds
    ============== ======================================================== ===============================
 
-At tt the loop bench spent 821 s in the preset runs, 1,045 s in the settling run and 1,882 s in the step run. A
-loop deck cost 67 to 73 us per FinFET per nominal time point in this run, with every core busy, against 45 to
-61 us in runs of the same decks on a lighter load, and the bench's cost gate uses 60 us. The step run therefore
-took 31 to 33 CPU minutes, over the 30 minutes a run that the gate allows for its estimate. The CI run took 3,099 s
-of wall time on 8 cores, and its benches took 234 CPU minutes, over the budget of about 200 that keeps a 2-core
-machine within CI's limit. The ``tdc_sweep`` and ``divider_ring`` benches are make targets outside CI.
+signoff gives each command bench one core, so the loop bench's two runs ran one after the other. The step run
+cost 50 to 60 us per FinFET per nominal time point, against the 60 us that the bench's cost gate uses. The run
+took 3,069 s of wall time and 188 CPU minutes in all, with every settling run and the tt and ff model benches
+stopped early; a whole run is estimated at about 237 CPU minutes against the budget of about 200 (pending row
+``ci-cpu-budget``). The ``tdc_sweep``, ``divider_ring``, crossing and fit-file runs are make targets outside CI.
 
 8. Design notes
 ===============

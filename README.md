@@ -28,42 +28,37 @@ as tagged.
 
 ## Results
 
-The figures come from one `signoff run signoff/tumvane.toml` of this release (the run of 2026-12-21, CI's set of
-benches in a clean clone). "Schematic" is the hand-written transistor netlist in ngspice; no figure here is
-from the model or from an extracted layout yet. A limit that is not met, or a row that is not built yet, is
-listed with its reason in `signoff/pending`.
-
-The closed loop on transistors costs about 58 CPU minutes a corner, over the 30 minutes that the specification
-allows, so the loop bench makes the specification's two split runs at every corner. The settling run takes the
-oscillator and the divider as behavioural models fitted to transistor DCO runs at the corner, with the reference
-receiver, header bias, TDC and output buffer on transistors. It starts from preset codes with a phase error of
-1.25 UI. The step run has every block on transistors for ten reference cycles after a close in lock that carries
-a 1 UI step (8 TDC steps). At ff both runs use a generated copy of the fast model card with `igcmod=0`, because
-the kit's card collapses the time step in a TDC sampler there. The DCO at the preset codes moves by -0.08 MHz
-on that copy.
+The last clean-clone CI run (`.ci/run`, 2026-12-21, commit 5a150b5) ended SIGNOFF FAIL. Its loop bench stopped
+at every corner, because each settling run stopped at time zero on an initial condition set on a behavioural
+block's supply, and its step comparison misread the ring phases; its tt model bench stopped on the same phase
+fault. Both faults are fixed in the next commit and checked by scratch runs on that CI run's own netlists and
+waveforms (design note 14 of the loop), but no whole CI run has passed since. The datasheet gives every figure with
+the run that made it. "Schematic" is the hand-written transistor netlist in ngspice, and "model" is the C++ loop
+model fitted to schematic runs at the corner. A limit that is not met, or a row that is not built or not measured,
+is listed with its reason in `signoff/pending`.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Phase error that the loop starts from (UI) | 1.25 | 1.25 | 1.25 | 1.0 or more | schematic, loop bench, settling run |
-| Peak phase error over the last ten reference cycles (UI) | 0.125 | 0.125 | 0.125 | 0.25 or less | schematic, loop bench, settling run |
-| Supply power in lock at 4.0 GHz, analog blocks (mW) | 1.743 | 2.142 | 2.414 | under 30 (tt) | schematic, loop bench, step run |
-| Cycles whose error moves half a UI or more (count slips) | 0 | 0 | 0 | 0 | schematic, loop bench, step run |
-| Error taken back in ten cycles after the 1 UI step (UI) | 1 | 1 | 1 | 0.5 or more | schematic, loop bench, step run |
-| Lowest frequency that any code reaches (GHz) | 1.687 | 2.321 | 1.495 | 3.0 or less | schematic, blocks bench |
-| Highest frequency that any code reaches (GHz) | 6.078 | 4.944 | 7.227 | 4.0 or more | schematic, blocks bench |
-| Widest gap in 3.0 to 4.0 GHz (MHz) | 0 | 0 | 0 | 0 | schematic, blocks bench |
-| Least overlap of adjacent bands (%) | 33.25 | 30.98 | 33.83 | 20 or more | schematic, blocks bench |
-| Outputs unknown after reset | 0 | | | 0 | Icarus run of the logic, logic bench |
+| Lowest frequency of any code (GHz) | 1.687 | 2.334 | 1.495 | 3.0 or less | schematic, blocks bench, CI run |
+| Highest frequency of any code (GHz) | 6.094 | 4.978 | 7.213 | 4.0 or more | schematic, blocks bench, CI run |
+| Least overlap of adjacent bands (%) | 32.77 | 33.16 | 32.44 | 20 or more | schematic, blocks bench, CI run |
+| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.77 / 6.24 | 2.04 / 2.34 | not measured | 15 or less | model, model bench (tt scratch, ss CI run) |
+| Bandwidth at N = 12 / 16 (MHz) | 7.91 / 8.46 | 8.04 / 7.81 | not measured | 6 to 10 | model, model bench |
+| Peaking at N = 12 / 16 (dB) | 0.68 / 0.71 | 0.63 / 0.62 | not measured | under 2 | model, model bench |
+| Cold start to lock, worst N (us) | 9.76 | 9.85 | not measured | under 20 | model, model bench |
+| Random jitter at 4 GHz, 10 kHz to 100 MHz (ps) | 3.87 | 3.48 | not measured | under 5 | model, model bench |
+| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.9375 | 0.8125 | 0.5 or more | schematic, loop bench, step run, CI run |
+| Count slips in the step run | 0 | 0 | 0 | 0 | schematic, loop bench, step run, CI run |
+| Power in lock at 4.0 GHz, analog blocks (mW) | 1.937 | 2.237 | 2.668 | under 30 (tt) | schematic, loop bench, step run, CI run |
+| Model agreement on the step (%) | 6.74 | 9.77 | 5.98 | under 20 | schematic and model, step run (tt, ss scratch; ff CI run) |
+| Reference spur (dBc) | -52.3 | -51.5 | -55.0 | under -35 | schematic, step run edge times (tt, ss scratch; ff CI run) |
+| Failed checks of the logic bench, tt fit | 0 | | | 0 | model, logic bench, CI run |
 
-The last two loop rows are the project's own rows for the step run, which must show the right count and a
-correction of the right sign. The ff figures of the loop bench are on the generated card. K_DCO after
-calibration, bandwidth, peaking, cold start, jitter, the reference spur and the model's agreement come with the
-gain calibration and the model, and are pending.
-
-The CI run that made these figures took 3,099 s of wall time on 8 cores. Its benches took 234 CPU minutes in all
-(blocks 53, loop 181), over the budget of about 200 that a 2-core machine needs, because a loop deck cost 67 to
-73 us per FinFET per time point with every core busy, against 45 to 61 us in runs on a lighter load. That item
-is pending.
+At ff the model bench's K_DCO check run did not oscillate after its release (pending row `ring-start-latch`), so
+the model rows at ff are not measured. The lock rows of the settling run are recorded in the loop's design notes
+from scratch runs of the fixed bench. The temperature drift at fixed codes (-14.9 % and +26.1 % at tt against
+about +-2 %), the ss supply step and the range margin at the crossings are open, as is the CPU budget: a whole CI
+run is estimated at about 237 CPU minutes against about 200.
 
 ## Set-up and use
 
