@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^(blocks|model|loop)_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
+FIGURE = re.compile(r"^([a-z]+)_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
 
 
 def main(argv):

@@ -1536,6 +1536,8 @@ def main():
     except BenchError as failure:
         print(f"tumvane_bench failed: {failure}", file=sys.stderr)
         say(f"FAILED: {failure}")
+        # the CPU spent still counts in CI's total
+        figure(f"{args.bench}_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
         return 1
     return 0
 
