@@ -159,3 +159,8 @@ transistor blocks' supplies, and the phase window is one measured ring period, o
 fixed settling deck runs through its first 2 ns at tt, and the fixed comparison reads 6.7 % and -52.3 dBc from
 that run's own tt step waveform with the tt fit file as the model's law (scratch runs, 2026-12-21). The model
 bench's ISF read had the same window fault at tt and is fixed alike.
+
+The fixed settling runs were then made in full on the signoff run's netlists, with its preset codes and fitted
+oscillators (scratch runs, 2026-12-21, schematic, 2 ps). At tt, ss and ff each starts from 1.25 UI and holds a peak
+error of 0.125 UI over its last ten reference cycles (1 to -1 sixteenth), at 1,052, 1,009 and 1,143 s of CPU,
+the ff run on the generated card.

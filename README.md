@@ -55,8 +55,9 @@ is listed with its reason in `signoff/pending`.
 | Failed checks of the logic bench, tt fit | 0 | | | 0 | model, logic bench, CI run |
 
 At ff the model bench's K_DCO check run did not oscillate after its release (pending row `ring-start-latch`), so
-the model rows at ff are not measured. The lock rows of the settling run are recorded in the loop's design notes
-from scratch runs of the fixed bench. The temperature drift at fixed codes (-14.9 % and +26.1 % at tt against
+the model rows at ff are not measured. The fixed settling runs, made in full on the CI run's netlists and preset
+codes (scratch runs, schematic), start from 1.25 UI and hold a peak error of 0.125 UI over the last ten reference
+cycles at tt, ss and ff, against 0.25 UI. The temperature drift at fixed codes (-14.9 % and +26.1 % at tt against
 about +-2 %), the ss supply step and the range margin at the crossings are open, as is the CPU budget: a whole CI
 run is estimated at about 237 CPU minutes against about 200.
 
