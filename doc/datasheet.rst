@@ -294,7 +294,9 @@ law taken from the committed tt fit file and from the scratch ss fit, in place o
 
 The fixed settling runs, made in full on the signoff run's netlists, preset codes and fitted oscillators
 (scratch runs, schematic), start from 1.25 UI and hold a peak error of 0.125 UI over the last ten reference cycles
-at tt, ss and ff, against 0.25 UI. In the step run the error at tt falls from 16 to 2
+at tt, ss and ff, against 0.25 UI. ``doc/lock_transient.png`` (drawn by ``scripts/make_plots.py``) gives the
+phase error in UI, read from the phase word, against time in ns at tt once the loop closes: the fixed settling
+run (red, scratch run) and the signoff run's step run (blue). In the step run the error at tt falls from 16 to 2
 sixteenths over the ten cycles, with no count slip, and clk_out averages 4.024 GHz as the loop pulls the phase
 in. At tt the power is 1.591 mW in the oscillator, 0.150 mW in the header bias, 0.097 mW in the TDC, 0.078 mW in
 the output buffer, 0.020 mW in the divider and 0.0005 mW in the reference receiver. The logic's supply is not
