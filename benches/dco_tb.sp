@@ -349,7 +349,7 @@ echo "dco_start_ns = $&ts"
 echo "dco_start_ns_hand = 5"
 echo "dco_vr_mid_v = $&vrmid"
 echo "dco_vr_mid_v_hand = 0.45"
-echo "dco_finfets = 344"
+echo "dco_finfets = 374"
 echo "dco_finfets_limit = 700"
 
 * the mid code again at 125 C

@@ -14,7 +14,8 @@
 * lowest wide code, the lowest ring supply and the slowest phase edges; the
 * reference steps two cycles, three sixteenths and 2 ps per edge, so twelve
 * edges visit twelve sixteenths. The bias starts at its operating point and
-* the ring runs from the start, so the run starts at 8 ns.
+* the ring is released from its disabled state at 1 ns, so the run starts at
+* 8 ns.
 .param wide   = 0
 .param mid    = 8
 .param narrow = 8
@@ -28,13 +29,13 @@
 Vdd   vdd   0     {vdd}
 Vbias enbias 0    {vdd}
 Vbyp  bypass 0    {vdd}
-Ven   en    0     {vdd}
+Ven   en    0     pwl(0 0 1n 0 1.02n {vdd})
 Vrst  rst   0     pwl(0 {vdd} 3n {vdd} 3.02n 0)
 Vmd   md    0     0
 
 * reference through 100 ohm, 50 ps edges
 Vref  refs  0     pulse(0 {vdd} {tstart} 50p 50p {tref/2-50p} {tref})
-Rref  refs  ckref 100
+Rref  refs  ckref {100*rscale}
 
 * logic outputs to the ring
 Vw0    w0    0  {vdd*(floor((wide)/1) - 2*floor((wide)/2))}
@@ -155,13 +156,6 @@ Cdv   ckdiv 0     {0.56e-15*cscale}
 .ic v(vdd)={vdd} v(vbp)={bias_vbp} v(x1.vbd)={bias_vbp} v(x1.g1)={bias_g1}
 +   v(x1.pc)={bias_pc} v(x1.s2)={bias_s2} v(x1.hd)={bias_hd} v(x1.sx)={bias_sx}
 +   v(x1.enx)={vdd} v(x1.byx)={vdd}
-
-* ring started unbalanced
-* Released from its disabled state at ff, 0.665 V and 125 C, with the bias
-* already settled, the ring stayed in its common-mode latch state (schematic,
-* divider_ring at the highest code, 2026-12-21). It is enabled from the start
-* with one node of each inverting pair set high.
-.ic v(x2.x0)={0.7*vdd} v(x2.xb1)={0.7*vdd} v(x2.x2)={0.7*vdd} v(x2.xb3)={0.7*vdd}
 
 * KLU and trap with light damping, set here because reset drops options given
 * in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient

@@ -70,8 +70,8 @@ echo "header_bias_replica_drain_v = $&hd_on"
 echo "header_bias_replica_drain_v_hand = 0.53"
 echo "header_bias_off_gate_drive_v = $&voff"
 echo "header_bias_off_gate_drive_v_hand = 0"
-echo "header_bias_finfets = 24"
-echo "header_bias_finfets_hand = 24"
+echo "header_bias_finfets = 35"
+echo "header_bias_finfets_hand = 35"
 rusage all
 .endc
 .end

@@ -75,7 +75,7 @@ Xinv_d14   vss    vdd    d14    d14b   INVx1_ASAP7_75t_R
 * enable
 Nenp       enx    enb    vdd    vdd    pmos_lvt   l=20n   nfin=1
 Nenn       enx    enb    vss    vss    nmos_lvt   l=20n   nfin=1
-Nsupd      vr     enb    vss    vss    nmos_lvt   l=20n   nfin=4      $ ring supply to vss when disabled
+Nsupd      vr     enb    vss    vss    nmos_lvt   l=20n   nfin=1024   $ sinks the whole header current when the bias stays on
 
 * header: base segment and wide[2:0] segments, mirrors of the bias diode
 * The base segment takes the filtered vbp with no switch, whose channel noise
@@ -105,9 +105,10 @@ Cdec       vr     vss    {2p*cscale}
 * ----------------------------------------------------------------------------
 * Stage k drives x(k) and xb(k); stage 0 takes its input crossed, so the
 * loop has one net inversion and each half-period spans four stages.
-* When the ring is disabled every node is held at vss, and the release
-* is unbalanced by Ckick so that the ring cannot settle in the common-mode
-* latch state that a four-inverter half-ring allows.
+* Counted as one loop of eight inverters the ring has an even number of
+* inversions, so it also has a static common-mode latch state (x(k) = xb(k),
+* alternating along the chain). The start window below keeps it out of that
+* state on every release.
 * stage 0
 Nring0an   x0     xb3    vss    vss    nmos_slvt  l=40n   nfin=140    $ slvt keeps vr low for header headroom; 40n for flicker
 Nring0ap   x0     xb3    vr     vr     pmos_slvt  l=40n   nfin=140
@@ -154,7 +155,7 @@ Cfix_xb2   xb2    vss    {50f*cscale}
 Cfix_x3    x3     vss    {50f*cscale}
 Cfix_xb3   xb3    vss    {50f*cscale}
 
-* hold and start
+* hold while disabled
 Nhold_x0   x0     enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Nhold_xb0  xb0    enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Nhold_x1   x1     enb    vss    vss    nmos_lvt   l=20n   nfin=2
@@ -163,8 +164,50 @@ Nhold_x2   x2     enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Nhold_xb2  xb2    enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Nhold_x3   x3     enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Nhold_xb3  xb3    enb    vss    vss    nmos_lvt   l=20n   nfin=2
-Ckick_xb0  xb0    enx    {3f*cscale}
+
+* start window
+* After en rises, start holds x0 at vss and startb pulls xb0 to vdd for
+* 0.37 to 0.71 ns, so vr comes up with every pair already complementary.
+* The loop opposes the held state, so the end of the window launches one
+* differential edge. The holds have a full vdd gate drive against the
+* ring's vr, and latch 0 flips x0 and xb0 together if the ring overpowers
+* them first.
+Ndelay1p   delay1 enx    vdd    vdd    pmos_lvt   l=300n  nfin=1      $ 300n stages, a window of 0.37, 0.50 and 0.71 ns at ff, tt and ss
+Ndelay1n   delay1 enx    vss    vss    nmos_lvt   l=300n  nfin=1
+Ndelay2p   delay2 delay1 vdd    vdd    pmos_lvt   l=300n  nfin=1
+Ndelay2n   delay2 delay1 vss    vss    nmos_lvt   l=300n  nfin=1
+Ndelay3p   delay3 delay2 vdd    vdd    pmos_lvt   l=300n  nfin=1
+Ndelay3n   delay3 delay2 vss    vss    nmos_lvt   l=300n  nfin=1
+Ndelay4p   delay4 delay3 vdd    vdd    pmos_lvt   l=300n  nfin=1
+Ndelay4n   delay4 delay3 vss    vss    nmos_lvt   l=300n  nfin=1
+Ndelay5p   start  delay4 vdd    vdd    pmos_lvt   l=300n  nfin=1
+Ndelay5n   start  delay4 vss    vss    nmos_lvt   l=300n  nfin=1
+Nwindowpa  startb enx    vdd    vdd    pmos_lvt   l=20n   nfin=1      $ NAND, startb low only inside the window
+Nwindowpb  startb start  vdd    vdd    pmos_lvt   l=20n   nfin=1
+Nwindowna  startb enx    window vss    nmos_lvt   l=20n   nfin=1
+Nwindownb  window start  vss    vss    nmos_lvt   l=20n   nfin=1
+
+* start devices, the same pair on every node, off but for x0 and xb0
+Nstart0an  x0     start  vss    vss    nmos_lvt   l=20n   nfin=4      $ 4 fins, f moves under 0.2 % at tt
+Nstart0ap  x0     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+Nstart0bn  xb0    vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart0bp  xb0    startb vdd    vdd    pmos_lvt   l=20n   nfin=4      $ as the NMOS, so x0 and xb0 are held alike
+Nstart1an  x1     vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart1ap  x1     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+Nstart1bn  xb1    vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart1bp  xb1    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+Nstart2an  x2     vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart2ap  x2     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+Nstart2bn  xb2    vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart2bp  xb2    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+Nstart3an  x3     vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart3ap  x3     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+Nstart3bn  xb3    vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart3bp  xb3    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
+
+* former kick capacitors, kept as load so that the tuning does not move
 Ckick_x0   x0     vss    {3f*cscale}
+Ckick_xb0  xb0    vss    {3f*cscale}
 Ckick_x1   x1     vss    {3f*cscale}
 Ckick_xb1  xb1    vss    {3f*cscale}
 Ckick_x2   x2     vss    {3f*cscale}
@@ -404,6 +447,13 @@ Cw_p5      p5     vss    {cwire*cscale}
 Cw_p6      p6     vss    {cwire*cscale}
 Cw_p7      p7     vss    {cwire*cscale}
 Cw_enb     enb    vss    {cwire*cscale}
+Cw_delay1  delay1 vss    {cwire*cscale}
+Cw_delay2  delay2 vss    {cwire*cscale}
+Cw_delay3  delay3 vss    {cwire*cscale}
+Cw_delay4  delay4 vss    {cwire*cscale}
+Cw_start   start  vss    {cwire*cscale}
+Cw_startb  startb vss    {cwire*cscale}
+Cw_window  window vss    {cwire*cscale}
 Cw_w0b     w0b    vss    {cwire*cscale}
 Cw_w1b     w1b    vss    {cwire*cscale}
 Cw_w2b     w2b    vss    {cwire*cscale}

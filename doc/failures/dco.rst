@@ -136,3 +136,61 @@ voltage through the step and loses current with its headroom before the replica 
 about 1 us with the bypass closed and 26 us with it open. A trial version of the bench that ran each supply from
 its own operating point read +14.7 MHz at ss and +4.4 MHz at ff once settled, but its second operating point
 failed at tt, so it was not kept. No fix is made yet.
+
+15. Common-mode latch on release
+--------------------------------
+
+Counted as one loop of eight inverters the ring has an even number of inversions, so it has a static state with
+x(k) = xb(k), alternating along the chain. The benches keep the bias enabled while the ring is disabled, and the
+4-fin supply pull-down could not hold vr against the header. vr sat at 0.30 to 0.51 V, the 2-fin node holds pulled
+the even nodes low, and the ring rested in that latch state before its release. The 3 fF kick from the enable
+(item 2) was too small to move it. At ff, 0.665 V and 125 C, wide 7, mid 0, G = 31, the ring stayed latched after
+the release with vr at 0.515 V (schematic, scratch release run from rest, 2026-12-21).
+
+The supply pull-down now has 1,024 fins, which holds vr under 0.06 V while the ring is disabled with the bias on.
+A start window, five own inverters at l=300n and a NAND gate from the enable, holds x0 at vss and pulls xb0 to
+vdd for 0.37 ns at ff, 0.50 ns at tt and 0.71 ns at ss, from 0.26 to 0.36 ns after en rises. vr comes up with
+every pair complementary, and because the loop opposes the held state of stage 0, the end of the window launches
+one differential edge. Both holds have 4 fins and a full vdd gate drive against the ring's vr. At the high codes,
+where vr is up before the window ends, the ring overpowers the holds and latch 0 flips x0 and xb0 together. Every
+node carries the same start pair, with the devices of the other nodes held off, and the kick capacitor on xb0
+now goes to vss like the other seven.
+
+Table 15 gives the release from rest, with the bias at its operating point and en raised at 1 ns. The first full
+swing is the first rise of p0 through 0.9 vdd, counted from en, and the frequency is read from 3 ns after en.
+The codes are wide, mid, narrow, fine and G (schematic, scratch release runs, 2026-12-21).
+
+.. table:: Table 15. Release from rest
+
+   ==================== ========================= ============ =============== ================ ===============
+   Corner               Codes                     vr disabled  Before          First full swing After
+   ==================== ========================= ============ =============== ================ ===============
+   ff, 0.665 V, 125 C   0, 0, 0, 0, 16            0.011 V      2.780 GHz       0.71 ns          2.775 GHz
+   ff, 0.665 V, 125 C   7, 0, 0, 0, 31            0.044 V      latched         0.65 ns          5.024 GHz
+   ff                   0, 0, 0, 0, 16            0.003 V      --              1.14 ns          1.475 GHz
+   ff                   2, 7, 3, 16, 15           0.006 V      2.975 GHz       0.75 ns          2.972 GHz
+   ff                   7, 15, 15, 63, 16         0.013 V      --              0.50 ns          7.496 GHz
+   ss                   0, 0, 0, 0, 16            0.013 V      2.309 GHz       0.98 ns          2.305 GHz
+   ss                   7, 15, 15, 63, 16         0.054 V      --              0.74 ns          5.058 GHz
+   tt                   0, 8, 8, 32, 16           0.005 V      2.131 GHz       1.12 ns          2.129 GHz
+   tt                   3, 8, 8, 32, 16           0.011 V      3.614 GHz       0.77 ns          3.609 GHz
+   tt                   7, 8, 8, 32, 16           0.019 V      4.965 GHz       0.60 ns          4.956 GHz
+   ==================== ========================= ============ =============== ================ ===============
+
+Before the change the ring ran while disabled in most of these cases, so only the latched case shows the fault
+from rest. The model bench's K_DCO check deck at ff (wide 2, mid 7, narrow 3, fine 16, G = 15), which releases
+the ring after 0.7 ns disabled, stayed latched with x0 = xb0 = 0.295 V and now reads 2.955 and 3.020 GHz at its
+two fine codes (schematic, that deck rerun on both netlists, 2026-12-21).
+
+The start devices load every node alike. At tt the frequency at fixed codes moves by -0.10, -0.12 and -0.17 % at
+wide 0, 3 and 7 (schematic, scratch release runs), and the dco bench reads -0.12 % at the mid code, K_DCO
+2.048 against 2.058 MHz, a band overlap of 34.1 against 34.0 % and a start 1.09 ns after en against 0.47 ns
+(schematic, dco bench at tt, before and after, 2026-12-21). The divider_ring bench now releases the ring from its
+disabled state at 1 ns, and at ff, 0.665 V and 125 C it runs at 3.678 GHz with no count, copy or TDC code errors
+(schematic, divider_ring bench, 2026-12-21).
+
+The window covers a release with the bias settled, as in every bench. In the part the bias is enabled with the
+ring, and vbp takes 0.26 to 1.4 us to come down from vdd, so the window ends before vr rises. With vbp ramped
+down over 10 ns the ring still starts in its differential mode, before and after the change, at ss (wide 0) and
+at ff, 0.665 V and 125 C (wide 7), from the symmetric rise, where the latches favour the differential mode
+(schematic, scratch release runs, 2026-12-21). A start from the full 1 us ramp is not simulated.

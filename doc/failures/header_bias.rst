@@ -58,6 +58,13 @@ was tried in scratch runs of the same deck: it held +0.8 and +0.4 % at tt, but r
 and -3.5 % at ff, widened the frequency at 25 C over the corners from 3.02 to 4.27 GHz to 2.81 to 4.70 GHz, and
 drew 0.24 mW at ff, so it was not kept.
 
+A PTAT and a CTAT share summed at vbd, with the fixes of items 8 to 10, hold the drift within +0.98 and +0.20 %
+at tt, +0.56 and +1.11 % at ss and +0.91 and -0.19 % at ff (schematic, dco_drift bench at tt and ss and at ff
+-40 C, 2026-12-21). The ff reading at 125 C comes from a scratch copy of the same deck started from a nodeset,
+because the bench's operating point there puts the ring in its common-mode latch. With the start window of the
+dco (DCO design failures, item 15) the deck starts at every temperature and reads +0.88 and -0.31 % at ff
+(schematic, scratch runs of the dco_drift deck with that dco, 2026-12-21).
+
 7. Header current noise
 -----------------------
 
@@ -73,3 +80,38 @@ header_bias noise bench, 2026-12-21). The filter slows the start. With the bypas
 0.42, 1.37 and 0.26 us after enable at tt, ss and ff, so the start-up sequence must allow 1.4 us for the bias.
 When the bypass opens, vbp moves by 0.14, 1.19 and 0.04 mV, and at ss it is back within 1 mV of its final value
 4.5 us later (same bench).
+
+8. CTAT share mirrored across a drain mismatch
+----------------------------------------------
+
+The first CTAT share was mirrored from the gate of the Vgs/R loop's sensing device, whose drain sits at 0.49 to
+0.62 V, straight into vbd at 0.30 to 0.43 V. The loop current fell 10 to 12 % from 25 to 125 C, but the share that
+reached the replica fell only 1.5 % at tt, rose 6.1 % at ss and fell 4.2 % at ff (schematic, scratch
+operating-point runs of header_bias with 1,062 header fins at a fixed drain, 2026-12-21). The share is now copied
+by a PMOS mirror into the diode Nctn, whose drain sits near vbd, and falls 6.6, 5.6 and 6.8 % at tt, ss and ff
+(same runs). The beta multiplier now supplies only the PTAT share and is back at 6.5 uA a branch. The header
+current noise at 0.7 MHz is 1.90e-8, 1.73e-8 and 2.20e-8 /sqrt(Hz) at tt, ss and ff, because the filter, not
+the core, sets it (schematic, header_bias noise bench, 2026-12-21).
+
+9. Replica drain above the ring supply
+--------------------------------------
+
+The pmos_lvt cascode held the drain of Nout2 at 0.51 to 0.57 V while the ring supply sits at 0.42 to 0.46 V, so
+the replica had about 0.1 V less headroom than the header. With the header held at the ring supply of each run,
+the header current at a fixed replica current rose 10.3, 14.8 and 7.4 % from 25 to 125 C at tt, ss and ff, and
+the frequency at fixed codes and a fixed replica current moved +1.6, +3.5 and +0.3 % (schematic, scratch operating-point runs and scratch runs
+of the dco_drift deck with an ideal replica current, 2026-12-21). No bias with one temperature coefficient could
+hold ss and ff together. Ncas is now pmos_slvt, so hd sits at 0.46 to 0.54 V, the header current rises 5.4, 5.8
+and 4.7 % over the same step, and the frequency at a fixed replica current moves -0.5 and +0.1 % at tt and ss
+(same runs). At ss the supply step of the header_bias bench now moves the header gate-source voltage by 1.3 mV
+instead of 11.8 mV (schematic, header_bias bench at ss).
+
+10. Start-up current of the CTAT loop
+-------------------------------------
+
+The Vgs/R loop was first started by a pmos_rvt at l=400n with its gate on enb, which stayed on in operation and fed
+0.6 to 3.3 uA into the sensing device, 8 to 31 % of the loop current depending on the corner (schematic, scratch
+operating-point runs, 2026-12-21). Nctst now takes one fin of the PTAT core's PMOS mirror, 0.2 to 0.7 uA over
+corners and temperature (same runs), so the loop cannot rest with no current and stops with the core when disabled.
+With the bypass closed, vbp comes within 1 mV 0.40, 0.79 and 0.22 us after enable at tt, ss and ff (schematic,
+header_bias bench).
