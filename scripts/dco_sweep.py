@@ -54,12 +54,15 @@ SETTLE_BIT_CLEAR_S = 4.5e-9
 PERIODS         = 3         # about 0.5 MHz resolution at 3.5 GHz with a 5 ps step
 PERIODS_MEASURE = 8
 
-# Limits of one sweep, by count. At ss the search can land in 20 bands, which with
-# both range ends and the probes of the two neighbouring wide codes is 44 points,
-# and the plan may hold one band more. The CPU plan takes the measured cost of a
-# DCO deck with its header bias, 15 ms a time point, 3 s for each ns at a 5 ps step.
-MAX_POINTS      = 46
-MAX_DECKS       = 6
+# Limits of one sweep, by count. With the temperature-compensated bias, wide codes 3
+# to 7 serve the range at ss (125 C), and the sweep there took 52 points before its
+# final pass (schematic, scratch blocks run, 2026-12-21). A wide step waits 11 ns and
+# a fresh deck 5 ns, so each wide code has its own deck: eight probe decks and a deck
+# for each wide code in each of the three band passes. The CPU plan takes the
+# measured cost of a DCO deck with its header bias, 15 ms a time point, 3 s for each
+# ns at a 5 ps step.
+MAX_POINTS      = 64
+MAX_DECKS       = 24
 JOBS            = 2
 CPU_PER_POINT_S = 15e-3
 CPU_BUDGET_S    = 900.0
@@ -294,8 +297,33 @@ class Deck:
         return values, cpu
 
 
+def wide_groups(codes_list, f_low):
+    """Runs of consecutive code sets on one wide code, each with its planned lowest frequencies."""
+    if isinstance(f_low, (int, float)):
+        f_low = [f_low] * len(codes_list)
+    groups = []
+    for codes, frequency in zip(codes_list, f_low):
+        if groups and groups[-1][0][-1][0] == codes[0]:
+            groups[-1][0].append(codes)
+            groups[-1][1].append(frequency)
+        else:
+            groups.append(([codes], [frequency]))
+    return groups
+
+
 def simulate(header, netlist, workdir, name, codes_list, f_low, periods=PERIODS, settle_wide=SETTLE_WIDE_S):
-    return Deck(header, netlist, workdir, name, codes_list, f_low, periods, settle_wide).run()
+    """Frequencies and CPU seconds of the code sets, in one deck or, where a wide step waits
+    longer than a fresh start, in one deck a wide code."""
+    groups = wide_groups(codes_list, f_low)
+    if settle_wide <= START_S or len(groups) == 1:
+        return Deck(header, netlist, workdir, name, codes_list, f_low, periods, settle_wide).run()
+    values, cpu = [], 0.0
+    for codes, floors in groups:
+        found, used = Deck(header, netlist, workdir, f"{name}_w{codes[0][0]}", codes, floors, periods,
+                           settle_wide).run()
+        values += found
+        cpu += used
+    return values, cpu
 
 
 # ----------------------------------------------------------------------------
@@ -311,10 +339,11 @@ def simulate(header, netlist, workdir, name, codes_list, f_low, periods=PERIODS,
 # cost 50 points or more.
 
 # (w, 7, 15) lies next to the centre and is the top of a band that the sweep keeps.
-# Wide codes above 5 are probed only when the last one probed is centred below
-# 4.0 GHz, because every probe point that no band reuses costs a frequency point.
+# Every wide code is probed: at ss the temperature-compensated bias centres wide 6
+# below 4.0 GHz, and a pass that found each missing wide code in turn ran out of
+# passes there (schematic, scratch blocks run, 2026-12-21).
 PROBE_MID   = 7
-PROBE_WIDES = 6
+PROBE_WIDES = 8
 PROBE_FLOOR = (1.2e9, 1.6e9, 2.4e9)     # lowest frequency planned: wide 0 at mid 0, wide 0 and 1, above
 PLAN_MARGIN = 0.93                      # planned frequency of a band point against its estimate
 PLAN_REACH  = 3e-3                      # the plan also takes mid codes this close to a target interval
@@ -438,29 +467,15 @@ def needed_bands(lines, reach=0.0):
     return targets, wanted, missing
 
 
-def band_decks(header, netlist, workdir, codes, lines, tag, jobs):
-    """Decks for the codes, consecutive wides shared out over the jobs."""
-    if not codes:
-        return []
-    wides = sorted({c[0] for c in codes})
-    groups = [[c for c in codes if c[0] in part] for part in split(wides, jobs, codes)]
+def band_decks(header, netlist, workdir, codes, lines, tag):
+    """A deck for each wide code of the codes."""
     decks = []
-    for index, group in enumerate(g for g in groups if g):
-        f_low = []
-        for w, m, n in group:
-            line = lines.get(w) or lines[max(lines)]
-            f_low.append(PLAN_MARGIN * line.frequency(m, n))
-        decks.append(Deck(header, netlist, workdir, f"{tag}{index}", group, f_low))
+    for wide in sorted({c[0] for c in codes}):
+        group = [c for c in codes if c[0] == wide]
+        line = lines.get(wide) or lines[max(lines)]
+        f_low = [PLAN_MARGIN * line.frequency(m, n) for _, m, n in group]
+        decks.append(Deck(header, netlist, workdir, f"{tag}_w{wide}", group, f_low))
     return decks
-
-
-def split(wides, parts, codes):
-    """Consecutive runs of wide codes, at most two, with the most even point counts."""
-    counts = [sum(1 for c in codes if c[0] == w) for w in wides]
-    if parts < 2 or len(wides) < 2:
-        return [wides]
-    cut = min(range(1, len(wides)), key=lambda k: max(sum(counts[:k]), sum(counts[k:])))
-    return [wides[:cut], wides[cut:]]
 
 
 def run_all(decks, budget, jobs):
@@ -496,10 +511,11 @@ def sweep(header, netlist=None, workdir=None, jobs=JOBS):
     jobs = max(1, min(int(jobs), len(os.sched_getaffinity(0))))
     budget = Budget()
 
-    # probe: both ends of the range and one point next to each wide centre
+    # probe: both ends of the range and one point next to each wide centre, a deck a wide code
     probe = probe_codes()
-    found, cpu = run_all([Deck(header, netlist, workdir, "probe", probe, [probe_floor(c) for c in probe])],
-                         budget, 1)
+    decks = [Deck(header, netlist, workdir, f"probe_w{codes[0][0]}", codes, floors)
+             for codes, floors in wide_groups(probe, [probe_floor(c) for c in probe])]
+    found, cpu = run_all(decks, budget, jobs)
 
     # bands of the plan, then checks against a fit of what was measured
     for tag in ("bands", "check", "final"):
@@ -512,7 +528,7 @@ def sweep(header, netlist=None, workdir=None, jobs=JOBS):
                                   if (w, m, n) not in found])
         if not codes:
             break
-        more, used = run_all(band_decks(header, netlist, workdir, codes, lines, tag, jobs), budget, jobs)
+        more, used = run_all(band_decks(header, netlist, workdir, codes, lines, tag), budget, jobs)
         found.update(more)
         cpu += used
     else:
@@ -674,6 +690,10 @@ def band(wide, mid, low_ghz, high_ghz):
 
 
 def selftest():
+    # one deck a wide code, in order
+    groups = wide_groups([(0, 0, 0), (0, 7, 15), (1, 7, 15), (7, 15, 15)], [1.0, 2.0, 3.0, 4.0])
+    assert groups == [([(0, 0, 0), (0, 7, 15)], [1.0, 2.0]), ([(1, 7, 15)], [3.0]), ([(7, 15, 15)], [4.0])]
+
     # decoding: gain 16 enables column 4 only, the others hold mid fine code
     levels = port_levels(2, 9, 6, fine=0b101010, gain=16, dith=2)
     assert [levels[f"w{i}"] for i in range(3)] == [0, 1, 0]

@@ -25,17 +25,14 @@ ROOT = Path(__file__).resolve().parent.parent
 N_LOOP          = 16
 F_REF           = 250e6
 T_REF           = 1.0 / F_REF
-REF_DELAY       = 1.0e-9          # first reference edge
+REF_DELAY       = 1.0e-9          # first reference edge, as in the loop deck
 REF_EDGE        = 50e-12
 MAX_STEP        = 2e-12           # 5 ps collapses the step with the transistor ring and TSPC counters
-SETTLE_STEP     = 2e-12
-DAC_EDGE        = 20e-12
-BRIDGE_DELAY    = 1e-12
+SETTLE_STEP     = 3e-12
 MEASURE_CYCLES  = 10
-POWER_ON_EDGES  = 2               # the reset synchroniser, after the wrapper releases reset at 500 ps
-CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin)
+POWER_ON_EDGES  = 0               # reference edges before cycle 0; the synchroniser starts released
+CLOCK_LOAD      = 1.0e-15         # clock-tree root buffer input (BUFx4f A pin), as in the loop deck
 FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
-SPINE_LOAD      = 30e-15
 # CPU seconds per FinFET per nominal point (stop time over maximum step). The split runs took
 # 45 to 61 us at tt, ss and ff with the machine loaded, because logic and divider edges add
 # points beyond the nominal count.
@@ -47,7 +44,7 @@ class Run:
     """One closed-loop run: its blocks, logic presets and length in reference cycles."""
 
     def __init__(self, name, behavioural, restart_offset, restart_wait, settle_cycles, max_step,
-                 method="trap", edges=False):
+                 edges=False):
         self.name = name
         self.edges = edges                        # write ckref, p0 and clk_out for the edge times
         self.behavioural = set(behavioural)
@@ -55,23 +52,23 @@ class Run:
         self.restart_wait = restart_wait          # the loop closes at this cycle
         self.settle_cycles = settle_cycles        # closed cycles before the measured ten
         self.max_step = max_step
-        self.method = method
 
 
-# Both split runs preset the logic past its restart wait and integrate with gear, which
-# carried them through reference edges where trap collapsed the time step.
+# Both split runs preset the logic past its restart wait. The loop deck integrates with gear,
+# which carried the runs through reference edges where trap collapsed the time step.
 
 # Settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error. Its
-# ring is behavioural, so it need not wait for the header bias. At tt it ran at a 3 ps
-# step and collapsed at 45 ps with 4 ps (scratch runs, 2026-12-21); 3 ps is not yet tried at
-# ss and ff, so it keeps the 2 ps of the step run.
+# ring is behavioural, so it need not wait for the header bias. At a 3 ps step it gave the
+# same start and peak errors as at 2 ps at tt, ss and ff, and at 4 ps its time step
+# collapsed at tt (scratch runs, 2026-12-21). The step run stays at 2 ps: at 3 ps its model agreement at ff
+# went from 5.98 to 14.86 % (scratch run on the signoff run's ff deck, 2026-12-21).
 SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=20, restart_wait=1,
-                 settle_cycles=10, max_step=SETTLE_STEP, method="gear")
+                 settle_cycles=10, max_step=SETTLE_STEP)
 
 # Ten cycles on transistors, started in lock, with a step of 16 TDC steps at the close. The
-# run starts with vbp at its operating point, so the loop closes at cycle 1 (13 ns).
+# run starts with vbp at its operating point, so the loop closes at cycle 1 (5 ns).
 STEP_RUN = Run("step", set(), restart_offset=16, restart_wait=1, settle_cycles=0, max_step=MAX_STEP,
-               method="gear", edges=True)
+               edges=True)
 EDGE_WAVE = "step_wave.txt"
 
 PHASES          = 16              # TDC steps a UI
@@ -92,34 +89,13 @@ def bus(name, width):
     return [f"{name}{i}" for i in range(width)]
 
 
-DCO_CODE_NODES = bus("w", 3) + bus("m", 4) + bus("n", 4) + bus("f", 30) + bus("d", 15)
-LOGIC_INPUTS   = ["ckref", "reset_n"] + bus("th", 16) + bus("cs", 5) + bus("chs", 5)
-LOGIC_OUTPUTS  = DCO_CODE_NODES + bus("md", 5) + ["div_rst", "dco_en", "bias_bypass", "locked"]
-
-# Block ports in the loop deck. Every port keeps its own name as its net, except these; a
-# block whose port list differs from this one is not wired.
-BLOCK_PORTS = {
-    "ref_rx":      ["ref_in", "ckref", "vdd", "vss"],
-    "header_bias": ["en", "bypass", "vbp", "vdd", "vss"],
-    "dco":         ["en", "vbp"] + DCO_CODE_NODES + bus("p", 8) + ["vdd", "vss"],
-    "divider":     ["ck", "ckh"] + bus("md", 5) + ["rst"] + bus("cnt", 5) + bus("cnth", 5) + ["ckdiv", "vdd", "vss"],
-    "tdc":         ["ckref"] + bus("p", 8) + bus("cnt", 5) + bus("cnth", 5) + bus("th", 16) + bus("cs", 5)
-                   + bus("chs", 5) + ["vdd", "vss"],
-    "outbuf":      ["p0", "p4", "clk_out", "vdd", "vss"],
-}
+# Nets of the loop deck that differ from the port's own name; every other port keeps its name,
+# with vdd on the block's own supply and vss on ground.
 BLOCK_NETS = {
     "header_bias": dict(en="dco_en", bypass="bias_bypass"),
     "dco":         dict(en="dco_en"),
     "divider":     dict(ck="p0", ckh="p4", rst="div_rst"),
 }
-
-
-def block_nodes(block, ports):
-    if [p.lower() for p in ports] != [p.lower() for p in BLOCK_PORTS[block]]:
-        raise BenchError(f"{block} has ports {' '.join(ports)}, the loop deck wires "
-                         f"{' '.join(BLOCK_PORTS[block])}")
-    rename = dict(BLOCK_NETS.get(block, {}), vdd=f"vdd_{block}", vss="0")
-    return [rename.get(p, p) for p in BLOCK_PORTS[block]]
 
 
 class BenchError(Exception):
@@ -446,6 +422,7 @@ def build_logic(folder, preset, run):
         f"`define PRESET_CLOSE_CYCLE    0",
         f"`define PRESET_RESTART_WAIT   {run.restart_wait}",
         "`define PRESET_FILTER_ENGAGED 1",
+        "`define PRESET_SYNC_RELEASED  1",
         f"`define PRESET_LOG            \"loop_log.txt\"",
     ]
     (folder / "preset.vh").write_text("\n".join(lines) + "\n")
@@ -464,48 +441,97 @@ def build_logic(folder, preset, run):
 # Loop deck
 # ----------------------------------------------------------------------------
 
+LOOP_DECK  = ROOT / "benches" / "loop_tb.sp"
+LOOP_SETUP = "loop_setup.sp"
+
+
+def deck_instances(text):
+    """Map instance name to its node list over the X lines of a deck."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            found[words[0].lower()] = words[1:]
+    return found
+
+
+def check_wiring(deck_text, bodies, behavioural):
+    """Each block's instance in the loop deck names its subckt and wires its ports in order."""
+    instances = deck_instances(deck_text)
+    for block in BLOCKS:
+        words = instances.get(f"x{block}")
+        if not words or words[-1].lower() != block:
+            raise BenchError(f"the loop deck has no instance X{block} of {block}")
+        name = block_name(block, behavioural)
+        if name not in bodies:
+            raise BenchError(f"no subckt {name} for the loop deck")
+        rename = dict(BLOCK_NETS.get(block, {}), vdd=f"vdd_{block}", vss="0")
+        expected = [rename.get(port.lower(), port.lower()) for port in bodies[name][0]]
+        if [w.lower() for w in words[:-1]] != expected:
+            raise BenchError(f"X{block} in the loop deck wires {' '.join(words[:-1])}, its subckt {name} "
+                             f"has ports {' '.join(bodies[name][0])}")
+
+
 def block_name(block, behavioural):
     return f"{block}_behav" if block in behavioural else block
 
 
-def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=None, vbp=None):
+def netlist_without(netlist, names, path):
+    """Copy of the cell netlist with the named subckts left out."""
+    kept, skipping, last = [], False, None
+    for raw in Path(netlist).read_text(errors="replace").splitlines():
+        words = raw.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(raw)
+        if skipping and key == ".ends":
+            skipping = False
+    path.write_text(f"* Generated by tumvane_bench.py from {netlist}, without "
+                    f"{', '.join(sorted(names))}, which the run takes behavioural\n" + "\n".join(kept) + "\n")
+
+
+def loop_setup(corner, run, folder, stop_time, window, dco_params=None, header=None, vbp=None):
+    """loop_setup.sp of one run: models, cells, run parameters and initial conditions."""
     behavioural = run.behavioural
     start, stop = window
-    lines = [f"Tumvane closed loop, N = {N_LOOP}, corner {corner.name}, {run.name} run",
+    lines = [f"* Generated by tumvane_bench.py: {run.name} run at corner {corner.name}, N = {N_LOOP}",
              f".include {header or corner.header}"]
+    sources = []
     if set(BLOCKS) - behavioural:
-        lines.append(f".include {corner.netlist}")
+        netlist = corner.netlist
+        if behavioural:
+            netlist = folder / "cells_loop.spice"
+            netlist_without(corner.netlist, behavioural, netlist)
+        lines.append(f".include {netlist}")
+        sources.append(corner.netlist)
     for block in sorted(behavioural):
-        lines.append(f".include {ROOT / 'benches' / 'behavioural' / (block + '_behav.sp')}")
-    dco_fit = ""
-    if dco_params and "dco" in behavioural:
-        dco_fit = " " + " ".join(f"{key}={value:.8g}" for key, value in dco_params.items())
-
-    lines += ["", "* supplies, one per block"]
-    for block in BLOCKS:
-        lines.append(f"Vdd_{block:<12} vdd_{block:<12} 0 {{vdd}}")
-    lines.append("Vtie_high        tie_high         0 {vdd}")
-
-    # A pulse source's corners are breakpoints, and the OSDI devices collapsed the time step
-    # at them, so the reference is a smooth square wave with 50 ps edges (10 to 90 %).
-    sharpness = 2 * math.atanh(0.8) / (2 * math.pi * F_REF * REF_EDGE)
-    lines += ["", "* reference through 100 ohm, 50 ps edges",
-              f"Bref     ref_src  0  V = {{vdd}}*0.5*(1 + tanh({sharpness:.4g}*sin(2*pi*{F_REF:g}"
-              f"*(time - {REF_DELAY + REF_EDGE / 2:g}))))",
-              "Rref     ref_src  ref_in  {100*rscale}"]
-
-    lines += ["", "* analog blocks"]
-    sources = [corner.netlist] if set(BLOCKS) - behavioural else []
-    sources += [ROOT / "benches" / "behavioural" / (block + "_behav.sp") for block in sorted(behavioural)]
+        model = ROOT / "benches" / "behavioural" / (block + "_behav.sp")
+        lines.append(f".include {model}")
+        sources.append(model)
     bodies = subckt_bodies(sources)
-    for block in BLOCKS:
-        name = block_name(block, behavioural)
-        if name not in bodies:
-            raise BenchError(f"no subckt {name} for the loop deck")
-        nodes = block_nodes(block, bodies[name][0])
-        fit = dco_fit if block == "dco" else ""
-        lines.append(f"X{block:<9} " + " ".join(nodes) + f" {name}{fit}")
-    lines.append(f"Cspine     clk_out 0 {{{SPINE_LOAD:g}*cscale}}")
+    check_wiring(LOOP_DECK.read_text(), bodies, behavioural)
+
+    # a behavioural block under the block's own name, with its fit
+    for block in sorted(behavioural):
+        ports = " ".join(bodies[f"{block}_behav"][0])
+        fit = ""
+        if dco_params and block == "dco":
+            fit = " " + " ".join(f"{key}={value:.8g}" for key, value in dco_params.items())
+        lines += [f".subckt {block} {ports}", f"Xfit {ports} {block}_behav{fit}", f".ends {block}"]
+
+    lines += [f".csparam tstop={stop_time:.6g}", f".csparam tstep={run.max_step:g}",
+              f".csparam tfrom={start:.6g}", f".csparam tto={stop:.6g}",
+              f".csparam out_level={corner.vdd / 2:g}", f".csparam out_edges={N_LOOP * MEASURE_CYCLES + 1}",
+              f".csparam write_edges={1 if run.edges else 0}"]
+
     if vbp is not None and "header_bias" not in behavioural:
         # The filter takes microseconds to charge, so the bias starts at its operating point.
         # Its capacitor hangs from vdd, so the supplies start at vdd too, or their step at
@@ -517,43 +543,11 @@ def loop_deck(corner, run, folder, stop_time, window, dco_params=None, header=No
         levels += [f"v(xheader_bias.{n})={v:.5f}" for n, v in sorted(vbp.items()) if n != "vbp"]
         lines.append(".ic " + " ".join(levels))
     if "dco" not in behavioural:
-        # Released from rest at ss the ring can stay in its common-mode latch state, so it
-        # starts with one node of each inverting pair high.
+        # The runs start in lock, so the ring starts running, with one node of each inverting
+        # pair high.
         lines.append(".ic " + " ".join(f"v(xdco.{n})={0.7 * corner.vdd:.4f}" for n in ("x0", "xb1", "x2", "xb3")))
 
-    lines += ["", "* logic input pins"]
-    lines.append(f"Cl_ckref ckref 0 {{{CLOCK_LOAD:g}*cscale}}")
-    for node in bus("th", 16) + bus("cs", 5) + bus("chs", 5):
-        lines.append(f"Cl_{node:<5} {node:<5} 0 {{{FLOP_D_LOAD:g}*cscale}}")
-
-    lines += ["", "* logic, Icarus through d_cosim; its supply is not simulated",
-              f".model to_logic   adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} "
-              f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
-              f".model from_logic dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
-              f"t_rise={DAC_EDGE:g} t_fall={DAC_EDGE:g}",
-              f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{folder / 'tumvane.vvp'}\"] "
-              f"delay={BRIDGE_DELAY:g}"]
-    logic_in = ["tie_high" if n == "reset_n" else n for n in LOGIC_INPUTS]
-    lines.append("Ato_logic   [" + " ".join(logic_in) + "]")
-    lines.append("+           [" + " ".join("l_" + n for n in LOGIC_INPUTS) + "] to_logic")
-    lines.append("Alogic      [" + " ".join("l_" + n for n in LOGIC_INPUTS) + "]")
-    lines.append("+           [" + " ".join("l_" + n for n in LOGIC_OUTPUTS) + "] logic")
-    lines.append("Afrom_logic [" + " ".join("l_" + n for n in LOGIC_OUTPUTS) + "]")
-    lines.append("+           [" + " ".join(LOGIC_OUTPUTS) + "] from_logic")
-
-    lines += ["", "* run"] + control_head(run.method)
-    lines.append("save " + " ".join(f"i(Vdd_{b})" for b in BLOCKS) + " v(ckref) v(clk_out) "
-                 + " ".join(f"v(p{i})" for i in range(8)))
-    lines.append(f"tran 1p {stop_time:.4g} 0 {run.max_step:g} uic")
-    if run.edges:
-        lines.append(f"wrdata {EDGE_WAVE} v(ckref) v(clk_out) " + " ".join(f"v(p{i})" for i in range(8)))
-    for block in BLOCKS:
-        lines.append(f"meas tran i_{block} avg i(Vdd_{block}) from={start:.6g} to={stop:.6g}")
-    lines.append(f"meas tran out_rise1 when v(clk_out)={corner.vdd / 2:g} rise=1 from={start:.6g}")
-    lines.append(f"meas tran out_rise2 when v(clk_out)={corner.vdd / 2:g} rise={N_LOOP * MEASURE_CYCLES + 1} from={start:.6g}")
-    lines.append("let out_span = out_rise2 - out_rise1")
-    lines.append("print out_span")
-    lines += control_tail()
+    lines += [".control", f"pre_osdi {OSDI}", ".endc"]
     return "\n".join(lines) + "\n"
 
 
@@ -714,8 +708,9 @@ def loop_run(corner, run, preset, dco_params=None, header=None, vbp=None):
         raise BenchError(f"the {run.name} run would take {estimate / 60:.0f} CPU-min, over "
                          f"{CPU_LIMIT / 60:.0f}")
 
+    (folder / LOOP_SETUP).write_text(loop_setup(corner, run, folder, stop_time, window, dco_params, header, vbp))
     deck = folder / "loop.cir"
-    deck.write_text(loop_deck(corner, run, folder, stop_time, window, dco_params, header, vbp))
+    shutil.copyfile(LOOP_DECK, deck)
     log_file = folder / "loop_log.txt"
     if log_file.exists():
         log_file.unlink()

@@ -32,6 +32,9 @@
 // 0 from the close on, and the log's phase error is in sixteenths of a UI.
 // PRESET_FILTER_ENGAGED 1 holds the wrapper's bias_bypass node at 0 from
 // time zero, for runs that start in lock with vbp preset on the filter.
+// PRESET_SYNC_RELEASED 1 starts the reset synchroniser released when the
+// power-on reset ends, so cycle 0 is the first ckref edge (at 1 ns in the
+// loop deck) rather than the third.
 //
 // Presets come from preset.vh in the compile folder. Every define is
 // optional, with the default below.
@@ -54,6 +57,7 @@
 //   PRESET_PHI_CHS_FIRST    first fraction read from chs  12
 //   PRESET_RESTART_WAIT     cycles before a restart        8
 //   PRESET_FILTER_ENGAGED   1 holds bias_bypass at 0       0
+//   PRESET_SYNC_RELEASED    1 skips the synchroniser       0
 //   PRESET_LOG              log file           "loop_log.txt"
 //
 
@@ -111,6 +115,9 @@
 `endif
 `ifndef PRESET_FILTER_ENGAGED
 `define PRESET_FILTER_ENGAGED 0
+`endif
+`ifndef PRESET_SYNC_RELEASED
+`define PRESET_SYNC_RELEASED 0
 `endif
 `ifndef PRESET_LOG
 `define PRESET_LOG "loop_log.txt"
@@ -189,6 +196,10 @@ module tumvane_cosim (
     initial begin
         #1   power_on_q = 2'd1;
         #499 power_on_q = 2'd2;
+        if (`PRESET_SYNC_RELEASED != 0) begin
+            #1 force u_ctrl.reset_sync_q = 2'b11;
+            @(posedge ckref) release u_ctrl.reset_sync_q;
+        end
     end
 
     assign reset_n = (power_on_q == 2'd0) ? 1'b1 :

@@ -164,3 +164,14 @@ The fixed settling runs were then made in full on the signoff run's netlists, wi
 oscillators (scratch runs, 2026-12-21, schematic, 2 ps). At tt, ss and ff each starts from 1.25 UI and holds a peak
 error of 0.125 UI over its last ten reference cycles (1 to -1 sixteenth), at 1,052, 1,009 and 1,143 s of CPU,
 the ff run on the generated card.
+
+15. Tuning sweep out of points at ss with the compensated bias
+--------------------------------------------------------------
+
+With the temperature-compensated header bias the hot ss corner runs about 20 % lower, and wide codes 3 to 7 serve
+3.0 to 4.0 GHz there. The sweep probed wide codes 0 to 5 and added one missing wide code a pass, so at ss it
+first passed its 46-point limit (52 points in the check pass) and, with the limit raised, ran out of passes before
+it reached wide 7 (scratch blocks runs at ss, 2026-12-21). Every wide code is now probed at the start, each in a
+deck of its own that starts from an operating point, because a wide step waits 11 ns and a fresh deck 5 ns. The
+limit is 64 points and 24 decks. At ss the sweep then measured 46 points in 13 decks for 734 s of CPU, with range
+1.598 to 4.426 GHz and 33.16 % least overlap (schematic, scratch blocks run, 2026-12-21).
