@@ -17,10 +17,10 @@
 * of driver drain on each
 Vdd   vdd   0     {vdd}
 Vck   cks   0     pulse(0 {vdd} 0 20p 20p {tck/2-20p} {tck})
-Rck   cks   ck    100
+Rck   cks   ck    {100*rscale}
 Cck   ck    0     {1e-15*cscale}
 Vckh  ckhs  0     pulse({vdd} 0 0 20p 20p {tck/2-20p} {tck})
-Rckh  ckhs  ckh   100
+Rckh  ckhs  ckh   {100*rscale}
 Cckh  ckh   0     {1e-15*cscale}
 
 * logic outputs, reset released after 3.5 cycles

@@ -26,7 +26,7 @@
 .param rstep   = 15p
 .param fstart  = -15p
 .param fstep   = 15p
-.param rsource = {mode > 1.5 ? 1e12 : 100}
+.param rsource = {mode > 1.5 ? 1e12 : 100*rscale}
 .param ring    = {mode > 1.5 ? 1 : 0}
 .param wide    = 4
 .param mid     = 8
@@ -40,7 +40,7 @@ Vtdc  vtdc  0     {vdd}
 
 * reference through 100 ohm, 50 ps edges, first edge at 0.2 ns
 Vref  refs  0     pulse(0 {vdd} 200p 50p 50p {tref/2-50p} {tref})
-Rref  refs  ckref 100
+Rref  refs  ckref {100*rscale}
 
 * phases through 100 ohm, 15 ps edges
 Vp0    p0s    0     pulse(0 {vdd} {tfirst+0*tphase/8} 15p 15p {tphase/2-15p} {tphase})
@@ -62,25 +62,25 @@ Rp7    p7s    p7    {rsource}
 
 * counts through 100 ohm, 15 ps edges
 Vcnt0  cnt0s  0     pulse(0 {vdd} {mode > 0.5 ? 1225p+rstart+0*rstep-7.5p : 200p+0.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 1*tref-15p} {mode > 0.5 ? 2u : 2*tref})
-Rcnt0  cnt0s  cnt0  100
+Rcnt0  cnt0s  cnt0  {100*rscale}
 Vcnt1  cnt1s  0     pulse(0 {vdd} {mode > 0.5 ? 1225p+rstart+1*rstep-7.5p : 200p+1.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 2*tref-15p} {mode > 0.5 ? 2u : 4*tref})
-Rcnt1  cnt1s  cnt1  100
+Rcnt1  cnt1s  cnt1  {100*rscale}
 Vcnt2  cnt2s  0     pulse(0 {vdd} {mode > 0.5 ? 1225p+rstart+2*rstep-7.5p : 200p+3.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 4*tref-15p} {mode > 0.5 ? 2u : 8*tref})
-Rcnt2  cnt2s  cnt2  100
+Rcnt2  cnt2s  cnt2  {100*rscale}
 Vcnt3  cnt3s  0     pulse(0 {vdd} {mode > 0.5 ? 1225p+rstart+3*rstep-7.5p : 200p+7.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 8*tref-15p} {mode > 0.5 ? 2u : 16*tref})
-Rcnt3  cnt3s  cnt3  100
+Rcnt3  cnt3s  cnt3  {100*rscale}
 Vcnt4  cnt4s  0     pulse(0 {vdd} {mode > 0.5 ? 1225p+rstart+4*rstep-7.5p : 200p+15.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 16*tref-15p} {mode > 0.5 ? 2u : 32*tref})
-Rcnt4  cnt4s  cnt4  100
+Rcnt4  cnt4s  cnt4  {100*rscale}
 Vcnth0 cnth0s 0     pulse({vdd} 0 {mode > 0.5 ? 1225p+fstart+0*fstep-7.5p : 200p+0.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 1*tref-15p} {mode > 0.5 ? 2u : 2*tref})
-Rcnth0 cnth0s cnth0 100
+Rcnth0 cnth0s cnth0 {100*rscale}
 Vcnth1 cnth1s 0     pulse({vdd} 0 {mode > 0.5 ? 1225p+fstart+1*fstep-7.5p : 200p+1.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 2*tref-15p} {mode > 0.5 ? 2u : 4*tref})
-Rcnth1 cnth1s cnth1 100
+Rcnth1 cnth1s cnth1 {100*rscale}
 Vcnth2 cnth2s 0     pulse({vdd} 0 {mode > 0.5 ? 1225p+fstart+2*fstep-7.5p : 200p+3.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 4*tref-15p} {mode > 0.5 ? 2u : 8*tref})
-Rcnth2 cnth2s cnth2 100
+Rcnth2 cnth2s cnth2 {100*rscale}
 Vcnth3 cnth3s 0     pulse({vdd} 0 {mode > 0.5 ? 1225p+fstart+3*fstep-7.5p : 200p+7.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 8*tref-15p} {mode > 0.5 ? 2u : 16*tref})
-Rcnth3 cnth3s cnth3 100
+Rcnth3 cnth3s cnth3 {100*rscale}
 Vcnth4 cnth4s 0     pulse({vdd} 0 {mode > 0.5 ? 1225p+fstart+4*fstep-7.5p : 200p+15.5*tref-7.5p} 15p 15p {mode > 0.5 ? 1u : 16*tref-15p} {mode > 0.5 ? 2u : 32*tref})
-Rcnth4 cnth4s cnth4 100
+Rcnth4 cnth4s cnth4 {100*rscale}
 
 * ring enabled in mode 2, divider reset released at 3 ns
 Vbias enbias 0    {vdd}

@@ -6,7 +6,11 @@
 
 import argparse
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 MODULUS = 32
 PHASES = 16
@@ -19,8 +23,12 @@ class SweepError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Phase word, as the logic forms it
+# Phase word, from the logic itself
 # ----------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+WORD_BENCH = [ROOT / "tests" / "logic" / "tdc_sweep_tb.sv", ROOT / "rtl" / "phase_detect.sv"]
+
 
 def fraction(therm, phases=PHASES):
     """Index i with th(i) = 1 and th(i+1) = 0; None unless exactly one exists."""
@@ -29,21 +37,32 @@ def fraction(therm, phases=PHASES):
     return found[0] if len(found) == 1 else None
 
 
-def phase_word(therm, count, count_half, modulus=MODULUS, phases=PHASES):
-    """phases x K + phi, with K taken from the copy whose transition lies farther away.
-
-    cs moves just after p0 and is read from a quarter to three quarters of the
-    cycle, chs moves just after p4 and is read in the rest."""
-    phi = fraction(therm, phases)
-    if phi is None:
-        return None
-    if phases // 4 <= phi < 3 * phases // 4:
-        k = count
-    elif phi >= 3 * phases // 4:
-        k = count_half
-    else:
-        k = (count_half + 1) % modulus
-    return phases * k + phi
+def logic_words(rows, modulus=MODULUS):
+    """Phase word of each row as phase_detect forms it (Icarus); None where it flags the code."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise SweepError("iverilog is not installed")
+    with tempfile.TemporaryDirectory() as folder:
+        binary = os.path.join(folder, "words.vvp")
+        codes = os.path.join(folder, "codes.txt")
+        write_codes(rows, codes, "tdc_sweep.py", "none", modulus)
+        built = subprocess.run(["iverilog", "-g2012", "-o", binary, *map(str, WORD_BENCH)],
+                               capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        if built.returncode != 0:
+            raise SweepError("iverilog failed on the word bench: " + built.stderr.strip())
+        ran = subprocess.run(["vvp", "-n", binary, f"+sweep={codes}", "+words"], capture_output=True,
+                             text=True, stdin=subprocess.DEVNULL, timeout=600)
+    if ran.returncode != 0:
+        raise SweepError(f"vvp exited with {ran.returncode} on the word bench")
+    words = {}
+    for line in ran.stdout.splitlines():
+        fields = line.split()
+        if fields[:1] == ["word"] and len(fields) == 4:
+            words[int(fields[1])] = None if fields[3] == "1" else int(fields[2])
+        elif line.startswith("tdc_sweep_unparsed_lines") and not line.endswith("= 0"):
+            raise SweepError("the word bench could not read every row")
+    if sorted(words) != [row[0] for row in rows]:
+        raise SweepError(f"the word bench gave {len(words)} words for {len(rows)} rows")
+    return [words[row[0]] for row in rows]
 
 
 # ----------------------------------------------------------------------------
@@ -92,8 +111,9 @@ def parse_int(text, path):
 # Check
 # ----------------------------------------------------------------------------
 
-def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=None, phases=PHASES):
+def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=None):
     """Figures of the sweep; raises SweepError on input that can't be judged."""
+    phases = PHASES
     if advance is None:
         advance = CYCLES_PER_EDGE * phases
     if len(rows) < min_edges:
@@ -105,7 +125,7 @@ def check(rows, modulus=MODULUS, min_edges=MIN_EDGES, advance=None, phases=PHASE
             raise SweepError(f"code out of range at edge {row[0]}: {row}")
 
     span = phases * modulus
-    words = [phase_word(th, cs, chs, modulus, phases) for _, th, cs, chs in rows]
+    words = logic_words(rows, modulus)
     bad_codes = sum(word is None for word in words)
 
     # Each edge moves the word by a whole number of steps (64 sixteenths for
@@ -204,21 +224,20 @@ def selftest():
     expect("three sixteenths a step", check(coarse, min_edges=12, advance=35)["sweep_slips"] == 0)
     expect("three sixteenths is a slip at 32", check(coarse, min_edges=12, advance=32)["sweep_slips"] > 0)
 
-    eighths = check(synthetic(132, 0.064, cnt_delay=0.6, phases=8), phases=8)
-    expect("eight phases still read", eighths["sweep_slips"] == 0 and eighths["sweep_bad_codes"] == 0)
-
     bubble = synthetic(132, 0.128)
     bubble[10] = (10, 0b0101010101010101, bubble[10][2], bubble[10][3])
     expect("bubble code is counted", check(bubble)["sweep_bad_codes"] == 1)
 
     expect("fraction of nine ones", fraction(0x01ff) == 8)
     expect("fraction wraps", fraction(0x807f) == 6)
-    expect("phi 0 takes the copy plus one", phase_word(0xfe01, 5, 4) == 80)
-    expect("phi 15 takes the copy", phase_word(0xff00, 6, 5) == 95)
-    expect("phi 12 takes the copy", phase_word(0x1fe0, 6, 5) == 92)
-    expect("phi 11 takes the count", phase_word(0x0ff0, 5, 4) == 91)
-    expect("phi 4 takes the count", phase_word(0x001f, 5, 4) == 84)
-    expect("phi 3 takes the copy plus one", phase_word(0xf80f, 5, 4) == 83)
+    samples = [(0xfe01, 5, 4), (0xff00, 6, 5), (0x1fe0, 6, 5), (0x0ff0, 5, 4), (0x001f, 5, 4), (0xf80f, 5, 4)]
+    words = logic_words([(edge, *sample) for edge, sample in enumerate(samples)])
+    expect("phi 0 takes the copy plus one", words[0] == 80)
+    expect("phi 15 takes the copy", words[1] == 95)
+    expect("phi 12 takes the copy", words[2] == 92)
+    expect("phi 11 takes the count", words[3] == 91)
+    expect("phi 4 takes the count", words[4] == 84)
+    expect("phi 3 takes the copy plus one", words[5] == 83)
 
     for name, rows in (("short sweep", synthetic(20, 0.128)),
                        ("edge out of order", [(1, 255, 0, 0)] + synthetic(131, 0.128)[1:]),
@@ -269,7 +288,6 @@ def main():
                         help="command named in the first line of the codes file")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--advance", type=int, help="whole steps between reference edges (4 cycles)")
-    parser.add_argument("--phases", type=int, default=PHASES, choices=(8, 16))
     parser.add_argument("--min-edges", type=int, default=MIN_EDGES)
     parser.add_argument("--selftest", action="store_true")
     args = parser.parse_args()
@@ -286,7 +304,7 @@ def main():
                     raise SweepError("no log given and SIGNOFF_DIR is not set")
                 log = os.path.join(os.environ["SIGNOFF_DIR"], "run.log")
             rows = read_log(log)
-        figures = check(rows, min_edges=args.min_edges, advance=args.advance, phases=args.phases)
+        figures = check(rows, min_edges=args.min_edges, advance=args.advance)
     except (OSError, ValueError, SweepError) as error:
         print(f"tdc_sweep: {error}", file=sys.stderr)
         return 1

@@ -35,6 +35,9 @@ module tdc_sweep_tb;
     // may give the modulus as "M = 32".
     string file_name = "tests/cases/tdc_sweep16_tt.txt";
 
+    // +words prints each edge's phase word, for the sweep script
+    bit print_words = 1'b0;
+
     initial begin
         integer file;
         integer status;
@@ -57,6 +60,7 @@ module tdc_sweep_tb;
         logic [15:0] code;
 
         void'($value$plusargs("sweep=%s", file_name));
+        print_words = $test$plusargs("words");
         reset_n        = 1'b0;
         th             = 16'h00ff;
         cs             = '0;
@@ -116,6 +120,8 @@ module tdc_sweep_tb;
             #1000 clk = 1'b0;
             #1000;
             span = 16 * modulus;
+            if (print_words)
+                $display("word %0d %0d %0d", edge_number, phase_word, code_invalid);
             if (code_invalid)
                 invalid_codes++;
             if (previous_word >= 0) begin
