@@ -772,14 +772,15 @@ int report(const std::string& name, const std::function<Verdict(Notes&)>& run)
     return verdict.failed;
 }
 
-int run_table(Tables& tables)
+int run_table(Tables& tables, bool measured_fast)
 {
     const Table& base = *tables.base;
     CodeSpan span = code_span(base.law);
     std::cout << "# fit file " << base.fit.path << ", corner " << base.fit.corner << ", " << base.fit.dco.size()
               << " dco points, codes " << ghz(span.lowest_hz) << " to " << ghz(span.highest_hz) << " on the law\n";
     std::cout << "# derived tables, test cases made here and not measured:\n";
-    for (const Table* table : {tables.fast.get(), tables.below12.get(), tables.below16.get(), tables.above12.get(),
+    Table* fast = measured_fast ? nullptr : tables.fast.get();
+    for (const Table* table : {fast, tables.below12.get(), tables.below16.get(), tables.above12.get(),
                                tables.stopped.get(), tables.doubled.get()})
         if (table)
             std::cout << "#   " << table->name << ": " << table->origin << "\n";
@@ -803,7 +804,10 @@ int run_table(Tables& tables)
     for (double drift : {4.0, 8.0})
         failures += report("temperature_ramp_" + fixed(drift, 0) + "pct" + at,
                            [&](Notes& notes) { return ramp_case(tables, drift, notes); });
-    failures += report("search_below_8ghz" + at, [&](Notes& notes) { return search_case(tables, notes); });
+    // A fit whose highest codes pass 8 GHz is searched as measured. Only when no fit does
+    // is each one scaled up to pass it.
+    if (!tables.fast || !measured_fast)
+        failures += report("search_below_8ghz" + at, [&](Notes& notes) { return search_case(tables, notes); });
     return failures;
 }
 
@@ -820,20 +824,23 @@ int main(int argc, char** argv)
         return 2;
     }
 
-    int  failures = 0;
-    bool complete = true;
+    int                 failures = 0;
+    bool                complete = true;
+    std::vector<Tables> all;
     for (int k = 1; k < argc; ++k) {
-        Tables tables;
         try {
-            tables = derive(read_table(argv[k]));
+            all.push_back(derive(read_table(argv[k])));
         } catch (const std::exception& error) {
             std::cout << "FAIL fit_file/" << table_name(argv[k]) << " " << error.what() << "\n";
             ++failures;
             complete = false;
-            continue;
         }
-        failures += run_table(tables);
     }
+    bool measured_fast = false;
+    for (const Tables& tables : all)
+        measured_fast = measured_fast || !tables.fast;
+    for (Tables& tables : all)
+        failures += run_table(tables, measured_fast);
 
     std::cout << "failures = " << failures << "\n";
     std::cout << "logic_cpu_s = " << std::fixed << std::setprecision(1) << cpu_seconds() << "\n";
