@@ -70,36 +70,41 @@ budget and the FinFET count of each block.
    Block       Ports                                                     Bench load                                       Budget   FinFETs
    =========== ========================================================= ================================================ ======== =======
    ref_rx      ref_in, ckref                                             250 MHz, 50 ps edges through 100 ohm; 10 fF      0.3 mW   4
-   header_bias en, bypass, vbp                                           header devices at their drain voltage            0.2 mW   24
-   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] TDC, divider buffers, outbuf                     6 mW     344
+   header_bias en, bypass, vbp                                           header devices at their drain voltage            0.2 mW   35
+   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] TDC, divider buffers, outbuf                     6 mW     374
    divider     ck, ckh, md[4:0], rst, cnt[4:0], cnth[4:0], ckdiv         TDC count samplers                               1 mW     250
    tdc         ckref, p[7:0], cnt, cnth, th[15:0], cs[4:0], chs[4:0]     retiming flops of the logic (0.56 fF each)       1 mW     392
    outbuf      p0, p4, clk_out                                           30 fF clock spine                                1 mW     16
    =========== ========================================================= ================================================ ======== =======
 
 The FinFET counts include the kit inverters that take every logic output at the block's edge. The closed-loop
-deck holds 1,030 FinFETs against the plan's 1,200.
+deck holds 1,071 FinFETs against the plan's 1,200.
 
 3.1 Oscillator
 --------------
 
 The ring has four pseudo-differential stages of slvt inverters at l=40n, cross-coupled by latch inverters of 0.3
 of their size, and runs from the supply vr of a PMOS header. The header has a base segment and three binary
-segments (wide[2:0]), each switched onto vbp by one slvt NMOS. header_bias mirrors a beta-multiplier current of
-26 uA a branch into a cascoded replica of the header, and filters vbp by 200 kohm and 90 pF, a 9 kHz corner. A
+segments (wide[2:0]), each switched onto vbp by one slvt NMOS. header_bias sums two shares in a cascoded replica
+of the header: a PTAT share from a beta multiplier (6.5 uA a branch) and a CTAT share from a Vgs/R loop (8 uA),
+weighted about 1:3.5 (36 and 127 uA at tt). The replica's slvt cascode holds its drain near the ring supply, so the
+header keeps its ratio to the replica over temperature. vbp is filtered by 200 kohm and 90 pF, a 9 kHz corner. A
 switch across the resistor (bypass) speeds the bias settle, the search and the calibration, and is opened before
-acquisition. The resistor is sized against the gate leakage on vbp, which moves vbp by 1.19 mV at ss when the
-filter engages. The relative header current noise at 0.7 MHz is 1.92e-8, 1.29e-8 and 2.49e-8/rtHz at tt, ss and
-ff against 3e-8 (schematic, header_bias_noise bench, 2026-12-21). The bias is close to PTAT, so the frequency at
-fixed codes still moves by -14.9 % and +26.1 % from 25 C to -40 and 125 C at tt (schematic, dco_drift bench), and
-tracking in lock carries the loop over that drift. Each mid line has two inverters of the project's own after
+acquisition. The resistor is sized against the gate leakage on vbp. The relative header current noise at 0.7 MHz
+is 1.90e-8, 1.73e-8 and 2.20e-8/rtHz at tt, ss and ff against 3e-8, and the frequency at fixed codes moves by
++1.02 and +0.10 % at tt, +0.60 and +1.03 % at ss and +0.88 and -0.31 % at ff from 25 C to -40 and 125 C
+(schematic, header_bias_noise runs of the record of attempts on the temperature drift and dco_drift bench,
+2026-12-21). Tracking in lock carries the loop over what remains. Each mid line has two inverters of the project's own after
 the kit inverter, the last sized to its bank. The mid and narrow banks are PMOS capacitors of one device (l=100n) on all
 eight nodes, binary weighted, with the narrow unit a tenth of the mid unit. The fine and dithered loads are one-fin
 PMOS capacitors in a matrix of six fine bits by five gain columns, and three dithered cells by five gain columns,
 spread over the nodes so that every node carries the same number of units. A disabled gain column holds the load
 of mid fine code, so the frequency at mid fine code does not depend on G. A fixed 50 fF on each node sets the unit
 load near 0.13 MHz at 3.6 GHz. Each complementary pair is restored to full swing on vdd by a differential-to-CMOS
-stage and an inverter.
+stage and an inverter. While en is low the ring and vr are held at vss, also with the bias enabled. When en rises, a
+start window of 0.37 to 0.71 ns holds x0 at vss and xb0 at vdd while vr comes up, so the ring starts in its
+differential mode and not in the common-mode latch state that its eight inverters allow (schematic, scratch release
+runs at tt, ss and ff, 2026-12-21, listed in DCO design failures, item 15).
 
 3.2 Divider and TDC
 -------------------
@@ -346,3 +351,56 @@ Each design failure met so far is kept as a short note with its cause and its fi
 .. include:: failures/outbuf.rst
 .. include:: failures/logic.rst
 .. include:: failures/loop.rst
+
+9. Crossings
+============
+
+Each block's bench was run outside CI at the four crossings that the specification's supply, temperature and
+passive ranges allow: slow and cold (ss, -40 C, 0.665 V), fast and hot at low supply (ff, 125 C, 0.665 V), slow
+transistors with fast passives (ss, 25 C, 0.70 V, R and C at 0.8 of nominal) and fast transistors with slow
+passives (ff, -40 C, 0.735 V, R and C at 1.2). ``make crossings`` runs them. The ends of the tuning range come from
+the DCO end-code testbench (``dco_ends``), which starts the ring from an operating point with every code line low
+or every line high and reads periods five and six, whose ratio agrees within 0.1 % at every crossing. On the
+released circuits it reads 1.627 and 6.354 GHz at tt and 1.559 and 4.582 GHz at ss.
+
+Table 9 gives the figures that have a limit. Figures marked (e) come from the first crossing runs, made before
+the start window and the temperature-compensated bias (``make crossings``, runs of 2026-12-21 in a clean clone of
+commit 3f9a33e); the divider, reference receiver and output buffer are not changed since. The other figures are
+from runs on the released circuits (``signoff sim`` runs of ``dco_ends``, ``header_bias`` and ``dco`` at the
+crossings, 2026-12-21). Every figure is from the schematic.
+
+.. table:: Table 9. Block figures at the crossings (schematic)
+
+   ============================================ ========= ========= ========= ========= ============
+   Figure                                       ss, -40 C ff, 125 C ss, fast  ff, slow  Limit
+                                                          0.665 V   passives  passives
+   ============================================ ========= ========= ========= ========= ============
+   DCO, lowest code (GHz)                       1.374     1.931     2.438     1.139     3.0 or less
+   DCO, highest code (GHz)                      5.024     7.675     7.188     5.754     4.0 or more
+   Part of 3.0 to 4.0 GHz outside the codes     0         0         0         0         0
+   (MHz)
+   DCO, overlap of mid bands 8 and 9 (%)        34.05 (e) 34.33     34.71     34.47 (e) 20 or more
+   DCO, supply step 0.700 to 0.665 V (MHz)      +11.7 (e) +3.7      -74.7     -22.1 (e) within 64
+   Header bias power (mW)                       0.109     0.167     0.190     0.127     under 0.2
+   Divider, highest clock counted (GHz)         8 (e)     12 (e)    10 (e,1)  14 (e,1)  over the
+                                                                                        highest code
+   Reference receiver power (uW)                1.58 (e)  1.35 (e)  1.27 (e)  2.05 (e)  under 300
+   Receiver jitter estimate, N = 16 (fs)        601 (e)   705 (e)   626 (e)   415 (e)   under 1,000
+   Output buffer power at 4 GHz (uW)            78 (e)    61 (e)    63 (e)    101 (e)   under 1,000
+   ============================================ ========= ========= ========= ========= ============
+
+(1) The divider bench did not then take ``{rscale}``, so it was run at these crossings with ``--at cscale``
+alone, which is the same circuit because no resistor of the divider scales.
+
+The lowest code at ss with fast passives, the case where the lowest code sits highest (design review R19), is a
+row of the project's own on the ``dco_ends`` bench (``range_low_fast_passives`` and ``range_gap_fast_passives``),
+so every CI run checks it. With the PTAT-only bias that case read 3.063 GHz and missed range_low by 63 MHz; the
+compensated bias moves it to 2.438 GHz. The supply step at the same crossing misses the fine code's 64 MHz by
+10.7 MHz, and a short bench (``dco_supply``, -73.6 MHz) holds it as the row ``supply_step_fast_passives``, which
+stays open (DCO design failures, item 14). The TDC and the divider on the ring were run at slow and cold and at fast
+and hot on the first circuits only. At fast and hot they read no code error, and one reference edge read a
+sixteenth early in the divider-and-ring run, which the phase-word check counted as a slip; a run on the netlist
+with the start window read no slip over its twelve edges. At slow and cold the divider-and-ring run is void,
+because those benches start the header bias from a table of operating points that did not hold that crossing.
+That table was made for the PTAT-only bias, so neither bench is valid on the released bias until it is remade,
+and neither has run at the passives crossings (pending row ``crossing-runs``).

@@ -102,10 +102,11 @@ reviewers.
      - Supply or temperature drift in lock walks the fine code to a rail, because the fine code covers only
        +-64 MHz.
      - blocks lock
-     - Partly built. The header bias holds the ring current over supply, so a 5 % supply drop moves the
-       frequency at the mid code by +13.8 MHz at tt (dco bench). Temperature is not held: 25 to 125 C moves it by
-       +918 MHz at tt, about 7 C of the fine span. Compensating narrow and mid steps in lock are not built yet.
-     - Pending row ``review-supply-drift``. The DCO bench prints the frequency change for a 5 % supply drop and for 125 C.
+     - The header bias holds the ring current over supply, so a 5 % supply drop moves the frequency at the mid
+       code by +13.8 MHz at tt (dco bench). The bias holds the frequency at fixed codes within +-2 % over
+       temperature (R10), and tracking in lock takes narrow and mid steps as the fine code nears its rails.
+     - The DCO bench prints the frequency change for a supply step, and ``dco_drift`` the drift over temperature.
+       The supply step at ss stays open (pending row ``review-supply-step``).
    * - S3
      - A phase restart two reference cycles after a change of M can read a count from before the divider's own
        wrap, a false 8 UI error at N = 12.
@@ -145,11 +146,12 @@ A fix that is not built yet is listed in ``signoff/pending``.
        cold loses lock as it warms.
      - breaks lock in service
      - Tracking in lock is built: narrow steps when the integral passes +-16 LSB, and mid steps with narrow moved
-       by the mid step counted in narrow codes. A bias of near-zero temperature coefficient is not built: one
-       attempt (a Vgs/R share) is recorded in the dco failure notes.
-     - Logic test ``tracking`` (a 300 MHz drift and back in lock, behavioural ring). ``dco_drift`` bench prints
-       the drift at fixed codes at -40 and 125 C at each process corner: -14.9 % and +26.1 % at tt (schematic).
-       Pending row ``review-supply-drift``.
+       by the mid step counted in narrow codes. The header bias sums a PTAT share of the beta multiplier and a
+       CTAT share of a Vgs/R loop in its replica, with an slvt cascode that holds the replica's drain near the
+       ring supply (record of attempts on the temperature drift, attempt 3).
+     - Logic test ``tracking`` (a 300 MHz drift and back in lock, behavioural ring) and the logic bench's
+       temperature ramps. ``dco_drift`` bench: +1.02 and +0.10 % at tt, +0.60 and +1.03 % at ss, +0.88 and
+       -0.31 % at ff from 25 C to -40 and 125 C, against +-2 % (schematic, 2026-12-21).
    * - R11
      - At fast and hot the highest codes pass 8 GHz, where a count modulo 32 aliases, so a probe there steers
        the search the wrong way.

@@ -137,6 +137,11 @@ about 1 us with the bypass closed and 26 us with it open. A trial version of the
 its own operating point read +14.7 MHz at ss and +4.4 MHz at ff once settled, but its second operating point
 failed at tt, so it was not kept. No fix is made yet.
 
+The temperature-compensated bias (header bias design failures, items 8 to 10) moves less with the step: the dco
+bench reads +8.0 MHz at tt, -28.2 MHz at ss and +48.1 MHz at ff, and +3.7 MHz at ff, 125 C, 0.665 V. At ss, 25 C,
+0.70 V with passives at x0.8 it still reads -74.7 MHz, and the short dco_supply bench -73.6 MHz, against +-64 MHz
+(schematic, dco and dco_supply benches, 2026-12-21). That case is a row of the project's own and stays open.
+
 15. Common-mode latch on release
 --------------------------------
 

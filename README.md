@@ -91,7 +91,7 @@ files that the logic bench reads, and `make tables` regenerates the gm/ID and de
 | Folder | Contents |
 |---|---|
 | `spice/` | One hand-written subcircuit per block |
-| `benches/` | ngspice block benches, sizing-table benches, behavioural stand-ins and the co-simulation wrapper |
+| `benches/` | ngspice block benches, the closed-loop deck (`loop_tb.sp`), sizing-table benches, behavioural stand-ins and the co-simulation wrapper |
 | `rtl/` | Synthesisable SystemVerilog of the logic |
 | `model/` | Event-driven C++ loop model around the Verilated logic, and its measurement code |
 | `scripts/` | The tuning sweep, the closed-loop bench and the table generator |
