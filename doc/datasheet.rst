@@ -240,8 +240,7 @@ difference between the quantized loop and the same loop without quantization, an
 alone. The measurement code (counted K_DCO, bandwidth fit, spur read, jitter integration) has known-answer tests
 (``tests/model``).
 
-Two plots are drawn by ``scripts/make_plots.py`` from a model bench run at tt (the scratch run of 2026-12-21,
-schematic inputs, because the signoff run's tt model bench stopped in its ISF read, section 6).
+Two plots are drawn by ``scripts/make_plots.py`` from the signoff run's model bench at tt (section 6).
 ``doc/tuning_curves.png`` gives the fitted frequency (GHz) against mid code for each wide code, at narrow 0 and
 15, one colour a wide code from wide 0 (black, lowest) to wide 7 (grey, highest). ``doc/phase_noise.png`` gives
 the model's phase noise at 4 GHz (dBc/Hz against offset in Hz) by source: the whole quantized loop (black), the
@@ -251,66 +250,75 @@ TDC quantization (purple). The quantized loop's excess below 1 MHz is the phase'
 6. Results
 ==========
 
-The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit 5a150b5) and,
-where that run's loop and model benches stopped on faults fixed since (design notes 14 of the loop), from
-scratch runs of the fixed benches on that run's own netlists and waveforms. Each figure names its run, and every
-figure is from the schematic or from the model fitted to schematic runs. The whole closed loop on transistors
-costs more than 30 minutes a corner, so the loop bench makes the specification's two split runs. The settling run
-takes the oscillator and the divider as behavioural models fitted to transistor DCO runs at the corner, with the
-reference receiver, header bias, TDC and output buffer on transistors, from preset codes and a 1.25 UI error. The
-step run has every block on transistors for ten reference cycles after a close in lock that carries a 1 UI step
-(16 TDC steps). Both runs start with the bias at its operating point and the filter engaged, the logic preset
-past its restart wait, so the loop closes at 13 ns, and both integrate with gear at a 2 ps maximum step. At ff
-both use a generated copy of the fast model card with ``igcmod=0`` (design note 6 of the loop), on which the DCO
-at the preset codes moves by -1.02 MHz. Table 6 gives the rows.
+The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit 5678fe3, which
+ended SIGNOFF OPEN with every failed item in the pending list). Every figure is from the schematic or from the
+model fitted to schematic runs at the corner. The whole closed loop on transistors costs more than 30 minutes a
+corner, so the loop bench makes the specification's two split runs. The settling run takes the oscillator and the
+divider as behavioural models fitted to transistor DCO runs at the corner, with the reference receiver, header
+bias, TDC and output buffer on transistors, from preset codes and a 1.25 UI error. The step run has every block on
+transistors for ten reference cycles after a close in lock that carries a 1 UI step (16 TDC steps). Both runs
+start with the bias at its operating point and the filter engaged, and with the logic preset past its restart
+wait and its reset synchroniser released, so the loop closes at 5 ns. The step run integrates with gear at a 2 ps
+maximum step and the settling run at 3 ps. At ff both use a generated copy of the fast model card with
+``igcmod=0`` (design note 6 of the loop), on which the DCO at the preset codes moves by +0.56 MHz.
 
-.. table:: Table 6. Measured rows
+The loop's top level is the plain deck ``benches/loop_tb.sp``. The loop bench writes only ``loop_setup.sp`` beside
+it in each run folder: the models and cells, the preset codes compiled into the logic, the run's stop time, step
+and measured window, the initial conditions, and, for the settling run, the fitted oscillator and divider defined
+under the blocks' own names. Table 6 gives the rows.
 
-   ================================================== ======= ======= ======= ============== ==================
-   Row                                                tt      ss      ff      Limit          Run
-   ================================================== ======= ======= ======= ============== ==================
-   Lowest frequency of any code (GHz)                 1.687   2.334   1.495   3.0 or less    signoff, blocks
-   Highest frequency of any code (GHz)                6.094   4.978   7.213   4.0 or more    signoff, blocks
-   Widest gap in 3.0 to 4.0 GHz (MHz)                 0       0       0       0              signoff, blocks
-   Least overlap of adjacent bands (%)                32.77   33.16   32.44   20 or more     signoff, blocks
-   K_DCO error after calibration, 3.0 GHz (%)         1.772   2.043   --      15 or less     model (1)
-   K_DCO error after calibration, 4.0 GHz (%)         6.239   2.344   --      15 or less     model (1)
-   K_DCO spread before calibration (%)                24.60   14.70   --      reported       model (1)
-   Bandwidth at N = 12 / 16 (MHz)                     7.91 /  8.04 /  --      6 to 10        model (1)
-                                                      8.46    7.81
-   Peaking at N = 12 / 16 (dB)                        0.68 /  0.63 /  --      under 2        model (1)
-                                                      0.71    0.62
-   Cold start to lock, worst N (us)                   9.76    9.85    --      under 20       model (1)
-   Random jitter, 10 kHz to 100 MHz at 4 GHz (ps)     3.873   3.484   --      under 5        model (1)
-   Cycles whose error moves half a UI or more         0       0       0       0              signoff, step
-   Error taken back in ten cycles after 1 UI (UI)     0.875   0.9375  0.8125  0.5 or more    signoff, step
-   Power in lock at 4.0 GHz, analog blocks (mW)       1.937   2.237   2.668   under 30 (tt)  signoff, step
-   Model agreement on the step (%)                    6.74    9.77    5.98    under 20       step (2)
-   Reference spur (dBc)                               -52.32  -51.52  -54.97  under -35      step (2)
-   Outputs unknown after reset (Icarus)               0       --      --      0              signoff, logic
-   Failed checks of the logic bench                   0       --      --      0              signoff, logic
-   ================================================== ======= ======= ======= ============== ==================
+.. table:: Table 6. Measured rows (signoff run of 2026-12-21)
 
-(1) tt: a scratch model bench run of 2026-12-21 on this release's netlists, because the signoff run's tt model
-bench stopped in its ISF read. ss: the signoff run. At ff the signoff run's model bench stopped when its K_DCO
-check run did not oscillate (listed as ``ring-start-latch``), so the model rows at ff are not measured.
-(2) ff: the signoff run. tt and ss: the fixed comparison on the signoff run's own step waveforms, with the model's
-law taken from the committed tt fit file and from the scratch ss fit, in place of the loop bench's preset runs.
+   ================================================== ======= ======= ======= ==============
+   Row                                                tt      ss      ff      Limit
+   ================================================== ======= ======= ======= ==============
+   Lowest frequency of any code (GHz)                 1.678   1.598   1.790   3.0 or less
+   Highest frequency of any code (GHz)                6.067   4.426   8.204   4.0 or more
+   Widest gap in 3.0 to 4.0 GHz (MHz)                 0       0       0       0
+   Least overlap of adjacent bands (%)                33.46   33.16   34.17   20 or more
+   K_DCO error after calibration, 3.0 GHz (%)         1.390   0.708   2.344   15 or less
+   K_DCO error after calibration, 4.0 GHz (%)         6.621   0.818   1.089   15 or less
+   K_DCO spread before calibration (%)                24.50   27.03   20.21   reported
+   Bandwidth at N = 12 / 16 (MHz)                     7.89 /  7.96 /  7.75 /  6 to 10
+                                                      8.48    7.84    8.21
+   Peaking at N = 12 / 16 (dB)                        0.67 /  0.64 /  0.70 /  under 2
+                                                      0.68    0.66    0.68
+   Cold start to lock, worst N (us)                   9.82    9.76    9.88    under 20
+   Random jitter, 10 kHz to 100 MHz at 4 GHz (ps)     3.719   3.635   4.110   under 5
+   Start error of the settling run (UI)               1.25    1.25    1.25    1.0 or more
+   Peak error over the last ten cycles (UI)           0.125   0.125   0.125   0.25 or less
+   Cycles whose error moves half a UI or more         0       0       0       0
+   Error taken back in ten cycles after 1 UI (UI)     0.875   0.9375  0.875   0.5 or more
+   Power in lock at 4.0 GHz, analog blocks (mW)       1.919   2.048   2.842   under 30 (tt)
+   Model agreement on the step (%)                    2.322   3.190   2.293   under 20
+   Reference spur (dBc)                               -50.93  -52.31  -51.13  under -35
+   Outputs unknown after reset (Icarus)               0       --      --      0
+   Failed checks of the logic bench                   0       --      --      0
+   ================================================== ======= ======= ======= ==============
 
-The fixed settling runs, made in full on the signoff run's netlists, preset codes and fitted oscillators
-(scratch runs, schematic), start from 1.25 UI and hold a peak error of 0.125 UI over the last ten reference cycles
-at tt, ss and ff, against 0.25 UI. ``doc/lock_transient.png`` (drawn by ``scripts/make_plots.py``) gives the
-phase error in UI, read from the phase word, against time in ns at tt once the loop closes: the fixed settling
-run (red, scratch run) and the signoff run's step run (blue). In the step run the error at tt falls from 16 to 2
-sixteenths over the ten cycles, with no count slip, and clk_out averages 4.024 GHz as the loop pulls the phase
-in. At tt the power is 1.591 mW in the oscillator, 0.150 mW in the header bias, 0.097 mW in the TDC, 0.078 mW in
-the output buffer, 0.020 mW in the divider and 0.0005 mW in the reference receiver. The logic's supply is not
-simulated. The jitter at tt is 3.706 ps from the TDC's quantization, 0.830 ps from the ring, 0.498 ps from the
-header bias, 0.565 ps from the dither and 0.015 ps from the reference receiver (model), so the 16-phase TDC's
-dead zone dominates, as the review foresaw.
+The range rows come from the blocks bench, the K_DCO, bandwidth, peaking, cold start and jitter rows from the
+model bench (model), the loop rows from the loop bench's split runs, and the last two from the logic bench. The
+logic bench closes the Verilated logic around the model on the DCO fits measured at tt, ss and ff by the model
+bench (``tests/cases/``, ``make dco-fits``) and runs 15 cases on each: a count with a known answer, cold start
+at every N, a target outside every band, calibrations that cannot succeed, a stopped ring, a ring at 2N, N written
+in lock, reset in each search stage and temperature ramps in lock. The search below 8 GHz runs on the ff fit
+alone, because its highest codes pass 8 GHz. The jitter stretch of 4 ps is missed at ff (4.110 ps). The slow crossing with fast passives is held by three rows of
+the project's own (section 9): the lowest code reads 2.438 GHz against 3.0 GHz, with no gap, and a supply step
+moves the oscillator by -73.6 MHz against +-64 MHz, which stays open.
 
-The preset codes came from short transistor DCO runs at each corner: wide 4, mid 8, narrow 9, G = 14 at tt,
-wide 4, mid 8, narrow 10, G = 20 at ss, and wide 4, mid 7, narrow 12, G = 11 at ff (signoff run).
+``doc/lock_transient.png`` gives the phase error in UI, read from the phase word, against time in ns at tt: the
+settling run (red) from 1.25 UI to a peak of 0.125 UI over its last ten cycles, and the step run (blue) from its
+1 UI step down to 2 sixteenths, with no count slip. At tt the power is 1.581 mW in the oscillator, 0.144 mW in the
+header bias, 0.096 mW in the TDC, 0.078 mW in the output buffer, 0.020 mW in the divider and 0.0005 mW in the
+reference receiver. At ff the output buffer draws 0.783 mW, ten times its tt figure, which is not yet explained.
+The logic's supply is not simulated. The jitter at tt is 3.562 ps from the TDC's quantization, 0.749 ps from the
+ring, 0.497 ps from the header bias, 0.578 ps from the dither and 0.015 ps from the reference receiver (model), so
+the 16-phase TDC's dead zone dominates.
+
+The preset codes came from short transistor DCO runs at each corner: wide 4, mid 8, narrow 11, G = 14 at tt,
+wide 7, mid 11, narrow 6, G = 18 at ss, and wide 3, mid 6, narrow 9, G = 12 at ff. With the temperature-
+compensated bias the hot ss corner centres wide 7 near 3.8 GHz, and the cold ff corner's highest codes pass
+8 GHz, where the logic bench's search case runs on the ff fit.
 
 7. Verification and cost
 ========================
@@ -323,20 +331,27 @@ each bench runs and what it cost in the signoff run of 2026-12-21.
    ============== ======================================================== ===============================
    Bench          What it runs                                             CPU time (tt / ss / ff)
    ============== ======================================================== ===============================
-   blocks         tuning sweep of the bands that the search can land in    715 / 852 / 713 s
-   model          probe, both range ends and the ISF run (three side by    -- / 1,078 s / --
+   blocks         tuning sweep of the bands that the search can land in,   595 / 727 / 532 s
+                  a deck a wide code (33, 46 and 26 points)
+   model          probe, both range ends and the ISF run (three side by    999 / 979 / 1,045 s
                   side), .noise runs, the model's calibration, the K_DCO
-                  check runs, then the model's rows (12 s)
-   loop           preset DCO runs, then the step run (1,030 FinFETs,       preset 493 / 494 / 502 s,
-                  54 ns) and the settling run (436 FinFETs, 94 ns)         step 1,523 / 1,392 / 1,679 s
-   logic          Icarus reset test and the logic bench on the tt fit      seconds
+                  check runs, then the model's rows (11 to 13 s)
+   loop           preset DCO runs, then the step run (1,071 FinFETs,       2,407 / 2,249 / 2,584 s, of
+                  46 ns at 2 ps) and the settling run (447 FinFETs,        which step 1,238 / 1,173 /
+                  86 ns at 3 ps)                                           1,313 s
+   logic          Icarus reset test and the logic bench on the tt, ss      8 s
+                  and ff fits
+   dco_ends,      lowest code and supply step at the slow crossing with    30 and 87 s (1)
+   dco_supply     fast passives
    ============== ======================================================== ===============================
 
-signoff gives each command bench one core, so the loop bench's two runs ran one after the other. The step run
-cost 50 to 60 us per FinFET per nominal time point, against the 60 us that the bench's cost gate uses. The run
-took 3,069 s of wall time and 188 CPU minutes in all, with every settling run and the tt and ff model benches
-stopped early; a whole run is estimated at about 237 CPU minutes against the budget of about 200 (pending row
-``ci-cpu-budget``). The ``tdc_sweep``, ``divider_ring``, crossing and fit-file runs are make targets outside CI.
+(1) ngspice's analysis time. The dco_ends deck resets between its two runs, and its figure may cover the second
+run only.
+
+The benches add up to 12,242 s (204.0 CPU minutes), and the whole run took 2,616 s of wall time and 209.5 CPU
+minutes of children, against the budget of about 200 (pending row ``ci-cpu-budget``). The step run cost 48 to 53
+us per FinFET per nominal time point, against the 60 us that the bench's cost gate uses. The ``tdc_sweep``,
+``divider_ring``, crossing and fit-file runs are make targets outside CI.
 
 8. Design notes
 ===============

@@ -27,8 +27,9 @@ that covers it.
        a copy taken half a cycle later, and the thermometer code picks the copy whose transition is farther away.
      - Count selection: the ``tdc_sweep`` bench sweeps the reference edge across a whole DCO cycle in 2 ps steps
        on transistors (``tests/cases/tdc_sweep_tt.txt``, 132 edges), and the logic test ``tdc_sweep`` finds the
-       phase word monotone with no slipped cycle. Stopped ring, 2N x fref and cold start at ff with N = 12 belong
-       to the sequencer's bench (pending row ``logic-sequencer``).
+       phase word monotone with no slipped cycle. The sweep script reads its phase words through the logic's
+       own phase_detect. Stopped ring, 2N x fref and cold start at every N are cases of the logic bench
+       (``ring_dead``, ``ring_2n``, ``cold_start_n12`` to ``cold_start_n16``) on the tt, ss and ff fits.
    * - R2
      - alpha sized on the proportional crossover gives 15 MHz of bandwidth on the sampled loop.
      - misses a row
@@ -94,10 +95,10 @@ reviewers.
      - At integer N every reference edge samples the same ring phase, so the 31 ps TDC step acts as a dead zone
        and the phase wanders over a bin, about 9 ps rms against the 2.8 ps of the white-noise formula.
      - misses a row
-     - Not built yet. The jitter estimate and the small-signal bandwidth must come from the quantized time-domain
-       model with noise.
-     - Pending row ``review-tdc-dead-zone``. The transistor loop run shows the wander: the phase error sits at 0
-       to -2 eighths in lock.
+     - The TDC has 16 phases (R18), and the jitter and the bandwidth come from the quantized time-domain model
+       with noise.
+     - Jitter row by source from the model bench, whose TDC line is the largest: 3.56, 3.53 and 3.90 ps at tt,
+       ss and ff (model, scratch model bench runs of 2026-12-21).
    * - S2
      - Supply or temperature drift in lock walks the fine code to a rail, because the fine code covers only
        +-64 MHz.
@@ -106,7 +107,9 @@ reviewers.
        code by +13.8 MHz at tt (dco bench). The bias holds the frequency at fixed codes within +-2 % over
        temperature (R10), and tracking in lock takes narrow and mid steps as the fine code nears its rails.
      - The DCO bench prints the frequency change for a supply step, and ``dco_drift`` the drift over temperature.
-       The supply step at ss stays open (pending row ``review-supply-step``).
+       The supply step is within the fine code's span at the three corners (+8.0, -28.2 and +48.1 MHz, dco
+       bench) and misses it at the slow crossing with fast passives (-73.6 MHz, row
+       ``supply_step_fast_passives``, open).
    * - S3
      - A phase restart two reference cycles after a change of M can read a count from before the divider's own
        wrap, a false 8 UI error at N = 12.
@@ -208,8 +211,13 @@ A fix that is not built yet is listed in ``signoff/pending``.
      - No scale of a zero-TC bias covers both range ends at the slow crossings, because the frequency goes as
        1/(Rref x Cfix).
      - misses a row
-     - Not built: the fixed load is still ideal, and the range margin is not checked at the crossings.
-     - Pending row ``review-range-margin``; ``make crossings``.
+     - The compensated bias (R10) leaves 10 % of range margin at every corner and crossing: the lowest code
+       reads 2.438 GHz at the slow crossing with fast passives and the highest 4.582 GHz at ss (``dco_ends``
+       bench, schematic, 2026-12-21). The fixed load is still ideal; a load of off pmos_lvt overlap capacitance
+       is recorded as attempt 1 in the record of attempts on the range margin and not merged.
+     - Rows of the project's own at the slow crossing with fast passives on the ``dco_ends`` bench
+       (``range_low_fast_passives``, ``range_gap_fast_passives``); range rows at every corner from the blocks
+       bench; ``make crossings``. Pending row ``review-range-margin`` for the fixed load.
    * - R20
      - A fixed narrow recentre at a mid step in lock leaves up to 1.7 UI, and the mid MSB driver is slow.
      - breaks lock in service
@@ -224,4 +232,5 @@ A fix that is not built yet is listed in ``signoff/pending``.
        sub-step phase. The spur is read from the edge times through a Blackman-Harris window. Each bench prints
        its CPU time and CI prints the sum.
      - Loop bench: ``step_error_pct`` and ``reference_spur_dbc`` from the step run. CI prints its wall time and
-       the CPU time of every bench.
+       the CPU time of every bench: 2,616 s and 204.0 CPU minutes in the signoff run of 2026-12-21, against about
+       200 (pending row ``ci-cpu-budget``).

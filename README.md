@@ -28,38 +28,36 @@ as tagged.
 
 ## Results
 
-The last clean-clone CI run (`.ci/run`, 2026-12-21, commit 5a150b5) ended SIGNOFF FAIL. Its loop bench stopped
-at every corner, because each settling run stopped at time zero on an initial condition set on a behavioural
-block's supply, and its step comparison misread the ring phases; its tt model bench stopped on the same phase
-fault. Both faults are fixed in the next commit and checked by scratch runs on that CI run's own netlists and
-waveforms (design note 14 of the loop), but no whole CI run has passed since. The datasheet gives every figure with
-the run that made it. "Schematic" is the hand-written transistor netlist in ngspice, and "model" is the C++ loop
-model fitted to schematic runs at the corner. A limit that is not met, or a row that is not built or not measured,
-is listed with its reason in `signoff/pending`.
+The last clean-clone CI run (`.ci/run`, 2026-12-21, commit 5678fe3) ended SIGNOFF OPEN: every row that the
+loop, model, logic and blocks benches print is met at tt, ss and ff, and what failed is in `signoff/pending`.
+The run took 2,616 s of wall time, and its benches 204.0 CPU minutes against a budget of about 200. The datasheet
+gives every figure with the run that made it. "Schematic" is the hand-written transistor netlist in ngspice, and
+"model" is the C++ loop model fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of any code (GHz) | 1.687 | 2.334 | 1.495 | 3.0 or less | schematic, blocks bench, CI run |
-| Highest frequency of any code (GHz) | 6.094 | 4.978 | 7.213 | 4.0 or more | schematic, blocks bench, CI run |
-| Least overlap of adjacent bands (%) | 32.77 | 33.16 | 32.44 | 20 or more | schematic, blocks bench, CI run |
-| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.77 / 6.24 | 2.04 / 2.34 | not measured | 15 or less | model, model bench (tt scratch, ss CI run) |
-| Bandwidth at N = 12 / 16 (MHz) | 7.91 / 8.46 | 8.04 / 7.81 | not measured | 6 to 10 | model, model bench |
-| Peaking at N = 12 / 16 (dB) | 0.68 / 0.71 | 0.63 / 0.62 | not measured | under 2 | model, model bench |
-| Cold start to lock, worst N (us) | 9.76 | 9.85 | not measured | under 20 | model, model bench |
-| Random jitter at 4 GHz, 10 kHz to 100 MHz (ps) | 3.87 | 3.48 | not measured | under 5 | model, model bench |
-| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.9375 | 0.8125 | 0.5 or more | schematic, loop bench, step run, CI run |
-| Count slips in the step run | 0 | 0 | 0 | 0 | schematic, loop bench, step run, CI run |
-| Power in lock at 4.0 GHz, analog blocks (mW) | 1.937 | 2.237 | 2.668 | under 30 (tt) | schematic, loop bench, step run, CI run |
-| Model agreement on the step (%) | 6.74 | 9.77 | 5.98 | under 20 | schematic and model, step run (tt, ss scratch; ff CI run) |
-| Reference spur (dBc) | -52.3 | -51.5 | -55.0 | under -35 | schematic, step run edge times (tt, ss scratch; ff CI run) |
-| Failed checks of the logic bench, tt fit | 0 | | | 0 | model, logic bench, CI run |
+| Lowest frequency of any code (GHz) | 1.678 | 1.598 | 1.790 | 3.0 or less | schematic, blocks bench |
+| Highest frequency of any code (GHz) | 6.067 | 4.426 | 8.204 | 4.0 or more | schematic, blocks bench |
+| Least overlap of adjacent bands (%) | 33.46 | 33.16 | 34.17 | 20 or more | schematic, blocks bench |
+| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.39 / 6.62 | 0.71 / 0.82 | 2.34 / 1.09 | 15 or less | model, model bench |
+| Bandwidth at N = 12 / 16 (MHz) | 7.89 / 8.48 | 7.96 / 7.84 | 7.75 / 8.21 | 6 to 10 | model, model bench |
+| Peaking at N = 12 / 16 (dB) | 0.67 / 0.68 | 0.64 / 0.66 | 0.70 / 0.68 | under 2 | model, model bench |
+| Cold start to lock, worst N (us) | 9.82 | 9.76 | 9.88 | under 20 | model, model bench |
+| Random jitter at 4 GHz, 10 kHz to 100 MHz (ps) | 3.72 | 3.64 | 4.11 | under 5 | model, model bench |
+| Peak phase error over the last ten cycles (UI) | 0.125 | 0.125 | 0.125 | 0.25 or less | schematic, loop bench, settling run |
+| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.9375 | 0.875 | 0.5 or more | schematic, loop bench, step run |
+| Power in lock at 4.0 GHz, analog blocks (mW) | 1.919 | 2.048 | 2.842 | under 30 (tt) | schematic, loop bench, step run |
+| Model agreement on the step (%) | 2.32 | 3.19 | 2.29 | under 20 | schematic and model, step run |
+| Reference spur (dBc) | -50.9 | -52.3 | -51.1 | under -35 | schematic, step run edge times |
+| Failed checks of the logic bench | 0 | | | 0 | model, logic bench on the tt, ss and ff fits |
 
-At ff the model bench's K_DCO check run did not oscillate after its release (pending row `ring-start-latch`), so
-the model rows at ff are not measured. The fixed settling runs, made in full on the CI run's netlists and preset
-codes (scratch runs, schematic), start from 1.25 UI and hold a peak error of 0.125 UI over the last ten reference
-cycles at tt, ss and ff, against 0.25 UI. The temperature drift at fixed codes (-14.9 % and +26.1 % at tt against
-about +-2 %), the ss supply step and the range margin at the crossings are open, as is the CPU budget: a whole CI
-run is estimated at about 237 CPU minutes against about 200.
+The header bias sums a PTAT and a CTAT share, so the frequency at fixed codes moves by +1.02/+0.10 %, +0.60/+1.03 %
+and +0.88/-0.31 % from 25 C to -40 and 125 C at tt, ss and ff (schematic, dco_drift bench). At the slow crossing
+with fast passives (ss, 25 C, 0.70 V, R and C x0.8) the lowest code reads 2.438 GHz, met, but a supply step from
+0.700 to 0.665 V moves the oscillator by -73.6 MHz against the fine code's +-64 MHz, which stays open
+(schematic, dco_ends and dco_supply rows of the CI run). Also open: the logic's flow, layout and area, the
+mismatch and wire-load runs, the circuit and layout faults, the fixed load of device capacitance, the ring's start
+from the product's joint enable, and the CPU budget.
 
 ## Set-up and use
 
