@@ -60,8 +60,8 @@ class Run:
 # Settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error. Its
 # ring is behavioural, so it need not wait for the header bias. At a 3 ps step it gave the
 # same start and peak errors as at 2 ps at tt, ss and ff, and at 4 ps its time step
-# collapsed at tt (scratch runs, 2026-12-21). The step run stays at 2 ps: at 3 ps its model agreement at ff
-# went from 5.98 to 14.86 % (scratch run on the signoff run's ff deck, 2026-12-21).
+# collapsed at tt (scratch runs, 2026-12-21). The step run stays at 2 ps: at 3 ps its model
+# agreement at ff went from 5.98 to 14.86 % (scratch run on a signoff run's ff deck).
 SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=20, restart_wait=1,
                  settle_cycles=10, max_step=SETTLE_STEP)
 
