@@ -92,4 +92,5 @@ Attempt 3 is kept, with the start window in the dco. The dco_drift bench on the 
 +0.10 % at tt, +0.60 and +1.03 % at ss and +0.88 and -0.31 % at ff, at 3.582, 2.972 and 4.239 GHz at 25 C
 (schematic, dco_drift bench through signoff sim at each corner, 2026-12-21). Because the bias no longer rises with
 temperature, the hot ss corner now runs about 20 % lower than with the PTAT bias and the cold ff corner about 15 %
-higher: at ss the search needs wide codes 3 to 7 and the highest code reaches about 4.43 GHz.
+higher: at ss the search needs wide codes 3 to 7, the blocks bench's highest code reads 4.426 GHz and the
+dco_ends bench, with every code line high, 4.582 GHz (schematic, 2026-12-21).
