@@ -104,7 +104,9 @@ load near 0.13 MHz at 3.6 GHz. Each complementary pair is restored to full swing
 stage and an inverter. While en is low the ring and vr are held at vss, also with the bias enabled. When en rises, a
 start window of 0.37 to 0.71 ns holds x0 at vss and xb0 at vdd while vr comes up, so the ring starts in its
 differential mode and not in the common-mode latch state that its eight inverters allow (schematic, scratch release
-runs at tt, ss and ff, 2026-12-21, listed in DCO design failures, item 15).
+runs at tt, ss and ff, 2026-12-21, listed in DCO design failures, item 15). From the part's joint enable of bias and
+ring, where vbp comes down over hundreds of ns, the ring also starts in its differential mode at ss and at ff,
+125 C, 0.665 V (``dco_start`` deck, scratch runs).
 
 3.2 Divider and TDC
 -------------------

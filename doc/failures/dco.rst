@@ -198,4 +198,8 @@ The window covers a release with the bias settled, as in every bench. In the par
 ring, and vbp takes 0.26 to 1.4 us to come down from vdd, so the window ends before vr rises. With vbp ramped
 down over 10 ns the ring still starts in its differential mode, before and after the change, at ss (wide 0) and
 at ff, 0.665 V and 125 C (wide 7), from the symmetric rise, where the latches favour the differential mode
-(schematic, scratch release runs, 2026-12-21). A start from the full 1 us ramp is not simulated.
+(schematic, scratch release runs, 2026-12-21). From the joint enable with the temperature-compensated bias and
+the filter bypass closed, the ring sits in the common-mode state while vr is below about 0.1 V and then splits
+into its differential mode: at ss it runs from 145 ns at vr = 0.19 V and reads 2.966 GHz at 1.19 us, and at ff,
+125 C, 0.665 V it runs from 74 ns, after which that run stopped on a collapsed time step at 88 ns (schematic,
+scratch runs of the deck that became the dco_start bench, wide 3, mid 8, 2026-12-21). tt and ff are not run.
