@@ -469,13 +469,10 @@ def needed_bands(lines, reach=0.0):
 
 def band_decks(header, netlist, workdir, codes, lines, tag):
     """A deck for each wide code of the codes."""
-    decks = []
-    for wide in sorted({c[0] for c in codes}):
-        group = [c for c in codes if c[0] == wide]
-        line = lines.get(wide) or lines[max(lines)]
-        f_low = [PLAN_MARGIN * line.frequency(m, n) for _, m, n in group]
-        decks.append(Deck(header, netlist, workdir, f"{tag}_w{wide}", group, f_low))
-    return decks
+    codes = sorted(codes)
+    f_low = [PLAN_MARGIN * (lines.get(w) or lines[max(lines)]).frequency(m, n) for w, m, n in codes]
+    return [Deck(header, netlist, workdir, f"{tag}_w{group[0][0]}", group, floors)
+            for group, floors in wide_groups(codes, f_low)]
 
 
 def run_all(decks, budget, jobs):

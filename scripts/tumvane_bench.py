@@ -204,17 +204,22 @@ def measured(text, name):
 # Netlist reading
 # ----------------------------------------------------------------------------
 
+def joined_lines(text):
+    """Lines of a netlist with each continuation line joined to the line it continues."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    return lines
+
+
 def subckt_bodies(paths):
     """Map subckt name to (ports, body lines) over the given files."""
     bodies, current = {}, None
     for path in paths:
-        lines = []
-        for raw in Path(path).read_text(errors="replace").splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-        for line in lines:
+        for line in joined_lines(Path(path).read_text(errors="replace")):
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue
@@ -447,14 +452,8 @@ LOOP_SETUP = "loop_setup.sp"
 
 def deck_instances(text):
     """Map instance name to its node list over the X lines of a deck."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     found = {}
-    for line in lines:
+    for line in joined_lines(text):
         words = line.split()
         if words and words[0][0] in "xX":
             found[words[0].lower()] = words[1:]
@@ -484,7 +483,7 @@ def block_name(block, behavioural):
 
 def netlist_without(netlist, names, path):
     """Copy of the cell netlist with the named subckts left out."""
-    kept, skipping, last = [], False, None
+    kept, skipping = [], False
     for raw in Path(netlist).read_text(errors="replace").splitlines():
         words = raw.split()
         key = words[0].lower() if words else ""
@@ -995,13 +994,8 @@ def dco_points(corner, name, codes, f_low, periods=8, settle_wide=None):
 
 def subckt_text(netlist, name):
     """The .subckt block of one cell, continuation lines joined."""
-    lines, inside, found = [], False, []
-    for raw in Path(netlist).read_text(errors="replace").splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    inside, found = False, []
+    for line in joined_lines(Path(netlist).read_text(errors="replace")):
         words = line.split()
         if words and words[0].lower() == ".subckt" and words[1].lower() == name:
             inside = True
