@@ -132,6 +132,8 @@ set settle_low = "$&settle_low"
 * Highest codes
 * ============================================================================
 
+* reset clears ngspice's analysis time, so the first run's is printed first
+rusage time
 alterparam top = 1
 reset
 tran 1p 2.5n 0 2p

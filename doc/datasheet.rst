@@ -347,10 +347,11 @@ each bench runs and what it cost in the signoff run of 2026-12-21.
    dco_supply     fast passives
    ============== ======================================================== ===============================
 
-(1) ngspice's analysis time. The dco_ends deck resets between its two runs, and its figure may cover the second
-run only.
+(1) ngspice's analysis time. The dco_ends deck resets between its two runs, which cleared that time, so its 30 s
+covers the second run only; its ngspice process took 123 s of wall time. The deck now prints the first run's
+time before the reset.
 
-The benches add up to 12,242 s (204.0 CPU minutes), and the whole run took 2,616 s of wall time and 209.5 CPU
+The benches add up to 12,242 s (204.0 CPU minutes, about 205.5 with the whole dco_ends run), and the whole run took 2,616 s of wall time and 209.5 CPU
 minutes of children, against the budget of about 200 (pending row ``ci-cpu-budget``). The step run cost 48 to 53
 us per FinFET per nominal time point, against the 60 us that the bench's cost gate uses. The ``tdc_sweep``,
 ``divider_ring``, crossing and fit-file runs are make targets outside CI.
