@@ -352,7 +352,9 @@ covers the second run only; its ngspice process took 123 s of wall time. The dec
 time before the reset.
 
 The benches add up to 12,242 s (204.0 CPU minutes, about 205.5 with the whole dco_ends run), and the whole run took 2,616 s of wall time and 209.5 CPU
-minutes of children, against the budget of about 200 (pending row ``ci-cpu-budget``). The step run cost 48 to 53
+minutes of children, with other simulations sharing the machine. A second clean-clone run of commit 5c64d59, on
+an otherwise idle machine, took 1,953 s of wall time and 151.0 CPU minutes in its benches (154.6 in all
+children), against the budget of about 200, with the same verdict and rows. The step run cost 48 to 53
 us per FinFET per nominal time point, against the 60 us that the bench's cost gate uses. The ``tdc_sweep``,
 ``divider_ring``, crossing and fit-file runs are make targets outside CI.
 
