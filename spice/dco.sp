@@ -145,15 +145,18 @@ Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=42
 Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=42
 Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=42
 Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=42
-* fixed load, an ideal capacitor that does not follow vdd
-Cfix_x0    x0     vss    {50f*cscale}                           $ sets the unit load near 0.13 MHz
-Cfix_xb0   xb0    vss    {50f*cscale}
-Cfix_x1    x1     vss    {50f*cscale}
-Cfix_xb1   xb1    vss    {50f*cscale}
-Cfix_x2    x2     vss    {50f*cscale}
-Cfix_xb2   xb2    vss    {50f*cscale}
-Cfix_x3    x3     vss    {50f*cscale}
-Cfix_xb3   xb3    vss    {50f*cscale}
+* fixed load, off PMOS overlap capacitance, 53 fF a node
+* The gate never falls below the source, so the device stays off and only its
+* overlap capacitance is left. It follows neither cscale nor vdd, so the range
+* spread over passives is set by the bias resistors alone.
+Nfix_x0    vss    x0     vss    vdd    pmos_lvt   l=20n   nfin=2349   $ 22.6 aF a fin, flat over swing and temperature
+Nfix_xb0   vss    xb0    vss    vdd    pmos_lvt   l=20n   nfin=2349
+Nfix_x1    vss    x1     vss    vdd    pmos_lvt   l=20n   nfin=2349
+Nfix_xb1   vss    xb1    vss    vdd    pmos_lvt   l=20n   nfin=2349
+Nfix_x2    vss    x2     vss    vdd    pmos_lvt   l=20n   nfin=2349
+Nfix_xb2   vss    xb2    vss    vdd    pmos_lvt   l=20n   nfin=2349
+Nfix_x3    vss    x3     vss    vdd    pmos_lvt   l=20n   nfin=2349
+Nfix_xb3   vss    xb3    vss    vdd    pmos_lvt   l=20n   nfin=2349
 
 * hold while disabled
 Nhold_x0   x0     enb    vss    vss    nmos_lvt   l=20n   nfin=2
@@ -204,16 +207,6 @@ Nstart3an  x3     vss    vss    vss    nmos_lvt   l=20n   nfin=4
 Nstart3ap  x3     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
 Nstart3bn  xb3    vss    vss    vss    nmos_lvt   l=20n   nfin=4
 Nstart3bp  xb3    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
-
-* former kick capacitors, kept as load so that the tuning does not move
-Ckick_x0   x0     vss    {3f*cscale}
-Ckick_xb0  xb0    vss    {3f*cscale}
-Ckick_x1   x1     vss    {3f*cscale}
-Ckick_xb1  xb1    vss    {3f*cscale}
-Ckick_x2   x2     vss    {3f*cscale}
-Ckick_xb2  xb2    vss    {3f*cscale}
-Ckick_x3   x3     vss    {3f*cscale}
-Ckick_xb3  xb3    vss    {3f*cscale}
 
 * ----------------------------------------------------------------------------
 * Mid line drivers
