@@ -146,6 +146,17 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def release_lines():
+    """Supply, the ring's hold and release, and the bias enable and bypass, each through its source."""
+    return ["Vdd      vdd     0    {vdd}",
+            "Ven      en_src  0    pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.2n 0 1.22n {vdd})",
+            f"Ren      en_src  en   {{{SOURCE_OHM}*rscale}}",
+            "Vbias    bias_src 0   {vdd}",
+            f"Rbias    bias_src bias_en {{{SOURCE_OHM}*rscale}}",
+            "Vbypass  bypass_src 0 {vdd}",
+            f"Rbypass  bypass_src bypass {{{SOURCE_OHM}*rscale}}"]
+
+
 def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SETTLE_WIDE_S):
     """One transient that steps through the code sets and measures each."""
     steps, stop = schedule(codes_list, f_low, periods, settle_wide)
@@ -155,14 +166,7 @@ def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SE
     # so vbp is settled on the filter capacitor at once, where a cold start takes
     # 0.26 to 1.37 us (schematic, header_bias noise bench at ff and ss). The ring
     # is then held for 0.7 ns and released, to start as in use.
-    lines += ["Vdd      vdd     0    {vdd}",
-              "Ven      en_src  0    pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.2n 0 1.22n {vdd})",
-              f"Ren      en_src  en   {{{SOURCE_OHM}*rscale}}",
-              "Vbias    bias_src 0   {vdd}",
-              f"Rbias    bias_src bias_en {{{SOURCE_OHM}*rscale}}",
-              "Vbypass  bypass_src 0 {vdd}",
-              f"Rbypass  bypass_src bypass {{{SOURCE_OHM}*rscale}}",
-              "Xbias    bias_en bypass vbp  vdd  0  header_bias", ""]
+    lines += release_lines() + ["Xbias    bias_en bypass vbp  vdd  0  header_bias", ""]
     for port in CODE_PORTS:
         current = levels[0][port]
         points = [(0.0, "{vdd}" if current else 0)]

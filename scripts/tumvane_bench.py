@@ -1071,10 +1071,9 @@ def isf_deck(corner, folder, codes, f_est):
     # As in the sweep's decks, the run starts from an operating point with the bias and the
     # ring enabled, holds the ring from 0.5 ns and releases it at 1.2 ns. A start from zero
     # left the ring in its common-mode latch state at ss.
-    lines += ["Vdd      vdd     0    {vdd}",
-              "Ven      en_src  0    pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.2n 0 1.22n {vdd})",
-              f"Ren      en_src  en   {{{sweep.SOURCE_OHM}*rscale}}"]
-    lines.append(header_bias_line(corner.netlist, "Xbias", en="vdd", bypass="vdd", vbp="vbp", vdd="vdd", vss="0"))
+    lines += sweep.release_lines()
+    lines.append(header_bias_line(corner.netlist, "Xbias", en="bias_en", bypass="bypass", vbp="vbp", vdd="vdd",
+                                  vss="0"))
     for port in sweep.CODE_PORTS:
         lines.append(f"V{port:<7} {port} 0 {{vdd}}" if levels[port] else f"V{port:<7} {port} 0 0")
     nodes = ["0" if p == "vss" else p for p in ports]

@@ -23,3 +23,13 @@ On points made from an exact period law, wide code 6, which has no points, was e
 4.7920 GHz (model, ``fit_exact_law`` case of ``tests/model/run.sh``). The alternating least squares of the shared
 load ratios stopped after 200 passes, before it had converged. It now runs until a pass changes the ratios by less
 than 1e-15 or 5,000 passes are done, and the extrapolated frequency lands on the law.
+
+4. ISF run without an operating point at slow and cold
+------------------------------------------------------
+
+At ss and -40 C the model bench stopped on its ISF run, whose operating point failed in gmin and source stepping
+(schematic, model bench through signoff sim at that crossing, ``make dco-fits``, 2026-12-21). The ISF deck tied
+the header bias's enable and bypass straight to vdd, while the tuning decks drive them through 100 ohm. With the
+eight off PMOS fixed loads the straight ties left no operating point there, and an operating-point run of the same
+deck converged both with the ideal fixed capacitors and with the resistive drive. The ISF deck now takes the
+tuning decks' own supply, release and bias lines, so both drive the bias alike.
