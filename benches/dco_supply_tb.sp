@@ -1,6 +1,6 @@
 * dco supply bench: frequency step for a supply step from 0.700 to 0.665 V, with the header bias
 * ============================================================================
-* dco_supply_tb.sp   DCO frequency across a supply step at the mid code
+* dco_supply_tb.sp   DCO frequency across a supply step at the searched code
 * ============================================================================
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
@@ -8,8 +8,11 @@
 .include ../spice/header_bias.sp
 
 * ----------------------------------------------------------------------------
-* Supply, enable and codes: wide 3 mid 8 narrow 8 fine 32 gain 16 dither 1
+* Supply, enable and codes: wide 2 mid 7 narrow 8 fine 32 gain 16 dither 1
 * ----------------------------------------------------------------------------
+* The codes are those that the band search and the gain calibration chose for
+* 4.0 GHz at the slow crossing with fast passives, where the row is held
+* (model bench at that crossing). The loop never runs the header harder there.
 * The run starts from an operating point at 0.700 V with the bias and the
 * ring enabled, holds the ring from 0.5 ns and releases it at 1.2 ns. The
 * dco and its bias share the supply, which steps to 0.665 V over 1 ns from
@@ -21,19 +24,19 @@ Vben     ben_s    0        {vdd}
 Rben     ben_s    bias_en  {100*rscale}
 Vby      by_s     0        {vdd}
 Rby      by_s     bypass   {100*rscale}
-Vw0      w0_s     0        {vdd}
+Vw0      w0_s     0        0
 Rw0      w0_s     w0       {100*rscale}
 Vw1      w1_s     0        {vdd}
 Rw1      w1_s     w1       {100*rscale}
 Vw2      w2_s     0        0
 Rw2      w2_s     w2       {100*rscale}
-Vm0      m0_s     0        0
+Vm0      m0_s     0        {vdd}
 Rm0      m0_s     m0       {100*rscale}
-Vm1      m1_s     0        0
+Vm1      m1_s     0        {vdd}
 Rm1      m1_s     m1       {100*rscale}
-Vm2      m2_s     0        0
+Vm2      m2_s     0        {vdd}
 Rm2      m2_s     m2       {100*rscale}
-Vm3      m3_s     0        {vdd}
+Vm3      m3_s     0        0
 Rm3      m3_s     m3       {100*rscale}
 Vn0      n0_s     0        0
 Rn0      n0_s     n0       {100*rscale}
@@ -153,6 +156,7 @@ Cload6   p6       0        {10.5f*cscale}
 Cload7   p7       0        {10.5f*cscale}
 
 .csparam vhalf={0.5*vdd}
+.csparam vsup={vdd}
 
 .control
 set num_threads=1
@@ -171,9 +175,12 @@ let f_ref = 6/(tb_ref-ta_ref)
 let f_low = 6/(tb_low-ta_low)
 let f_ref_ghz = f_ref/1e9
 let dsup = (f_low-f_ref)/1e6
+meas tran vr_ref avg v(xdco.vr) from=$&ta_ref to=$&tb_ref
+let vds = vsup - vr_ref
 echo "dco_supply_f_ghz = $&f_ref_ghz"
 echo "dco_supply_step_mhz = $&dsup"
 echo "dco_supply_step_limit_mhz = 64"
+echo "dco_supply_header_vds_v = $&vds"
 rusage all
 .endc
 .end
