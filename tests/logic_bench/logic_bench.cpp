@@ -825,7 +825,6 @@ int main(int argc, char** argv)
     }
 
     int                 failures = 0;
-    bool                complete = true;
     std::vector<Tables> all;
     for (int k = 1; k < argc; ++k) {
         try {
@@ -833,7 +832,6 @@ int main(int argc, char** argv)
         } catch (const std::exception& error) {
             std::cout << "FAIL fit_file/" << table_name(argv[k]) << " " << error.what() << "\n";
             ++failures;
-            complete = false;
         }
     }
     bool measured_fast = false;
@@ -844,5 +842,5 @@ int main(int argc, char** argv)
 
     std::cout << "failures = " << failures << "\n";
     std::cout << "logic_cpu_s = " << std::fixed << std::setprecision(1) << cpu_seconds() << "\n";
-    return complete ? 0 : 1;
+    return failures == 0 ? 0 : 1;
 }

@@ -13,14 +13,14 @@ if [ $# -eq 0 ]; then
     exit 2
 fi
 
-# every fit file must be there before anything is built or run
+# A missing fit file is passed on unchanged, and the bench fails it as a case of
+# its own while the other fits still run.
 fits=()
 for fit in "$@"; do
-    if [ ! -r "$fit" ] || [ -d "$fit" ]; then
-        echo "missing fit file: $fit" >&2
-        exit 1
+    if [ -f "$fit" ]; then
+        fit="$(cd "$(dirname "$fit")" && pwd)/$(basename "$fit")"
     fi
-    fits+=("$(cd "$(dirname "$fit")" && pwd)/$(basename "$fit")")
+    fits+=("$fit")
 done
 
 mkdir -p "$build"
