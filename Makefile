@@ -57,48 +57,60 @@ tables:
 # ----------------------------------------------------------------------------
 # Crossings: each block's bench where the specification's ranges cross
 # ----------------------------------------------------------------------------
-# Outside CI. make -j3 crossings runs three benches side by side.
+# Outside CI. make -j3 crossings runs three benches side by side, each into
+# its own folder under CROSSING_OUT, and fails if any run failed.
 
 CROSSINGS        := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
-CROSSING_BENCHES := ref_rx header_bias dco divider tdc outbuf divider_ring
+CROSSING_BENCHES := ref_rx header_bias dco dco_ends dco_supply divider tdc outbuf divider_ring
+CROSSING_OUT     ?= $(BUILD)/crossings
 
-at_slow_cold          := --corner ss --at temp=-40
-at_fast_hot_low       := --corner ff --at temp=125 --at vdd=0.665
-at_slow_fast_passives := --corner ss --at temp=25 --at vdd=0.7 --at rscale=0.8 --at cscale=0.8
-at_fast_slow_passives := --corner ff --at rscale=1.2 --at cscale=1.2
+# Every crossing names all four settings, because a bench whose rows carry
+# their own (dco_ends, dco_supply) keeps any that the command line leaves out.
+at_slow_cold          := --corner ss --at temp=-40 --at vdd=0.665 --at rscale=1.2 --at cscale=1.2
+at_fast_hot_low       := --corner ff --at temp=125 --at vdd=0.665 --at rscale=0.8 --at cscale=0.8
+at_slow_fast_passives := --corner ss --at temp=25  --at vdd=0.7   --at rscale=0.8 --at cscale=0.8
+at_fast_slow_passives := --corner ff --at temp=-40 --at vdd=0.735 --at rscale=1.2 --at cscale=1.2
 
 CROSSING_RUNS := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),crossing-$(c)-$(b)))
 
 crossings: $(CROSSING_RUNS)
-	@for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
-	    printf '%-20s %-13s ' $$c $$b; grep -m1 -E '^[a-z_]+ [a-z]+' $(BUILD)/crossings/$$c/$$b.log \
-	        || echo "no figures, see $(BUILD)/crossings/$$c/$$b.log"; done; done
+	@failed=0; for c in $(CROSSINGS); do for b in $(CROSSING_BENCHES); do \
+	    run=$(CROSSING_OUT)/$$c/$$b; printf '%-20s %-13s ' $$c $$b; \
+	    if [ "$$(cat $$run.rc 2>/dev/null)" = 0 ]; then printf '%-7s' ran; \
+	    else printf '%-7s' FAILED; failed=$$((failed + 1)); fi; \
+	    tail -n 1 $$run.time 2>/dev/null || echo; done; done; \
+	test $$failed -eq 0 || { echo "$$failed crossing runs failed, see their logs in $(CROSSING_OUT)"; exit 1; }
 
+# Each run keeps its log, its exit status (.rc) and its wall and CPU time (.time).
 $(CROSSING_RUNS): crossing-%:
-	@mkdir -p $(BUILD)/crossings/$(word 1,$(subst -, ,$*))
-	-$(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$*)) $(at_$(word 1,$(subst -, ,$*))) \
-	    --out $(BUILD)/crossings/$(word 1,$(subst -, ,$*))/$(word 2,$(subst -, ,$*)) \
-	    > $(BUILD)/crossings/$(word 1,$(subst -, ,$*))/$(word 2,$(subst -, ,$*)).log 2>&1
+	@mkdir -p $(CROSSING_OUT)/$(word 1,$(subst -, ,$*))
+	@run=$(CROSSING_OUT)/$(word 1,$(subst -, ,$*))/$(word 2,$(subst -, ,$*)); \
+	echo "$(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$*)) $(at_$(word 1,$(subst -, ,$*))) --out $$run"; \
+	/usr/bin/time -f '%e s wall, %U s user CPU' -o $$run.time \
+	    $(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$*)) $(at_$(word 1,$(subst -, ,$*))) --out $$run \
+	    > $$run.log 2>&1; echo $$? > $$run.rc
 
 # ----------------------------------------------------------------------------
 # DCO fit files of the logic bench, from the model bench on transistors
 # ----------------------------------------------------------------------------
-# Outside CI: the logic bench reads the committed copies in tests/cases/.
+# Outside CI: the logic bench reads the committed copies in tests/cases/. A model
+# bench runs three ngspice processes, so make -j2 dco-fits already fills six cores.
 
-FITS  := tt ss ff
-at_tt := --corner tt
-at_ss := --corner ss
-at_ff := --corner ff
+FIT_RUNS ?= $(BUILD)/fits
+FITS     := tt ss ff $(CROSSINGS)
+at_tt    := --corner tt
+at_ss    := --corner ss
+at_ff    := --corner ff
 
-dco-fits: build $(addprefix dco-fit-,$(FITS))
+dco-fits: $(addprefix dco-fit-,$(FITS))
 
-$(addprefix dco-fit-,$(FITS)): dco-fit-%:
-	@mkdir -p $(BUILD)/fits
-	$(SIGNOFF) sim $(CONFIG) model $(at_$*) --out $(BUILD)/fits/$* > $(BUILD)/fits/$*.log 2>&1 || \
-	    { echo "model bench failed at $*, see $(BUILD)/fits/$*.log"; exit 1; }
-	@fit=$$(ls $(BUILD)/fits/$*/spec/model/*/model/fit.txt) && \
-	    { echo "# Copied by make dco-fit-$* from the model bench run in $(BUILD)/fits/$*"; cat $$fit; } \
-	    > tests/cases/dco_fit_$*.txt
+$(addprefix dco-fit-,$(FITS)): dco-fit-%: build
+	@mkdir -p $(FIT_RUNS)
+	$(SIGNOFF) sim $(CONFIG) model $(at_$*) --out $(FIT_RUNS)/$* > $(FIT_RUNS)/$*.log 2>&1 || \
+	    { echo "model bench failed at $*, see $(FIT_RUNS)/$*.log"; exit 1; }
+	@fit=$$(ls $(FIT_RUNS)/$*/spec/model/*/model/fit.txt) && \
+	    { echo "# Copied by make dco-fit-$* on $$(date +%F) from signoff sim $(CONFIG) model $(strip $(at_$*))"; \
+	      cat $$fit; } > tests/cases/dco_fit_$*.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
