@@ -1,4 +1,7 @@
 * divider and tdc driven by the ring, at its lowest wide code unless the codes are set
+* ============================================================================
+* divider_ring_tb.sp  Divider and TDC counting the running ring
+* ============================================================================
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/header_bias.sp
@@ -99,7 +102,14 @@ Vd14   d14   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((di
 * Ring, divider, TDC and output buffer
 * ============================================================================
 
+* The first analysis solves the header bias alone (bias_alone = 1), because
+* the operating point of the whole deck fails on a singular matrix.
+.param bias_alone = 0
+
 X1    enbias bypass vbp vdd 0 header_bias
+
+.if (bias_alone < 0.5)
+
 X2    en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3
 +     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29
 +     d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
@@ -142,20 +152,29 @@ Clchs3 chs3  0     {0.56e-15*cscale}
 Clchs4 chs4  0     {0.56e-15*cscale}
 Cdv   ckdiv 0     {0.56e-15*cscale}
 
+.endif
+
 * bias at its operating point
-* The header bias holds vbp on a 70 pF filter, which takes 0.3 to 1.2 us to
-* charge from zero, so its nodes start at the operating point of header_bias
-* alone (schematic, op runs of 2026-12-21 at tt, ss, ff and ff at 0.665 V
-* and 125 C). The corner is told apart by vdd and cscale.
-.param bias_vbp  = {cscale < 0.9 ? (vdd < 0.7 ? 0.28365 : 0.38252) : (cscale > 1.1 ? 0.24131 : 0.34734)}
-.param bias_g1   = {cscale < 0.9 ? (vdd < 0.7 ? 0.33172 : 0.33022) : (cscale > 1.1 ? 0.34958 : 0.33843)}
-.param bias_pc   = {cscale < 0.9 ? (vdd < 0.7 ? 0.35678 : 0.39973) : (cscale > 1.1 ? 0.34973 : 0.3738)}
-.param bias_s2   = {cscale < 0.9 ? (vdd < 0.7 ? 0.084515 : 0.051359) : (cscale > 1.1 ? 0.086035 : 0.064966)}
-.param bias_hd   = {cscale < 0.9 ? (vdd < 0.7 ? 0.56651 : 0.49997) : (cscale > 1.1 ? 0.58281 : 0.53337)}
-.param bias_sx   = {cscale < 0.9 ? (vdd < 0.7 ? 0.63652 : 0.66318) : (cscale > 1.1 ? 0.63991 : 0.66265)}
-.ic v(vdd)={vdd} v(vbp)={bias_vbp} v(x1.vbd)={bias_vbp} v(x1.g1)={bias_g1}
+* The 90 pF filter on vbp takes 0.3 to 1.2 us to charge from zero, so every
+* node of the header bias starts at the bias's own operating point, solved at
+* the run's corner before the first transient. The values below are replaced.
+.param bias_vbp = 0
+.param bias_vbd = 0
+.param bias_g1  = 0
+.param bias_pc  = 0
+.param bias_s2  = 0
+.param bias_hd  = 0
+.param bias_sx  = 0
+.param bias_cd  = 0
+.param bias_cf  = 0
+.param bias_cg  = 0
+.param bias_cn  = 0
+.param bias_enx = 0
+.param bias_byx = 0
+.ic v(vdd)={vdd} v(vbp)={bias_vbp} v(x1.vbd)={bias_vbd} v(x1.g1)={bias_g1}
 +   v(x1.pc)={bias_pc} v(x1.s2)={bias_s2} v(x1.hd)={bias_hd} v(x1.sx)={bias_sx}
-+   v(x1.enx)={vdd} v(x1.byx)={vdd}
++   v(x1.cd)={bias_cd} v(x1.cf)={bias_cf} v(x1.cg)={bias_cg} v(x1.cn)={bias_cn}
++   v(x1.enx)={bias_enx} v(x1.byx)={bias_byx}
 
 * KLU and trap with light damping, set here because reset drops options given
 * in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient
@@ -165,6 +184,24 @@ Cdv   ckdiv 0     {0.56e-15*cscale}
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
+
+* ============================================================================
+* Header bias operating point
+* ============================================================================
+
+alterparam bias_alone = 1
+reset
+op
+let vsg_mv = (v(vdd) - v(vbp)) * 1e3
+set bias_vsg = "$&vsg_mv"
+let level = v(vbp)
+alterparam bias_vbp = $&level
+foreach node vbd g1 pc s2 hd sx cd cf cg cn enx byx
+  let level = v(x1.$node)
+  alterparam bias_$node = $&level
+end
+alterparam bias_alone = 0
+reset
 
 * ============================================================================
 * Ring period, over 8 cycles from 6 ns, so that a ring down to 1 GHz fits
@@ -270,6 +307,8 @@ while e lt 12
   let e = e + 1
 end
 
+echo bias_vsg_mv = $bias_vsg
+echo bias_vsg_mv_hand = 353
 echo ring_ghz = $fring
 echo phase_swing_pct = $swing
 echo phase_swing_pct_hand = 100

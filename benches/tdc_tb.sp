@@ -1,4 +1,7 @@
 * tdc bench: aperture, codes of sixteen sliding phases, phase steps on the ring, power
+* ============================================================================
+* tdc_tb.sp           TDC aperture, sliding codes and ring steps
+* ============================================================================
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/header_bias.sp
@@ -151,10 +154,17 @@ Vd14   d14   0  {vdd*((floor((gain)/16) - 2*floor((gain)/32)) > 0.5 ? (floor((di
 * TDC and the ring's other loads
 * ============================================================================
 
+* The first analysis solves the header bias alone (bias_alone = 1), because
+* the operating point of the whole deck fails on a singular matrix.
+.param bias_alone = 0
+
+X2    enbias bypass vbp vdd 0 header_bias
+
+.if (bias_alone < 0.5)
+
 X1    ckref p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
 +     cnth0 cnth1 cnth2 cnth3 cnth4 th0 th1 th2 th3 th4 th5 th6 th7 th8 th9 th10 th11 th12 th13 th14 th15
 +     cs0 cs1 cs2 cs3 cs4 chs0 chs1 chs2 chs3 chs4 vtdc 0 tdc
-X2    enbias bypass vbp vdd 0 header_bias
 X3    en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3
 +     f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29
 +     d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14
@@ -193,27 +203,38 @@ Clchs3 chs3  0     {0.56e-15*cscale}
 Clchs4 chs4  0     {0.56e-15*cscale}
 Cdv   ckdiv 0     {0.56e-15*cscale}
 
-* bias at its operating point
-* The header bias holds vbp on a 70 pF filter, which takes 0.3 to 1.2 us to
-* charge from zero, so its nodes start at the operating point of header_bias
-* alone (schematic, op runs of 2026-12-21 at tt, ss, ff and ff at 0.665 V
-* and 125 C). The corner is told apart by vdd and cscale.
-.param bias_vbp  = {cscale < 0.9 ? (vdd < 0.7 ? 0.28365 : 0.38252) : (cscale > 1.1 ? 0.24131 : 0.34734)}
-.param bias_g1   = {cscale < 0.9 ? (vdd < 0.7 ? 0.33172 : 0.33022) : (cscale > 1.1 ? 0.34958 : 0.33843)}
-.param bias_pc   = {cscale < 0.9 ? (vdd < 0.7 ? 0.35678 : 0.39973) : (cscale > 1.1 ? 0.34973 : 0.3738)}
-.param bias_s2   = {cscale < 0.9 ? (vdd < 0.7 ? 0.084515 : 0.051359) : (cscale > 1.1 ? 0.086035 : 0.064966)}
-.param bias_hd   = {cscale < 0.9 ? (vdd < 0.7 ? 0.56651 : 0.49997) : (cscale > 1.1 ? 0.58281 : 0.53337)}
-.param bias_sx   = {cscale < 0.9 ? (vdd < 0.7 ? 0.63652 : 0.66318) : (cscale > 1.1 ? 0.63991 : 0.66265)}
-.ic v(vdd)={vdd} v(vbp)={bias_vbp} v(x2.vbd)={bias_vbp} v(x2.g1)={bias_g1}
-+   v(x2.pc)={bias_pc} v(x2.s2)={bias_s2} v(x2.hd)={bias_hd} v(x2.sx)={bias_sx}
-+   v(x2.enx)={vdd} v(x2.byx)={vdd}
+.endif
 
+* bias at its operating point
+* The 90 pF filter on vbp takes 0.3 to 1.2 us to charge from zero, so every
+* node of the header bias starts at the bias's own operating point, solved at
+* the run's corner before the first transient. The values below are replaced.
+.param bias_vbp = 0
+.param bias_vbd = 0
+.param bias_g1  = 0
+.param bias_pc  = 0
+.param bias_s2  = 0
+.param bias_hd  = 0
+.param bias_sx  = 0
+.param bias_cd  = 0
+.param bias_cf  = 0
+.param bias_cg  = 0
+.param bias_cn  = 0
+.param bias_enx = 0
+.param bias_byx = 0
+.ic v(vdd)={vdd} v(vbp)={bias_vbp} v(x2.vbd)={bias_vbd} v(x2.g1)={bias_g1}
++   v(x2.pc)={bias_pc} v(x2.s2)={bias_s2} v(x2.hd)={bias_hd} v(x2.sx)={bias_sx}
++   v(x2.cd)={bias_cd} v(x2.cf)={bias_cf} v(x2.cg)={bias_cg} v(x2.cn)={bias_cn}
++   v(x2.enx)={bias_enx} v(x2.byx)={bias_byx}
+
+.if (bias_alone < 0.5)
 * ring started unbalanced
 * Released from its disabled state at ff, 0.665 V and 125 C, with the bias
 * already settled, the ring stayed in its common-mode latch state (schematic,
 * divider_ring at the highest code, 2026-12-21). It is enabled from the start
 * with one node of each inverting pair set high.
 .ic v(x3.x0)={0.7*vdd} v(x3.xb1)={0.7*vdd} v(x3.x2)={0.7*vdd} v(x3.xb3)={0.7*vdd}
+.endif
 
 * KLU and trap with light damping, set here because reset drops options given
 * in .control. Steps are held to 2 ps or less: at 4 and 5 ps the transient
@@ -223,6 +244,23 @@ Cdv   ckdiv 0     {0.56e-15*cscale}
 .control
 pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 set num_threads=1
+
+* ============================================================================
+* Header bias operating point
+* ============================================================================
+
+alterparam bias_alone = 1
+reset
+op
+let vsg_mv = (v(vdd) - v(vbp)) * 1e3
+set bias_vsg = "$&vsg_mv"
+let level = v(vbp)
+alterparam bias_vbp = $&level
+foreach node vbd g1 pc s2 hd sx cd cf cg cn enx byx
+  let level = v(x2.$node)
+  alterparam bias_$node = $&level
+end
+alterparam bias_alone = 0
 
 * ============================================================================
 * Aperture, four passes, each step 3/8 of the last
@@ -534,6 +572,8 @@ echo phase_step_largest_ps = $&phase_largest
 echo power_uw = $&power_uw
 echo power_uw_hand = 120
 echo power_budget_uw = 1000
+echo bias_vsg_mv = $bias_vsg
+echo bias_vsg_mv_hand = 353
 echo finfets = 392
 rusage all
 .endc

@@ -36,13 +36,13 @@ that covers it.
      - alpha = 17 and rho = 0.3 at the 2 MHz K_DCO target, with exactly one reference cycle of latency (retiming on
        the falling edge of ckref, codes registered on the rising edge).
      - Logic test ``latency`` (exactly one cycle). The loop run also prints an inferred latency, which the free
-       drift of the ring upset in the signoff run of 2026-12-20 (it printed 0). The bandwidth rows come with the
-       model (pending).
+       drift of the ring upset in the signoff run of 2026-12-20 (it printed 0). Rows bandwidth_low and
+       bandwidth_high from the model bench at every corner.
    * - R3
      - The jitter budget used the noise bandwidth of the loop as first planned.
      - stretch row
      - Budget recomputed on the fixed loop.
-     - Jitter row with the estimate by source (pending, model).
+     - Jitter row with the estimate by source (model bench at every corner).
    * - R4
      - A 120 MHz narrow span against a 100 MHz mid step gives 16.7 % band overlap, and a gap at cscale 0.8.
      - misses a row
@@ -53,7 +53,8 @@ that covers it.
      - A 4-bit gain with 25 % steps cannot keep K_DCO within +-10 %.
      - misses a row
      - gain[4:0], G used from 8 to 31, counts over 32 fine codes or more.
-     - Rows kdco_low and kdco_high (pending, gain calibration).
+     - Rows kdco_low and kdco_high (model bench at every corner, K counted on transistors at the codes the
+       calibration chose).
    * - R6
      - A change of G moves the frequency at mid fine code by 64 MHz, so the loop closes near a fine rail.
      - blocks lock
@@ -108,8 +109,9 @@ reviewers.
        temperature (R10), and tracking in lock takes narrow and mid steps as the fine code nears its rails.
      - The DCO bench prints the frequency change for a supply step, and ``dco_drift`` the drift over temperature.
        The supply step is within the fine code's span at the three corners (+8.0, -28.2 and +48.1 MHz, dco
-       bench) and misses it at the slow crossing with fast passives (-73.6 MHz, row
-       ``supply_step_fast_passives``, open).
+       bench). At the slow crossing with fast passives the row ``supply_step_fast_passives`` holds it at the
+       code searched there for 4.0 GHz (-36.8 MHz, with 0.204 V across the header, ``dco_supply`` bench,
+       schematic, signoff sim run of 2026-12-21).
    * - S3
      - A phase restart two reference cycles after a change of M can read a count from before the divider's own
        wrap, a false 8 UI error at N = 12.
@@ -153,8 +155,9 @@ A fix that is not built yet is listed in ``signoff/pending``.
        CTAT share of a Vgs/R loop in its replica, with an slvt cascode that holds the replica's drain near the
        ring supply (record of attempts on the temperature drift, attempt 3).
      - Logic test ``tracking`` (a 300 MHz drift and back in lock, behavioural ring) and the logic bench's
-       temperature ramps. ``dco_drift`` bench: +1.02 and +0.10 % at tt, +0.60 and +1.03 % at ss, +0.88 and
-       -0.31 % at ff from 25 C to -40 and 125 C, against +-2 % (schematic, 2026-12-21).
+       temperature ramps. ``dco_drift`` bench: +1.00 and +0.07 % at tt, +0.75 and +0.74 % at ss, +0.84 and
+       -0.22 % at ff from 25 C to -40 and 125 C, against +-2 % (schematic, signoff sim runs of 2026-12-21 on the
+       fixed load of device capacitance).
    * - R11
      - At fast and hot the highest codes pass 8 GHz, where a count modulo 32 aliases, so a probe there steers
        the search the wrong way.
@@ -211,13 +214,14 @@ A fix that is not built yet is listed in ``signoff/pending``.
      - No scale of a zero-TC bias covers both range ends at the slow crossings, because the frequency goes as
        1/(Rref x Cfix).
      - misses a row
-     - The compensated bias (R10) leaves 10 % of range margin at every corner and crossing: the lowest code
-       reads 2.438 GHz at the slow crossing with fast passives and the highest 4.582 GHz at ss (``dco_ends``
-       bench, schematic, 2026-12-21). The fixed load is still ideal; a load of off pmos_lvt overlap capacitance
-       is recorded as attempt 1 in the record of attempts on the range margin and not merged.
+     - A fixed load of device capacitance, an off pmos_lvt of 2,349 fins on each ring node, which follows
+       neither vdd nor cscale, and the compensated bias (R10). The lowest code reads 2.319 GHz at the slow
+       crossing with fast passives (``dco_ends`` bench, schematic, signoff sim run of 2026-12-21). The ends keep
+       10 % of margin at every corner (blocks bench, signoff run of 2026-12-21) and every crossing (``make
+       crossings``, datasheet section 9).
      - Rows of the project's own at the slow crossing with fast passives on the ``dco_ends`` bench
        (``range_low_fast_passives``, ``range_gap_fast_passives``); range rows at every corner from the blocks
-       bench; ``make crossings``. Pending row ``review-range-margin`` for the fixed load.
+       bench; ``make crossings``.
    * - R20
      - A fixed narrow recentre at a mid step in lock leaves up to 1.7 UI, and the mid MSB driver is slow.
      - breaks lock in service

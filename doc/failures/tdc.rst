@@ -92,3 +92,31 @@ stopped at 3.39 ns with a timestep of 2.5e-24 s in the first dummy's NMOS (schem
 the generated card, 2026-12-21), an OSDI device evaluated on a very fast edge, as in the loop's note on the ff
 collapse. Each dummy is now the gates of the inverter alone, with drain and source on its rail, which keeps the
 gate load that it matches and drops the fast internal node.
+
+11. Bias table stale on the compensated bias
+--------------------------------------------
+
+The tdc and divider_ring benches started the header bias from a table of operating points made for the PTAT-only
+bias and chosen by vdd and cscale. On the compensated bias that table left the four nodes of the CTAT loop at
+zero, and at slow and cold it took the ss entry, made at 125 C, which sets 423.7 mV of gate drive on the header
+where the bias settles to 370.4 mV (schematic, header_bias bench in ``make crossings``, 2026-12-21). The first
+divider_ring run at slow and cold voided its count reads on it. Both benches now solve the header bias alone in an
+operating point before their first transient and start every node of the bias from that solution. The rest of
+the deck is left out of that solution by a parameter, because the operating point of the whole deck fails on a
+singular matrix. At tt the ring part of the tdc bench then read 3.987 GHz against 3.955 GHz on the table, and at
+slow and cold the divider_ring run read every count and copy right with no slip over its 12 edges (schematic,
+``signoff sim`` and ``make crossings`` runs of 2026-12-21).
+
+12. Interpolated phases late far below the range
+------------------------------------------------
+
+At the lowest wide code the phase-word check of the divider_ring bench counted 2 slips at ff, 125 C and 0.665 V
+(ring at 2.408 GHz) and 6 with fast transistors and slow passives (1.638 GHz), each an odd sixteenth read one step
+low (schematic, ``make crossings``, 2026-12-21). The ring part of the tdc bench at the same code and crossings gave
+sixteen steps that alternate 28.5 to 31.8 and 20.8 to 21.9 ps against 26.0 ps, and 40.9 to 49.2 and 29.2 to 31.2 ps
+against 38.2 ps, so every interpolated phase falls 4 to 9 ps late (schematic, scratch runs of that part alone,
+2026-12-21). The ramps switch in about 50 ps at tt (item 6) and faster on fast devices. With ring phases 52 to 76
+ps apart one ramp has nearly finished before the next one starts, so the average of the two rests near mid-level
+and its interpolator switches late, on the second ramp. No fix is made. Near the bottom of the range the check
+reads no slip, at 2.979 GHz (wide 1) at ff, 125 C and 0.665 V and at 2.978 GHz (wide 3) with slow passives
+(schematic, ``signoff sim`` runs of divider_ring with the wide code set, 2026-12-21).

@@ -28,38 +28,40 @@ as tagged.
 
 ## Results
 
-The last clean-clone CI run (`.ci/run`, 2026-12-21, commit 5678fe3) ended SIGNOFF OPEN: every row that the
-loop, model, logic and blocks benches print is met at tt, ss and ff, and what failed is in `signoff/pending`.
-The run took 2,616 s of wall time, and its benches 204.0 CPU minutes, with other simulations sharing the
-machine. A second clean-clone run of commit 5c64d59 on an otherwise idle machine took 1,953 s and 151.0 CPU
-minutes, against a budget of about 200, with the same verdict. The datasheet
-gives every figure with the run that made it. "Schematic" is the hand-written transistor netlist in ngspice, and
-"model" is the C++ loop model fitted to schematic runs at the corner.
+The last clean-clone CI run (`.ci/run`, 2026-12-21, commit aba1176) printed every row of the blocks, model, loop
+and logic benches at tt, ss and ff, and met each of them. It ended SIGNOFF FAIL on one item alone: the pending
+list still held the supply-step row that this run met, and the row was then removed. The planted faults were both
+caught. The run took 2,236 s of wall time, and its benches 136.0 CPU minutes, against a budget of about 200. The
+datasheet gives every figure with the run that made it. "Schematic" is the hand-written transistor netlist in
+ngspice, and "model" is the C++ loop model fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of any code (GHz) | 1.678 | 1.598 | 1.790 | 3.0 or less | schematic, blocks bench |
-| Highest frequency of any code (GHz) | 6.067 | 4.426 | 8.204 | 4.0 or more | schematic, blocks bench |
-| Least overlap of adjacent bands (%) | 33.46 | 33.16 | 34.17 | 20 or more | schematic, blocks bench |
-| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.39 / 6.62 | 0.71 / 0.82 | 2.34 / 1.09 | 15 or less | model, model bench |
-| Bandwidth at N = 12 / 16 (MHz) | 7.89 / 8.48 | 7.96 / 7.84 | 7.75 / 8.21 | 6 to 10 | model, model bench |
-| Peaking at N = 12 / 16 (dB) | 0.67 / 0.68 | 0.64 / 0.66 | 0.70 / 0.68 | under 2 | model, model bench |
-| Cold start to lock, worst N (us) | 9.82 | 9.76 | 9.88 | under 20 | model, model bench |
-| Random jitter at 4 GHz, 10 kHz to 100 MHz (ps) | 3.72 | 3.64 | 4.11 | under 5 | model, model bench |
-| Peak phase error over the last ten cycles (UI) | 0.125 | 0.125 | 0.125 | 0.25 or less | schematic, loop bench, settling run |
-| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.9375 | 0.875 | 0.5 or more | schematic, loop bench, step run |
-| Power in lock at 4.0 GHz, analog blocks (mW) | 1.919 | 2.048 | 2.842 | under 30 (tt) | schematic, loop bench, step run |
-| Model agreement on the step (%) | 2.32 | 3.19 | 2.29 | under 20 | schematic and model, step run |
-| Reference spur (dBc) | -50.9 | -52.3 | -51.1 | under -35 | schematic, step run edge times |
-| Failed checks of the logic bench | 0 | | | 0 | model, logic bench on the tt, ss and ff fits |
+| Lowest frequency of any code (GHz) | 1.678 | 1.753 | 1.668 | 3.0 or less | schematic, blocks bench |
+| Highest frequency of any code (GHz) | 6.068 | 5.036 | 7.275 | 4.0 or more | schematic, blocks bench |
+| Least overlap of adjacent bands (%) | 33.23 | 33.28 | 33.27 | 20 or more | schematic, blocks bench |
+| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.01 / 6.43 | 0.44 / 5.97 | 3.49 / 2.43 | 15 or less | model, model bench |
+| Bandwidth at N = 12 / 16 (MHz) | 7.94 / 8.52 | 8.00 / 7.44 | 7.73 / 8.10 | 6 to 10 | model, model bench |
+| Peaking at N = 12 / 16 (dB) | 0.65 / 0.66 | 0.70 / 0.68 | 0.69 / 0.76 | under 2 | model, model bench |
+| Cold start to lock, worst N (us) | 9.76 | 9.83 | 9.95 | under 20 | model, model bench |
+| Jitter at 4 GHz, 10 kHz to 100 MHz (ps) | 3.87 | 3.66 | 3.84 | under 5 | model, model bench |
+| Peak phase error over the last ten cycles (UI) | 0.125 | 0.125 | 0.1875 | 0.25 or less | schematic, loop bench, settling run |
+| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.875 | 0.8125 | 0.5 or more | schematic, loop bench, step run |
+| Power in lock at 4.0 GHz, analog blocks (mW) | 1.919 | 1.933 | 2.846 | under 30 (tt) | schematic, loop bench, step run |
+| Model agreement on the step (%) | 1.49 | 6.69 | 2.72 | under 20 | schematic and model, step run |
+| Reference spur (dBc) | -51.0 | -51.1 | -52.9 | under -35 | schematic, step run edge times |
+| Failed checks of the logic bench | 0 | | | 0 | model, logic bench on fits at tt, ss, ff and four crossings |
 
-The header bias sums a PTAT and a CTAT share, so the frequency at fixed codes moves by +1.02/+0.10 %, +0.60/+1.03 %
-and +0.88/-0.31 % from 25 C to -40 and 125 C at tt, ss and ff (schematic, dco_drift bench). At the slow crossing
-with fast passives (ss, 25 C, 0.70 V, R and C x0.8) the lowest code reads 2.438 GHz, met, but a supply step from
-0.700 to 0.665 V moves the oscillator by -73.6 MHz against the fine code's +-64 MHz, which stays open
-(schematic, dco_ends and dco_supply rows of the CI run). Also open: the logic's flow, layout and area, the
-mismatch and wire-load runs, the circuit and layout faults, the fixed load of device capacitance, the ring's start
-and the ring's start from the product's joint enable at tt and ff.
+Most of the jitter is the TDC's quantization (3.71 of 3.87 ps at tt, model), whose dead zone at integer N the
+loop crosses in a limit cycle. Each ring node carries a fixed load of off PMOS overlap capacitance, which follows
+neither the supply nor the passives, and the header bias sums a PTAT and a CTAT share, so the frequency at fixed
+codes moves by +1.00/+0.07 %, +0.75/+0.74 % and +0.84/-0.22 % from 25 C to -40 and 125 C at tt, ss and ff
+(schematic, dco_drift bench). At the slow crossing with fast passives the lowest code reads 2.319 GHz, and a
+supply step from 0.700 to 0.665 V moves the oscillator by -36.8 MHz at the code searched there for 4.0 GHz, within
+the fine code's +-64 MHz (schematic, dco_ends and dco_supply rows of the CI run). Still open, each in
+`signoff/pending`: the logic's flow, layout, area and power, the mismatch and wire-load runs, the second circuit
+fault and the layout fault, the ring's start from the part's joint enable, two misses of the crossing runs outside
+the range, and the TDC sweep's bias start.
 
 ## Set-up and use
 
@@ -82,8 +84,9 @@ CI runs `.ci/run`: it installs what the machine lacks, builds from source, runs 
 Other targets: `make bench-NAME` runs one block bench at the typical corner (NAME is ref_rx, header_bias, dco,
 divider, tdc or outbuf; `CORNER=ss` or `ff` selects another corner), `make blocks` runs the tuning sweep,
 `make loop-behavioural` closes the loop on behavioural blocks, `make model-bench` runs the model bench,
-`make -j3 crossings` runs each block's bench at the specification's crossings, `make dco-fits` remakes the DCO fit
-files that the logic bench reads, and `make tables` regenerates the gm/ID and delay tables.
+`make -j3 crossings` runs each block's bench at the specification's crossings, `make -j2 dco-fits` remakes the DCO
+fit files at the corners and crossings that the logic bench reads, and `make tables` regenerates the gm/ID and
+delay tables.
 `scripts/make_plots.py` draws the datasheet's plots from a signoff run's folders.
 
 ## Layout of the repository
