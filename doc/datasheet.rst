@@ -254,26 +254,25 @@ TDC quantization (purple). The quantized loop's excess below 1 MHz is the phase'
 6. Results
 ==========
 
-The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit aba1176, with
-the fixed load of device capacitance). That run printed every row below and met each of them. It ended SIGNOFF
-FAIL on one item alone, a pending row of the supply step that its run had met, which was then removed. Every
-figure is from the schematic or from the model fitted to schematic runs at the corner. The whole closed loop on
-transistors costs more than 30 minutes a corner, so the loop bench makes the specification's two split runs. The
-settling run takes the oscillator and the divider as behavioural models fitted to transistor DCO runs at the
-corner, with the reference receiver, header bias, TDC and output buffer on transistors, from preset codes and a
-1.25 UI error. The step run has every block on transistors for ten reference cycles after a close in lock that
-carries a 1 UI step (16 TDC steps). Both runs start with the bias at its operating point and the filter engaged,
-and with the logic preset past its restart wait and its reset synchroniser released, so the loop closes at 5 ns.
-The step run integrates with gear at a 2 ps maximum step and the settling run at 3 ps. At ff both use a generated
-copy of the fast model card with ``igcmod=0`` (design note 6 of the loop), on which the DCO at the preset codes
-moves by +0.37 MHz.
+The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit 17f1e5b, with the
+fixed load of device capacitance), which ended SIGNOFF OPEN with every failed item in the pending list. An earlier
+clean-clone run of commit aba1176 printed the same figure for every row. Every figure is from the schematic or from
+the model fitted to schematic runs at the corner. The whole closed loop on transistors costs more than 30 minutes a
+corner, so the loop bench makes the specification's two split runs. The settling run takes the oscillator and the
+divider as behavioural models fitted to transistor DCO runs at the corner, with the reference receiver, header
+bias, TDC and output buffer on transistors, from preset codes and a 1.25 UI error. The step run has every block on
+transistors for ten reference cycles after a close in lock that carries a 1 UI step (16 TDC steps). Both runs start
+with the bias at its operating point and the filter engaged, and with the logic preset past its restart wait and
+its reset synchroniser released, so the loop closes at 5 ns. The step run integrates with gear at a 2 ps maximum
+step and the settling run at 3 ps. At ff both use a generated copy of the fast model card with ``igcmod=0`` (design
+note 6 of the loop), on which the DCO at the preset codes moves by +0.37 MHz.
 
 The loop's top level is the plain deck ``benches/loop_tb.sp``. The loop bench writes only ``loop_setup.sp`` beside
 it in each run folder: the models and cells, the preset codes compiled into the logic, the run's stop time, step
 and measured window, the initial conditions, and, for the settling run, the fitted oscillator and divider defined
 under the blocks' own names. Table 6 gives the rows.
 
-.. table:: Table 6. Measured rows (signoff run of 2026-12-21, commit aba1176)
+.. table:: Table 6. Measured rows (signoff run of 2026-12-21, commit 17f1e5b)
 
    ================================================== ======= ======= ======= ==============
    Row                                                tt      ss      ff      Limit
@@ -353,34 +352,34 @@ wide 6, mid 7, narrow 10, G = 17 at ss, and wide 3, mid 9, narrow 5, G = 11 at f
 ========================
 
 The benches run in ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, one thread each. Table 7 gives what
-each bench runs and what it cost in the signoff run of 2026-12-21 (commit aba1176).
+each bench runs and what it cost in the signoff run of 2026-12-21 (commit 17f1e5b).
 
-.. table:: Table 7. Benches and their CPU time (signoff run of 2026-12-21, commit aba1176, 8 cores)
+.. table:: Table 7. Benches and their CPU time (signoff run of 2026-12-21, commit 17f1e5b, 8 cores)
 
    ============== ======================================================== ===============================
    Bench          What it runs                                             CPU time (tt / ss / ff)
    ============== ======================================================== ===============================
-   blocks         tuning sweep of the bands that the search can land in,   440 / 468 / 453 s
+   blocks         tuning sweep of the bands that the search can land in,   341 / 369 / 374 s
                   a deck a wide code (33, 38 and 34 points)
-   model          probe, both range ends and the ISF run (three side by    684 / 654 / 705 s
+   model          probe, both range ends and the ISF run (three side by    623 / 596 / 648 s
                   side), .noise runs, the model's calibration, the K_DCO
                   check runs, then the model's rows
-   loop           preset DCO runs, then the step run (1,079 FinFETs,       1,524 / 1,435 / 1,552 s, of
-                  46 ns at 2 ps) and the settling run (86 ns at 3 ps)      which step 765 / 730 / 791 s
-   logic          Icarus reset test and the logic bench on seven fits      12 s
-   dco_ends,      lowest code and supply step at the slow crossing with    133 and 98 s
+   loop           preset DCO runs, then the step run (1,079 FinFETs,       1,626 / 1,501 / 1,736 s, of
+                  46 ns at 2 ps) and the settling run (86 ns at 3 ps)      which step 866 / 797 / 923 s
+   logic          Icarus reset test and the logic bench on seven fits      11 s
+   dco_ends,      lowest code and supply step at the slow crossing with    93 and 55 s
    dco_supply     fast passives
    ============== ======================================================== ===============================
 
-The benches add up to 8,158 s (136.0 CPU minutes), and the whole run took 2,236 s of wall time and 146.5 CPU
-minutes of children, with the crossing runs of section 9 sharing the machine, against the budget of about 200.
-The two planted faults of Table 7a took 279 s of that run's wall time. The ``tdc_sweep``, ``divider_ring``,
+The benches add up to 7,972 s (132.9 CPU minutes), and the whole run took 2,017 s of wall time and 144.6 CPU
+minutes of children, against the budget of about 200. The two planted faults of Table 7a took 304 s of that run's
+wall time. The ``tdc_sweep``, ``divider_ring``,
 crossing and fit-file runs are make targets outside CI.
 
 Each planted fault is a patch that sign-off applies to a copy of the project. Table 7a gives the faults and the
 rows that catch them.
 
-.. table:: Table 7a. Planted faults (signoff run of 2026-12-21, commit aba1176)
+.. table:: Table 7a. Planted faults (signoff run of 2026-12-21, commit 17f1e5b)
 
    ======================= ============================================== ====================================
    Fault                   Slip                                           Caught by

@@ -28,11 +28,10 @@ as tagged.
 
 ## Results
 
-The last clean-clone CI run (`.ci/run`, 2026-12-21, commit aba1176) printed every row of the blocks, model, loop
-and logic benches at tt, ss and ff, and met each of them. It ended SIGNOFF FAIL on one item alone: the pending
-list still held the supply-step row that this run met, and the row was then removed. The planted faults were both
-caught. The run took 2,236 s of wall time, and its benches 136.0 CPU minutes, against a budget of about 200. The
-datasheet gives every figure with the run that made it. "Schematic" is the hand-written transistor netlist in
+The last clean-clone CI run (`.ci/run`, 2026-12-21, commit 17f1e5b) ended SIGNOFF OPEN: every row that the
+blocks, model, loop and logic benches print is met at tt, ss and ff, both planted faults are caught, and what
+failed is in `signoff/pending`. The run took 2,017 s of wall time, and its benches 132.9 CPU minutes, against a
+budget of about 200. The datasheet gives every figure with the run that made it. "Schematic" is the hand-written transistor netlist in
 ngspice, and "model" is the C++ loop model fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
