@@ -24,6 +24,8 @@ for fit in "$@"; do
 done
 
 mkdir -p "$build"
+# the sign-off script reads this run's count from run.log, so none is left from an earlier run
+rm -f "$build/run.log"
 if ! make -C "$root/tests/logic_bench" > "$build/build.log" 2>&1; then
     tail -30 "$build/build.log" >&2
     echo "logic bench build failed, see $build/build.log" >&2
