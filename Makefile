@@ -106,11 +106,33 @@ dco-fits: $(addprefix dco-fit-,$(FITS))
 
 $(addprefix dco-fit-,$(FITS)): dco-fit-%: build
 	@mkdir -p $(FIT_RUNS)
-	$(SIGNOFF) sim $(CONFIG) model $(at_$*) --out $(FIT_RUNS)/$* > $(FIT_RUNS)/$*.log 2>&1 || \
+	@# signoff sim also exits 1 on a row that the run misses, so the bench's own log decides
+	-$(SIGNOFF) sim $(CONFIG) model $(at_$*) --out $(FIT_RUNS)/$* > $(FIT_RUNS)/$*.log 2>&1
+	@log=$$(ls $(FIT_RUNS)/$*/spec/model/*/command.log) && grep -q '^model_cpu_s' $$log && \
+	    ! grep -q '^tumvane_bench failed' $$log || \
 	    { echo "model bench failed at $*, see $(FIT_RUNS)/$*.log"; exit 1; }
 	@fit=$$(ls $(FIT_RUNS)/$*/spec/model/*/model/fit.txt) && \
 	    { echo "# Copied by make dco-fit-$* on $$(date +%F) from signoff sim $(CONFIG) model $(strip $(at_$*))"; \
 	      cat $$fit; } > tests/cases/dco_fit_$*.txt
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# Outside CI. RUN is the spec folder of a sign-off run that made the model and
+# loop benches at tt. CI needs no matplotlib, so it is installed here only.
+# Debian's package is seen by Debian's python3 alone, not by one earlier on
+# the path (pyenv), so the plots name it.
+
+RUN         ?= $(BUILD)/signoff/tumvane/spec
+PLOTS_OUT   ?= doc
+PLOT_PYTHON ?= /usr/bin/python3
+
+.PHONY: plots
+
+plots:
+	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+	$(PLOT_PYTHON) scripts/make_plots.py $(RUN) $(PLOTS_OUT)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -6,6 +6,7 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/dco.sp
 .include ../spice/header_bias.sp
+.include ../spice/tdc.sp
 
 * ----------------------------------------------------------------------------
 * Supply, enable and codes
@@ -87,15 +88,15 @@ Xdco     en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f
 +        f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 +        d10 d11 d12 d13 d14 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco
 
-* next stages as in the dco bench
-Cload0   p0       0        {10.5f*cscale}
-Cload1   p1       0        {10.5f*cscale}
-Cload2   p2       0        {10.5f*cscale}
-Cload3   p3       0        {10.5f*cscale}
-Cload4   p4       0        {10.5f*cscale}
-Cload5   p5       0        {10.5f*cscale}
-Cload6   p6       0        {10.5f*cscale}
-Cload7   p7       0        {10.5f*cscale}
+* next stages, as seen by each ring phase
+Xload0   p0       vdd      0        tdc_phase_load
+Xload1   p1       vdd      0        tdc_phase_load
+Xload2   p2       vdd      0        tdc_phase_load
+Xload3   p3       vdd      0        tdc_phase_load
+Xload4   p4       vdd      0        tdc_phase_load
+Xload5   p5       vdd      0        tdc_phase_load
+Xload6   p6       vdd      0        tdc_phase_load
+Xload7   p7       vdd      0        tdc_phase_load
 
 * ring started unbalanced
 * The operating point is solved with the ring enabled, so the bias and vbp
@@ -136,10 +137,13 @@ set settle_low = "$&settle_low"
 rusage time
 alterparam top = 1
 reset
+
+* With the phase loads, periods five and six of the highest codes still
+* differed by 0.13 % (schematic, tt, 2026-12-21), so nine and ten are read.
 tran 1p 2.5n 0 2p
-meas tran ta_high when v(p0)=$&vhalf rise=5
-meas tran tb_high when v(p0)=$&vhalf rise=6
-meas tran tc_high when v(p0)=$&vhalf rise=7
+meas tran ta_high when v(p0)=$&vhalf rise=9
+meas tran tb_high when v(p0)=$&vhalf rise=10
+meas tran tc_high when v(p0)=$&vhalf rise=11
 let f_high = 2 / (tc_high - ta_high)
 let settle_high = 100 * abs((tb_high - ta_high) / (tc_high - tb_high) - 1)
 

@@ -6,13 +6,34 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/dco.sp
 .include ../spice/header_bias.sp
+.include ../spice/tdc.sp
 
 * ----------------------------------------------------------------------------
-* Supply, enable and codes: wide 2 mid 7 narrow 8 fine 32 gain 16 dither 1
+* Codes
 * ----------------------------------------------------------------------------
-* The codes are those that the band search and the gain calibration chose for
+* wide 1, mid 11, narrow 8 unless a row sets others, fine 32, gain 16, dither 1.
+* These are the codes that the band search and the gain calibration chose for
 * 4.0 GHz at the slow crossing with fast passives, where the row is held
 * (model bench at that crossing). The loop never runs the header harder there.
+.param wide   = 1
+.param mid    = 11
+.param narrow = 8
+
+.param w0 = {floor(wide)     - 2*floor(wide/2)}
+.param w1 = {floor(wide/2)   - 2*floor(wide/4)}
+.param w2 = {floor(wide/4)   - 2*floor(wide/8)}
+.param m0 = {floor(mid)      - 2*floor(mid/2)}
+.param m1 = {floor(mid/2)    - 2*floor(mid/4)}
+.param m2 = {floor(mid/4)    - 2*floor(mid/8)}
+.param m3 = {floor(mid/8)    - 2*floor(mid/16)}
+.param n0 = {floor(narrow)   - 2*floor(narrow/2)}
+.param n1 = {floor(narrow/2) - 2*floor(narrow/4)}
+.param n2 = {floor(narrow/4) - 2*floor(narrow/8)}
+.param n3 = {floor(narrow/8) - 2*floor(narrow/16)}
+
+* ----------------------------------------------------------------------------
+* Supply, enable and codes
+* ----------------------------------------------------------------------------
 * The run starts from an operating point at 0.700 V with the bias and the
 * ring enabled, holds the ring from 0.5 ns and releases it at 1.2 ns. The
 * dco and its bias share the supply, which steps to 0.665 V over 1 ns from
@@ -24,27 +45,27 @@ Vben     ben_s    0        {vdd}
 Rben     ben_s    bias_en  {100*rscale}
 Vby      by_s     0        {vdd}
 Rby      by_s     bypass   {100*rscale}
-Vw0      w0_s     0        0
+Vw0      w0_s     0        {w0*vdd}
 Rw0      w0_s     w0       {100*rscale}
-Vw1      w1_s     0        {vdd}
+Vw1      w1_s     0        {w1*vdd}
 Rw1      w1_s     w1       {100*rscale}
-Vw2      w2_s     0        0
+Vw2      w2_s     0        {w2*vdd}
 Rw2      w2_s     w2       {100*rscale}
-Vm0      m0_s     0        {vdd}
+Vm0      m0_s     0        {m0*vdd}
 Rm0      m0_s     m0       {100*rscale}
-Vm1      m1_s     0        {vdd}
+Vm1      m1_s     0        {m1*vdd}
 Rm1      m1_s     m1       {100*rscale}
-Vm2      m2_s     0        {vdd}
+Vm2      m2_s     0        {m2*vdd}
 Rm2      m2_s     m2       {100*rscale}
-Vm3      m3_s     0        0
+Vm3      m3_s     0        {m3*vdd}
 Rm3      m3_s     m3       {100*rscale}
-Vn0      n0_s     0        0
+Vn0      n0_s     0        {n0*vdd}
 Rn0      n0_s     n0       {100*rscale}
-Vn1      n1_s     0        0
+Vn1      n1_s     0        {n1*vdd}
 Rn1      n1_s     n1       {100*rscale}
-Vn2      n2_s     0        0
+Vn2      n2_s     0        {n2*vdd}
 Rn2      n2_s     n2       {100*rscale}
-Vn3      n3_s     0        {vdd}
+Vn3      n3_s     0        {n3*vdd}
 Rn3      n3_s     n3       {100*rscale}
 Vf0      f0_s     0        0
 Rf0      f0_s     f0       {100*rscale}
@@ -145,18 +166,17 @@ Xdco     en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f
 +        f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 +        d10 d11 d12 d13 d14 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco
 
-* next stages as in the dco bench
-Cload0   p0       0        {10.5f*cscale}
-Cload1   p1       0        {10.5f*cscale}
-Cload2   p2       0        {10.5f*cscale}
-Cload3   p3       0        {10.5f*cscale}
-Cload4   p4       0        {10.5f*cscale}
-Cload5   p5       0        {10.5f*cscale}
-Cload6   p6       0        {10.5f*cscale}
-Cload7   p7       0        {10.5f*cscale}
+* next stages, as seen by each ring phase
+Xload0   p0       vdd      0        tdc_phase_load
+Xload1   p1       vdd      0        tdc_phase_load
+Xload2   p2       vdd      0        tdc_phase_load
+Xload3   p3       vdd      0        tdc_phase_load
+Xload4   p4       vdd      0        tdc_phase_load
+Xload5   p5       vdd      0        tdc_phase_load
+Xload6   p6       vdd      0        tdc_phase_load
+Xload7   p7       vdd      0        tdc_phase_load
 
 .csparam vhalf={0.5*vdd}
-.csparam vsup={vdd}
 
 .control
 set num_threads=1
@@ -175,12 +195,16 @@ let f_ref = 6/(tb_ref-ta_ref)
 let f_low = 6/(tb_low-ta_low)
 let f_ref_ghz = f_ref/1e9
 let dsup = (f_low-f_ref)/1e6
-meas tran vr_ref avg v(xdco.vr) from=$&ta_ref to=$&tb_ref
-let vds = vsup - vr_ref
+
+* header Vds over the same periods, before and after the step
+let header_vds = v(vdd) - v(xdco.vr)
+meas tran vds_ref avg header_vds from=$&ta_ref to=$&tb_ref
+meas tran vds_low avg header_vds from=$&ta_low to=$&tb_low
 echo "dco_supply_f_ghz = $&f_ref_ghz"
 echo "dco_supply_step_mhz = $&dsup"
 echo "dco_supply_step_limit_mhz = 64"
-echo "dco_supply_header_vds_v = $&vds"
+echo "dco_supply_header_vds_v = $&vds_ref"
+echo "dco_supply_header_vds_low_v = $&vds_low"
 rusage all
 .endc
 .end

@@ -3,12 +3,14 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../spice/dco.sp
 .include ../spice/header_bias.sp
+.include ../spice/tdc.sp
 
 * ----------------------------------------------------------------------------
-* Supplies: dco and bias on separate sources, later 0.700 and 0.665 V
+* Supplies: dco, bias and phase loads on separate sources, later 0.700 and 0.665 V
 * ----------------------------------------------------------------------------
 Vdco     vddo     0        pwl(0 {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
 Vbias    vddb     0        pwl(0 {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
+Vload    vddl     0        pwl(0 {vdd} 53.5769n {vdd} 54.5769n 0.7 62.4615n 0.7 63.4615n 0.665 71.3462n 0.665 72.3462n {vdd})
 
 * ----------------------------------------------------------------------------
 * Enable and codes: logic levels through 100 ohm with 20 ps edges
@@ -143,16 +145,15 @@ Xdco     en vbp w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f
 +        f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 +        d10 d11 d12 d13 d14 p0 p1 p2 p3 p4 p5 p6 p7 vddo 0 dco
 
-* next stages: 18 sampler D pins (0.559 fF) and one clock pin (0.475 fF) of the
-* kit flop DFFHQNx1 on every phase, as capacitance until the TDC is built
-Cload0   p0       0        {10.5f*cscale}
-Cload1   p1       0        {10.5f*cscale}
-Cload2   p2       0        {10.5f*cscale}
-Cload3   p3       0        {10.5f*cscale}
-Cload4   p4       0        {10.5f*cscale}
-Cload5   p5       0        {10.5f*cscale}
-Cload6   p6       0        {10.5f*cscale}
-Cload7   p7       0        {10.5f*cscale}
+* next stages, as seen by each ring phase
+Xload0   p0       vddl     0        tdc_phase_load
+Xload1   p1       vddl     0        tdc_phase_load
+Xload2   p2       vddl     0        tdc_phase_load
+Xload3   p3       vddl     0        tdc_phase_load
+Xload4   p4       vddl     0        tdc_phase_load
+Xload5   p5       vddl     0        tdc_phase_load
+Xload6   p6       vddl     0        tdc_phase_load
+Xload7   p7       vddl     0        tdc_phase_load
 
 .csparam vhalf={0.5*vdd}
 .csparam vnom={vdd}

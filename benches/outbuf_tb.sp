@@ -1,62 +1,192 @@
+* outbuf bench: output buffer driven by the dco's restorers
 * ============================================================================
-* outbuf_tb.sp   Output buffer swing, edges, duty, power at 4 GHz
+* outbuf_tb.sp   Output buffer swing, edges, duty, power from the ring
 * ============================================================================
 
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include ../spice/header_bias.sp
+.include ../spice/dco.sp
+.include ../spice/tdc.sp
 .include ../spice/outbuf.sp
 
 * ----------------------------------------------------------------------------
-* Phase pair, 4 GHz through 100 ohm, 15 ps edges
+* Codes
 * ----------------------------------------------------------------------------
+* wide 4, mid 7, narrow 5, the code searched for 4.0 GHz at tt, unless a row
+* sets others; fine 32, gain 16, dither 1
+.param wide   = 4
+.param mid    = 7
+.param narrow = 5
 
-Vp0    s0     0    pulse(0 {vdd} 20p 15p 15p 110p 250p)
-Vp4    s4     0    pulse({vdd} 0 20p 15p 15p 110p 250p)
-Rp0    s0     p0   {100*rscale}
-Rp4    s4     p4   {100*rscale}
-Vdd    vdd    0    {vdd}
+.param w0 = {floor(wide)     - 2*floor(wide/2)}
+.param w1 = {floor(wide/2)   - 2*floor(wide/4)}
+.param w2 = {floor(wide/4)   - 2*floor(wide/8)}
+.param m0 = {floor(mid)      - 2*floor(mid/2)}
+.param m1 = {floor(mid/2)    - 2*floor(mid/4)}
+.param m2 = {floor(mid/4)    - 2*floor(mid/8)}
+.param m3 = {floor(mid/8)    - 2*floor(mid/16)}
+.param n0 = {floor(narrow)   - 2*floor(narrow/2)}
+.param n1 = {floor(narrow/2) - 2*floor(narrow/4)}
+.param n2 = {floor(narrow/4) - 2*floor(narrow/8)}
+.param n3 = {floor(narrow/8) - 2*floor(narrow/16)}
 
 * ----------------------------------------------------------------------------
-* Buffer and clock spine
+* Supplies, enable and codes
 * ----------------------------------------------------------------------------
+* The run starts from an operating point with the bias and the ring enabled,
+* holds the ring from 0.5 ns and releases it at 1.2 ns. The buffer has its own
+* supply, so its current is read alone.
+Vdd      vdd      0        {vdd}
+Vbuf     vbuf     0        {vdd}
+Ven      en_s     0        pwl(0 {vdd} 0.5n {vdd} 0.52n 0 1.2n 0 1.22n {vdd})
+Ren      en_s     en       {100*rscale}
+Vben     ben_s    0        {vdd}
+Rben     ben_s    bias_en  {100*rscale}
+Vby      by_s     0        {vdd}
+Rby      by_s     bypass   {100*rscale}
+Vw0      w0_s     0        {w0*vdd}
+Rw0      w0_s     w0       {100*rscale}
+Vw1      w1_s     0        {w1*vdd}
+Rw1      w1_s     w1       {100*rscale}
+Vw2      w2_s     0        {w2*vdd}
+Rw2      w2_s     w2       {100*rscale}
+Vm0      m0_s     0        {m0*vdd}
+Rm0      m0_s     m0       {100*rscale}
+Vm1      m1_s     0        {m1*vdd}
+Rm1      m1_s     m1       {100*rscale}
+Vm2      m2_s     0        {m2*vdd}
+Rm2      m2_s     m2       {100*rscale}
+Vm3      m3_s     0        {m3*vdd}
+Rm3      m3_s     m3       {100*rscale}
+Vn0      n0_s     0        {n0*vdd}
+Rn0      n0_s     n0       {100*rscale}
+Vn1      n1_s     0        {n1*vdd}
+Rn1      n1_s     n1       {100*rscale}
+Vn2      n2_s     0        {n2*vdd}
+Rn2      n2_s     n2       {100*rscale}
+Vn3      n3_s     0        {n3*vdd}
+Rn3      n3_s     n3       {100*rscale}
 
-Xbuf   p0     p4   clk_out  vdd  0  outbuf
-Cspine clk_out 0   {30f*cscale}
+* fine 32 at gain 16 and one dithered cell: f25 to f29 and d0 to d4 high
+Vhigh    high_s   0        {vdd}
+Vlow     low_s    0        0
+Rf0      low_s    f0       {100*rscale}
+Rf1      low_s    f1       {100*rscale}
+Rf2      low_s    f2       {100*rscale}
+Rf3      low_s    f3       {100*rscale}
+Rf4      low_s    f4       {100*rscale}
+Rf5      low_s    f5       {100*rscale}
+Rf6      low_s    f6       {100*rscale}
+Rf7      low_s    f7       {100*rscale}
+Rf8      low_s    f8       {100*rscale}
+Rf9      low_s    f9       {100*rscale}
+Rf10     low_s    f10      {100*rscale}
+Rf11     low_s    f11      {100*rscale}
+Rf12     low_s    f12      {100*rscale}
+Rf13     low_s    f13      {100*rscale}
+Rf14     low_s    f14      {100*rscale}
+Rf15     low_s    f15      {100*rscale}
+Rf16     low_s    f16      {100*rscale}
+Rf17     low_s    f17      {100*rscale}
+Rf18     low_s    f18      {100*rscale}
+Rf19     low_s    f19      {100*rscale}
+Rf20     low_s    f20      {100*rscale}
+Rf21     low_s    f21      {100*rscale}
+Rf22     low_s    f22      {100*rscale}
+Rf23     low_s    f23      {100*rscale}
+Rf24     low_s    f24      {100*rscale}
+Rf25     high_s   f25      {100*rscale}
+Rf26     high_s   f26      {100*rscale}
+Rf27     high_s   f27      {100*rscale}
+Rf28     high_s   f28      {100*rscale}
+Rf29     high_s   f29      {100*rscale}
+Rd0      high_s   d0       {100*rscale}
+Rd1      high_s   d1       {100*rscale}
+Rd2      high_s   d2       {100*rscale}
+Rd3      high_s   d3       {100*rscale}
+Rd4      high_s   d4       {100*rscale}
+Rd5      low_s    d5       {100*rscale}
+Rd6      low_s    d6       {100*rscale}
+Rd7      low_s    d7       {100*rscale}
+Rd8      low_s    d8       {100*rscale}
+Rd9      low_s    d9       {100*rscale}
+Rd10     low_s    d10      {100*rscale}
+Rd11     low_s    d11      {100*rscale}
+Rd12     low_s    d12      {100*rscale}
+Rd13     low_s    d13      {100*rscale}
+Rd14     low_s    d14      {100*rscale}
 
 * ----------------------------------------------------------------------------
-* Transient, ten cycles, measured over the last four
+* Ring, its phase loads, the buffer and the clock spine
 * ----------------------------------------------------------------------------
+Xbias    bias_en  bypass   vbp      vdd      0        header_bias
+Xdco     en vbp  w0 w1 w2 m0 m1 m2 m3 n0 n1 n2 n3 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
++        f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26 f27 f28 f29 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
++        d10 d11 d12 d13 d14 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 dco
+
+* The load on p0 and p4 holds a copy of the buffer's input besides the buffer
+* itself, a few fins more than in the part.
+Xload0   p0       vdd      0        tdc_phase_load
+Xload1   p1       vdd      0        tdc_phase_load
+Xload2   p2       vdd      0        tdc_phase_load
+Xload3   p3       vdd      0        tdc_phase_load
+Xload4   p4       vdd      0        tdc_phase_load
+Xload5   p5       vdd      0        tdc_phase_load
+Xload6   p6       vdd      0        tdc_phase_load
+Xload7   p7       vdd      0        tdc_phase_load
+
+Xbuf     p0       p4       clk_out  vbuf     0        outbuf
+Cspine   clk_out  0        {30f*cscale}
+
+.csparam v50={0.5*vdd}
+.csparam v20={0.2*vdd}
+.csparam v80={0.8*vdd}
+.csparam vsup={vdd}
 
 .control
 set num_threads=1
+option klu
 option method=trap
-tran 1p 2.52n 0 2p
 
-let v50 = v(vdd)[0]/2
-let v20 = 0.2*v(vdd)[0]
-let v80 = 0.8*v(vdd)[0]
-meas tran out_max max v(clk_out) from=1.52n to=2.52n
-meas tran out_min min v(clk_out) from=1.52n to=2.52n
-meas tran delay_rise trig v(p0) val=$&v50 rise=7 targ v(clk_out) val=$&v50 rise=7
-meas tran delay_fall trig v(p0) val=$&v50 fall=7 targ v(clk_out) val=$&v50 fall=7
-meas tran t_rise trig v(clk_out) val=$&v20 rise=7 targ v(clk_out) val=$&v80 rise=7
-meas tran t_fall trig v(clk_out) val=$&v80 fall=7 targ v(clk_out) val=$&v20 fall=7
-meas tran t_high trig v(clk_out) val=$&v50 rise=7 targ v(clk_out) val=$&v50 fall=7
-meas tran t_period trig v(clk_out) val=$&v50 rise=7 targ v(clk_out) val=$&v50 rise=8
-meas tran i_avg avg i(vdd) from=1.52n to=2.52n
+* ----------------------------------------------------------------------------
+* Eight output cycles from 4 ns
+* ----------------------------------------------------------------------------
+save v(p0) v(p4) v(clk_out) i(vbuf) v(xbuf.a) v(xbuf.b) v(xbuf.c) v(xbuf.d) v(xbuf.bd)
+tran 1p 6.5n 0 2p
+meas tran ta when v(clk_out)=$&v50 rise=1 td=4n
+meas tran tb when v(clk_out)=$&v50 rise=9 td=4n
+meas tran out_max max v(clk_out) from=$&ta to=$&tb
+meas tran out_min min v(clk_out) from=$&ta to=$&tb
+meas tran tp0_rise when v(p0)=$&v50 rise=1 td=4n
+meas tran tp0_fall when v(p0)=$&v50 fall=1 td=4n
+meas tran delay_rise trig v(p0) val=$&v50 rise=1 td=4n targ v(clk_out) val=$&v50 rise=1 td=$&tp0_rise
+meas tran delay_fall trig v(p0) val=$&v50 fall=1 td=4n targ v(clk_out) val=$&v50 fall=1 td=$&tp0_fall
+meas tran t_rise trig v(clk_out) val=$&v20 rise=1 td=4n targ v(clk_out) val=$&v80 rise=1 td=4n
+meas tran t_fall trig v(clk_out) val=$&v80 fall=1 td=4n targ v(clk_out) val=$&v20 fall=1 td=4n
+meas tran t_high trig v(clk_out) val=$&v50 rise=1 td=4n targ v(clk_out) val=$&v50 fall=1 td=$&ta
+meas tran i_avg avg i(vbuf) from=$&ta to=$&tb
 
-* Charge drawn from the p0 source over its rising edges, per edge and volt,
-* gives the switched input capacitance, Miller charge included
-meas tran q_p0 integ i(vp0) from=1.52n to=1.645n
+* The highest level of any inner node is printed against the supply,
+* because a node far outside its rails marks a false solution that draws
+* current.
+let nodes_max = vecmax(v(xbuf.a))
+foreach node b c d bd
+  let level = vecmax(v(xbuf.$node))
+  if level > nodes_max
+    let nodes_max = level
+  end
+end
 
 let swing_mv = (out_max-out_min)*1000
 let delay_rise_ps = delay_rise*1e12
 let delay_fall_ps = delay_fall*1e12
 let rise_ps = t_rise*1e12
 let fall_ps = t_fall*1e12
-let duty_pct = 100*t_high/t_period
-let freq_ghz = 1e-9/t_period
-let power_uw = -i_avg*v(vdd)[0]*1e6
-let cin_ff = -q_p0/v(vdd)[0]*1e15
+let duty_pct = 100*t_high*8/(tb-ta)
+let freq_ghz = 8/(tb-ta)/1e9
+let power_mw = -i_avg*$&vsup*1e3
+let power_uw = power_mw*1e3
+let overshoot_mv = (nodes_max - $&vsup)*1000
 echo swing_mv = $&swing_mv
 echo swing_mv_hand = 700
 echo delay_rise_ps = $&delay_rise_ps
@@ -72,10 +202,10 @@ echo duty_pct_hand = 50
 echo freq_ghz = $&freq_ghz
 echo power_uw = $&power_uw
 echo power_uw_hand = 75
-echo power_budget_uw = 1000
-echo cin_ff = $&cin_ff
-echo cin_ff_hand = 0.22
-rusage time
+echo outbuf_power_mw = $&power_mw
+echo outbuf_power_budget_mw = 1
+echo outbuf_node_overshoot_mv = $&overshoot_mv
+rusage all
 .endc
 
 .end

@@ -569,12 +569,14 @@ echo phase_step_ps_ideal = $&phase_ideal_ps
 echo phase_step_ps_hand = 15.6
 echo phase_step_error_ps = $&phase_error
 echo phase_step_largest_ps = $&phase_largest
+* hand: 120 uW for the samplers, ramps and interpolators, and about 4 fF
+* swung by vdd at 4 GHz in each of the six dummies, 45 uW
 echo power_uw = $&power_uw
-echo power_uw_hand = 120
+echo power_uw_hand = 165
 echo power_budget_uw = 1000
 echo bias_vsg_mv = $bias_vsg
 echo bias_vsg_mv_hand = 353
-echo finfets = 392
+echo finfets = 454
 rusage all
 .endc
 

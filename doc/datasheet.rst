@@ -71,14 +71,15 @@ budget and the FinFET count of each block.
    =========== ========================================================= ================================================ ======== =======
    ref_rx      ref_in, ckref                                             250 MHz, 50 ps edges through 100 ohm; 10 fF      0.3 mW   4
    header_bias en, bypass, vbp                                           header devices at their drain voltage            0.2 mW   35
-   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] TDC, divider buffers, outbuf                     6 mW     374
+   dco         en, vbp, w[2:0], m[3:0], n[3:0], f[29:0], d[14:0], p[7:0] tdc_phase_load on every phase                    6 mW     382
    divider     ck, ckh, md[4:0], rst, cnt[4:0], cnth[4:0], ckdiv         TDC count samplers                               1 mW     250
-   tdc         ckref, p[7:0], cnt, cnth, th[15:0], cs[4:0], chs[4:0]     retiming flops of the logic (0.56 fF each)       1 mW     392
-   outbuf      p0, p4, clk_out                                           30 fF clock spine                                1 mW     16
+   dtc         ckref, d[3:0], s[3:0], cks                                the TDC's clock buffer                           0.2 mW   49
+   tdc         cks, p[7:0], cnt, cnth, th[15:0], cs[4:0], chs[4:0]       retiming flops of the logic (0.56 fF each)       1 mW     454
+   outbuf      p0, p4, clk_out                                           30 fF clock spine, driven from the restorers     1 mW     18
    =========== ========================================================= ================================================ ======== =======
 
 The FinFET counts include the kit inverters that take every logic output at the block's edge. The closed-loop
-deck holds 1,071 FinFETs against the plan's 1,200.
+deck holds 1,192 FinFETs against the plan's 1,200.
 
 3.1 Oscillator
 --------------
@@ -87,14 +88,11 @@ The ring has four pseudo-differential stages of slvt inverters at l=40n, cross-c
 of their size, and runs from the supply vr of a PMOS header. The header has a base segment and three binary
 segments (wide[2:0]), each switched onto vbp by one slvt NMOS. header_bias sums two shares in a cascoded replica
 of the header: a PTAT share from a beta multiplier (6.5 uA a branch) and a CTAT share from a Vgs/R loop (8 uA),
-weighted about 1:3.5 (36 and 127 uA at tt). The replica's slvt cascode holds its drain near the ring supply, so the
+weighted about 1:4.9 (28 and 137 uA at tt). The replica's slvt cascode holds its drain near the ring supply, so the
 header keeps its ratio to the replica over temperature. vbp is filtered by 200 kohm and 90 pF, a 9 kHz corner. A
 switch across the resistor (bypass) speeds the bias settle, the search and the calibration, and is opened before
 acquisition. The resistor is sized against the gate leakage on vbp. The relative header current noise at 0.7 MHz
-is 1.90e-8, 1.73e-8 and 2.20e-8/rtHz at tt, ss and ff against 3e-8 (schematic, header_bias_noise runs of the
-record of attempts on the temperature drift, 2026-12-21), and the frequency at fixed codes moves by +1.00 and
-+0.07 % at tt, +0.75 and +0.74 % at ss and +0.84 and -0.22 % at ff from 25 C to -40 and 125 C (schematic,
-dco_drift bench through signoff sim at each corner, 2026-12-21). Tracking in lock carries the loop over what remains. Each mid line has two inverters of the project's own after
+and the frequency drift at fixed codes from 25 C to -40 and 125 C are rows at every corner (Table 6b). Tracking in lock carries the loop over what remains. Each mid line has two inverters of the project's own after
 the kit inverter, the last sized to its bank. The mid and narrow banks are PMOS capacitors of one device (l=100n) on all
 eight nodes, binary weighted, with the narrow unit a tenth of the mid unit. The fine and dithered loads are one-fin
 PMOS capacitors in a matrix of six fine bits by five gain columns, and three dithered cells by five gain columns,
@@ -104,22 +102,40 @@ node sets the unit load near 0.13 MHz at 3.6 GHz. It is an off pmos_lvt of 2,349
 follows neither the supply nor the passives' spread, so the range spread over passives is set by the bias
 resistors alone (design review R19). Each complementary pair is restored to full swing on vdd by a differential-to-CMOS
 stage and an inverter. While en is low the ring and vr are held at vss, also with the bias enabled. When en rises, a
-start window of 0.37 to 0.71 ns holds x0 at vss and xb0 at vdd while vr comes up, so the ring starts in its
-differential mode and not in the common-mode latch state that its eight inverters allow (schematic, scratch release
-runs at tt, ss and ff, 2026-12-21, listed in DCO design failures, item 15). From the part's joint enable of bias and
-ring, where vbp comes down over hundreds of ns, the ring also starts in its differential mode at ss and at ff,
-125 C, 0.665 V (``dco_start`` deck, scratch runs).
+start window holds x0 and x3 at vss until a detector on vr trips (0.13 to 0.22 V over the corners, below the
+0.31 V at which the lowest code runs), and a latch keeps the window closed until en falls. The ring therefore
+starts in its differential mode and not in the common-mode state that its eight inverters allow (design review
+R32). The sequencer enables the header bias on entering BIAS and the ring only as BIAS ends, and the rows
+``ring_start`` and ``ring_start_time`` check that order at every corner (``dco_start`` bench, the sequencer's
+codes, bias settled). The ring stages carry 175 fins and the latches 52, so that at ss the header keeps 0.2 V of
+Vds at the highest code that the search chooses for 4.0 GHz (record of attempts on the header's headroom,
+attempt 5).
 
 3.2 Divider and TDC
 -------------------
 
 The divider is a TSPC counter of ring cycles modulo M (md[4:0], 32 coded 0), clocked through its own buffers by
-p0, with a copy of the count taken on p4. Every other ring phase carries a matched gate load, so the eight phases
-are loaded alike. In the TDC each ring phase drives a slow ramp, and adjacent ramps are averaged into the eight
-odd phases, because the restored phases switch in about 10 ps, too fast to interpolate directly. Sixteen phase
-samplers and ten count samplers of the project's own, each a TSPC flip-flop of 12 FinFETs or fewer, are clocked
-by ckref. The sixteen steps are 14.49 to 16.53 ps at 4.003 GHz against 15.6 ps (schematic, tdc bench at tt). The
-logic retimes the samples on the falling edge of ckref.
+p0, with a copy of the count taken on p4. Every other ring phase carries a dummy that copies those buffers and the
+output buffer's input with their loads, so the eight phases carry equal charge (design review R34). In the TDC
+each ring phase drives a slow ramp, and adjacent ramps are averaged into the eight odd phases, because the
+restored phases switch in about 10 ps, too fast to interpolate directly. Each even phase carries one fin of gate
+load to match the odd phases. Sixteen phase samplers and ten count samplers of the project's own, each a TSPC
+flip-flop of 12 FinFETs or fewer, are clocked by cks from the dtc. The logic retimes the samples on the falling
+edge of ckref. DCO benches load each phase with ``tdc_phase_load``, one ramp with its interpolator gates and one
+dummy, which is what a ring phase sees (design review R35).
+
+3.3 dtc
+-------
+
+The dtc delays the TDC's sampling clock by d/16 of a TDC step, where d is the logic's 4-bit pseudo-random code,
+and the logic subtracts d/16 of a step from the phase word, so the TDC's quantization error is white (design
+review R22). ckref reaches the dtc through its own buffer, so the logic's clock is not delayed. A delay node,
+precharged while ckref is low, discharges through a footer of 12 + (15 - s) fins, where s is the span trim. The
+four dither bits switch binary gate capacitors onto the node through PMOS switches, and an unused capacitor is held
+at vdd so that a code change shares no charge with the node. The span is inversely proportional to the footer
+current, from 12.6 ps at s = 0 to 23.8 ps at s = 15 at tt, 2.4 to 7.7 % a code, which covers one TDC step at 3.0
+and 4.0 GHz (20.8 and 15.6 ps) at every corner and crossing. The logic sets s in its SPAN state before the loop
+closes (section 4). The dtc has 49 FinFETs including its input inverters and draws about 3 uW.
 
 4. Logic
 ========
@@ -135,8 +151,10 @@ waits 8 reference cycles before it uses a count.
    ===== ============= ====================================================================================
    State Name          Action
    ===== ============= ====================================================================================
-   1     BIAS          filter bypassed, 250 reference cycles (1 us) for the header bias to settle
-   2     ALIVE         the count must advance in an 8-cycle window, else the ring-dead flag
+   1     BIAS          header bias enabled (bias_en), filter bypassed, 250 reference cycles (1 us) to settle;
+                       the ring is enabled (dco_en) as BIAS ends
+   2     ALIVE         at the lowest codes the count must advance in an 8-cycle window, else the ring-dead
+                       flag
    3     WIDE          binary search of wide against N x fref, first probe wide 4, mid 5, narrow 3
    4     MID           binary search of mid
    5     NARROW        binary search of narrow
@@ -145,20 +163,28 @@ waits 8 reference cycles before it uses a count.
                        up to 5 times, until K_DCO is within 6/64 of the target; the nearest G is kept and
                        flagged when none is; the mid step is counted in narrow codes
    8     NARROW_AGAIN  narrow search at the calibrated G
-   9     CHECK_AGAIN   range check again
+   9     CHECK_AGAIN   range check again, then SPAN unless the trim is done
+   15    SPAN          span trim: the dtc code alternates 0 and 15 while the ring drifts, and the phase
+                       advance against the code change sets the span code; up to 14 windows, until a window
+                       moves it by one code or none
    10    ENGAGE        filter engaged (bypass open), M = 2N
    11    ACQUIRE       loop closed with a phase restart; lock after 64 cycles within +-2 TDC steps and a count
-                       within one narrow step of N x fref, else RELOCK after 1,024 cycles
+                       within one narrow step of N x fref, else RELOCK after 1,024 cycles; the fourth
+                       time-out in a row sets the acquire-failed flag and ends in FAIL
    12    LOCKED        tracking: narrow steps when the integral passes +-16 LSB, mid steps at a narrow rail
                        with narrow moved by the counted mid step; loss after 8 cycles beyond +-1 UI, a wrong
                        count or the fine code at a rail
-   13    RELOCK        back to ALIVE with the filter bypassed
+   13    RELOCK        back to ALIVE with the filter bypassed and every search and calibration result
+                       cleared, as at every start of the sequence
    14    FAIL          a flag is set; only a register write restarts the sequence
    ===== ============= ====================================================================================
 
 Every probe of the search sits at most one wide or mid step above a code already counted at or below N x fref,
-so no probe passes 8 GHz while each wide step is under 2:1. The phase word is 16 x K + phi in sixteenths of a UI,
-modulo 16M, and the count is taken from the copy whose transition lies farther from the sampling instant. The loop
+so no probe passes 8 GHz while each wide step is under 2:1. The phase word is 16 x K + phi - d/16 in sixteenths of
+a UI (1/256 UI resolution), modulo 16M, where d is the dtc code that delayed that very sample, and the count is taken
+from the copy whose transition lies farther from the sampling instant. The dither module draws d from a 31-bit
+generator (x^31 + x^28 + 1) stepped four times a cycle, with a period of 2^31 - 1 reference cycles, and changes it on
+the falling edge of ckref, after the samples are taken. The loop
 filter has alpha = 17 LSB/UI and rho = 0.3 LSB/UI per cycle, and the codes are registered on the rising edge of
 ckref, one reference cycle after the samples that they answer. With start = 0 the registers preset every code,
 as the transistor loop runs use them. Table 5 gives the register map.
@@ -180,11 +206,13 @@ as the transistor loop runs use them. Table 5 gives the register map.
    0x07   RESTART      [7:0] restart offset, signed sixteenths (0)
    0x08   KDCO_TARGET  kHz per LSB (2000)
    0x09   WINDOW       [3:0] log2 of the count window, 3 to 9 (7), [11:8] lock count tolerance (6)
+   0x0A   DTC          [0] dither_off (0), [1] span_hold (0), [7:4] span_preset (8); read back [11:8] span
+                       in force, [15:12] dtc code in force
    0x10   STATUS       [0] locked, [1] ring dead, [2] out of range, [3] calibration failed, [4] N refused,
-                       [5] closed, [6] waiting, [7] thermometer invalid, [11:8] state
-   0x11   ERROR        phase error in sixteenths
+                       [5] closed, [6] waiting, [7] thermometer invalid, [11:8] state, [12] acquire failed
+   0x11   ERROR        phase error in sixteenths, rounded from the 1/256 UI of the dithered phase word
    0x12   CODE         [10:0] fine and fraction in force
-   0x13   PHASE        [8:0] measured phase word
+   0x13   PHASE        [8:0] measured phase word, before the dither is subtracted
    0x14   REFERENCE    [8:0] reference phase
    0x15   CODES        [2:0] wide, [6:3] mid, [10:7] narrow, [15:11] G in force
    0x16   COUNT        last frequency count over the window
@@ -218,31 +246,48 @@ U is the count of fine and dithered unit loads switched, taken from the logic's 
 with six points or more that vary mid, narrow and U gets its own four terms. The others share the ratios of the
 fitted codes, scaled by a tau_w fitted linear in ln tau against w. The codes reach the ring 15 ps after the
 ckref edge. The divider steps at each whole cycle of theta, modulo M, and the two count samples read the count
-after the p0 and p4 transitions. TDC bit k reads high when frac(theta - pos_k) < 0.5, with pos_k the phase
-positions measured on transistors. The logic sees these samples at the ckref rise and retimes them on the fall.
+after the p0 and p4 transitions. The ring is sampled at t_n + tau(d, s) + sigma_dtc g'_n, where tau is the dtc's
+delay measured at the dither code d and the span code s in force (interpolated linearly in s between measured span
+codes) and sigma_dtc its white timing noise. TDC bit k reads high when frac(theta - pos_k) < 0.5, with pos_k the
+phase positions measured on the TDC. The logic sees these samples at the ckref rise and retimes them on the fall.
 
 delta_f is held over half reference cycles. The ring's part has the density S_f = S_w + A/f, with S_w from the
-ISF and ``.noise`` below. The bias part is (s f_0)^2 (n_w^2 + n_f^2 x 1 MHz / f), with s = d ln f / d ln I and
-n_w, n_f the header's relative current noise above and at 1 MHz. Flicker is a bank of first-order processes, three
+ISF and ``.noise`` below. The bias part is (s f_0)^2 (n_w^2 + n_f^2 x 1 MHz / f), with s = d ln f / d ln I
+measured from the header current and the frequency at two wide codes, and n_w, n_f the header's relative current
+noise fitted as white plus 1/f to eleven ``.noise`` points from 1 kHz to 100 MHz. Flicker is a bank of first-order processes, three
 a decade from 1 kHz. The MASH 1-1 dither is the logic's own.
 
-The model bench measures its inputs on transistors at the corner: DCO frequencies at the probe codes and at both
-range ends (mid, narrow, fine and gain moved one at a time), the ring's ISF from 24 charge kicks of 1 fC into one
-ring node, read as the delay of the next edges against the local period, ``.noise`` of the ring stage that
-drives that node at the kick's bias points, ``.noise`` of header_bias driving the header at its drain voltage, and
-``.noise`` of the reference receiver at its trip point. The ring's frequency noise is
+The model bench measures its inputs on transistors at the corner, each printed with the run that made it: DCO
+frequencies at the probe codes and at both range ends (mid, narrow, fine and gain moved one at a time), transistor
+check runs at the codes that the calibration lands on, repeated until the codes agree (design review R23), the
+ring's ISF from 24 charge kicks of 1 fC into one ring node at the lock codes, read as the delay of the next edges
+against the local period, ``.noise`` of the ring stage that drives that node at the kick's bias points,
+``.noise`` of header_bias driving the header at its drain voltage, the 16 TDC phase positions on the ring, TDC,
+divider and output buffer at the lock codes, the dtc's delay at every dither code at six span codes around its
+trim, its ``.noise``, and ``.noise`` of the reference receiver at its trip point. The ring's frequency noise is
 
     S_w = f_0^2 x 8 x mean_x[ h(x)^2 i_n^2(x) ],    A = f_0^2 x 8 x (mean_x[ h(x) i_f(x) ])^2,
 
 with h(x) the delay per unit charge at phase x, i_n^2 and i_f^2 the stage's white and flicker current noise at
-that bias point, and eight ring nodes. The interpolated TDC phases are taken midway between their ring phases.
+that bias point, and eight ring nodes.
 
-Bandwidth and peaking come from 20 tones of 0.25 UI on the reference edges, 0.49 to 40 MHz, each over 2,048
-cycles; the bandwidth fit takes the -3 dB crossing of the closed-loop phase transfer. Jitter is integrated from
-10 kHz to 100 MHz over 262,144 reference cycles with every source seeded. The TDC line is the quadrature
-difference between the quantized loop and the same loop without quantization, and each other line is its source
-alone. The measurement code (counted K_DCO, bandwidth fit, spur read, jitter integration) has known-answer tests
-(``tests/model``).
+Bandwidth and peaking come from 20 tones of a quarter TDC step on the reference edges, 0.2 to 40 MHz, each over
+32,768 cycles, with the noise off, the dither on and the span trimmed (design review R24, R37). The bandwidth fit
+takes the last -3 dB crossing of the closed-loop phase transfer, and a peak on the first or last tone is invalid.
+Three jitter figures keep random and deterministic jitter apart, all from 10 kHz to 100 MHz at 4 GHz with every
+source seeded:
+
+- jitter_ps, the specification's row, is the root sum of the lines by source. The TDC line is step^2/12 of white
+  quantization, weighted by the measured bin widths, through the model's closed-loop transfer; the dtc line is its
+  white noise and the span line the residual of the subtracted dither at the span in force; the ring, bias, MASH
+  and reference lines are each their source alone.
+- idle_tone_db is the largest line of the phase spectrum (Welch, 16 segments or more, 3.8 kHz bins) over its
+  local median, from the quantized loop with every device noise off and the dither on.
+- jitter_total_ps is the quantized time-domain run with every source and the dither, deterministic part
+  included.
+
+The measurement code (counted K_DCO, bandwidth fit, spur read, jitter integration, idle tone) has known-answer
+tests (``tests/model``), and each slip of design review R25 is a planted copy that its test must see fail.
 
 Two plots are drawn by ``scripts/make_plots.py`` from the signoff run's model bench at tt (section 6).
 ``doc/tuning_curves.png`` gives the fitted frequency (GHz) against mid code for each wide code, at narrow 0 and
@@ -403,6 +448,7 @@ Each design failure met so far is kept as a short note with its cause and its fi
 .. include:: failures/header_bias.rst
 .. include:: failures/divider.rst
 .. include:: failures/tdc.rst
+.. include:: failures/dtc.rst
 .. include:: failures/ref_rx.rst
 .. include:: failures/outbuf.rst
 .. include:: failures/logic.rst

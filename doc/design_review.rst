@@ -238,3 +238,180 @@ A fix that is not built yet is listed in ``signoff/pending``.
      - Loop bench: ``step_error_pct`` and ``reference_spur_dbc`` from the step run. CI prints its wall time and
        the CPU time of every bench: 2,616 s and 204.0 CPU minutes in the signoff run of 2026-12-21 on a shared
        machine, and 1,953 s and 151.0 CPU minutes in a second run on an idle one, against about 200.
+
+4. Review of the self-calibrating loop
+======================================
+
+The loop that finds its band, calibrates and locks by itself was reviewed on what had landed: the schematics and
+benches, the logic and its tests, the model and its measurement code, and the figures of a clean-clone CI run.
+Cases were run where a number was in doubt. Most of the jitter figure proved to be a limit cycle in the TDC's dead
+zone, so the plan was revised: a dtc now dithers the TDC's sampling instant, and random and deterministic jitter
+are kept apart. Table 4 gives each finding with its fix and the test or run that covers it. A fix that is not
+built, or a row that is not met, is listed in ``signoff/pending``.
+
+.. list-table:: Table 4. Findings of the review of the self-calibrating loop
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run that covers it
+   * - R22
+     - The jitter row counted a limit cycle: the tt fit with every device noise off read 3.14 ps, with a tone at
+       0.30 MHz about 26 dB below the carrier, because at integer N the 15.6 ps TDC step is a dead zone.
+     - misses a row
+     - Built. The dtc delays the TDC's sampling clock by d/16 of a step, d a uniform pseudo-random 4-bit code
+       that changes on the falling edge of ckref, and the phase word subtracts d/16 of a step for the code that
+       delayed that very sample. jitter_ps is the root sum of the lines by source, the TDC line being step^2/12
+       of white quantization through the closed-loop transfer. The 16-level dither still leaves a mean detector
+       characteristic with 16 treads a step, and the noiseless loop limit-cycles on one of them at tt (record
+       of attempts on the idle tone). A fifth dtc bit (32 levels) brings the line to 3.9 dB in the model and is
+       not built yet.
+     - Model rows ``idle_tone``, ``jitter_total`` and ``jitter`` at every corner; model tests
+       ``idle_tone_dither`` (the tone with the dither off and none with it on) and the logic tests ``dither``,
+       ``planted_dtc_code_slipped`` and ``planted_dtc_code_added``.
+   * - R23
+     - K_DCO at 4 GHz was taken from the fitted law at codes that no transistor run measured.
+     - a figure not from a simulation
+     - Built. The model bench runs transistor checks at the codes the calibration lands on, adds them to the
+       fit and calibrates again until the codes agree (three rounds at most, else the row fails). The K rows
+       come from those runs, counted as the logic counts; the model's own figures from the law are printed
+       under other names.
+     - Model bench output: the codes of each round and the run behind each K.
+   * - R24
+     - Peaking was read at the lowest tone, where the closed form peaks near 1.5 MHz.
+     - a figure that cannot see its peak
+     - Built. Twenty tones from 0.2 to 40 MHz of a quarter TDC step, read with the noise off and the dither on;
+       a peak on the first or last tone is invalid.
+     - Model tests ``bandwidth_peak_inside`` and ``bandwidth_peak_at_edge``.
+   * - R25
+     - Planted slips passed the measurement tests: lock time at the best N, the first -3 dB crossing, the
+       counter's start edge moved by one, peaking read beside the top tone.
+     - test that cannot fail
+     - Built. A known-answer case for each, and a planted copy of the measurement code for each, which the
+       model suite applies to a copy and must see fail.
+     - Model tests ``lock_time_worst_both_orders``, ``bandwidth_last_crossing``, ``count_start_edge``,
+       ``peaking_at_the_peak`` and the five ``planted_*`` cases.
+   * - R26
+     - Model inputs stood in for measurements: d(ln f)/d(ln I) from fin counts, TDC phases placed midway, ISF and
+       ``.noise`` at codes the loop does not lock on, the bias flicker from one point.
+     - a figure not from a simulation
+     - Built. The model bench measures the header current with the frequency at two wide codes, the 16 phase
+       positions on the TDC with its real loads at the lock codes, the ISF and ``.noise`` at the lock codes,
+       the dtc's delays at the span codes around its trim and its ``.noise``, and fits the bias flicker from
+       eleven points from 1 kHz up. The flicker fit is white plus 1/f and reads 10 to 14 dB low from 1 to 30
+       kHz, where the filter makes the noise fall faster (model design note 14, open).
+     - Model bench output: each input with the run that made it.
+   * - R27
+     - N written during the band search or calibration left the old result in force.
+     - blocks lock
+     - Built. Every start of the sequence and every relock clears the search and calibration.
+     - Logic bench case ``n_write_in_search`` (N written in each search state and during calibration, locked
+       frequency checked).
+   * - R28
+     - The lock detector's thresholds were untested.
+     - test that cannot fail
+     - Built. A lock_detect testbench with the three slips as planted copies.
+     - Logic tests ``lock_detect``, ``planted_lock_without_count``, ``planted_lock_quiet_past_ui`` and
+       ``planted_lock_after_65``.
+   * - R29
+     - The reset test stopped at the ring-dead flag, and the scripts exited 0 with failures.
+     - test that cannot fail
+     - Built. The reset test runs on the ring model through to lock with the unknown-output check on every
+       cycle, and once from the reset values with no register write. The logic bench and reset scripts exit
+       non-zero on a failure.
+     - Logic test ``reset``; row ``logic_reset``; the scripts' exit status.
+   * - R30
+     - An acquire time-out relocked for ever without a flag, and the alive check after a relock counted at the
+       held codes.
+     - breaks lock in service
+     - Built. STATUS bit 12 flags repeated acquire time-outs, and the alive check runs at the lowest codes.
+     - Logic bench cases ``acquire_timeout`` and ``relock_alive``.
+   * - R31
+     - The settling run held only at N = 16; at N = 12 a modulus change hidden by a preset gave a false count
+       step.
+     - a row that holds at one N
+     - Built. Settling runs at N = 12 and N = 16 from the logic's own restart wait, so the divider has taken 2N
+       before the loop closes; the behavioural divider's modulus register has a reset value. The lock rows
+       read the worse.
+     - Loop bench at every corner: ``lock_error_n12_ui`` and ``lock_error_n16_ui``.
+   * - R32
+     - The ring's start window was timed from en, which the bias shares, so the ring could rest in its common
+       mode.
+     - start not shown
+     - Built. The window is timed from vr by a detector in the dco, and the sequencer enables the header bias
+       on entering BIAS and the ring only as BIAS ends.
+     - Rows ``ring_start`` and ``ring_start_time`` (``dco_start`` bench at the sequencer's codes, bias
+       settled) at every corner; the logic test ``cold_start_tt`` checks the order of the enables.
+   * - R33
+     - At the slow crossing with fast passives the header had 0.15 to 0.17 V of Vds at a code of 4.8 GHz.
+     - misses a row of the project's own
+     - Built. vr is set by the header current against the ring's own drive, not by the load, so a wider header
+       or a lighter load did not help. The ring stages now carry 175 fins and the latches 52, and the bias
+       takes a larger CTAT share (28 and 137 uA) so that the drift at fixed codes stays within +-2 % (record of
+       attempts on the header's headroom, attempt 5).
+     - Rows ``header_headroom_*`` and ``supply_step_*`` at every corner at the code that the search chose there
+       for 4.0 GHz, and at the slow crossing with fast passives (``dco_supply`` bench).
+   * - R34
+     - The TDC's dummies were gates only, so the 16 steps read 14.49 to 16.53 ps.
+     - degrades jitter
+     - Built. The dummies on the other phases are device copies of the divider's clock buffer and the output
+       buffer's input, with the same loads, and each even interpolated phase carries one fin of gate load.
+     - Row ``tdc_step_spread`` (``tdc_steps`` bench) at every corner; the measured positions go into the model.
+   * - R35
+     - Benches loaded each phase with 10.5 fF, and the noise bench held vr at an ideal 0.43 V.
+     - a figure not from the real circuit
+     - Built. ``tdc_phase_load`` (a ramp, its interpolator gates and a dummy) on every phase in the tuning
+       sweep and the DCO benches; the noise bench takes vr from the ring at the lock codes.
+     - The block benches as rows (R36).
+   * - R36
+     - No block bench ran in CI.
+     - gate that cannot fire
+     - Built. Rows of the project's own at every corner on the short benches: header bias noise, drift, TDC
+       step spread, dtc span, ring start, supply step and headroom, output buffer power.
+     - Those rows; datasheet Table 3a sets each block's bench figure beside its hand number.
+
+5. Review of the dithered TDC in the plan
+=========================================
+
+The dtc changed the plan, so it was reviewed on the specification and the revised plan alone. Table 5 gives the
+findings, and R40, found later, with them.
+
+.. list-table:: Table 5. Findings of the review of the dithered TDC
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run that covers it
+   * - R37
+     - With a dtc span of r TDC steps the detector's local gain is 1/r, so a span set for 4 GHz gives 11.6 MHz
+       of bandwidth at N = 12.
+     - misses a row
+     - Built. The dtc has a 4-bit span trim, and the logic sets it in its SPAN state before the loop closes,
+       from the phase advance against the code change while the ring drifts. Bandwidth and peaking are read
+       with the dither on and the span trimmed, from tones of a quarter step.
+     - Rows ``dtc_span`` (``dtc`` bench, best code) and ``dtc_span_trimmed`` (model, the logic's own trim) at
+       every corner; bandwidth rows; logic bench case ``span_trim``.
+   * - R38
+     - An absolute idle-tone limit judges the white floor that the dither itself makes.
+     - a row that judges the run
+     - Built. The largest line over the local median of a Welch spectrum of 16 segments or more, at most
+       10 dB.
+     - Row ``idle_tone`` at every corner.
+   * - R39
+     - The bench table's budgets disagreed with the measured costs.
+     - breaks CI on 2 cores
+     - The costs are taken from measured runs, and the planted faults aim at short benches.
+     - CI prints every bench's CPU time and the sum.
+   * - R40
+     - In the ff step run the output buffer drew 0.783 mW against 0.078 mW at tt.
+     - a figure not from the real circuit
+     - Built. The loop's own waveforms showed a false transient solution on the buffer's nearly unloaded dummy
+       node (4 V on a 0.735 V supply). The dummy now drives gate copies of the output stage input, and the
+       buffer's bench is driven from the dco's restorers.
+     - Row ``outbuf_power`` at every corner; the loop bench's power by block.

@@ -3,13 +3,14 @@
 # ============================================================================
 
 ROOT      := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
-BUILD     := $(ROOT)/build/model
+BUILD     ?= $(ROOT)/build/model
 VERILATOR ?= verilator
 CXX       ?= g++
 CXXFLAGS  := -O2 -std=c++17 -Wall -Wextra
 JOBS      := 2
 
-RTL       := $(sort $(wildcard $(ROOT)/rtl/*.sv))
+RTL_DIR   ?= $(ROOT)/rtl
+RTL       := $(sort $(wildcard $(RTL_DIR)/*.sv))
 SOURCES   := $(addprefix $(ROOT)/model/,main.cpp fit_file.cpp dco_law.cpp noise.cpp loop.cpp measure.cpp)
 HEADERS   := $(wildcard $(ROOT)/model/*.h)
 VFLAGS    := --cc --build -j $(JOBS) --no-timing -Wno-fatal \
@@ -31,7 +32,7 @@ $(CTRL_LIB): $(RTL)
 	@mkdir -p $(BUILD)/ctrl
 	$(VERILATOR) $(VFLAGS) --top-module tumvane_ctrl -Mdir $(BUILD)/ctrl $(RTL)
 
-$(DECODE_LIB): $(ROOT)/rtl/gain_decode.sv
+$(DECODE_LIB): $(RTL_DIR)/gain_decode.sv
 	@mkdir -p $(BUILD)/decode
 	$(VERILATOR) $(VFLAGS) --top-module gain_decode -Mdir $(BUILD)/decode $<
 

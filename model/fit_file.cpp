@@ -4,6 +4,7 @@
 
 #include "fit_file.h"
 
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -70,6 +71,7 @@ FitFile read_fit_file(const std::string& path)
         {"bias_rel_white",   &FitFile::bias_rel_white},
         {"bias_rel_flicker", &FitFile::bias_rel_flicker},
         {"bias_sensitivity", &FitFile::bias_sensitivity},
+        {"dtc_jitter_s",     &FitFile::dtc_jitter_s},
     };
     std::set<std::string> seen;
 
@@ -105,6 +107,28 @@ FitFile read_fit_file(const std::string& path)
             if (point.f_hz <= 0.0)
                 fail(path, line, "dco frequency must be positive");
             fit.dco.push_back(point);
+            continue;
+        }
+
+        // dtc delays, one line per measured span code
+        if (key == "dtc_delay_s") {
+            if (words.size() != 1 + kDtcCodes)
+                fail(path, line, "dtc_delay_s needs a span code and " + std::to_string(kDtcCodes) +
+                                 " delays, got " + std::to_string(words.size()) + " values");
+            DtcLine dtc;
+            dtc.span = parse_code(path, line, words[0], "span", 0, 15);
+            dtc.line = line;
+            for (int k = 0; k < kDtcCodes; ++k)
+                dtc.delay_s[k] = parse_number(path, line, words[1 + k]);
+            if (!(dtc.delay_s[0] > 0.0))
+                fail(path, line, "dtc delays must be positive");
+            for (int k = 1; k < kDtcCodes; ++k)
+                if (!(dtc.delay_s[k] > dtc.delay_s[k - 1]))
+                    fail(path, line, "dtc delays must rise with the dither code");
+            for (const DtcLine& other : fit.dtc)
+                if (other.span == dtc.span)
+                    fail(path, line, "dtc_delay_s for span " + words[0] + " given twice");
+            fit.dtc.push_back(dtc);
             continue;
         }
 
@@ -150,5 +174,45 @@ FitFile read_fit_file(const std::string& path)
                          fit.bias_rel_flicker})
         if (value < 0.0)
             fail(path, 0, "noise figures cannot be negative");
+    if (seen.count("dtc_jitter_s") && fit.dtc_jitter_s < 0.0)
+        fail(path, 0, "noise figures cannot be negative");
+
+    // span per dither code rises with the span code
+    std::sort(fit.dtc.begin(), fit.dtc.end(), [](const DtcLine& a, const DtcLine& b) { return a.span < b.span; });
+    for (std::size_t k = 1; k < fit.dtc.size(); ++k)
+        if (!(fit.dtc_span(fit.dtc[k].span) > fit.dtc_span(fit.dtc[k - 1].span)))
+            fail(path, fit.dtc[k].line, "the dtc span must rise with the span code");
     return fit;
+}
+
+// ----------------------------------------------------------------------------
+// dtc
+// ----------------------------------------------------------------------------
+
+void FitFile::require_dtc() const
+{
+    if (dtc.empty())
+        fail(path, 0, "no dtc_delay_s lines: the dtc's measured delays are needed here");
+    if (dtc.size() < 2)
+        fail(path, 0, "one dtc_delay_s line: two span codes or more are needed to follow the span trim");
+    if (dtc_jitter_s < 0.0)
+        fail(path, 0, "missing key 'dtc_jitter_s'");
+}
+
+double FitFile::dtc_delay(int code, double span) const
+{
+    if (dtc.size() < 2)
+        throw std::logic_error("dtc delay asked of a fit file without two dtc lines");
+    std::size_t upper = 1;
+    while (upper + 1 < dtc.size() && dtc[upper].span < span)
+        ++upper;
+    const DtcLine& a = dtc[upper - 1];
+    const DtcLine& b = dtc[upper];
+    double share = (span - a.span) / (b.span - a.span);
+    return a.delay_s[code] + share * (b.delay_s[code] - a.delay_s[code]);
+}
+
+double FitFile::dtc_span(double span) const
+{
+    return (dtc_delay(kDtcCodes - 1, span) - dtc_delay(0, span)) * kDtcCodes / (kDtcCodes - 1);
 }

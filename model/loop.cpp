@@ -132,6 +132,7 @@ Loop::Loop(const LoopSettings& settings)
       settings_(settings),
       period_(1.0 / settings.fit->f_ref_hz),
       reference_random_(settings.seed * 4 + 1),
+      dtc_random_(settings.seed * 4 + 1 + (1ull << 40)),
       ring_noise_(settings.fit->ring_fm_white * scale_squared(settings.n * settings.fit->f_ref_hz / 4e9),
                   settings.fit->ring_fm_flicker * scale_squared(settings.n * settings.fit->f_ref_hz / 4e9),
                   0.5 / settings.fit->f_ref_hz, settings.seed * 4 + 2),
@@ -157,7 +158,7 @@ void Loop::grid(double time)
 
 void Loop::cycle()
 {
-    enum Kind { GRID, RISE, APPLY, FALL };
+    enum Kind { GRID, RISE, APPLY, SAMPLE, FALL, NONE };
     double ideal  = cycle_ * period_;
     double jitter = reference_random_.gaussian() * settings_.fit->ref_jitter_s;
     double offset = (settings_.noise.reference ? jitter : 0.0) + (reference_offset ? reference_offset(cycle_) : 0.0);
@@ -165,15 +166,26 @@ void Loop::cycle()
         throw std::runtime_error("a reference edge moved by more than a quarter cycle");
     double rise_time = ideal + offset;
 
-    std::pair<double, Kind> events[5] = {{ideal, GRID},
+    // The TDC samples the ring at the dtc's delay after the reference edge,
+    // and the logic retimes the sample on the falling edge.
+    sampler_draw_ = dtc_random_.gaussian();
+    double delay  = sample_delay();
+    if (delay >= 0.45 * period_)
+        throw std::runtime_error("the TDC's sample falls within 5 % of a period of the falling edge");
+
+    std::pair<double, Kind> events[6] = {{ideal, GRID},
                                          {ideal + 0.5 * period_, GRID},
                                          {rise_time, RISE},
                                          {rise_time + settings_.driver_delay, APPLY},
+                                         {delay >= 0.0 ? rise_time + delay : 0.0, delay >= 0.0 ? SAMPLE : NONE},
                                          {rise_time + 0.5 * period_, FALL}};
-    std::sort(std::begin(events), std::end(events));
+    std::stable_sort(std::begin(events), std::end(events),
+                     [](const auto& a, const auto& b) { return a.first < b.first; });
 
     DriveCodes pending;
     for (auto& [time, kind] : events) {
+        if (kind == NONE)
+            continue;
         if (kind == GRID) {
             grid(time);
             continue;
@@ -187,6 +199,8 @@ void Loop::cycle()
             pending = rise();
         } else if (kind == APPLY) {
             ring.apply(pending);
+        } else if (kind == SAMPLE) {
+            sample();
         } else {
             fall();
         }
@@ -198,6 +212,7 @@ void Loop::skip(long cycles)
 {
     for (long k = 0; k < cycles; ++k) {
         reference_random_.gaussian();
+        dtc_random_.gaussian();
         for (int half = 0; half < 2; ++half) {
             ring_noise_.next();
             bias_noise_.next();
@@ -224,6 +239,7 @@ LogicLoop::LogicLoop(const LoopSettings& settings)
     top_->reg_address    = 0;
     top_->reg_write_data = 0;
     top_->eval();
+    latch_dtc();
 }
 
 LogicLoop::~LogicLoop()
@@ -269,11 +285,6 @@ uint16_t LogicLoop::read(int address)
 
 DriveCodes LogicLoop::rise()
 {
-    // TDC samples, retimed by the logic on its falling edge
-    uint16_t thermometer = ring.thermometer();
-    int      count       = ring.count();
-    int      copy        = ring.copy();
-
     if (!writes_.empty()) {
         top_->reg_write      = 1;
         top_->reg_address    = writes_.front().first;
@@ -283,9 +294,6 @@ DriveCodes LogicLoop::rise()
     top_->ckref = 1;
     top_->eval();
     top_->reg_write = 0;
-    top_->th        = thermometer;
-    top_->cs        = count;
-    top_->chs       = copy;
     top_->eval();
 
     codes_.wide    = top_->wide;
@@ -298,10 +306,77 @@ DriveCodes LogicLoop::rise()
     return codes_;
 }
 
+// Without measured dtc lines the dtc is taken as ideal: d sixteenths of the
+// TDC step at N x f_ref, from the reference edge.
+double LogicLoop::sample_delay()
+{
+    if (dtc_code_ < 0)
+        return 0.0;
+    const FitFile& fit = *settings_.fit;
+    double jitter = settings_.noise.dtc && fit.dtc_jitter_s > 0.0 ? sampler_draw_ * fit.dtc_jitter_s : 0.0;
+    if (!fit.has_dtc()) {
+        ideal_dtc_ = true;
+        return dtc_code_ / (kDtcCodes * kTdcPhases * settings_.n * fit.f_ref_hz);
+    }
+    if (span_code_ < 0)
+        throw std::runtime_error("the logic gives a dtc code but no span trim");
+    return std::max(0.0, fit.dtc_delay(dtc_code_, span_code_) + jitter);
+}
+
+void LogicLoop::sample()
+{
+    top_->th  = ring.thermometer();
+    top_->cs  = ring.count();
+    top_->chs = ring.copy();
+    if (dtc_counts && dtc_code_ >= 0)
+        ++(*dtc_counts)[dtc_code_];
+}
+
 void LogicLoop::fall()
 {
     top_->ckref = 0;
     top_->eval();
+    latch_dtc();
+}
+
+// ----------------------------------------------------------------------------
+// dtc outputs of the logic
+// ----------------------------------------------------------------------------
+
+// The logic gains its dtc and span outputs in this round of work, so the
+// model reads them only where the Verilated class has them.
+namespace {
+
+template <class Top>
+auto dtc_output(const Top& top, int) -> decltype(static_cast<int>(top.dtc))
+{
+    return static_cast<int>(top.dtc);
+}
+
+template <class Top>
+int dtc_output(const Top&, long)
+{
+    return -1;
+}
+
+template <class Top>
+auto span_output(const Top& top, int) -> decltype(static_cast<int>(top.span))
+{
+    return static_cast<int>(top.span);
+}
+
+template <class Top>
+int span_output(const Top&, long)
+{
+    return -1;
+}
+
+}  // namespace
+
+void LogicLoop::latch_dtc()
+{
+    dtc_code_  = dtc_output(*top_, 0);
+    span_code_ = span_output(*top_, 0);
 }
 
 // ----------------------------------------------------------------------------
@@ -319,7 +394,7 @@ LinearLoop::LinearLoop(const LoopSettings& settings, const DriveCodes& band, int
 DriveCodes LinearLoop::rise()
 {
     const double top_code = 64.0 - 1.0 / 32.0;
-    double theta = ring.phase();
+    double theta = ring.phase() + settings_.sampler_noise_s * sampler_draw_ * ring.frequency();
     double error = 0.0;
     if (!started_) {
         reference_ = theta;

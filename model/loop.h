@@ -36,6 +36,12 @@ constexpr int code        = 0x12;
 constexpr int phase       = 0x13;
 constexpr int codes       = 0x15;   // [2:0] wide, [6:3] mid, [10:7] narrow, [15:11] G in force
 constexpr int window      = 0x09;   // [3:0] log2 of the count window
+constexpr int dtc         = 0x0a;   // [0] dither_off, [1] span_hold, [7:4] span_preset
+
+// DTC bits
+constexpr int dither_off_bit    = 0;
+constexpr int span_hold_bit     = 1;
+constexpr int span_preset_shift = 4;
 
 // status bits
 constexpr int locked_bit  = 0;
@@ -55,6 +61,7 @@ struct NoiseSwitches {
     bool ring      = false;
     bool bias      = false;
     bool reference = false;
+    bool dtc       = false;   // white timing noise of the dtc
     bool dither    = true;    // dithered cells as sent, else their mean
 };
 
@@ -66,6 +73,7 @@ struct LoopSettings {
     int            n            = 16;      // sets the noise scale and the ideal reference
     double         driver_delay = 15e-12;  // ckref rise to the codes at the cells
     double         count_delay  = 20e-12;  // p0 rise to cnt, p4 rise to cnth
+    double         sampler_noise_s = 0.0;  // white timing noise at the linear loop's sampler
 };
 
 // Codes in force at the oscillator
@@ -145,17 +153,21 @@ public:
     std::vector<double>* rise_phases = nullptr;
 
 protected:
-    virtual DriveCodes rise() = 0;   // samples the ring at the edge, returns the codes it sets
+    virtual DriveCodes rise() = 0;                  // returns the codes that the edge sets
+    virtual double     sample_delay() { return -1.0; }   // ckref rise to the TDC's sample, none if negative
+    virtual void       sample() {}
     virtual void       fall() = 0;
 
     const LoopSettings& settings_;
     double period_;
     long   cycle_ = 0;
+    double sampler_draw_ = 0.0;   // unit gaussian of this cycle's sampler noise
 
 private:
     void grid(double time);
 
     Random         reference_random_;
+    Random         dtc_random_;
     FrequencyNoise ring_noise_;
     FrequencyNoise bias_noise_;
 };
@@ -173,14 +185,27 @@ public:
     bool     bias_bypass() const;
     const DriveCodes& codes() const { return codes_; }
 
+    // dtc code and span trim in force at the next sample; -1 when the logic
+    // has no such output
+    int      dtc_code() const { return dtc_code_; }
+    int      span_code() const { return span_code_; }
+    bool     ideal_dtc() const { return ideal_dtc_; }
+    std::vector<long>* dtc_counts = nullptr;   // samples taken at each dither code
+
 private:
     DriveCodes rise() override;
+    double     sample_delay() override;
+    void       sample() override;
     void       fall() override;
+    void       latch_dtc();
 
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vtumvane_ctrl>    top_;
     std::vector<std::pair<int, int>>  writes_;
     DriveCodes                        codes_;
+    int                               dtc_code_  = -1;
+    int                               span_code_ = -1;
+    bool                              ideal_dtc_ = false;
 };
 
 // The loop's equations with an unquantized TDC, for the noise lines

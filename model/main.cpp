@@ -1,5 +1,5 @@
 // ============================================================================
-// main.cpp   Tumvane loop model: calibrate, rows, step and spur
+// main.cpp   Tumvane loop model: calibrate, rows, tone, step and spur
 // ============================================================================
 
 #include "dco_law.h"
@@ -104,6 +104,33 @@ struct Corner {
     DcoLaw  law;
 };
 
+double tdc_step_s(int n, double f_ref)
+{
+    return 1.0 / (kTdcPhases * n * f_ref);
+}
+
+void report_dtc(const FitFile& fit)
+{
+    if (fit.dtc.empty()) {
+        std::cout << "# no dtc lines: calibrate and step take the dtc as ideal, d/16 of the TDC step at N x f_ref\n";
+        return;
+    }
+    std::cout << "# dtc, measured span codes (span = (delay(15) - delay(0)) x 16/15)\n";
+    std::cout << "# line  span  delay(0) (ps)  span (ps)  worst step from span/16 (%)\n";
+    for (const DtcLine& line : fit.dtc) {
+        double span  = (line.delay_s[kDtcCodes - 1] - line.delay_s[0]) * kDtcCodes / (kDtcCodes - 1);
+        double worst = 0.0;
+        for (int d = 1; d < kDtcCodes; ++d)
+            worst = std::max(worst, std::fabs((line.delay_s[d] - line.delay_s[d - 1]) / (span / kDtcCodes) - 1.0));
+        std::cout << "# " << std::setw(4) << line.line << std::setw(6) << line.span << std::fixed << std::setprecision(3)
+                  << std::setw(15) << line.delay_s[0] * 1e12 << std::setw(11) << span * 1e12 << std::setw(13)
+                  << std::setprecision(1) << 100.0 * worst << "\n";
+        std::cout.unsetf(std::ios::fixed);
+    }
+    if (fit.dtc_jitter_s >= 0.0)
+        std::cout << "# dtc white timing noise " << fit.dtc_jitter_s * 1e15 << " fs rms a sample\n";
+}
+
 Corner load_corner(const Options& options)
 {
     Corner corner;
@@ -112,6 +139,7 @@ Corner load_corner(const Options& options)
     std::cout << "# fit file " << corner.fit.path << ", corner " << corner.fit.corner << ", "
               << corner.fit.dco.size() << " dco points\n";
     corner.law.report(std::cout);
+    report_dtc(corner.fit);
     return corner;
 }
 
@@ -125,6 +153,7 @@ LoopSettings settings_for(const Corner& corner, int n, uint64_t seed, bool noise
     settings.noise.ring      = noise;
     settings.noise.bias      = noise;
     settings.noise.reference = noise;
+    settings.noise.dtc       = noise;
     settings.noise.dither    = true;
     return settings;
 }
@@ -193,13 +222,15 @@ int fine_in_force(const CellDrive& cells, int gain)
 
 // Reset, then let the sequencer run from its reset state to lock, logging
 // every change of the codes in force.
-ColdStart cold_start(LogicLoop& loop, int n, double f_ref, long limit_cycles)
+ColdStart cold_start(LogicLoop& loop, int n, double f_ref, long limit_cycles, int dtc_register = -1)
 {
     ColdStart result;
     result.n = n;
     loop.hold_reset(4);
     result.reset_cycle = loop.cycles();
     loop.write(reg::divide, n);
+    if (dtc_register >= 0)
+        loop.write(reg::dtc, dtc_register);
     result.gain_reset  = loop.read(reg::gain) & 31;
     result.kdco_target = loop.read(reg::kdco_target) * 1e3;
     result.alpha       = loop.read(reg::alpha) / 256.0;
@@ -328,16 +359,28 @@ struct Transfer {
     Bandwidth           fit;
 };
 
-// The reference edges carry a sine of 4 TDC steps, one tone at a time, and the
-// ring's time error is read at each tone on whole tone periods.
+// The reference edges carry a sine of a quarter TDC step, one tone at a time,
+// and the ring's time error is read at each tone on whole tone periods. Larger
+// tones would average the detector's gain over several steps and hide a dtc
+// span that is not one step. The dithered quantization is about a third of a
+// step at the sampler, so each tone is read over a long record.
+constexpr int    kToneLength    = 32768;
+constexpr int    kToneSettle    = 512;
+constexpr double kToneSteps     = 0.25;     // amplitude in TDC steps
+constexpr double kToneLowest    = 0.2e6;    // well below the peak near 1.5 MHz
+constexpr double kToneHighest   = 40e6;
+constexpr int    kTones         = 20;
+
 Transfer phase_transfer(Loop& loop, int n, double f_ref)
 {
-    const int    length    = 2048;
-    const int    settle    = 384;
-    const double amplitude = 0.25 / (n * f_ref);
+    const int    length    = kToneLength;
+    const int    settle    = kToneSettle;
+    const double amplitude = kToneSteps * tdc_step_s(n, f_ref);
     std::vector<int> tones;
-    for (int k = 0; k < 20; ++k) {
-        int tone = static_cast<int>(std::lround(4.0 * std::pow(82.0, k / 19.0)));
+    double lowest  = kToneLowest * length / f_ref;
+    double highest = kToneHighest * length / f_ref;
+    for (int k = 0; k < kTones; ++k) {
+        int tone = static_cast<int>(std::lround(lowest * std::pow(highest / lowest, k / (kTones - 1.0))));
         if (tones.empty() || tone > tones.back())
             tones.push_back(tone);
     }
@@ -392,12 +435,110 @@ constexpr std::size_t kSegment       = 1u << 17;   // samples at 2 f_ref, 3.8 kH
 constexpr long        kJitterCycles  = 4 * (kSegment / 2);
 constexpr long        kJitterSettle  = 2048;
 
+// Idle tone record: 16 half-overlapped segments of 3.8 kHz bins
+constexpr std::size_t kIdleSegment   = 1u << 17;
+constexpr long        kIdleCycles    = (kIdleToneSegments + 1) * (kIdleSegment / 4);
+constexpr std::size_t kIdleHalfWidth = 32;
+constexpr double      kSamplerNoise  = 1e-12;
+
 std::vector<double> time_error(const std::vector<double>& record, int n, double f_ref)
 {
     std::vector<double> x(record.size());
     for (std::size_t k = 0; k < record.size(); ++k)
         x[k] = -record[k] / (n * f_ref);
     return x;
+}
+
+NoiseSwitches quiet_noise()
+{
+    NoiseSwitches noise;
+    noise.ring      = false;
+    noise.bias      = false;
+    noise.reference = false;
+    noise.dtc       = false;
+    noise.dither    = true;
+    return noise;
+}
+
+// White quantization of the dithered TDC, seconds rms. A sample falls in a
+// bin with the bin's width as its chance, so each bin weighs its width cubed.
+double tdc_quantization_s(const FitFile& fit, int n, double f_ref)
+{
+    double sum = 0.0;
+    for (int k = 0; k < kTdcPhases; ++k) {
+        double width = (k + 1 < kTdcPhases ? fit.tdc_phase_ui[k + 1] : 1.0) - fit.tdc_phase_ui[k];
+        sum += width * width * width;
+    }
+    return std::sqrt(sum / 12.0) / (n * f_ref);
+}
+
+// What the subtraction of d/16 of a step leaves of the dtc's delay, seconds
+// rms over uniform codes
+double dtc_residual_s(const FitFile& fit, int span_code, int n, double f_ref)
+{
+    double step = tdc_step_s(n, f_ref);
+    double sum = 0.0, squares = 0.0;
+    for (int d = 0; d < kDtcCodes; ++d) {
+        double residual = fit.dtc_delay(d, span_code) - fit.dtc_delay(0, span_code) - d * step / kDtcCodes;
+        sum     += residual;
+        squares += residual * residual;
+    }
+    double mean = sum / kDtcCodes;
+    return std::sqrt(std::max(0.0, squares / kDtcCodes - mean * mean));
+}
+
+// Mean density over [low, high), or the nearest bin when none lies inside
+double band_density(const Spectrum& spectrum, double low, double high)
+{
+    std::size_t first = static_cast<std::size_t>(std::ceil(low / spectrum.resolution_hz));
+    std::size_t last  = static_cast<std::size_t>(std::ceil(high / spectrum.resolution_hz)) - 1;
+    std::size_t top   = spectrum.density.size() - 2;
+    if (last < first || first > top) {
+        std::size_t nearest = std::clamp<std::size_t>(
+            static_cast<std::size_t>(std::lround(std::sqrt(low * high) / spectrum.resolution_hz)), 1, top);
+        return spectrum.density[nearest];
+    }
+    last = std::min(last, top);
+    double sum = 0.0;
+    for (std::size_t k = first; k <= last; ++k)
+        sum += spectrum.density[k];
+    return sum / (last - first + 1);
+}
+
+struct IdleRun {
+    Spectrum spectrum;
+    IdleTone tone;
+};
+
+// The loop as it stands, run on with the noise switches it has
+IdleRun idle_run(Loop& loop, int n, double f_ref)
+{
+    for (long k = 0; k < kJitterSettle; ++k)
+        loop.cycle();
+    std::vector<double> record;
+    loop.record = &record;
+    for (long k = 0; k < kIdleCycles; ++k)
+        loop.cycle();
+    loop.record = nullptr;
+    IdleRun result;
+    result.spectrum = time_error_spectrum(time_error(record, n, f_ref), 2 * f_ref, kIdleSegment);
+    result.tone     = idle_tone(result.spectrum, 1e4, 1e8, kIdleHalfWidth);
+    return result;
+}
+
+void print_dtc_counts(const std::vector<long>& counts)
+{
+    long total = 0, low = counts[0], high = counts[0];
+    for (long count : counts) {
+        total += count;
+        low  = std::min(low, count);
+        high = std::max(high, count);
+    }
+    std::cout << "# dtc codes over the idle run:";
+    for (long count : counts)
+        std::cout << " " << count;
+    std::cout << " (each code " << std::setprecision(3) << 100.0 * low / total << " to " << 100.0 * high / total
+              << " % of the samples)\n";
 }
 
 // ----------------------------------------------------------------------------
@@ -521,6 +662,7 @@ int run_rows(const Options& options)
 {
     double cpu_start = cpu_seconds();
     Corner corner = load_corner(options);
+    corner.fit.require_dtc();
     uint64_t seed = static_cast<uint64_t>(options.integer("seed", 1));
     // phase noise table beside the fit file unless named
     std::string csv_path = options.has("csv") ? options.text("csv") : "";
@@ -581,13 +723,34 @@ int run_rows(const Options& options)
                   << " (codes from the law, lock flag " << loops[n].locked << ")\n";
     }
 
-    // closed-loop transfer at both ends
+    // dtc span after the logic's trim, against the TDC step at each end
+    std::map<int, double> span_error;
+    for (int n : {12, 16}) {
+        span_error[n] = NAN;
+        const LogicLoop& loop = *runs[n]->loop;
+        if (!loops[n].right)
+            continue;
+        if (loop.span_code() < 0) {
+            std::cout << "# N = " << n << ": the logic has no span output, so the dtc span is not known\n";
+            continue;
+        }
+        double span = corner.fit.dtc_span(loop.span_code());
+        double step = tdc_step_s(n, f_ref);
+        span_error[n] = 100.0 * std::fabs(span / step - 1.0);
+        std::cout << "# N = " << n << ": span code " << loop.span_code() << " in force, span " << std::setprecision(4)
+                  << span * 1e12 << " ps against a TDC step of " << step * 1e12 << " ps"
+                  << (corner.fit.dtc_measured(loop.span_code()) ? "" : ", extrapolated beyond the measured span codes")
+                  << "\n";
+    }
+
+    // closed-loop transfer at both ends, every device noise off and the dither on
     std::map<int, Transfer> transfers;
     for (int n : {12, 16}) {
         if (!loops[n].right) {
             complete = false;
             continue;
         }
+        runs[n]->settings.noise = quiet_noise();
         transfers[n] = phase_transfer(*runs[n]->loop, n, f_ref);
         print_transfer("N = " + std::to_string(n), transfers[n]);
         if (!transfers[n].fit.valid)
@@ -602,21 +765,31 @@ int run_rows(const Options& options)
         for (int percent : {85, 115}) {
             loop.ring.scale_gain(percent / 100.0, centre);
             scaled[percent] = phase_transfer(loop, 16, f_ref);
+            print_transfer("N = 16, K_DCO x " + std::to_string(percent / 100.0).substr(0, 4), scaled[percent]);
         }
         loop.ring.scale_gain(1.0, centre);
     }
 
     // jitter at 4 GHz
-    // Quantization cannot run alone, so the TDC line is the quantized loop's
-    // total less the unquantized loop's total in quadrature. Every run draws
-    // the same noise sequence.
+    // The quantized loop with every source gives jitter_total_ps, its
+    // deterministic part included. jitter_ps is the root sum of the lines by
+    // source. The oscillator, MASH and reference lines come from the loop
+    // without quantization and with that source alone. The lines that are
+    // white at the sampler (TDC quantization, dtc devices, dtc residual) come
+    // from one such run with white sampler noise, scaled.
     std::map<std::string, double> jitter;
     std::map<std::string, Spectrum> spectra;
+    std::map<std::string, double> sampler_s;
+    IdleTone idle;
+    bool idle_valid = false;
+    std::vector<long> dtc_counts(kDtcCodes, 0);
     const double low = 1e4, high = 1e8;
     bool random = corner.fit.ref_jitter_s > 0 || corner.fit.ring_fm_white > 0 || corner.fit.ring_fm_flicker > 0 ||
                   corner.fit.bias_rel_white > 0 || corner.fit.bias_rel_flicker > 0;
     if (loops[16].right) {
-        LogicLoop& loop = *runs[16]->loop;
+        LogicRun& run   = *runs[16];
+        LogicLoop& loop = *run.loop;
+        run.settings.noise = settings_for(corner, 16, seed, true).noise;
         for (long k = 0; k < kJitterSettle; ++k)
             loop.cycle();
         long first = loop.cycles();
@@ -630,15 +803,16 @@ int run_rows(const Options& options)
 
         DriveCodes band = loop.codes();
         double fine_code = loops[16].fine + loops[16].fraction / 32.0;
-        struct Line { std::string name; NoiseSwitches noise; };
-        std::vector<Line> lines = {{"linear", {true, true, true, true}},
-                                   {"ring", {true, false, false, false}},
-                                   {"bias", {false, true, false, false}},
-                                   {"dither", {false, false, false, true}},
-                                   {"ref", {false, false, true, false}}};
+        struct Line { std::string name; NoiseSwitches noise; double sampler_s; };
+        std::vector<Line> lines = {{"ring", {true, false, false, false, false}, 0.0},
+                                   {"bias", {false, true, false, false, false}, 0.0},
+                                   {"dither", {false, false, false, false, true}, 0.0},
+                                   {"ref", {false, false, true, false, false}, 0.0},
+                                   {"sampler", {false, false, false, false, false}, kSamplerNoise}};
         for (const Line& line : lines) {
             LoopSettings settings = settings_for(corner, 16, seed, false);
             settings.noise = line.noise;
+            settings.sampler_noise_s = line.sampler_s;
             LinearLoop linear(settings, band, loops[16].gain, fine_code, loops[16].alpha, loops[16].rho);
             linear.skip(first - kJitterSettle);
             for (long k = 0; k < kJitterSettle; ++k)
@@ -650,21 +824,54 @@ int run_rows(const Options& options)
             spectra[line.name] = time_error_spectrum(time_error(linear_record, 16, f_ref), 2 * f_ref, kSegment);
             jitter[line.name]  = integrated_rms(spectra[line.name], low, high);
         }
-        double quantization = jitter["total"] * jitter["total"] - jitter["linear"] * jitter["linear"];
-        jitter["tdc"] = std::sqrt(std::max(0.0, quantization));
+
+        // white timing noise at the sampler, seconds rms
+        sampler_s["tdc"] = tdc_quantization_s(corner.fit, 16, f_ref);
+        sampler_s["dtc"] = corner.fit.dtc_jitter_s;
+        sampler_s["span"] = loop.span_code() >= 0 ? dtc_residual_s(corner.fit, loop.span_code(), 16, f_ref) : NAN;
+        for (const auto& [name, sigma] : sampler_s) {
+            double scale = sigma / kSamplerNoise;
+            jitter[name] = jitter["sampler"] * scale;
+            spectra[name] = spectra["sampler"];
+            for (double& value : spectra[name].density)
+                value *= scale * scale;
+        }
+        std::cout << "# white at the sampler: TDC quantization " << std::setprecision(4) << sampler_s["tdc"] * 1e12
+                  << " ps, dtc devices " << sampler_s["dtc"] * 1e12 << " ps, dtc residual " << sampler_s["span"] * 1e12
+                  << " ps rms; the loop passes " << jitter["sampler"] / kSamplerNoise << " of it\n";
+
+        // idle tone: the quantized loop with every device noise off
+        if (loop.dtc_code() < 0) {
+            std::cout << "# the logic has no dtc output, so the TDC's sampling instant is not dithered\n";
+        } else {
+            run.settings.noise = quiet_noise();
+            loop.dtc_counts = &dtc_counts;
+            IdleRun result = idle_run(loop, 16, f_ref);
+            loop.dtc_counts = nullptr;
+            spectra["idle"] = result.spectrum;
+            idle       = result.tone;
+            idle_valid = true;
+            print_dtc_counts(dtc_counts);
+        }
     } else {
         complete = false;
     }
 
     // phase noise by source
+    const std::vector<std::string> columns = {"total", "tdc", "dtc", "span", "ring", "bias", "dither", "ref", "idle"};
     if (spectra.count("total")) {
         std::ofstream csv(csv_path);
         if (!csv)
             throw std::runtime_error("cannot write " + csv_path);
         std::cout << "# phase noise by source in " << csv_path << "\n";
         const double carrier = 16 * f_ref;
-        csv << "# phase noise L(f) in dBc/Hz at " << carrier * 1e-9 << " GHz, model, seed " << seed << "\n";
-        csv << "f_hz,total,unquantized,ring,bias,dither,ref\n";
+        csv << "# phase noise L(f) in dBc/Hz at " << carrier * 1e-9 << " GHz, model, seed " << seed
+            << "; idle is the quantized loop with every device noise off and the dither on\n";
+        csv << "f_hz";
+        for (const std::string& name : columns)
+            if (spectra.count(name))
+                csv << "," << name;
+        csv << "\n";
         const Spectrum& total = spectra["total"];
         for (double edge = low; edge < 2.0 * high; edge *= std::pow(10.0, 0.05)) {
             double next = edge * std::pow(10.0, 0.05);
@@ -673,11 +880,11 @@ int run_rows(const Options& options)
             if (last < first || last >= total.density.size())
                 continue;
             csv << std::scientific << std::setprecision(4) << std::sqrt(edge * next);
-            for (const char* name : {"total", "linear", "ring", "bias", "dither", "ref"}) {
-                double sum = 0.0;
-                for (std::size_t k = first; k <= last; ++k)
-                    sum += spectra[name].density[k];
-                double phase = sum / (last - first + 1) * std::pow(2.0 * M_PI * carrier, 2);
+            for (const std::string& name : columns) {
+                if (!spectra.count(name))
+                    continue;
+                double density = band_density(spectra[name], edge, next);
+                double phase   = density * std::pow(2.0 * M_PI * carrier, 2);
                 csv << "," << std::fixed << std::setprecision(2) << 10.0 * std::log10(std::max(phase / 2.0, 1e-30));
             }
             csv << "\n";
@@ -692,8 +899,14 @@ int run_rows(const Options& options)
     for (int n : {12, 16}) {
         std::string end = n == 12 ? "low" : "high";
         bool valid = transfers.count(n) && transfers[n].fit.valid;
+        if (transfers.count(n) && !valid)
+            std::cout << "# N = " << n << ": no bandwidth fit, no -3 dB crossing or the peak at the edge of the tones\n";
         figure("bandwidth_" + end + "_mhz", valid ? transfers[n].fit.bandwidth_hz * 1e-6 : NAN, 3);
         figure("peaking_" + end + "_db", valid ? transfers[n].fit.peaking_db : NAN, 3);
+        if (valid)
+            std::cout << "# N = " << n << ": peak at " << std::setprecision(4) << transfers[n].fit.peak_hz * 1e-6
+                      << " MHz, tones " << transfers[n].frequency_hz.front() * 1e-6 << " to "
+                      << transfers[n].frequency_hz.back() * 1e-6 << " MHz of " << kToneSteps << " TDC step\n";
     }
     for (int percent : {85, 115}) {
         bool valid = scaled.count(percent) && scaled[percent].fit.valid;
@@ -701,21 +914,86 @@ int run_rows(const Options& options)
         figure("bandwidth_high_" + name + "_mhz", valid ? scaled[percent].fit.bandwidth_hz * 1e-6 : NAN, 3);
         figure("peaking_high_" + name + "_db", valid ? scaled[percent].fit.peaking_db : NAN, 3);
     }
-    std::size_t worst = worst_index(lock_times);
-    figure("lock_time_us", std::isfinite(lock_times[worst]) ? lock_times[worst] : NAN, 3);
-    std::cout << "# worst lock time at N = " << 12 + worst << "\n";
+    double worst_lock = worst_lock_time(lock_times);
+    figure("lock_time_us", std::isfinite(worst_lock) ? worst_lock : NAN, 3);
+    std::cout << "# worst lock time at N = " << 12 + worst_index(lock_times) << "\n";
+    figure("dtc_span_error_pct", std::max(span_error[12], span_error[16]), 3);
+    figure("idle_tone_db", idle_valid ? idle.level_db : NAN, 2);
+    if (idle_valid)
+        std::cout << "# idle tone at " << std::setprecision(4) << idle.frequency_hz * 1e-6 << " MHz\n";
+    figure("jitter_total_ps", jitter.count("total") ? jitter["total"] * 1e12 : NAN, 3);
     bool jitter_valid = random && jitter.count("total");
     if (!random)
         std::cout << "# the fit file has no random source, so no random jitter is given\n";
-    figure("jitter_ps", jitter_valid ? jitter["total"] * 1e12 : NAN, 3);
-    for (const char* name : {"tdc", "ring", "bias", "dither", "ref"})
+    double sum = 0.0;
+    for (const char* name : {"tdc", "dtc", "span", "ring", "bias", "dither", "ref"})
+        sum += jitter_valid ? jitter[name] * jitter[name] : NAN;
+    figure("jitter_ps", std::sqrt(sum) * 1e12, 3);
+    for (const char* name : {"tdc", "dtc", "span", "ring", "bias", "dither", "ref"})
         figure(std::string("jitter_") + name + "_ps", jitter_valid ? jitter[name] * 1e12 : NAN, 3);
-    figure("jitter_unquantized_ps", jitter_valid ? jitter["linear"] * 1e12 : NAN, 3);
     figure("model_cpu_s", cpu_seconds() - cpu_start, 1);
     for (double value : lock_times)
         if (!std::isfinite(value))
             complete = false;
-    return complete && jitter_valid ? 0 : 1;
+    complete = complete && idle_valid && std::isfinite(span_error[12]) && std::isfinite(span_error[16]);
+    return complete && jitter_valid && std::isfinite(sum) ? 0 : 1;
+}
+
+// ----------------------------------------------------------------------------
+// tone
+// ----------------------------------------------------------------------------
+
+// Idle tone of the loop after a cold start, every device noise off, with the
+// dither as asked through the register DTC
+int run_tone(const Options& options)
+{
+    Corner corner = load_corner(options);
+    int n = static_cast<int>(options.integer("n", 16));
+    if (n < 12 || n > 16)
+        throw std::runtime_error("--n must be 12 to 16");
+    std::string dither = options.text("dither");
+    if (dither != "on" && dither != "off")
+        throw std::runtime_error("--dither takes on or off");
+    bool dither_off = dither == "off";
+    uint64_t seed = static_cast<uint64_t>(options.integer("seed", 1));
+
+    LogicRun run(corner, n, seed, false);
+    LogicLoop& loop = *run.loop;
+    ColdStart start = cold_start(loop, n, corner.fit.f_ref_hz, kColdStartLimit, dither_off << reg::dither_off_bit |
+                                 8 << reg::span_preset_shift);
+    print_cold_start(corner, start, false);
+    if (!start.right)
+        throw std::runtime_error("the loop did not lock, so no idle tone is read");
+    if (loop.dtc_code() < 0)
+        throw std::runtime_error("the logic has no dtc output");
+    if (loop.ideal_dtc())
+        std::cout << "# the dtc is taken as ideal\n";
+    uint16_t dtc = loop.read(reg::dtc);
+    std::cout << "# register DTC reads 0x" << std::hex << dtc << std::dec << ", span code " << loop.span_code() << "\n";
+    if ((dtc >> reg::dither_off_bit & 1) != dither_off)
+        throw std::runtime_error("the register DTC did not take dither_off");
+
+    std::vector<long> counts(kDtcCodes, 0);
+    loop.dtc_counts = &counts;
+    IdleRun idle = idle_run(loop, n, corner.fit.f_ref_hz);
+    print_dtc_counts(counts);
+    if (options.has("spectrum")) {
+        std::ofstream out(options.text("spectrum"));
+        if (!out)
+            throw std::runtime_error("cannot write " + options.text("spectrum"));
+        const double carrier = n * corner.fit.f_ref_hz;
+        out << "# idle phase noise L(f) in dBc/Hz at " << carrier * 1e-9 << " GHz, model, dither " << dither
+            << ", every device noise off\nf_hz,idle\n";
+        for (std::size_t k = 1; k + 1 < idle.spectrum.density.size(); ++k) {
+            double phase = idle.spectrum.density[k] * std::pow(2.0 * M_PI * carrier, 2) / 2.0;
+            out << std::scientific << std::setprecision(6) << k * idle.spectrum.resolution_hz << "," << std::fixed
+                << std::setprecision(2) << 10.0 * std::log10(std::max(phase, 1e-30)) << "\n";
+        }
+    }
+    figure("idle_tone_db", idle.tone.level_db, 2);
+    figure("idle_tone_mhz", idle.tone.frequency_hz * 1e-6, 4);
+    figure("idle_jitter_ps", integrated_rms(idle.spectrum, 1e4, 1e8) * 1e12, 3);
+    return 0;
 }
 
 // ----------------------------------------------------------------------------
@@ -865,7 +1143,7 @@ int run_spur(const Options& options)
 int main(int argc, char** argv)
 {
     if (argc < 2) {
-        std::cerr << "usage: tumvane_model calibrate|rows|step|fit|spur [--option value ...]\n";
+        std::cerr << "usage: tumvane_model calibrate|rows|tone|step|fit|spur [--option value ...]\n";
         return 2;
     }
     std::string command = argv[1];
@@ -874,6 +1152,8 @@ int main(int argc, char** argv)
             return run_calibrate(Options(argc, argv, 2, {"fit", "n", "seed"}));
         if (command == "rows")
             return run_rows(Options(argc, argv, 2, {"fit", "seed", "csv"}));
+        if (command == "tone")
+            return run_tone(Options(argc, argv, 2, {"fit", "n", "dither", "seed", "spectrum"}));
         if (command == "step")
             return run_step(Options(argc, argv, 2, {"fit", "codes", "step", "start-phase", "cycles", "edges-out"}));
         if (command == "fit")
@@ -884,6 +1164,6 @@ int main(int argc, char** argv)
         return 2;
     } catch (const std::exception& error) {
         std::cerr << "tumvane_model " << command << ": " << error.what() << "\n";
-        return 1;
+        return 2;
     }
 }

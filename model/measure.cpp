@@ -44,6 +44,11 @@ double spread_pct(const std::vector<double>& values)
     return 100.0 * (high - low) / (sum / values.size());
 }
 
+double worst_lock_time(const std::vector<double>& lock_times_us)
+{
+    return lock_times_us[worst_index(lock_times_us)];
+}
+
 std::size_t worst_index(const std::vector<double>& values)
 {
     if (values.empty())
@@ -137,6 +142,8 @@ Bandwidth bandwidth_fit(const std::vector<double>& frequency_hz, const std::vect
 
     // peaking: the vertex of a quadratic through the highest point and its neighbours
     std::size_t top = worst_index(db);
+    if (top == 0 || top + 1 == count)
+        return result;
     result.peaking_db = std::max(0.0, db[top]);
     result.peak_hz    = frequency_hz[top];
     if (top > 0 && top + 1 < count && db[top] > 0.0) {
@@ -337,6 +344,7 @@ Spectrum time_error_spectrum(const std::vector<double>& x, double sample_hz, std
     }
     for (double& value : spectrum.density)
         value /= segments;
+    spectrum.segments = segments;
     return spectrum;
 }
 
@@ -354,4 +362,42 @@ double integrated_rms(const Spectrum& spectrum, double low_hz, double high_hz)
             sum += spectrum.density[k] * spectrum.resolution_hz;
     }
     return std::sqrt(sum);
+}
+
+IdleTone idle_tone(const Spectrum& spectrum, double low_hz, double high_hz, std::size_t half_width)
+{
+    if (spectrum.segments < kIdleToneSegments)
+        throw std::runtime_error("the idle tone needs a Welch spectrum of " + std::to_string(kIdleToneSegments) +
+                                 " segments or more, got " + std::to_string(spectrum.segments));
+    double nyquist = spectrum.resolution_hz * (spectrum.density.size() - 1);
+    if (!(low_hz > 0.0) || !(high_hz > low_hz) || high_hz > nyquist)
+        throw std::runtime_error("idle tone band outside the spectrum");
+    if (low_hz < 2.0 * spectrum.resolution_hz)
+        throw std::runtime_error("the record is too short to resolve the low end of the idle tone band");
+    if (half_width < 4)
+        throw std::runtime_error("the local median needs 4 bins or more on each side");
+
+    // bins 1 to the last below Nyquist hold the spectrum
+    std::size_t first = static_cast<std::size_t>(std::ceil(low_hz / spectrum.resolution_hz));
+    std::size_t last  = static_cast<std::size_t>(std::floor(high_hz / spectrum.resolution_hz));
+    std::size_t top   = spectrum.density.size() - 2;
+    IdleTone tone;
+    tone.level_db = -INFINITY;
+    std::vector<double> local;
+    for (std::size_t k = first; k <= last; ++k) {
+        std::size_t begin = k > half_width ? k - half_width : 1;
+        std::size_t end   = std::min(top, k + half_width);
+        local.assign(spectrum.density.begin() + begin, spectrum.density.begin() + end + 1);
+        std::nth_element(local.begin(), local.begin() + local.size() / 2, local.end());
+        double median = local[local.size() / 2];
+        if (!(median > 0.0))
+            throw std::runtime_error("the spectrum has no floor around " + std::to_string(k * spectrum.resolution_hz) +
+                                     " Hz");
+        double level = 10.0 * std::log10(spectrum.density[k] / median);
+        if (level > tone.level_db) {
+            tone.level_db     = level;
+            tone.frequency_hz = k * spectrum.resolution_hz;
+        }
+    }
+    return tone;
 }

@@ -27,6 +27,10 @@ double spread_pct(const std::vector<double>& values);
 // Index of the largest value, the first one on a tie
 std::size_t worst_index(const std::vector<double>& values);
 
+// Lock time row: the longest of the lock times at every N, infinite where a
+// cold start did not lock
+double worst_lock_time(const std::vector<double>& lock_times_us);
+
 // ----------------------------------------------------------------------------
 // Bandwidth fit
 // ----------------------------------------------------------------------------
@@ -40,7 +44,8 @@ struct Bandwidth {
 
 // -3 dB frequency and peaking of a closed-loop transfer sampled at rising
 // tone frequencies. Both come from a quadratic in log f through the points
-// that bracket them.
+// that bracket them. The fit is invalid when the highest point is the first
+// or the last tone, because the peak may then lie outside the tones.
 Bandwidth bandwidth_fit(const std::vector<double>& frequency_hz, const std::vector<double>& magnitude);
 
 // Complex amplitude of a tone at frequency_hz in x sampled at sample_hz,
@@ -70,6 +75,7 @@ std::vector<double> read_edges(const std::string& path);
 
 struct Spectrum {
     double              resolution_hz = 0.0;
+    int                 segments      = 0;
     std::vector<double> density;   // one-sided, s^2/Hz, bin k at k x resolution
 };
 
@@ -78,3 +84,14 @@ Spectrum time_error_spectrum(const std::vector<double>& x, double sample_hz, std
 
 // rms of the time error between two frequencies, from the spectrum
 double integrated_rms(const Spectrum& spectrum, double low_hz, double high_hz);
+
+// Largest line between two frequencies over the median of the bins within
+// half_width of it, from a Welch spectrum of 16 segments or more
+struct IdleTone {
+    double level_db     = 0.0;
+    double frequency_hz = 0.0;
+};
+
+constexpr int kIdleToneSegments = 16;
+
+IdleTone idle_tone(const Spectrum& spectrum, double low_hz, double high_hz, std::size_t half_width);

@@ -5,6 +5,7 @@
 module band_search (
     input  logic        clk,
     input  logic        reset_n,
+    input  logic        clear,
     input  logic        start,
     input  logic        check,
     input  logic [2:0]  bits,
@@ -46,7 +47,14 @@ module band_search (
             done    <= 1'b0;
 
             // start a search from the top bit, or one check at the result
-            if (start) begin
+            if (clear) begin
+                kept_q     <= '0;
+                bit_q      <= '0;
+                busy_q     <= 1'b0;
+                checking_q <= 1'b0;
+                trial      <= '0;
+                in_range   <= 1'b0;
+            end else if (start) begin
                 busy_q     <= 1'b1;
                 checking_q <= check;
                 measure    <= 1'b1;

@@ -9,6 +9,7 @@ module gain_cal #(
 ) (
     input  logic        clk,
     input  logic        reset_n,
+    input  logic        clear,
     input  logic        start,
     input  logic [4:0]  gain_start,
     input  logic [15:0] kdco_target,
@@ -144,7 +145,14 @@ module gain_cal #(
             divide_start <= 1'b0;
             done         <= 1'b0;
 
-            if (start) begin
+            if (clear) begin
+                state_q      <= IDLE;
+                gain         <= 5'd16;
+                fine         <= 6'd32;
+                narrow_probe <= 1'b0;
+                mid_probe    <= 1'b0;
+                failed       <= 1'b0;
+            end else if (start) begin
                 state_q            <= TARGET;
                 gain               <= (gain_start < GAIN_LOW) ? GAIN_LOW : gain_start;
                 fine               <= 6'd32;

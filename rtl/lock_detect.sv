@@ -8,16 +8,16 @@ module lock_detect #(
     parameter int LOCK_ERROR   = 2,
     parameter int LOSS_ERROR   = 16
 ) (
-    input  logic              clk,
-    input  logic              reset_n,
-    input  logic              closed,
-    input  logic signed [9:0] phase_error,
-    input  logic [8:0]        advance,
-    input  logic [4:0]        n_value,
-    input  logic [9:0]        count_tolerance,
-    input  logic [5:0]        fine,
-    output logic              locked,
-    output logic              lost
+    input  logic               clk,
+    input  logic               reset_n,
+    input  logic               closed,
+    input  logic signed [13:0] phase_error,
+    input  logic [8:0]         advance,
+    input  logic [4:0]         n_value,
+    input  logic [9:0]         count_tolerance,
+    input  logic [5:0]         fine,
+    output logic               locked,
+    output logic               lost
 );
 
     localparam int WINDOW_BITS = $clog2(LOCK_CYCLES);
@@ -37,8 +37,9 @@ module lock_detect #(
     logic                   rail;
     logic signed [SUM_BITS:0] count_error;
 
-    assign near = (phase_error <= 10'(LOCK_ERROR)) && (phase_error >= -10'(LOCK_ERROR));
-    assign far  = (phase_error > 10'(LOSS_ERROR))  || (phase_error < -10'(LOSS_ERROR));
+    // thresholds in TDC steps, the error in sixteenths of a step
+    assign near = (phase_error <= 14'(16 * LOCK_ERROR)) && (phase_error >= -14'(16 * LOCK_ERROR));
+    assign far  = (phase_error > 14'(16 * LOSS_ERROR))  || (phase_error < -14'(16 * LOSS_ERROR));
     assign rail = (fine == 6'd0) || (fine == 6'd63);
 
     // count over the window against 16 N per cycle

@@ -9,7 +9,7 @@ module loop_filter #(
     input  logic               reset_n,
     input  logic               closed,
     input  logic [10:0]        preset_code,
-    input  logic signed [9:0]  phase_error,
+    input  logic signed [13:0] phase_error,
     input  logic [15:0]        alpha,
     input  logic [15:0]        rho,
 
@@ -23,36 +23,36 @@ module loop_filter #(
     output logic [10:0]        code
 );
 
-    // Arithmetic is in 1/4096 of a fine LSB. alpha and rho are Q8.8 LSB/UI
-    // and the error is in sixteenths, so alpha x error lands in 2^-12 LSB.
-    localparam int          SHIFT      = 7;
-    localparam logic [17:0] FULL_SCALE = 18'h3ffff;
-    localparam logic [17:0] UPPER      = 18'd196608;   // 48 LSB
-    localparam logic [17:0] LOWER      = 18'd65536;    // 16 LSB
+    // Arithmetic is in 2^-16 of a fine LSB. alpha and rho are Q8.8 LSB/UI
+    // and the error is in 1/256 UI, so alpha x error lands in 2^-16 LSB.
+    localparam int          SHIFT      = 11;
+    localparam logic [21:0] FULL_SCALE = 22'h3fffff;
+    localparam logic [21:0] UPPER      = 22'd3145728;   // 48 LSB
+    localparam logic [21:0] LOWER      = 22'd1048576;   // 16 LSB
 
-    logic [17:0]        integral_q;
-    logic signed [26:0] integral_step;
-    logic signed [26:0] proportional;
-    logic signed [27:0] integral_sum;
-    logic signed [27:0] tracked_sum;
-    logic signed [27:0] output_sum;
-    logic [17:0]        integral_next;
-    logic [17:0]        integral_tracked;
-    logic [17:0]        output_value;
+    logic [21:0]        integral_q;
+    logic signed [30:0] integral_step;
+    logic signed [30:0] proportional;
+    logic signed [31:0] integral_sum;
+    logic signed [31:0] tracked_sum;
+    logic signed [31:0] output_sum;
+    logic [21:0]        integral_next;
+    logic [21:0]        integral_tracked;
+    logic [21:0]        output_value;
 
-    function automatic logic [17:0] clamp(input logic signed [27:0] value);
+    function automatic logic [21:0] clamp(input logic signed [31:0] value);
         if (value < 0)
             return '0;
         else if (value > $signed({10'd0, FULL_SCALE}))
             return FULL_SCALE;
         else
-            return 18'(value);
+            return 22'(value);
     endfunction
 
     // integral and proportional paths
     assign integral_step = $signed({1'b0, rho})   * phase_error;
     assign proportional  = $signed({1'b0, alpha}) * phase_error;
-    assign integral_sum  = $signed({10'd0, integral_q}) + 28'(integral_step);
+    assign integral_sum  = $signed({10'd0, integral_q}) + 32'(integral_step);
     assign integral_next = clamp(integral_sum);
 
     // recentre
@@ -60,12 +60,12 @@ module loop_filter #(
     // integral gives back what they moved, in 1/32 LSB.
     assign track_up         = closed && track && (integral_next > UPPER);
     assign track_down       = closed && track && (integral_next < LOWER);
-    assign tracked_sum      = $signed({10'd0, integral_next}) - (28'(offset) <<< SHIFT);
+    assign tracked_sum      = $signed({10'd0, integral_next}) - (32'(offset) <<< SHIFT);
     assign integral_tracked = clamp(tracked_sum);
 
-    assign output_sum    = $signed({10'd0, integral_tracked}) + 28'(proportional);
+    assign output_sum    = $signed({10'd0, integral_tracked}) + 32'(proportional);
     assign output_value  = clamp(output_sum);
-    assign code_next     = closed ? output_value[17:SHIFT] : preset_code;
+    assign code_next     = closed ? output_value[21:SHIFT] : preset_code;
 
     // The integrator follows the preset while the loop is open, so a close
     // starts from the preset code with no step.

@@ -7,49 +7,60 @@ module phase_detect #(
     parameter int PHI_CHS_FIRST = 12,
     parameter int COUNT_SETTLE  = 3
 ) (
-    input  logic              clk,
-    input  logic              reset_n,
-    input  logic [15:0]       th,
-    input  logic [4:0]        cs,
-    input  logic [4:0]        chs,
-    input  logic [5:0]        modulus,
-    input  logic [4:0]        n_value,
-    input  logic              restart,
-    input  logic signed [7:0] restart_offset,
-    output logic [4:0]        count,
-    output logic [3:0]        phi,
-    output logic [8:0]        phase_word,
-    output logic [8:0]        advance,
-    output logic [8:0]        reference,
-    output logic signed [9:0] phase_error,
-    output logic              code_invalid,
+    input  logic               clk,
+    input  logic               reset_n,
+    input  logic [15:0]        th,
+    input  logic [4:0]         cs,
+    input  logic [4:0]         chs,
+    input  logic [3:0]         dtc,
+    input  logic [5:0]         modulus,
+    input  logic [4:0]         n_value,
+    input  logic               restart,
+    input  logic signed [7:0]  restart_offset,
+    output logic [4:0]         count,
+    output logic [3:0]         phi,
+    output logic [8:0]         phase_word,
+    output logic [8:0]         advance,
+    output logic [12:0]        reference,
+    output logic signed [13:0] phase_error,
+    output logic [3:0]         sample_code,
+    output logic               code_invalid,
 
     // frequency count
-    input  logic              measure,
-    input  logic [3:0]        window_log2,
-    output logic              measured,
-    output logic [17:0]       frequency,
-    output logic              slow
+    input  logic               measure,
+    input  logic               abort,
+    input  logic [3:0]         window_log2,
+    output logic               counting,
+    output logic               measured,
+    output logic [17:0]        frequency,
+    output logic               slow
 );
 
     // second retiming stage
     // The TDC samples on the rising edge, so these flops take the falling
     // edge to give a full half cycle for its samplers to resolve.
+    // The dtc code moves on this same edge, so the flop below keeps the code
+    // that was in force at the rising edge, the one that delayed this sample.
     logic [15:0] th_q;
     logic [4:0]  cs_q;
     logic [4:0]  chs_q;
+    logic [3:0]  code_q;
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            th_q  <= 16'h00ff;
-            cs_q  <= '0;
-            chs_q <= '0;
+            th_q   <= 16'h00ff;
+            cs_q   <= '0;
+            chs_q  <= '0;
+            code_q <= '0;
         end else begin
-            th_q  <= th;
-            cs_q  <= cs;
-            chs_q <= chs;
+            th_q   <= th;
+            cs_q   <= cs;
+            chs_q  <= chs;
+            code_q <= dtc;
         end
     end
+
+    assign sample_code = code_q;
 
     // fraction from the end of the run of ones
     logic [15:0] run_end;
@@ -117,11 +128,20 @@ module phase_detect #(
 
     // phase word, sixteenths of a UI modulo 16M
     logic signed [11:0] span;
-    logic signed [11:0] half_span;
 
     assign span       = $signed({2'b00, modulus, 4'b0000});
-    assign half_span  = $signed({3'b000, modulus, 3'b000});
     assign phase_word = {count, phi};
+
+    // dtc delay taken out, 1/256 UI modulo 256M
+    logic signed [15:0] fine_span;
+    logic signed [15:0] half_fine_span;
+    logic signed [15:0] fine_sum;
+    logic [12:0]        phase_fine;
+
+    assign fine_span      = $signed({2'b00, modulus, 8'd0});
+    assign half_fine_span = $signed({3'b000, modulus, 7'd0});
+    assign fine_sum       = $signed({3'b000, phase_word, 4'd0}) - $signed({12'd0, code_q});
+    assign phase_fine     = (fine_sum < 0) ? 13'(fine_sum + fine_span) : fine_sum[12:0];
 
     // advance since the last sample, for the frequency counts
     logic [8:0]         word_q;
@@ -131,17 +151,17 @@ module phase_detect #(
     assign advance     = (advance_sum < 0) ? 9'(advance_sum + span) : advance_sum[8:0];
 
     // reference phase
-    logic [8:0]         reference_q;
-    logic signed [11:0] restart_sum;
-    logic signed [11:0] step_sum;
-    logic [8:0]         restart_phase;
-    logic [8:0]         step_phase;
+    logic [12:0]        reference_q;
+    logic signed [15:0] restart_sum;
+    logic signed [15:0] step_sum;
+    logic [12:0]        restart_phase;
+    logic [12:0]        step_phase;
 
-    assign restart_sum   = $signed({3'b000, phase_word}) + 12'(restart_offset);
-    assign step_sum      = $signed({3'b000, reference_q}) + $signed({3'b000, n_value, 4'b0000});
-    assign restart_phase = (restart_sum < 0)     ? 9'(restart_sum + span) :
-                           (restart_sum >= span) ? 9'(restart_sum - span) : restart_sum[8:0];
-    assign step_phase    = (step_sum >= span) ? 9'(step_sum - span) : step_sum[8:0];
+    assign restart_sum   = $signed({3'b000, phase_fine}) + (16'(restart_offset) <<< 4);
+    assign step_sum      = $signed({3'b000, reference_q}) + $signed({3'b000, n_value, 8'd0});
+    assign restart_phase = (restart_sum < 0)          ? 13'(restart_sum + fine_span) :
+                           (restart_sum >= fine_span) ? 13'(restart_sum - fine_span) : restart_sum[12:0];
+    assign step_phase    = (step_sum >= fine_span) ? 13'(step_sum - fine_span) : step_sum[12:0];
     assign reference     = restart ? restart_phase : step_phase;
 
     always_ff @(posedge clk or negedge reset_n) begin
@@ -155,11 +175,11 @@ module phase_detect #(
     end
 
     // wrapped phase error, positive when the DCO lags
-    logic signed [11:0] difference;
+    logic signed [15:0] difference;
 
-    assign difference  = $signed({3'b000, reference}) - $signed({3'b000, phase_word});
-    assign phase_error = (difference >= half_span)  ? 10'(difference - span) :
-                         (difference < -half_span)  ? 10'(difference + span) : difference[9:0];
+    assign difference  = $signed({3'b000, reference}) - $signed({3'b000, phase_fine});
+    assign phase_error = (difference >= half_fine_span)  ? 14'(difference - fine_span) :
+                         (difference < -half_fine_span)  ? 14'(difference + fine_span) : difference[13:0];
 
     // ------------------------------------------------------------------------
     // Frequency count over 2^window_log2 cycles
@@ -175,6 +195,7 @@ module phase_detect #(
     logic [9:0]             window_cycles;
 
     assign window_cycles = 10'd1 << window_log2;
+    assign counting      = counting_q;
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -186,7 +207,11 @@ module phase_detect #(
             measured   <= 1'b0;
         end else begin
             measured <= 1'b0;
-            if (measure) begin
+            if (abort) begin
+                counting_q <= 1'b0;
+                settle_q   <= '0;
+                cycles_q   <= '0;
+            end else if (measure) begin
                 counting_q <= 1'b0;
                 settle_q   <= SETTLE_BITS'(COUNT_SETTLE);
                 cycles_q   <= '0;

@@ -12,60 +12,67 @@ module regs #(
     parameter logic [15:0] RHO_RESET     = 16'd77,     // 0.301 LSB/UI per cycle
     parameter logic [7:0]  RESTART_RESET = 8'd0,
     parameter logic [15:0] KDCO_RESET    = 16'd2000,   // kHz per LSB
-    parameter logic [15:0] WINDOW_RESET  = 16'h0607    // 128 cycles, 6/64 of K
+    parameter logic [15:0] WINDOW_RESET  = 16'h0607,   // 128 cycles, 6/64 of K
+    parameter logic [15:0] DTC_RESET     = 16'h0080    // dither on, span trimmed from 8
 ) (
-    input  logic              clk,
-    input  logic              reset_n,
-    input  logic              write,
-    input  logic [4:0]        address,
-    input  logic [15:0]       write_data,
-    output logic [15:0]       read_data,
+    input  logic               clk,
+    input  logic               reset_n,
+    input  logic               write,
+    input  logic [4:0]         address,
+    input  logic [15:0]        write_data,
+    output logic [15:0]        read_data,
 
     // control
-    output logic              dco_enable,
-    output logic              divider_reset,
-    output logic              lock_modulus,
-    output logic              loop_close,
-    output logic              dither_override,
-    output logic [1:0]        dither_count,
-    output logic              start,
-    output logic              begin_sequence,
-    output logic [4:0]        n_value,
-    output logic [2:0]        wide_preset,
-    output logic [3:0]        mid_preset,
-    output logic [3:0]        narrow_preset,
-    output logic [10:0]       fine_preset,
-    output logic [4:0]        gain_preset,
-    output logic [15:0]       alpha,
-    output logic [15:0]       rho,
-    output logic signed [7:0] restart_offset,
-    output logic [15:0]       kdco_target,
-    output logic [3:0]        window_log2,
-    output logic [3:0]        tolerance,
+    output logic               dco_enable,
+    output logic               divider_reset,
+    output logic               lock_modulus,
+    output logic               loop_close,
+    output logic               dither_override,
+    output logic [1:0]         dither_count,
+    output logic               start,
+    output logic               begin_sequence,
+    output logic [4:0]         n_value,
+    output logic [2:0]         wide_preset,
+    output logic [3:0]         mid_preset,
+    output logic [3:0]         narrow_preset,
+    output logic [10:0]        fine_preset,
+    output logic [4:0]         gain_preset,
+    output logic [15:0]        alpha,
+    output logic [15:0]        rho,
+    output logic signed [7:0]  restart_offset,
+    output logic [15:0]        kdco_target,
+    output logic [3:0]         window_log2,
+    output logic [3:0]         tolerance,
+    output logic               dither_off,
+    output logic               span_hold,
+    output logic [3:0]         span_preset,
 
     // status
-    input  logic              locked,
-    input  logic              ring_dead,
-    input  logic              out_of_range,
-    input  logic              calibration_failed,
-    input  logic              closed,
-    input  logic              waiting,
-    input  logic              code_invalid,
-    input  logic [3:0]        state,
-    input  logic [5:0]        modulus,
-    input  logic signed [9:0] phase_error,
-    input  logic [10:0]       code,
-    input  logic [8:0]        phase_word,
-    input  logic [8:0]        reference,
-    input  logic [2:0]        wide,
-    input  logic [3:0]        mid,
-    input  logic [3:0]        narrow,
-    input  logic [4:0]        gain,
-    input  logic [17:0]       frequency,
-    input  logic [10:0]       narrow_step,
-    input  logic [11:0]       mid_step,
-    input  logic [3:0]        mid_codes,
-    input  logic [9:0]        lock_count
+    input  logic               locked,
+    input  logic               ring_dead,
+    input  logic               out_of_range,
+    input  logic               calibration_failed,
+    input  logic               acquire_failed,
+    input  logic               closed,
+    input  logic               waiting,
+    input  logic               code_invalid,
+    input  logic [3:0]         state,
+    input  logic [5:0]         modulus,
+    input  logic signed [13:0] phase_error,
+    input  logic [10:0]        code,
+    input  logic [8:0]         phase_word,
+    input  logic [12:0]        reference,
+    input  logic [3:0]         dtc,
+    input  logic [3:0]         span,
+    input  logic [2:0]         wide,
+    input  logic [3:0]         mid,
+    input  logic [3:0]         narrow,
+    input  logic [4:0]         gain,
+    input  logic [17:0]        frequency,
+    input  logic [10:0]        narrow_step,
+    input  logic [11:0]        mid_step,
+    input  logic [3:0]         mid_codes,
+    input  logic [9:0]         lock_count
 );
 
     // ------------------------------------------------------------------------
@@ -81,6 +88,7 @@ module regs #(
     localparam logic [4:0] RESTART     = 5'h07;
     localparam logic [4:0] KDCO_TARGET = 5'h08;
     localparam logic [4:0] WINDOW      = 5'h09;
+    localparam logic [4:0] DTC         = 5'h0a;
     localparam logic [4:0] STATUS      = 5'h10;
     localparam logic [4:0] ERROR       = 5'h11;
     localparam logic [4:0] CODE        = 5'h12;
@@ -121,6 +129,9 @@ module regs #(
             kdco_target     <= KDCO_RESET;
             window_log2     <= WINDOW_RESET[3:0];
             tolerance       <= WINDOW_RESET[11:8];
+            dither_off      <= DTC_RESET[0];
+            span_hold       <= DTC_RESET[1];
+            span_preset     <= DTC_RESET[7:4];
         end else begin
             begin_sequence <= 1'b0;
             if (write) begin
@@ -160,6 +171,11 @@ module regs #(
                                        (write_data[3:0] > 4'd9) ? 4'd9 : write_data[3:0];
                         tolerance   <= write_data[11:8];
                     end
+                    DTC: begin
+                        dither_off  <= write_data[0];
+                        span_hold   <= write_data[1];
+                        span_preset <= write_data[7:4];
+                    end
                     default: ;
                 endcase
             end
@@ -167,9 +183,14 @@ module regs #(
     end
 
     // reads
-    logic [15:0] count_read;
+    logic [15:0]       count_read;
+    logic signed [9:0] error_read;
+    logic [8:0]        reference_read;
 
-    assign count_read = (frequency > 18'hffff) ? 16'hffff : frequency[15:0];
+    // error and reference read in sixteenths of a UI, the error rounded
+    assign count_read     = (frequency > 18'hffff) ? 16'hffff : frequency[15:0];
+    assign error_read     = 10'((phase_error + 14'sd8) >>> 4);
+    assign reference_read = reference[12:4];
 
     always_comb begin
         read_data = '0;
@@ -185,12 +206,13 @@ module regs #(
             RESTART:     read_data = 16'(restart_offset);
             KDCO_TARGET: read_data = kdco_target;
             WINDOW:      read_data = {4'd0, tolerance, 4'd0, window_log2};
-            STATUS:      read_data = {4'd0, state, code_invalid, waiting, closed, n_refused,
+            DTC:         read_data = {dtc, span, span_preset, 2'd0, span_hold, dither_off};
+            STATUS:      read_data = {3'd0, acquire_failed, state, code_invalid, waiting, closed, n_refused,
                                       calibration_failed, out_of_range, ring_dead, locked};
-            ERROR:       read_data = 16'(phase_error);
+            ERROR:       read_data = 16'(error_read);
             CODE:        read_data = {5'd0, code};
             PHASE:       read_data = {7'd0, phase_word};
-            REFERENCE:   read_data = {7'd0, reference};
+            REFERENCE:   read_data = {7'd0, reference_read};
             CODES:       read_data = {gain, narrow, mid, wide};
             COUNT:       read_data = count_read;
             STEPS:       read_data = {1'b0, mid_codes, narrow_step};

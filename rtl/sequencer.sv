@@ -7,6 +7,8 @@ module sequencer #(
     parameter int          BIAS_CYCLES    = 250,
     parameter int          ENGAGE_CYCLES  = 32,
     parameter int          ACQUIRE_CYCLES = 1024,
+    parameter int          ACQUIRE_TRIES  = 4,
+    parameter int          SPAN_WINDOWS   = 14,
     parameter logic [4:0]  MD_RESET       = 5'd0,
     parameter logic        DIV_RST_RESET  = 1'b1,
     parameter logic        DCO_EN_RESET   = 1'b0,
@@ -48,6 +50,12 @@ module sequencer #(
     output logic               track,
     output logic signed [13:0] offset,
 
+    // span trim and the clear of every result
+    input  logic               trim_done,
+    output logic               trim_enable,
+    output logic               steered,
+    output logic               clear,
+
     // drive
     output logic [2:0]         wide,
     output logic [3:0]         mid,
@@ -56,6 +64,7 @@ module sequencer #(
     output logic [10:0]        fine_code,
     output logic [4:0]         md,
     output logic               div_rst,
+    output logic               bias_en,
     output logic               dco_en,
     output logic               bias_bypass,
 
@@ -68,6 +77,7 @@ module sequencer #(
     output logic               ring_dead,
     output logic               out_of_range,
     output logic               calibration_failed,
+    output logic               acquire_failed,
     output logic [10:0]        narrow_step,
     output logic [11:0]        mid_step,
     output logic [3:0]         mid_codes,
@@ -92,15 +102,18 @@ module sequencer #(
         ACQUIRE      = 4'd11,
         LOCKED       = 4'd12,
         RELOCK       = 4'd13,
-        FAIL         = 4'd14
+        FAIL         = 4'd14,
+        SPAN         = 4'd15
     } state_t;
 
     localparam int          WAIT_BITS    = $clog2(RESTART_WAIT + 1);
+    localparam int          TRY_BITS     = $clog2(ACQUIRE_TRIES + 1);
     localparam int          TIMER_BITS   = $clog2(BIAS_CYCLES + ACQUIRE_CYCLES + ENGAGE_CYCLES + 1);
     localparam logic [3:0]  ALIVE_WINDOW = 4'd3;
     localparam logic [3:0]  WIDE_WINDOW  = 4'd5;
     localparam logic [3:0]  MID_WINDOW   = 4'd5;
     localparam logic [3:0]  BAND_WINDOW  = 4'd6;
+    localparam logic [3:0]  SPAN_WINDOW  = 4'd7;
     localparam logic [3:0]  WIDE_MID     = 4'd5;
     localparam logic [3:0]  MID_NARROW   = 4'd3;
 
@@ -113,12 +126,27 @@ module sequencer #(
     logic                  bias_bypass_q;
     logic                  measure_q;
     logic                  requested_q;
+    logic [TRY_BITS-1:0]   timeouts_q;
+    logic [4:0]            span_windows_q;
+    logic [5:0]            span_fine_q;
 
     assign state = state_q;
 
+    // Every start of the sequence and every relock clears the search, the
+    // calibration and the span trim, and ends any count in flight, so that
+    // no result taken for the old target reaches the new one.
+    assign clear       = !start || begin_sequence || state_q == OFF || state_q == RELOCK;
+    assign trim_enable = start && (state_q == ALIVE || state_q == WIDE || state_q == MID ||
+                                   state_q == NARROW || state_q == CHECK || state_q == CALIBRATE ||
+                                   state_q == NARROW_AGAIN || state_q == CHECK_AGAIN || state_q == SPAN);
+
     // ------------------------------------------------------------------------
-    // Divider modulus, ring enable and loop close
+    // Divider modulus, bias and ring enables and loop close
     // ------------------------------------------------------------------------
+    // The header bias is enabled on entry to BIAS and the ring only once BIAS
+    // ends, so the ring starts from a settled vbp. Both follow the register's
+    // dco_enable when the sequencer is off.
+    logic       run_bias_enable;
     logic       run_dco_enable;
     logic       run_divider_reset;
     logic       run_lock_modulus;
@@ -130,7 +158,8 @@ module sequencer #(
     logic       settled;
     logic       closed_q;
 
-    assign run_dco_enable    = start ? (state_q != OFF) : dco_enable;
+    assign run_bias_enable   = start ? (state_q != OFF) : dco_enable;
+    assign run_dco_enable    = start ? (state_q != OFF && state_q != BIAS) : dco_enable;
     assign run_divider_reset = start ? (state_q == BIAS || state_q == OFF) : divider_reset;
     assign run_lock_modulus  = start ? (state_q == ENGAGE || state_q == ACQUIRE || state_q == LOCKED) : lock_modulus;
     assign run_loop_close    = start ? (state_q == ACQUIRE || state_q == LOCKED) : loop_close;
@@ -153,12 +182,14 @@ module sequencer #(
         if (!reset_n) begin
             md       <= MD_RESET;
             div_rst  <= DIV_RST_RESET;
+            bias_en  <= DCO_EN_RESET;
             dco_en   <= DCO_EN_RESET;
             settle_q <= '0;
             closed_q <= 1'b0;
         end else begin
             md       <= md_next;
             div_rst  <= run_divider_reset;
+            bias_en  <= run_bias_enable;
             dco_en   <= run_dco_enable;
             closed_q <= closed;
             if (setup_change)
@@ -202,6 +233,7 @@ module sequencer #(
     band_search u_band_search (
         .clk       (clk),
         .reset_n   (reset_n),
+        .clear     (clear),
         .start     (search_start),
         .check     (search_check),
         .bits      (search_bits),
@@ -218,6 +250,7 @@ module sequencer #(
     gain_cal u_gain_cal (
         .clk          (clk),
         .reset_n      (reset_n),
+        .clear        (clear),
         .start        (calibration_start),
         .gain_start   (gain_preset),
         .kdco_target  (kdco_target),
@@ -240,11 +273,32 @@ module sequencer #(
 
     assign measure      = measure_q || search_measure || calibration_measure;
     assign count_window = (state_q == ALIVE)     ? ALIVE_WINDOW :
-                          (state_q == CALIBRATE) ? window_log2 : search_window;
+                          (state_q == CALIBRATE) ? window_log2 :
+                          (state_q == SPAN)      ? SPAN_WINDOW : search_window;
 
     // ------------------------------------------------------------------------
     // Codes in force
     // ------------------------------------------------------------------------
+    // The span state steers the ring's drift against the reference to 0.02
+    // to 0.15 of a TDC step a cycle past a whole number of steps, from
+    // about two steps a cycle at fine code 48. A sample pair then spans one
+    // step edge nearly every time, and its count scatters far less than at a
+    // drift met at random. The drift is read from each window's count (the
+    // low 7 bits of C over 128 cycles, in 1/128 step a cycle), and the fine
+    // code moves by (10 - drift) / 16.4, a code being about 0.128 step a
+    // cycle at the calibrated K_DCO.
+    logic signed [7:0] span_drift;
+    logic signed [7:0] span_move;
+    logic              span_steered;
+    logic signed [7:0] span_next;
+
+    assign span_drift   = frequency[6] ? $signed({1'b1, frequency[6:0]}) : $signed({1'b0, frequency[6:0]});
+    assign span_steered = (span_drift >= 8'sd3 && span_drift <= 8'sd19) ||
+                          (span_drift <= -8'sd3 && span_drift >= -8'sd19);
+    assign span_move    = 8'((9'sd10 - 9'(span_drift) + 9'sd8) >>> 4);
+    assign span_next    = $signed({2'b00, span_fine_q}) + span_move;
+    assign steered      = (state_q == SPAN) && measured && span_steered;
+
     // A probe above the first one is never more than a wide or mid step
     // above a code already counted at or below N x fref, so no probe can
     // reach 8 GHz, where a count modulo 32 aliases. The wide search probes
@@ -266,13 +320,20 @@ module sequencer #(
             narrow    = narrow_preset;
             gain      = gain_preset;
             fine_code = fine_preset;
+        end else if (state_q == ALIVE) begin
+            wide      = '0;
+            mid       = '0;
+            narrow    = '0;
+            gain      = gain_q;
+            fine_code = {6'd32, 5'd0};
         end else begin
             wide      = (state_q == WIDE) ? wide_trial : wide_q;
             mid       = (state_q == WIDE) ? WIDE_MID : (state_q == MID) ? trial : mid_probed;
             narrow    = (state_q == WIDE || state_q == MID) ? MID_NARROW :
                         (state_q == NARROW || state_q == NARROW_AGAIN) ? trial : narrow_probed;
             gain      = (state_q == CALIBRATE) ? calibration_gain : gain_q;
-            fine_code = (state_q == CALIBRATE) ? {calibration_fine, 5'd0} : {6'd32, 5'd0};
+            fine_code = (state_q == CALIBRATE) ? {calibration_fine, 5'd0} :
+                        (state_q == SPAN)      ? {span_fine_q, 5'd0} : {6'd32, 5'd0};
         end
     end
 
@@ -320,6 +381,10 @@ module sequencer #(
             bias_bypass_q      <= 1'b1;
             measure_q          <= 1'b0;
             requested_q        <= 1'b0;
+            timeouts_q         <= '0;
+            span_windows_q     <= '0;
+            span_fine_q        <= 6'd48;
+            acquire_failed     <= 1'b0;
             search_start       <= 1'b0;
             search_check       <= 1'b0;
             calibration_start  <= 1'b0;
@@ -347,6 +412,8 @@ module sequencer #(
                 ring_dead          <= 1'b0;
                 out_of_range       <= 1'b0;
                 calibration_failed <= 1'b0;
+                acquire_failed     <= 1'b0;
+                timeouts_q         <= '0;
             end else begin
                 case (state_q)
                     // header bias settles through the bypassed filter
@@ -409,11 +476,30 @@ module sequencer #(
                             end else if (state_q == CHECK) begin
                                 state_q           <= CALIBRATE;
                                 calibration_start <= 1'b1;
-                            end else begin
+                            end else if (trim_done) begin
                                 state_q       <= ENGAGE;
                                 bias_bypass_q <= 1'b0;
                                 timer_q       <= '0;
+                            end else begin
+                                state_q        <= SPAN;
+                                measure_q      <= 1'b1;
+                                span_windows_q <= '0;
+                                span_fine_q    <= 6'd48;
                             end
+                        end
+
+                    // counts at the span trim's fine codes until it is done
+                    SPAN:
+                        if (trim_done || span_windows_q == 5'(SPAN_WINDOWS)) begin
+                            state_q       <= ENGAGE;
+                            bias_bypass_q <= 1'b0;
+                            timer_q       <= '0;
+                        end else if (measured) begin
+                            span_windows_q <= span_windows_q + 1'b1;
+                            measure_q      <= 1'b1;
+                            if (!span_steered)
+                                span_fine_q <= (span_next < 8'sd8)  ? 6'd8 :
+                                               (span_next > 8'sd56) ? 6'd56 : span_next[5:0];
                         end
 
                     CALIBRATE:
@@ -433,9 +519,16 @@ module sequencer #(
 
                     ACQUIRE:
                         if (locked) begin
-                            state_q <= LOCKED;
+                            state_q    <= LOCKED;
+                            timeouts_q <= '0;
                         end else if (timer_q == TIMER_BITS'(ACQUIRE_CYCLES - 1)) begin
-                            state_q <= RELOCK;
+                            if (timeouts_q == TRY_BITS'(ACQUIRE_TRIES - 1)) begin
+                                acquire_failed <= 1'b1;
+                                state_q        <= FAIL;
+                            end else begin
+                                timeouts_q <= timeouts_q + 1'b1;
+                                state_q    <= RELOCK;
+                            end
                         end
 
                     LOCKED:
@@ -443,10 +536,15 @@ module sequencer #(
                             state_q <= RELOCK;
 
                     // back to M = 32 and the bypassed filter, then search again
+                    // from the lowest codes
                     RELOCK: begin
                         state_q       <= ALIVE;
                         bias_bypass_q <= 1'b1;
                         requested_q   <= 1'b0;
+                        wide_q        <= '0;
+                        mid_q         <= '0;
+                        narrow_q      <= '0;
+                        gain_q        <= gain_preset;
                     end
 
                     default: ;

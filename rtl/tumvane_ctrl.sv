@@ -20,7 +20,8 @@ module tumvane_ctrl #(
     parameter logic [15:0] RHO_RESET      = 16'd77,
     parameter logic [7:0]  RESTART_RESET  = 8'd0,
     parameter logic [15:0] KDCO_RESET     = 16'd2000,
-    parameter logic [15:0] WINDOW_RESET   = 16'h0607
+    parameter logic [15:0] WINDOW_RESET   = 16'h0607,
+    parameter logic [15:0] DTC_RESET      = 16'h0080
 ) (
     input  logic        ckref,
     input  logic        reset_n,
@@ -40,9 +41,12 @@ module tumvane_ctrl #(
     output logic [14:0] dctl,
     output logic [4:0]  md,
     output logic        div_rst,
+    output logic        bias_en,
     output logic        dco_en,
     output logic        bias_bypass,
-    output logic        locked
+    output logic        locked,
+    output logic [3:0]  dtc,
+    output logic [3:0]  span
 );
 
     // reset synchroniser, asserted at once and released on ckref
@@ -81,6 +85,9 @@ module tumvane_ctrl #(
     logic [15:0]        kdco_target;
     logic [3:0]         window_log2;
     logic [3:0]         tolerance;
+    logic               dither_off;
+    logic               span_hold;
+    logic [3:0]         span_preset;
 
     logic [5:0]         modulus;
     logic               closed;
@@ -90,6 +97,13 @@ module tumvane_ctrl #(
     logic               ring_dead;
     logic               out_of_range;
     logic               calibration_failed;
+    logic               acquire_failed;
+    logic               clear;
+    logic               trim_enable;
+    logic               steered;
+    logic               trimming;
+    logic               trimmed;
+    logic [2:0]         trim_cells;
     logic [10:0]        narrow_step;
     logic [11:0]        mid_step;
     logic [3:0]         mid_codes;
@@ -99,10 +113,12 @@ module tumvane_ctrl #(
     logic [3:0]         phi;
     logic [8:0]         phase_word;
     logic [8:0]         advance;
-    logic [8:0]         reference;
-    logic signed [9:0]  phase_error;
+    logic [12:0]        reference;
+    logic signed [13:0] phase_error;
+    logic [3:0]         sample_code;
     logic               code_invalid;
     logic               measure;
+    logic               counting;
     logic [3:0]         count_window;
     logic               measured;
     logic [17:0]        frequency;
@@ -137,7 +153,8 @@ module tumvane_ctrl #(
         .RHO_RESET     (RHO_RESET),
         .RESTART_RESET (RESTART_RESET),
         .KDCO_RESET    (KDCO_RESET),
-        .WINDOW_RESET  (WINDOW_RESET)
+        .WINDOW_RESET  (WINDOW_RESET),
+        .DTC_RESET     (DTC_RESET)
     ) u_regs (
         .clk                (ckref),
         .reset_n            (rst_n),
@@ -165,10 +182,14 @@ module tumvane_ctrl #(
         .kdco_target        (kdco_target),
         .window_log2        (window_log2),
         .tolerance          (tolerance),
+        .dither_off         (dither_off),
+        .span_hold          (span_hold),
+        .span_preset        (span_preset),
         .locked             (locked),
         .ring_dead          (ring_dead),
         .out_of_range       (out_of_range),
         .calibration_failed (calibration_failed),
+        .acquire_failed     (acquire_failed),
         .closed             (closed),
         .waiting            (waiting),
         .code_invalid       (code_invalid),
@@ -178,6 +199,8 @@ module tumvane_ctrl #(
         .code               (code),
         .phase_word         (phase_word),
         .reference          (reference),
+        .dtc                (dtc),
+        .span               (span),
         .wide               (wide),
         .mid                (mid),
         .narrow             (narrow),
@@ -231,6 +254,10 @@ module tumvane_ctrl #(
         .track_down         (track_down),
         .track              (track),
         .offset             (offset),
+        .trim_done          (trimmed),
+        .trim_enable        (trim_enable),
+        .steered            (steered),
+        .clear              (clear),
         .wide               (wide),
         .mid                (mid),
         .narrow             (narrow),
@@ -238,6 +265,7 @@ module tumvane_ctrl #(
         .fine_code          (fine_code),
         .md                 (md),
         .div_rst            (div_rst),
+        .bias_en            (bias_en),
         .dco_en             (dco_en),
         .bias_bypass        (bias_bypass),
         .modulus            (modulus),
@@ -248,6 +276,7 @@ module tumvane_ctrl #(
         .ring_dead          (ring_dead),
         .out_of_range       (out_of_range),
         .calibration_failed (calibration_failed),
+        .acquire_failed     (acquire_failed),
         .narrow_step        (narrow_step),
         .mid_step           (mid_step),
         .mid_codes          (mid_codes),
@@ -266,6 +295,7 @@ module tumvane_ctrl #(
         .th             (th),
         .cs             (cs),
         .chs            (chs),
+        .dtc            (dtc),
         .modulus        (modulus),
         .n_value        (n_value),
         .restart        (restart),
@@ -276,16 +306,47 @@ module tumvane_ctrl #(
         .advance        (advance),
         .reference      (reference),
         .phase_error    (phase_error),
+        .sample_code    (sample_code),
         .code_invalid   (code_invalid),
         .measure        (measure),
+        .abort          (clear),
         .window_log2    (count_window),
+        .counting       (counting),
         .measured       (measured),
         .frequency      (frequency),
         .slow           (slow)
     );
 
     // ------------------------------------------------------------------------
-    // Loop filter, lock detect and dither
+    // dtc code and span
+    // ------------------------------------------------------------------------
+    dither #(
+        .SPAN_RESET (DTC_RESET[7:4])
+    ) u_dither (
+        .clk         (ckref),
+        .reset_n     (rst_n),
+        .dither_off  (dither_off),
+        .span_hold   (span_hold),
+        .span_preset (span_preset),
+        .clear       (clear),
+        .enable      (trim_enable),
+        .steered     (steered),
+        .counting    (counting),
+        .advance     (advance),
+        .sample_code (sample_code),
+        .measured    (measured),
+        .frequency   (frequency),
+        .window_log2 (count_window),
+        .n_value     (n_value),
+        .code        (dtc),
+        .span        (span),
+        .trimming    (trimming),
+        .trimmed     (trimmed),
+        .cells       (trim_cells)
+    );
+
+    // ------------------------------------------------------------------------
+    // Loop filter, lock detect and cell dither
     // ------------------------------------------------------------------------
     loop_filter #(
         .RESET_CODE (FINE_RESET)
@@ -328,6 +389,8 @@ module tumvane_ctrl #(
     always_comb begin
         if (dither_override)
             dith = {dither_count >= 2'd3, dither_count >= 2'd2, dither_count >= 2'd1};
+        else if (trimming)
+            dith = trim_cells;
         else
             dith = dith_mash;
     end

@@ -11,10 +11,12 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
+TDC_SOURCE = Path(__file__).resolve().parent.parent / "spice" / "tdc.sp"
 DONE_MARK = "dco_sweep_complete"
 
 FINE_MID      = 32
@@ -27,18 +29,21 @@ WIDE_TOP      = 7
 TARGET_LOW    = 3.0e9
 TARGET_HIGH   = 4.0e9
 
-# phase load: 18 sampler D pins and one clock pin of the kit flop
-LOAD_F        = 10.5e-15
+# Every ring phase carries the TDC's and the divider's input stages, with what
+# they drive, as one subcircuit of the TDC netlist.
+PHASE_LOAD    = "tdc_phase_load"
 SOURCE_OHM    = 100
 EDGE_S        = 20e-12
 MAX_STEP_S    = 5e-12
 
 # A deck starts from an operating point, so the bias is settled at time zero and the
-# ring is released at 1.2 ns. At ss (wide 4, mid 8) the reading at 5 ns is within
-# 0.4 MHz of five more up to 21 ns (schematic, scratch DCO run, 2026-12-21). The wide
-# settle dates from a bias that recovered 20 MHz low after 6 ns and within 1 MHz after
-# 11 ns from the kick of a wide step, and has not been measured on the filtered bias.
-START_S       = 5e-9
+# ring is released at 1.2 ns. At wide 4, mid 8, narrow 8 with the phase loads, three
+# periods read from 3.5 ns are within 0.12 MHz of thirty read from 10 ns at ss, and
+# within the 5 MHz scatter of three-period readings at ff, as at 5 ns (schematic,
+# scratch DCO runs, 2026-12-21). The wide settle dates from a bias that recovered
+# 20 MHz low after 6 ns and within 1 MHz after 11 ns from the kick of a wide step, and
+# has not been measured on the filtered bias.
+START_S       = 3.5e-9
 SETTLE_WIDE_S = 11e-9
 SETTLE_S      = 1.2e-9      # after a fine, gain or dither change
 SETTLE_MIN_S  = 0.4e-9
@@ -52,19 +57,26 @@ SETTLE_BIT_SET_S   = 1.6e-9
 SETTLE_BIT_CLEAR_S = 4.5e-9
 
 PERIODS         = 3         # about 0.5 MHz resolution at 3.5 GHz with a 5 ps step
+
+# ngspice can end a run one rounding error short of its stop time and then abort on a
+# step of about 1e-23 s (probe deck of wide 1 at tt, stop 6.3125 ns, 2026-12-21). Such
+# a run is made once more with its stop moved 1 ps later.
+STOP_NUDGE_S    = 1e-12
 PERIODS_MEASURE = 8
 
 # Limits of one sweep, by count. With the temperature-compensated bias, wide codes 3
 # to 7 serve the range at ss (125 C), and the sweep there took 52 points before its
 # final pass (schematic, scratch blocks run, 2026-12-21). A wide step waits 11 ns and
-# a fresh deck 5 ns, so each wide code has its own deck: eight probe decks and a deck
+# a fresh deck 3.5 ns, so each wide code has its own deck: eight probe decks and a deck
 # for each wide code in each of the three band passes. The CPU plan takes the
-# measured cost of a DCO deck with its header bias, 15 ms a time point, 3 s for each
-# ns at a 5 ps step.
+# measured cost of a DCO deck with its header bias, 15 ms a time point, and 30 % more
+# for the phase loads, which a deck of nine band points at tt took with the loads
+# against a 10.5 fF capacitor on each phase (126 and 97 s, run side by side,
+# 2026-12-21).
 MAX_POINTS      = 64
 MAX_DECKS       = 24
 JOBS            = 2
-CPU_PER_POINT_S = 15e-3
+CPU_PER_POINT_S = 20e-3
 CPU_BUDGET_S    = 900.0
 
 
@@ -157,6 +169,40 @@ def release_lines():
             f"Rbypass  bypass_src bypass {{{SOURCE_OHM}*rscale}}"]
 
 
+def subckt_blocks(text):
+    """Each subcircuit of a netlist as its name and its lines, .subckt to .ends."""
+    blocks, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            blocks[name] = [line]
+        elif name is not None:
+            blocks[name].append(line)
+            if keyword == ".ends":
+                name = None
+    return blocks
+
+
+def phase_load_lines(netlist, supply="vdd", source=TDC_SOURCE):
+    """The real next stages on every ring phase.
+
+    The sign-off netlist holds a cell's own hierarchy only, which leaves out the
+    phase load, so each subcircuit of the TDC source that the netlist lacks is
+    written into the deck. A subcircuit the netlist has is never replaced."""
+    have = subckt_blocks(Path(netlist).read_text(errors="replace"))
+    lines = []
+    if PHASE_LOAD not in have:
+        if not Path(source).is_file():
+            raise SweepError(f"missing file {source}")
+        found = subckt_blocks(Path(source).read_text(errors="replace"))
+        if PHASE_LOAD not in found:
+            raise SweepError(f"neither {netlist} nor {source} has subckt {PHASE_LOAD}, the load of one ring phase")
+        lines = [line for name, block in found.items() if name not in have for line in block]
+    return lines + [f"Xload{i}   p{i}      {supply}  0    {PHASE_LOAD}" for i in range(8)]
+
+
 def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SETTLE_WIDE_S):
     """One transient that steps through the code sets and measures each."""
     steps, stop = schedule(codes_list, f_low, periods, settle_wide)
@@ -181,8 +227,7 @@ def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SE
     lines.append("")
     ports = " ".join(p if p != "vss" else "0" for p in DCO_PORTS)
     lines.append(f"Xdco     {ports} dco")
-    for i in range(8):
-        lines.append(f"Cload{i}   p{i}      0    {{{LOAD_F:.3e}*cscale}}")
+    lines += phase_load_lines(netlist)
     lines += ["", ".control", f"pre_osdi {OSDI}", "set num_threads=1", "option klu",
               "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e}"]
     for k, (_, window) in enumerate(steps):
@@ -246,7 +291,7 @@ def check_windows(steps, stop, ends, name="deck"):
 
 
 def run_deck(path):
-    """Run one deck in its own folder; return the log and the CPU seconds of ngspice."""
+    """Run one deck in its own folder; return the log, the CPU seconds and the exit status."""
     if shutil.which("ngspice") is None:
         raise SweepError("ngspice is not installed")
     log = path.with_suffix(".log")
@@ -254,10 +299,13 @@ def run_deck(path):
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    if process.returncode != 0:
-        raise SweepError(f"ngspice exited with {process.returncode} on {path}")
-    return log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime
+    return log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status)
+
+
+def remainder_abort(text, stop):
+    """True if ngspice gave up on a step within STOP_NUDGE_S of the stop time, and nowhere else."""
+    found = re.findall(r"Timestep too small; time = ([0-9.eE+-]+),", text)
+    return len(found) == 1 and abs(float(found[0]) - stop) < STOP_NUDGE_S
 
 
 class Budget:
@@ -295,7 +343,19 @@ class Deck:
         self.path.write_text(fix_meas_params(text, header_vdd(header)))
 
     def run(self):
-        text, cpu = run_deck(self.path)
+        text, cpu, status = run_deck(self.path)
+        if status != 0 and remainder_abort(text, self.stop):
+            self.path.with_suffix(".log").rename(self.path.with_suffix(".remainder.log"))
+            lines = self.path.read_text().splitlines()
+            tran = [k for k, line in enumerate(lines) if line.startswith("tran 1p ")]
+            if len(tran) != 1:
+                raise SweepError(f"{self.path}: no single tran line to move")
+            lines[tran[0]] = f"tran 1p {self.stop + STOP_NUDGE_S:.4e} 0 {MAX_STEP_S:.1e}"
+            self.path.write_text("\n".join(lines) + "\n")
+            text, again, status = run_deck(self.path)
+            cpu += again
+        if status != 0:
+            raise SweepError(f"ngspice exited with {status} on {self.path}")
         values, ends = parse_log(text, len(self.codes_list), str(self.path))
         check_windows(self.steps, self.stop, ends, str(self.path))
         return values, cpu
@@ -793,6 +853,27 @@ def selftest():
     check_windows([(20e-9, 20e-9), (23e-9, 24e-9)], 27e-9, [22e-9, 26e-9])
     expect_error(lambda: check_windows([(20e-9, 20e-9), (23e-9, 24e-9)], 27e-9, [23.5e-9, 26e-9]),
                  "window past the next code set")
+    # an abort on a remainder step at the stop time, and only there, is run again
+    abort = "doAnalyses: TRAN:  Timestep too small; time = 6.3125e-09, timestep = 6.25e-24: trouble\n"
+    assert remainder_abort(abort, 6.3125e-9)
+    assert not remainder_abort(abort, 7.0e-9)
+    assert not remainder_abort(abort + abort.replace("6.3125e-09", "5.1e-09"), 6.3125e-9)
+    assert not remainder_abort(good, 6.3125e-9)
+
+    # phase loads: the netlist's own, else the TDC source's, else a failure
+    with tempfile.TemporaryDirectory() as folder:
+        netlist, source = Path(folder) / "cells.spice", Path(folder) / "tdc.sp"
+        netlist.write_text(".subckt tdc_ramp p ramp vdd vss\n.ends tdc_ramp\n")
+        source.write_text(".subckt tdc_ramp p ramp vdd vss\nNx ramp p vss vss nmos_lvt\n.ends tdc_ramp\n")
+        expect_error(lambda: phase_load_lines(netlist, source=source), "no phase load anywhere")
+        expect_error(lambda: phase_load_lines(netlist, source=Path(folder) / "none.sp"), "missing TDC source")
+        source.write_text(source.read_text() + f".subckt {PHASE_LOAD} p vdd vss\nXr p r vdd vss tdc_ramp\n"
+                          f"+ \n.ends {PHASE_LOAD}\n")
+        lines = phase_load_lines(netlist, source=source)
+        assert lines[0] == f".subckt {PHASE_LOAD} p vdd vss" and lines[3] == f".ends {PHASE_LOAD}", lines
+        assert len(lines) == 12 and all(line.split()[1] == f"p{i}" for i, line in enumerate(lines[4:])), lines
+        netlist.write_text(netlist.read_text() + f".SUBCKT {PHASE_LOAD.upper()} p vdd vss\n.ends\n")
+        assert len(phase_load_lines(netlist, source=source)) == 8
     print("dco_sweep selftest: all checks passed")
     return 0
 

@@ -2,204 +2,319 @@
 # ============================================================================
 # make_plots.py   Datasheet plots from a sign-off run's folders
 # ============================================================================
-"""Writes the datasheet's PNG plots from the run folders of one signoff run.
+"""Draws the datasheet's plots from the folders of one sign-off run.
 
     python3 scripts/make_plots.py RUN_SPEC_FOLDER OUTPUT_FOLDER
 
 RUN_SPEC_FOLDER is build/signoff/NAME/spec of a run that made the model and loop
-benches at tt. The plots are drawn with the standard library alone: the machine's
-Python has no plotting package, and none is installed for four line plots.
+benches at tt. The plots need matplotlib (Debian's python3-matplotlib), which
+make plots installs when it is missing.
 """
 
 import csv
+import datetime
+import io
 import math
 import re
-import struct
 import sys
-import zlib
 from pathlib import Path
 
-# ----------------------------------------------------------------------------
-# Raster and PNG
-# ----------------------------------------------------------------------------
+try:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    from matplotlib.lines import Line2D
+    from PIL import Image
+    from PIL.PngImagePlugin import PngInfo
+except ImportError:
+    sys.exit(f"make_plots.py: {sys.executable} has no matplotlib "
+             "(make plots installs python3-matplotlib for /usr/bin/python3)")
 
-WIDTH, HEIGHT = 640, 400
-LEFT, RIGHT, TOP, BOTTOM = 70, 20, 20, 50
-COLOURS = [(0, 0, 0), (200, 30, 30), (30, 90, 200), (20, 150, 60), (200, 140, 0), (140, 40, 170),
-           (0, 150, 160), (120, 120, 120)]
+CORNER = "tt"
+SIZE   = (8.0, 5.0)               # inches at 100 dpi: 800 x 500 pixels
+DPI    = 100
 
-# 3 x 5 digits and the few signs that tick labels need
-GLYPHS = {
-    "0": "111101101101111", "1": "010110010010111", "2": "111001111100111", "3": "111001111001111",
-    "4": "101101111001001", "5": "111100111001111", "6": "111100111101111", "7": "111001001001001",
-    "8": "111101111101111", "9": "111101111001111", "-": "000000111000000", ".": "000000000000010",
-    "e": "000111111100111", "+": "000010111010000",
+COLOURS = ["#000000", "#c81e1e", "#1e5ac8", "#14963c", "#c88c00", "#8c28aa", "#0096a0", "#787878",
+           "#8c5a28", "#e06eb4"]
+
+# phase-noise columns, in the colours that the datasheet names
+SOURCES = {
+    "total":       ("quantized loop, every source", COLOURS[0]),
+    "ring":        ("ring", COLOURS[1]),
+    "bias":        ("header bias", COLOURS[2]),
+    "dither":      ("MASH dither", COLOURS[3]),
+    "ref":         ("reference receiver", COLOURS[4]),
+    "unquantized": ("loop without TDC quantization", COLOURS[5]),
+    "tdc":         ("TDC quantization", COLOURS[6]),
+    "dtc":         ("dtc devices", COLOURS[7]),
 }
+SPARE_COLOURS = COLOURS[8:]
 
-
-class Canvas:
-    def __init__(self):
-        self.pixels = bytearray(b"\xff" * (WIDTH * HEIGHT * 3))
-
-    def dot(self, x, y, colour):
-        if 0 <= x < WIDTH and 0 <= y < HEIGHT:
-            k = (y * WIDTH + x) * 3
-            self.pixels[k:k + 3] = bytes(colour)
-
-    def line(self, x0, y0, x1, y1, colour, thick=1):
-        x0, y0, x1, y1 = int(round(x0)), int(round(y0)), int(round(x1)), int(round(y1))
-        dx, dy = abs(x1 - x0), -abs(y1 - y0)
-        sx, sy = (1 if x0 < x1 else -1), (1 if y0 < y1 else -1)
-        error = dx + dy
-        while True:
-            for ox in range(thick):
-                for oy in range(thick):
-                    self.dot(x0 + ox, y0 + oy, colour)
-            if x0 == x1 and y0 == y1:
-                return
-            twice = 2 * error
-            if twice >= dy:
-                error += dy
-                x0 += sx
-            if twice <= dx:
-                error += dx
-                y0 += sy
-
-    def text(self, x, y, words, colour=(0, 0, 0), scale=2):
-        for character in words:
-            glyph = GLYPHS.get(character)
-            if glyph:
-                for k, bit in enumerate(glyph):
-                    if bit == "1":
-                        for ox in range(scale):
-                            for oy in range(scale):
-                                self.dot(x + (k % 3) * scale + ox, y + (k // 3) * scale + oy, colour)
-            x += 4 * scale
-
-    def save(self, path):
-        raw = b"".join(b"\x00" + bytes(self.pixels[y * WIDTH * 3:(y + 1) * WIDTH * 3]) for y in range(HEIGHT))
-
-        def chunk(kind, data):
-            return (struct.pack(">I", len(data)) + kind + data
-                    + struct.pack(">I", zlib.crc32(kind + data) & 0xffffffff))
-
-        header = struct.pack(">IIBBBBB", WIDTH, HEIGHT, 8, 2, 0, 0, 0)
-        Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header)
-                               + chunk(b"IDAT", zlib.compress(raw, 9)) + chunk(b"IEND", b""))
+# A dither-off line is a column named like its dither-on line with one of
+# these endings (total_dither_off, ring_off), or a column of phase_noise_dither_off.csv.
+OFF_ENDINGS = ("_dither_off", "_off")
+OFF_FILE    = "phase_noise_dither_off.csv"
 
 
 # ----------------------------------------------------------------------------
-# Axes
+# Run and captions
 # ----------------------------------------------------------------------------
 
-def ticks(low, high, count=6):
-    step = 10 ** math.floor(math.log10((high - low) / count))
-    for factor in (1, 2, 5, 10):
-        if (high - low) / (step * factor) <= count:
-            step *= factor
-            break
-    first = math.ceil(low / step) * step
-    return [first + k * step for k in range(int((high - first) / step + 1e-9) + 1)]
+class Run:
+    def __init__(self, spec):
+        self.spec = spec
+        self.name = spec.parent.name if spec.name == "spec" else spec.name
+        self.model = spec / "model" / CORNER / "model"
+        self.loop = spec / "loop" / CORNER
+
+    def caption(self, files, what):
+        """Run name and the date of the newest file drawn, with the bench and its kind."""
+        newest = max(path.stat().st_mtime for path in files)
+        stamp = datetime.datetime.fromtimestamp(newest, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        return f"Sign-off run {self.name}, files of {stamp}, {what}"
 
 
-def label(value):
-    if abs(value) >= 1e4 or (value != 0 and abs(value) < 1e-2):
-        return f"{value:.0e}".replace("e+0", "e").replace("e-0", "e-")
-    return f"{value:g}"
+def need(path):
+    if not path.is_file():
+        raise SystemExit(f"make_plots.py: missing {path}")
+    return path
 
 
-def plot(path, series, x_range, y_range, log_x=False):
-    """series: list of (points, colour index); points as (x, y)."""
-    canvas = Canvas()
-    x0, x1 = x_range
-    y0, y1 = y_range
-    tx = (lambda x: math.log10(x)) if log_x else (lambda x: x)
+def render(figure, caption, source):
+    """The finished plot as a palette image and its PNG text, written only once every plot is drawn."""
+    figure.text(0.01, 0.01, caption, fontsize=8, color="#404040", ha="left", va="bottom")
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
+    pyplot.close(figure)
 
-    def px(x):
-        return LEFT + (tx(x) - tx(x0)) / (tx(x1) - tx(x0)) * (WIDTH - LEFT - RIGHT)
+    # A 128-colour palette keeps each plot near a third of its full-colour size.
+    image = Image.open(buffer).convert("RGB").quantize(colors=128)
+    info = PngInfo()
+    info.add_text("Description", f"Generated by scripts/make_plots.py from {source}")
+    return image, info
 
-    def py(y):
-        return HEIGHT - BOTTOM - (y - y0) / (y1 - y0) * (HEIGHT - TOP - BOTTOM)
 
-    grey = (210, 210, 210)
-    x_ticks = [10 ** k for k in range(math.ceil(math.log10(x0)), math.floor(math.log10(x1)) + 1)] if log_x \
-        else ticks(x0, x1)
-    for x in x_ticks:
-        canvas.line(px(x), TOP, px(x), HEIGHT - BOTTOM, grey)
-        canvas.text(int(px(x)) - 12, HEIGHT - BOTTOM + 8, label(x))
-    for y in ticks(y0, y1):
-        canvas.line(LEFT, py(y), WIDTH - RIGHT, py(y), grey)
-        canvas.text(4, int(py(y)) - 5, label(y))
-    for a, b in ((LEFT, TOP), (WIDTH - RIGHT, TOP)), ((LEFT, HEIGHT - BOTTOM), (WIDTH - RIGHT, HEIGHT - BOTTOM)):
-        canvas.line(*a, *b, (0, 0, 0))
-    canvas.line(LEFT, TOP, LEFT, HEIGHT - BOTTOM, (0, 0, 0))
-    canvas.line(WIDTH - RIGHT, TOP, WIDTH - RIGHT, HEIGHT - BOTTOM, (0, 0, 0))
-    for points, colour in series:
-        inside = [(x, y) for x, y in points if x0 <= x <= x1]
-        for (xa, ya), (xb, yb) in zip(inside, inside[1:]):
-            ya, yb = min(max(ya, y0), y1), min(max(yb, y0), y1)
-            canvas.line(px(xa), py(ya), px(xb), py(yb), COLOURS[colour % len(COLOURS)], thick=2)
-    canvas.save(path)
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise SystemExit(f"make_plots.py: {where}: '{text}' is not a finite number")
+    return value
 
 
 # ----------------------------------------------------------------------------
-# Plots
+# Tuning curves
 # ----------------------------------------------------------------------------
 
-def tuning_curves(model_folder, out):
-    """Frequency against mid code for every wide code, at narrow 0 and 15, from the fitted law."""
-    text = (model_folder / "rows.log").read_text()
-    rows = re.findall(r"^#\s+(\d)\s+(?:shared ratio|own terms)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)",
-                      text, re.M)
-    if len(rows) != 8:
-        raise SystemExit(f"{model_folder / 'rows.log'}: expected the law of 8 wide codes, found {len(rows)}")
-    series = []
-    for wide, a, b_mid, b_narrow, b_unit, f_centre in rows:
+LAW = re.compile(r"^#\s+(\d)\s+(?:shared ratio|own terms)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)",
+                 re.M)
+LAW_CENTRE = re.compile(r"f\((\d+),(\d+),(\d+),G(\d+)\)")
+
+
+def tuning_curves(run):
+    rows_log = need(run.model / "rows.log")
+    text = rows_log.read_text()
+    law = LAW.findall(text)
+    if len(law) != 8:
+        raise SystemExit(f"make_plots.py: {rows_log}: expected the DCO law of 8 wide codes, found {len(law)}")
+    centre = LAW_CENTRE.search(text)
+    if not centre:
+        raise SystemExit(f"make_plots.py: {rows_log}: no f(mid,narrow,fine,G) column in the DCO law's header")
+    mid_centre, narrow_centre, fine, gain = (int(field) for field in centre.groups())
+
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    for wide, a, b_mid, b_narrow, _b_unit, f_centre in law:
         a, b_mid, b_narrow = float(a) * 1e-12, float(b_mid) * 1e-15, float(b_narrow) * 1e-15
-        units_term = a - 8 * b_mid - 8 * b_narrow - 1 / (float(f_centre) * 1e9)
-        for narrow in (0, 15):
-            points = [(mid, 1e-9 / (a - mid * b_mid - narrow * b_narrow - units_term)) for mid in range(16)]
-            series.append((points, int(wide)))
-    plot(out, series, (0, 15), (1.5, 6.5))
+        # fine and gain fold into one constant, fixed by the law's own frequency at its centre codes
+        rest = a - mid_centre * b_mid - narrow_centre * b_narrow - 1 / (float(f_centre) * 1e9)
+        for narrow, style in ((0, "-"), (15, "--")):
+            mids = list(range(16))
+            frequencies = [1e-9 / (a - mid * b_mid - narrow * b_narrow - rest) for mid in mids]
+            axes.plot(mids, frequencies, style, color=COLOURS[int(wide)], linewidth=1.5,
+                      label=f"wide {wide}" if narrow == 0 else None)
+
+    axes.set_xlabel("Mid code")
+    axes.set_ylabel("Frequency (GHz)")
+    axes.set_xlim(0, 15)
+    axes.set_title(f"DCO tuning at {CORNER}, fine {fine}, G = {gain} (model law fitted to schematic runs)",
+                   fontsize=11)
+    axes.grid(True, color="#d8d8d8")
+    handles, labels = axes.get_legend_handles_labels()
+    handles += [Line2D([], [], color="#404040", linestyle="-"), Line2D([], [], color="#404040", linestyle="--")]
+    labels += ["narrow 0", "narrow 15"]
+    axes.legend(handles, labels, loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=9, frameon=False)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return render(figure, run.caption([rows_log], f"model bench at {CORNER} (model)"), rows_log)
 
 
-def lock_transient(loop_folder, out):
-    """Phase error against time: the settling run's phase word and the step run's edge times."""
-    series = []
-    for name, colour in (("settle", 1), ("step", 2)):
-        log = loop_folder / name / "loop_log.txt"
-        rows = [line.split() for line in log.read_text().splitlines() if line and not line.startswith("#")]
-        series.append(([(int(r[1]) / 1000, int(r[6]) / 16) for r in rows if r[10] == "1"], colour))
-    plot(out, series, (0, 100), (-0.5, 1.5))
+# ----------------------------------------------------------------------------
+# Lock transient
+# ----------------------------------------------------------------------------
+
+def loop_log(path):
+    """Rows of a loop bench log as dictionaries, keyed by the names of its header line."""
+    lines = need(path).read_text().splitlines()
+    header = next((line[1:].split() for line in lines if line.startswith("#")), None)
+    for column in ("time_ps", "error_sixteenths", "closed"):
+        if not header or column not in header:
+            raise SystemExit(f"make_plots.py: {path}: no column {column} in its header line")
+    rows = []
+    for number_of_line, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != len(header):
+            raise SystemExit(f"make_plots.py: {path}:{number_of_line}: {len(fields)} fields, "
+                             f"header names {len(header)}")
+        rows.append({name: number(field, f"{path}:{number_of_line}") for name, field in zip(header, fields)})
+    closed = [row for row in rows if row["closed"] == 1]
+    if not closed:
+        raise SystemExit(f"make_plots.py: {path}: no cycle with the loop closed")
+    return closed
 
 
-def phase_noise(model_folder, out):
-    with open(model_folder / "phase_noise.csv") as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    table = list(csv.DictReader(lines))
-    if not table:
-        raise SystemExit(f"{model_folder / 'phase_noise.csv'} holds no rows")
-    names = ["total", "ring", "bias", "dither", "ref", "unquantized"]
-    series = [([(float(r["f_hz"]), float(r[name])) for r in table], k) for k, name in enumerate(names)]
-    plot(out, series, (1e4, 1e8), (-180, -70), log_x=True)
+def lock_transient(run):
+    figure, axes = pyplot.subplots(figsize=SIZE)
+    logs = []
+    for name, label, colour in (("settle", "settling run, from {:g} UI", COLOURS[1]),
+                                ("step", "step run, {:g} UI step in lock", COLOURS[2])):
+        path = run.loop / name / "loop_log.txt"
+        rows = loop_log(path)
+        logs.append(path)
+        errors = [row["error_sixteenths"] / 16 for row in rows]
+        axes.plot([row["time_ps"] / 1000 for row in rows], errors, "o-", color=colour, markersize=4, linewidth=1.5,
+                  label=label.format(errors[0]))
 
+    axes.axhline(0, color="#808080", linewidth=0.8)
+    axes.set_xlabel("Time (ns)")
+    axes.set_ylabel("Phase error (UI), from the phase word")
+    axes.set_title(f"Lock transient at {CORNER}, one point per reference cycle (schematic)", fontsize=11)
+    axes.grid(True, color="#d8d8d8")
+    axes.legend(loc="upper right", fontsize=9)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return render(figure, run.caption(logs, f"loop bench at {CORNER} (schematic)"), run.loop)
+
+
+# ----------------------------------------------------------------------------
+# Phase noise
+# ----------------------------------------------------------------------------
+
+def noise_table(path):
+    """Comment lines, then {column: values} of a phase-noise CSV, with f_hz and total required."""
+    with open(need(path), newline="") as handle:
+        lines = handle.read().splitlines()
+    comments = [line.lstrip("# ").strip() for line in lines if line.startswith("#")]
+    numbered = [(index, line) for index, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+    if len(numbered) < 2:
+        raise SystemExit(f"make_plots.py: {path}: no header line and rows")
+    header = [name.strip() for name in next(csv.reader([numbered[0][1]]))]
+    for column in ("f_hz", "total"):
+        if column not in header:
+            raise SystemExit(f"make_plots.py: {path}: no column {column} (columns: {', '.join(header)})")
+    table = {name: [] for name in header}
+    for index, line in numbered[1:]:
+        row = next(csv.reader([line]))
+        if len(row) != len(header):
+            raise SystemExit(f"make_plots.py: {path}:{index}: {len(row)} fields, header names {len(header)}")
+        for name, field in zip(header, row):
+            table[name].append(number(field, f"{path}:{index}, column {name}"))
+    return comments, table
+
+
+def split_dither(table):
+    """The lines with the dither on and with it off, each as {source: values}, and the frequencies."""
+    on, off = {}, {}
+    for name, values in table.items():
+        if name == "f_hz":
+            continue
+        ending = next((end for end in OFF_ENDINGS if name.endswith(end) and len(name) > len(end)), None)
+        if ending:
+            off[name[:-len(ending)]] = values
+        else:
+            on[name] = values
+    return table["f_hz"], on, off
+
+
+def source_style(name, spare):
+    if name in SOURCES:
+        return SOURCES[name]
+    if name not in spare:
+        spare[name] = SPARE_COLOURS[len(spare) % len(SPARE_COLOURS)]
+    return name, spare[name]
+
+
+def phase_noise(run):
+    path = run.model / "phase_noise.csv"
+    comments, table = noise_table(path)
+    frequencies, on, off = split_dither(table)
+    panels = [("dtc dither on" if off else None, frequencies, on)]
+    files = [path]
+
+    off_path = run.model / OFF_FILE
+    if off_path.is_file():
+        if off:
+            raise SystemExit(f"make_plots.py: {path} holds dither-off columns and {off_path} exists too")
+        _, off_table = noise_table(off_path)
+        off_frequencies, off, _ = split_dither(off_table)
+        files.append(off_path)
+        panels = [("dtc dither on", frequencies, on), ("dtc dither off", off_frequencies, off)]
+    elif off:
+        if "total" not in off:
+            raise SystemExit(f"make_plots.py: {path}: dither-off columns without total_off or total_dither_off")
+        panels.append(("dtc dither off", frequencies, off))
+
+    carrier = next((match.group(1) for line in comments for match in [re.search(r"at ([\d.]+) GHz", line)] if match),
+                   None)
+    figure, axes_list = pyplot.subplots(1, len(panels), figsize=SIZE, sharey=True, squeeze=False)
+    spare, values = {}, []
+    for axes, (title, xs, lines) in zip(axes_list[0], panels):
+        for name, ys in lines.items():
+            label, colour = source_style(name, spare)
+            axes.semilogx(xs, ys, color=colour, linewidth=1.8 if name == "total" else 1.2, label=label)
+            values += ys
+        axes.set_xlabel("Offset frequency (Hz)")
+        axes.set_xlim(min(xs), max(xs))
+        axes.grid(True, which="both", color="#e0e0e0")
+        if title:
+            axes.set_title(title, fontsize=10)
+
+    # A switched-off source reads as -300 dBc/Hz, which would squash the others.
+    axes_list[0][0].set_ylim(max(10 * math.floor(min(values) / 10), -200), 10 * math.ceil(max(values) / 10) + 5)
+    axes_list[0][0].set_ylabel("L(f) (dBc/Hz)")
+    legend = {}
+    for axes in axes_list[0]:
+        for handle, label in zip(*axes.get_legend_handles_labels()):
+            legend.setdefault(label, handle)
+    figure.legend(legend.values(), legend.keys(), loc="center right", fontsize=8, frameon=False)
+    at = f" at {carrier} GHz" if carrier else ""
+    figure.suptitle(f"Phase noise{at} by source, {CORNER} (model fitted to schematic runs)", fontsize=11)
+    figure.tight_layout(rect=(0, 0.04, 0.74, 1))
+    return render(figure, run.caption(files, f"model bench at {CORNER} (model)"), path)
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
 
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
     spec, out = Path(argv[1]), Path(argv[2])
+    if not spec.is_dir():
+        print(f"make_plots.py: no run folder {spec}", file=sys.stderr)
+        return 1
+    run = Run(spec.resolve())
+    plots = {"tuning_curves.png": tuning_curves(run),
+             "lock_transient.png": lock_transient(run),
+             "phase_noise.png": phase_noise(run)}
+
     out.mkdir(parents=True, exist_ok=True)
-    model = spec / "model" / "tt" / "model"
-    loop = spec / "loop" / "tt"
-    for path in (model / "rows.log", model / "phase_noise.csv", loop / "settle" / "loop_log.txt",
-                 loop / "step" / "loop_log.txt"):
-        if not path.is_file():
-            print(f"missing {path}", file=sys.stderr)
-            return 1
-    tuning_curves(model, out / "tuning_curves.png")
-    lock_transient(loop, out / "lock_transient.png")
-    phase_noise(model, out / "phase_noise.png")
+    for name, (image, info) in plots.items():
+        image.save(out / name, optimize=True, pnginfo=info)
+        print(f"{out / name}: {image.width} x {image.height}, {(out / name).stat().st_size} bytes")
     return 0
 
 

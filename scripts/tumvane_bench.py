@@ -22,7 +22,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # Loop run settings
 # ----------------------------------------------------------------------------
 
-N_LOOP          = 16
+N_LOOP          = 16              # step run, at the top of the range
+N_SETTLE        = (12, 16)        # settling runs, at both ends of the range
+RESTART_WAIT    = 8               # the logic's own wait after a change of modulus
+MODULUS_RESET   = 32              # the fitted divider's modulus before its first wrap
 F_REF           = 250e6
 T_REF           = 1.0 / F_REF
 REF_DELAY       = 1.0e-9          # first reference edge, as in the loop deck
@@ -38,14 +41,16 @@ FLOP_D_LOAD     = 0.56e-15        # retiming flop D pin (DFFLQNx1)
 # points beyond the nominal count.
 COST_MEASURED   = 60e-6
 CPU_LIMIT       = 1800.0          # one run, 30 CPU-min
+LOOP_FINFETS    = 1200            # device budget of the whole loop deck
 
 
 class Run:
     """One closed-loop run: its blocks, logic presets and length in reference cycles."""
 
     def __init__(self, name, behavioural, restart_offset, restart_wait, settle_cycles, max_step,
-                 edges=False):
+                 edges=False, n=N_LOOP):
         self.name = name
+        self.n = n
         self.edges = edges                        # write ckref, p0 and clk_out for the edge times
         self.behavioural = set(behavioural)
         self.restart_offset = restart_offset      # sixteenths of a UI, one TDC step each
@@ -54,19 +59,29 @@ class Run:
         self.max_step = max_step
 
 
-# Both split runs preset the logic past its restart wait. The loop deck integrates with gear,
-# which carried the runs through reference edges where trap collapsed the time step.
+# The loop deck integrates with gear, which carried the runs through reference edges where
+# trap collapsed the time step.
 
-# Settling run: fitted oscillator and divider, from preset codes and a 1.25 UI error. Its
-# ring is behavioural, so it need not wait for the header bias. At a 3 ps step it gave the
-# same start and peak errors as at 2 ps at tt, ss and ff, and at 4 ps its time step
-# collapsed at tt (scratch runs, 2026-12-21). The step run stays at 2 ps: at 3 ps its model
-# agreement at ff went from 5.98 to 14.86 % (scratch run on a signoff run's ff deck).
-SETTLE_RUN = Run("settle", {"dco", "divider"}, restart_offset=20, restart_wait=1,
-                 settle_cycles=10, max_step=SETTLE_STEP)
+# Settling runs: fitted oscillator and divider, from preset codes and a 1.25 UI error, one at
+# each end of the range. The fitted divider's modulus register starts at 32, as the product's
+# leaves its reset and search, and the logic starts at M = 2N. Below N = 16 the logic runs its
+# own restart wait until the divider has taken 2N at its wrap. A preset past that wait closed
+# the loop at N = 12 before the wrap and read a false count step (design review R31). At
+# N = 16 the modulus is 2N from time zero, so the loop closes at cycle 1. The ring is
+# behavioural, so the header bias is too: nothing in the run reads vbp. At a 3 ps step the
+# run gave the same start and peak errors as at 2 ps at tt, ss and ff, and at 4 ps its time
+# step collapsed at tt (scratch runs, 2026-12-21). The step run stays at 2 ps: at 3 ps its
+# model agreement at ff went from 5.98 to 14.86 % (scratch run on a signoff run's ff deck).
+SETTLE_CYCLES = 10
+SETTLE_RUNS = [Run(f"settle_n{n}", {"dco", "divider", "header_bias"}, restart_offset=20,
+                   restart_wait=1 if 2 * n == MODULUS_RESET else RESTART_WAIT, settle_cycles=SETTLE_CYCLES,
+                   max_step=SETTLE_STEP, n=n)
+               for n in N_SETTLE]
 
 # Ten cycles on transistors, started in lock, with a step of 16 TDC steps at the close. The
-# run starts with vbp at its operating point, so the loop closes at cycle 1 (5 ns).
+# run starts with vbp at its operating point, so the loop closes at cycle 1 (5 ns). The logic
+# is preset past its restart wait: at N = 16 the modulus is 32 from time zero, so there is
+# no change of modulus to wait for.
 STEP_RUN = Run("step", set(), restart_offset=16, restart_wait=1, settle_cycles=0, max_step=MAX_STEP,
                edges=True)
 EDGE_WAVE = "step_wave.txt"
@@ -74,7 +89,7 @@ EDGE_WAVE = "step_wave.txt"
 PHASES          = 16              # TDC steps a UI
 COUNT_SLIP      = PHASES // 2     # a cycle's error moving half a UI or more is a count error
 
-BLOCKS = ["ref_rx", "header_bias", "dco", "divider", "tdc", "outbuf"]
+BLOCKS = ["ref_rx", "header_bias", "dco", "divider", "dtc", "tdc", "outbuf"]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 OSDI = f"{PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"
 
@@ -92,9 +107,10 @@ def bus(name, width):
 # Nets of the loop deck that differ from the port's own name; every other port keeps its name,
 # with vdd on the block's own supply and vss on ground.
 BLOCK_NETS = {
-    "header_bias": dict(en="dco_en", bypass="bias_bypass"),
+    "header_bias": dict(en="bias_en", bypass="bias_bypass"),
     "dco":         dict(en="dco_en"),
     "divider":     dict(ck="p0", ckh="p4", rst="div_rst"),
+    "dtc":         dict(zip(bus("d", 4) + bus("s", 4), bus("dtc", 4) + bus("span", 4))),
 }
 
 
@@ -325,32 +341,54 @@ def behavioural_preset(target):
                 k_dco=k_dco, source="behavioural model formula")
 
 
-def transistor_preset(corner, target):
-    """Codes nearest the target from three short DCO runs at this corner."""
+def dco_frequencies(corner, work, points, codes, f_min=2.2e9, **coarse):
+    """Frequency of each code set from one short DCO run, appended to points."""
     sweep = dco_sweep_module()
-    work = corner.run_dir / "preset"
-    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        found = sweep.measure(corner.header, corner.netlist, work, codes, f_min=f_min, **coarse)
+    except sweep.SweepError as failure:
+        raise BenchError(f"DCO measurement: {failure}")
+    if len(found) != len(codes):
+        raise BenchError("the DCO measurement returned the wrong number of frequencies")
+    points.extend(zip(codes, found))
+    return found
+
+
+def wide_probe(corner):
+    """Frequency of every wide code at the centre of its mid and narrow range.
+
+    The probe only picks a wide code, so it counts three periods and waits 3 ns after each
+    wide step, far less than the 11 ns that a band reading needs at ss.
+    """
+    centre = [(wide, 8, 8, 32, GAIN_START, 1) for wide in range(8)]
+    found = dco_frequencies(corner, corner.run_dir / "preset", [], centre,
+                            f_min=[1.6e9, 2.0e9] + [2.4e9] * 6, periods=3, settle_wide=3e-9)
+    say("preset runs: wide " + ", ".join(f"{w}: {f / 1e9:.3f}" for w, f in enumerate(found)) + " GHz")
+    return list(zip(centre, found))
+
+
+def transistor_presets(corner, targets):
+    """Preset codes for each target, one wide probe shared and each target's runs side by side."""
+    probe = wide_probe(corner)
+    with ThreadPoolExecutor(max(1, min(len(targets), len(os.sched_getaffinity(0))))) as pool:
+        futures = [pool.submit(transistor_preset, corner, target, probe) for target in targets]
+    return [future.result() for future in futures]
+
+
+def transistor_preset(corner, target, probe):
+    """Codes nearest the target from three short DCO runs at this corner after the wide probe."""
+    sweep = dco_sweep_module()
+    work = corner.run_dir / "preset" / f"f{target / 1e6:.0f}"
+    tag = f"preset runs at {target / 1e9:.3f} GHz:"
     points = []
 
     def frequencies(codes, f_min=2.2e9, **coarse):
-        try:
-            found = sweep.measure(corner.header, corner.netlist, work, codes, f_min=f_min, **coarse)
-        except sweep.SweepError as failure:
-            raise BenchError(f"DCO measurement: {failure}")
-        if len(found) != len(codes):
-            raise BenchError("the DCO measurement returned the wrong number of frequencies")
-        points.extend(zip(codes, found))
-        return found
+        return dco_frequencies(corner, work, points, codes, f_min=f_min, **coarse)
 
-    # Wide code nearest the target at the centre of its mid and narrow range. The probe only
-    # picks a wide code, so it counts three periods and waits 3 ns after each wide step, far
-    # less than the 11 ns that a band reading needs at ss.
-    centre = [(wide, 8, 8, 32, GAIN_START, 1) for wide in range(8)]
-    wide_f = frequencies(centre, f_min=[1.6e9, 2.0e9] + [2.4e9] * 6, periods=3, settle_wide=3e-9)
-    wide = min(range(8), key=lambda w: abs(wide_f[w] - target))
-    # the probe's short settle is enough to pick a code, not to fit, so its point at the
-    # chosen code is left to the mid run
-    points.remove((centre[wide], wide_f[wide]))
+    # wide code nearest the target; the probe's short settle is enough to pick a code, not to
+    # fit, so its point at the chosen code is left to the mid run
+    wide = min(range(8), key=lambda w: abs(probe[w][1] - target))
+    points += [point for w, point in enumerate(probe) if w != wide]
 
     # mid code, period taken as linear in the code between measured points
     mids = [0, 4, 8, 12, 15]
@@ -384,12 +422,9 @@ def transistor_preset(corner, target):
     fine = max(0, min(63, int(math.floor(exact))))
     fraction = max(0, min(31, int(round((exact - fine) * 32))))
 
-    say("preset runs: wide " + ", ".join(f"{w}: {f / 1e9:.3f}" for w, f in enumerate(wide_f)) + " GHz")
-    say(f"preset runs: wide {wide}, mid " + ", ".join(f"{m}: {f / 1e9:.3f}" for m, f in zip(mids, mid_f)) + " GHz")
-    say(f"preset runs: wide {wide} mid {mid}, narrow 0 to 15 spans {band_f[0] / 1e9:.4f} to "
-        f"{band_f[1] / 1e9:.4f} GHz, K_DCO {k_start / 1e6:.3f} MHz/LSB at G = {GAIN_START}")
-    say(f"preset runs: check at the chosen codes {check_f / 1e9:.4f} GHz")
-    say(f"preset runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f} s CPU")
+    say(f"{tag} wide {wide}, mid " + ", ".join(f"{m}: {f / 1e9:.3f}" for m, f in zip(mids, mid_f)) + " GHz; "
+        f"wide {wide} mid {mid}, narrow 0 to 15 spans {band_f[0] / 1e9:.4f} to {band_f[1] / 1e9:.4f} GHz, "
+        f"K_DCO {k_start / 1e6:.3f} MHz/LSB at G = {GAIN_START}; check at the chosen codes {check_f / 1e9:.4f} GHz")
     return dict(wide=wide, mid=mid, narrow=chosen["narrow"], fine=fine, fraction=fraction, gain=gain,
                 frequency=check_f + (fine + fraction / 32 - check_fine) * k_dco, k_dco=k_dco,
                 fit_hz=check_f, fit_fine=check_fine, fit_dither=1, points=points, source="transistor DCO runs")
@@ -409,6 +444,87 @@ def fitted_dco(preset):
 
 
 # ----------------------------------------------------------------------------
+# dtc span
+# ----------------------------------------------------------------------------
+
+DTC_CODES      = 16
+DTC_SPAN_RESET = 8                # the logic's span preset after reset, for trial runs
+DTC_TMAX       = 2e-12            # as the loop deck, because 20 ps collapsed the step at the receiver's first edge
+
+
+def dtc_deck(corner, folder, codes, header):
+    """Delay from ckref to cks for each (span, dither) pair, one reference edge each.
+
+    ckref comes from the receiver on the loop's reference, and cks drives a copy of the TDC's
+    clock buffer input. Each pair is set on the falling edge before its rising edge, as the
+    logic sets the dither code. Edge 1 only starts the deck.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    sequence = [codes[0]] + list(codes)
+    stop = edge_time(len(sequence)) + T_REF / 4
+    level = corner.vdd / 2
+    lines = [f"* Generated by tumvane_bench.py: dtc delays at corner {corner.name}",
+             f".include {header}", f".include {corner.netlist}",
+             "Vdd      vdd      0        {vdd}",
+             "Bref     ref_src  0        V = {vdd}*0.5*(1 + tanh(27.98*sin(2*pi*250e6*(time - 1.025e-9))))",
+             "Rref     ref_src  ref_in   {100*rscale}",
+             "Xref_rx  ref_in ckref vdd 0 ref_rx",
+             "Xdtc     ckref d0 d1 d2 d3 s0 s1 s2 s3 cks vdd 0 dtc",
+             "Nbp      ckb  cks  vdd  vdd  pmos_lvt  l=20n  nfin=2    $ as the TDC's Nb1",
+             "Nbn      ckb  cks  0    0    nmos_lvt  l=20n  nfin=2    $ as the TDC's Nb2",
+             "Ngp      vdd  ckb  vdd  vdd  pmos_lvt  l=20n  nfin=12   $ gates of the TDC's Nb3",
+             "Ngn      0    ckb  0    0    nmos_lvt  l=20n  nfin=12   $ gates of the TDC's Nb4",
+             "Cwckb    ckb  0    {cwire*cscale}"]
+    for name, shift in [(f"d{b}", b) for b in range(4)] + [(f"s{b}", b) for b in range(4)]:
+        points, previous = [], None
+        for k, (span, dither) in enumerate(sequence, start=1):
+            value = (dither if name[0] == "d" else span) >> shift & 1
+            if previous is None:
+                points.append(f"0 {value * corner.vdd:g}")
+            elif value != previous:
+                change = edge_time(k) - T_REF / 2
+                points.append(f"{change:.6e} {previous * corner.vdd:g} {change + 20e-12:.6e} {value * corner.vdd:g}")
+            previous = value
+        lines.append(f"V{name}      {name}  0  pwl({' '.join(points)})")
+    lines += control_head("gear") + [f"tran 0.5p {stop:.6e} 0 {DTC_TMAX:g} uic"]
+    # cks also rises once as the deck starts, so each edge is looked for after its own start
+    for k in range(2, len(sequence) + 1):
+        start = edge_time(k) - T_REF / 4
+        lines += [f"meas tran tr{k} when v(ckref)={level:g} rise=1 from={start:.6e}",
+                  f"meas tran ts{k} when v(cks)={level:g} rise=1 from={start:.6e}",
+                  f"let delay{k} = ts{k} - tr{k}", f'echo "dtc_delay_{k} = $&delay{k}"']
+    lines += control_tail()
+    deck = folder / "dtc.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_ngspice(deck, folder / "dtc.log")
+    delays = [measured(text, f"dtc_delay_{k}") for k in range(2, len(sequence) + 1)]
+    for (span, dither), delay in zip(codes, delays):
+        if not 0 < delay < T_REF / 4:
+            raise BenchError(f"dtc delay {delay * 1e12:.2f} ps at span {span}, dither {dither}")
+    return delays, analysis_time(text)
+
+
+def dtc_spans(corner, folder, targets, header):
+    """Span code nearest one TDC step for each N, on the loop runs' model card. The logic trims
+    the span during its calibration, which the preset runs skip, so the runs hold the code
+    found here."""
+    pairs = [(span, dither) for span in range(DTC_CODES) for dither in (0, DTC_CODES - 1)]
+    delays, cpu = dtc_deck(corner, folder / "spans", pairs, header)
+    spans = [(delays[2 * k + 1] - delays[2 * k]) * DTC_CODES / (DTC_CODES - 1) for k in range(DTC_CODES)]
+    say("dtc span by span code: " + ", ".join(f"{k}: {x * 1e12:.2f}" for k, x in enumerate(spans)) + " ps")
+    chosen = {}
+    for n in targets:
+        step = 1.0 / (PHASES * n * F_REF)
+        code = min(range(DTC_CODES), key=lambda k: abs(spans[k] - step))
+        chosen[n] = code
+        say(f"dtc at N = {n}: span code {code}, span {spans[code] * 1e12:.2f} ps against a step of "
+            f"{step * 1e12:.2f} ps ({(spans[code] / step - 1) * 100:+.1f} %)")
+        figure(f"dtc_span_error_n{n}_pct", (spans[code] / step - 1) * 100)
+    say(f"dtc span run: {cpu:.0f} s CPU")
+    return chosen
+
+
+# ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
 
@@ -416,7 +532,7 @@ def build_logic(folder, preset, run):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not installed")
     lines = [
-        f"`define PRESET_N              {N_LOOP}",
+        f"`define PRESET_N              {run.n}",
         f"`define PRESET_WIDE           {preset['wide']}",
         f"`define PRESET_MID            {preset['mid']}",
         f"`define PRESET_NARROW         {preset['narrow']}",
@@ -426,6 +542,8 @@ def build_logic(folder, preset, run):
         f"`define PRESET_RESTART_OFFSET {run.restart_offset}",
         f"`define PRESET_CLOSE_CYCLE    0",
         f"`define PRESET_RESTART_WAIT   {run.restart_wait}",
+        "`define PRESET_DITHER_OFF     0",
+        f"`define PRESET_SPAN           {preset['span']}",
         "`define PRESET_FILTER_ENGAGED 1",
         "`define PRESET_SYNC_RELEASED  1",
         f"`define PRESET_LOG            \"loop_log.txt\"",
@@ -501,7 +619,7 @@ def loop_setup(corner, run, folder, stop_time, window, dco_params=None, header=N
     """loop_setup.sp of one run: models, cells, run parameters and initial conditions."""
     behavioural = run.behavioural
     start, stop = window
-    lines = [f"* Generated by tumvane_bench.py: {run.name} run at corner {corner.name}, N = {N_LOOP}",
+    lines = [f"* Generated by tumvane_bench.py: {run.name} run at corner {corner.name}, N = {run.n}",
              f".include {header or corner.header}"]
     sources = []
     if set(BLOCKS) - behavioural:
@@ -528,7 +646,7 @@ def loop_setup(corner, run, folder, stop_time, window, dco_params=None, header=N
 
     lines += [f".csparam tstop={stop_time:.6g}", f".csparam tstep={run.max_step:g}",
               f".csparam tfrom={start:.6g}", f".csparam tto={stop:.6g}",
-              f".csparam out_level={corner.vdd / 2:g}", f".csparam out_edges={N_LOOP * MEASURE_CYCLES + 1}",
+              f".csparam out_level={corner.vdd / 2:g}", f".csparam out_edges={run.n * MEASURE_CYCLES + 1}",
               f".csparam write_edges={1 if run.edges else 0}"]
 
     if vbp is not None and "header_bias" not in behavioural:
@@ -583,7 +701,7 @@ def closed_rows(rows, least):
     return first
 
 
-def error_figures(rows, settle_cycles=SETTLE_RUN.settle_cycles // 2):
+def error_figures(rows, settle_cycles=SETTLE_CYCLES // 2):
     """First closed cycle, start error and peak error of the last cycles, in UI."""
     first = closed_rows(rows, MEASURE_CYCLES + settle_cycles)
     start_error = abs(rows[first]["error"]) / PHASES
@@ -629,7 +747,7 @@ def continuous_errors(reference, ring, origin, step_ui, cycles):
         return after - 1 + (time - ring[after - 1]) / (ring[after] - ring[after - 1])
 
     start = phase_at(reference[origin])
-    return [start + step_ui + N_LOOP * k - phase_at(reference[origin + k]) for k in range(cycles)], start
+    return [start + step_ui + STEP_RUN.n * k - phase_at(reference[origin + k]) for k in range(cycles)], start
 
 
 def latency_cycles(rows, first):
@@ -767,7 +885,8 @@ def step_fit_file(corner, preset, positions, path):
     path.write_text(fit_file_text(corner, preset["points"], tdc_phases(positions), quiet,
                                   ["loop at corner " + corner.name + ": the preset's schematic DCO runs",
                                    "and the ring phases of the step run. The step response is noiseless, "
-                                   "so no noise is given."]))
+                                   "so no noise is given.",
+                                   "No dtc lines: the model's dither delays the sample by exactly d/16 of a step."]))
 
 
 def step_comparison(corner, preset, step, folder):
@@ -838,9 +957,9 @@ def print_power(corner, result):
     figure("power_mw", sum(powers.values()))
     for block in BLOCKS:
         figure(f"power_{block}_mw", powers[block])
-    out_period = measured(result["text"], "out_span") / (N_LOOP * MEASURE_CYCLES)
+    out_period = measured(result["text"], "out_span") / (STEP_RUN.n * MEASURE_CYCLES)
     say(f"clk_out over the last ten reference cycles: {1e-9 / out_period:.4f} GHz "
-        f"(target {N_LOOP * F_REF / 1e9:.3f} GHz)")
+        f"(target {STEP_RUN.n * F_REF / 1e9:.3f} GHz)")
 
 
 def compare_card(corner, header, preset):
@@ -858,51 +977,83 @@ def compare_card(corner, header, preset):
     figure("card_shift_mhz", shift)
 
 
-def preset_codes(corner, codes):
+def preset_codes(corner, codes, targets):
+    """Preset codes for each N of targets, from DCO runs or, for trial runs, as given."""
     if codes:
         keys = ("wide", "mid", "narrow", "fine", "fraction", "gain")
-        return dict(zip(keys, codes), source="given on the command line")
-    return transistor_preset(corner, N_LOOP * F_REF)
+        return {n: dict(zip(keys, codes), source="given on the command line") for n in targets}
+    return dict(zip(targets, transistor_presets(corner, [n * F_REF for n in targets])))
+
+
+def say_preset(n, preset):
+    say(f"preset at N = {n}: wide {{wide}}, mid {{mid}}, narrow {{narrow}}, fine {{fine}} + {{fraction}}/32, "
+        "gain {gain}, dtc span {span} ({source})".format(**preset))
 
 
 def bench_loop(corner, codes=None):
-    """Split runs: the settling run on the fitted oscillator and divider, and ten transistor cycles."""
+    """Split runs: settling runs on the fitted oscillator and divider at N = 12 and 16, and ten
+    transistor cycles at N = 16."""
     say(f"corner: {corner.name}, run folder {corner.run_dir}")
-    preset = preset_codes(corner, codes)
-    say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
-        "({source})".format(**preset))
-    dco_params = fitted_dco(preset) if "fit_hz" in preset else None
-    if dco_params:
-        say(f"settling run oscillator: f_wide0 {dco_params['f_wide0']:.6f} GHz, k_unit "
-            f"{dco_params['k_unit'] * 1e6:.3f} kHz per unit load, fitted at the preset codes")
-    else:
-        say("settling run oscillator: behavioural defaults, no transistor fit (trial codes)")
-
+    targets = sorted(set(N_SETTLE) | {STEP_RUN.n})
     header, card = loop_header(corner)
     if card:
-        say(f"model card of both loop runs: {card}")
-        if "fit_hz" in preset:
-            compare_card(corner, header, preset)
+        say(f"model card of the loop runs and the dtc span run: {card}")
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(2) as pool:
+        span_future = pool.submit(dtc_spans, corner, corner.run_dir / "dtc", targets, header)
+        presets = preset_codes(corner, codes, targets)
+        spans = span_future.result()
+    say(f"preset and dtc span runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f} s CPU")
+    for n in targets:
+        presets[n]["span"] = spans[n]
+        say_preset(n, presets[n])
+    step_preset = presets[STEP_RUN.n]
 
-    vbp = bias_point(corner, corner.run_dir / "bias", preset["wide"])
-    say(f"vbp at its operating point: {vbp['vbp']:.4f} V, where both runs start")
-    runs = [(SETTLE_RUN, dco_params), (STEP_RUN, None)]
+    runs = []
+    for run in SETTLE_RUNS:
+        params = fitted_dco(presets[run.n]) if "fit_hz" in presets[run.n] else None
+        if params:
+            say(f"{run.name} oscillator: f_wide0 {params['f_wide0']:.6f} GHz, k_unit "
+                f"{params['k_unit'] * 1e6:.3f} kHz per unit load, fitted at the preset codes")
+        else:
+            say(f"{run.name} oscillator: behavioural defaults, no transistor fit (trial codes)")
+        runs.append((run, presets[run.n], params))
+    runs.append((STEP_RUN, step_preset, None))
+
+    if card and "fit_hz" in step_preset:
+        compare_card(corner, header, step_preset)
+
+    vbp = bias_point(corner, corner.run_dir / "bias", step_preset["wide"])
+    say(f"vbp at its operating point: {vbp['vbp']:.4f} V, where the step run starts")
     with ThreadPoolExecutor(max(1, min(len(runs), len(os.sched_getaffinity(0))))) as pool:
-        futures = [pool.submit(loop_run, corner, run, preset, params, header, vbp) for run, params in runs]
+        futures = [pool.submit(loop_run, corner, run, preset, params, header, vbp)
+                   for run, preset, params in runs]
     results, failures = {}, []
-    for (run, _), future in zip(runs, futures):
+    for (run, _, _), future in zip(runs, futures):
         try:
             results[run.name] = future.result()
         except BenchError as failure:
             failures.append(f"{run.name} run: {failure}")
 
-    settle = results.get("settle")
-    if settle:
-        print_rows("settling run, fitted oscillator and divider", settle["rows"])
-        _, start_error, lock_error = error_figures(settle["rows"])
-        figure("start_error_ui", start_error)
-        figure("lock_error_ui", lock_error)
-        figure("settle_cpu_s", settle["cpu"])
+    # the lock rows read the worse of the settling runs
+    settled = []
+    for run in SETTLE_RUNS:
+        settle = results.get(run.name)
+        if not settle:
+            continue
+        print_rows(f"settling run at N = {run.n}, fitted oscillator and divider", settle["rows"])
+        try:
+            _, start_error, lock_error = error_figures(settle["rows"])
+        except BenchError as failure:
+            failures.append(f"{run.name} run: {failure}")
+            continue
+        figure(f"start_error_n{run.n}_ui", start_error)
+        figure(f"lock_error_n{run.n}_ui", lock_error)
+        figure(f"settle_n{run.n}_cpu_s", settle["cpu"])
+        settled.append((start_error, lock_error))
+    if len(settled) == len(SETTLE_RUNS):
+        figure("start_error_ui", min(start for start, _ in settled))
+        figure("lock_error_ui", max(lock for _, lock in settled))
 
     step = results.get("step")
     if step:
@@ -914,14 +1065,16 @@ def bench_loop(corner, codes=None):
         figure("step_correction_ui", found["step_correction_ui"])
         print_power(corner, step)
         figure("step_cpu_s", step["cpu"])
-        if "points" in preset:
+        if "points" in step_preset:
             try:
-                step_comparison(corner, preset, step, corner.run_dir / STEP_RUN.name)
+                step_comparison(corner, step_preset, step, corner.run_dir / STEP_RUN.name)
             except BenchError as failure:
                 failures.append(f"step comparison: {failure}")
         else:
             say("step comparison: not made, the preset codes were given without DCO runs")
         figure("loop_finfets", step["finfets"])
+        if step["finfets"] > LOOP_FINFETS:
+            failures.append(f"the loop holds {step['finfets']} FinFETs, over its budget of {LOOP_FINFETS}")
         say("power: analog blocks only, over the step run's ten cycles; the logic supply is not simulated")
 
     if failures:
@@ -934,13 +1087,13 @@ def bench_behavioural(corner, chosen, codes=None):
     say(f"corner: {corner.name}, run folder {corner.run_dir}")
     say("blocks as behavioural models: " + ", ".join(sorted(chosen)))
     if codes:
-        preset = preset_codes(corner, codes)
+        preset = preset_codes(corner, codes, [N_LOOP])[N_LOOP]
     elif "dco" in chosen:
         preset = behavioural_preset(N_LOOP * F_REF)
     else:
-        preset = transistor_preset(corner, N_LOOP * F_REF)
-    say("preset: wide {wide}, mid {mid}, narrow {narrow}, fine {fine} + {fraction}/32, gain {gain} "
-        "({source})".format(**preset))
+        preset = transistor_presets(corner, [N_LOOP * F_REF])[0]
+    preset.setdefault("span", DTC_SPAN_RESET)
+    say_preset(N_LOOP, preset)
     run = Run("behavioural", chosen, restart_offset=20, restart_wait=8, settle_cycles=14, max_step=MAX_STEP)
     result = loop_run(corner, run, preset)
     print_rows("behavioural run", result["rows"])
@@ -960,6 +1113,39 @@ MODEL_ENDS     = (("low", 12), ("high", 16))
 MODEL_MIDS     = (0, 8, 15)
 MODEL_FINES    = (16, 48)         # 32 codes apart, as the gain calibration counts
 MODEL_JOBS     = 3
+
+# K_DCO check runs at the codes the model's calibration lands on
+CHECK_ROUNDS   = 3                # rounds of check runs before the K rows fail
+CHECK_MARGIN   = 0.85             # planned lowest frequency of a check window, of N x f_ref
+# Eight periods, as the band runs. After the step from fine 16 to 48 the frequency still moves:
+# K read 5.7, 1.3 and 0.5 % high over 4, 6 and 8 periods against 12 and 16 at tt (schematic,
+# scratch check runs at wide 5, mid 5, narrow 7, 2026-12-21).
+CHECK_PERIODS  = 8
+# Band runs plan each window from the probe at the same wide code. Mid 0 read 0.78 to 0.86 of
+# the probe's mid 8, and narrow 0 0.97 or more, at tt, ss and ff (schematic, model bench runs
+# of 2026-12-21).
+END_MARGIN     = 0.88
+END_MARGIN_MID = 0.68
+
+# TDC phases on the TDC, loaded by the divider and the output buffer, at the 4.0 GHz lock codes
+PHASE_START    = 3e-9             # the ring starts at time zero
+PHASE_CYCLES   = 3
+PHASE_STEP     = 2.5e-12
+
+# Header current noise, points from 1 kHz up for the flicker fit
+BIAS_NOISE_HZ  = (1e3, 3e3, 1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
+FLICKER_AT_HZ  = 1e6              # the fit file gives the flicker's share at 1 MHz
+
+# dtc: delay at each code pair, ckref rise to cks rise, through the receiver into the TDC's buffer
+DTC_FIRST      = 0.5e-9
+DTC_PERIOD     = 1.2e-9
+DTC_HIGH       = 0.4e-9           # x recharges while ckref is low, 0.8 ns here against 2 ns in use
+DTC_CHANGE     = 0.1e-9           # codes change this long after ckref falls, as from the logic
+# The span read 1.1 % short at a 2 ps step and 0.2 % at 1 ps, against 0.5 ps (schematic, scratch
+# dtc runs at tt, 2026-12-21).
+DTC_STEP       = 1e-12
+DTC_NOISE_HZ   = 1e9              # white part of the discharge current noise
+DTC_NOISE_BAND = 1e6              # read as the total over this band
 
 # ISF: charge kicks into ring node x0, spaced so that they walk over the cycle
 ISF_KICKS      = 24
@@ -1078,8 +1264,10 @@ def isf_deck(corner, folder, codes, f_est):
         lines.append(f"V{port:<7} {port} 0 {{vdd}}" if levels[port] else f"V{port:<7} {port} 0 0")
     nodes = ["0" if p == "vss" else p for p in ports]
     lines.append("Xdco " + " ".join(nodes) + " x0 xb0 xb3 vr dco_probe")
-    for i in range(8):
-        lines.append(f"Cload{i}   p{i}      0    {{{sweep.LOAD_F:.3e}*cscale}}")
+    try:
+        lines += sweep.phase_load_lines(corner.netlist)
+    except sweep.SweepError as failure:
+        raise BenchError(f"ISF run: {failure}")
     lines.append("Ikick 0 x0 pwl(" + " ".join(points) + ")")
     lines += control_head("trap")
     lines.append(f"tran 1p {stop:.6e} 0 {ISF_STEP:g}")
@@ -1237,9 +1425,9 @@ def header_noise_deck(corner, fins, vr, bypass="0", noise=True):
              ".control", f"pre_osdi {OSDI}", "set num_threads=1",
              "op", "let idc = abs(i(Vr))", "echo \"header_current_a = $&idc\"",
              "let vgate = v(vbp)", "echo \"header_vbp_v = $&vgate\""]
-    for tag, f in (("lf", 1e3), ("mid", 1e6), ("hf", 10e6)) if noise else ():
+    for k, f in enumerate(BIAS_NOISE_HZ if noise else ()):
         lines += [f"noise v(sense) Vac lin 1 {f:g} {f:g}", "let n = onoise_spectrum",
-                  f"echo \"header_noise_{tag} = $&n\""]
+                  f"echo \"header_noise_{k} = $&n\""]
     lines += control_tail()
     return "\n".join(lines) + "\n"
 
@@ -1301,7 +1489,7 @@ def model_call(folder, args, name, allow_incomplete=False):
     return status.stdout, values, status.returncode
 
 
-def fit_file_text(corner, points, tdc, noise, source=None):
+def fit_file_text(corner, points, tdc, noise, source=None, dtc=None):
     source = source or [f"model at corner {corner.name}: schematic runs of this bench"]
     lines = [f"# Generated by tumvane_bench.py {source[0]}"] + [f"# {line}" for line in source[1:]]
     lines += [f"corner          {corner.name}", f"f_ref_hz        {F_REF:g}"]
@@ -1311,6 +1499,10 @@ def fit_file_text(corner, points, tdc, noise, source=None):
     for key in ("ref_jitter_s", "ring_fm_white", "ring_fm_flicker", "bias_rel_white", "bias_rel_flicker",
                 "bias_sensitivity"):
         lines.append(f"{key:<15} {noise[key]:.5e}")
+    if dtc:
+        for span, delays in sorted(dtc["delays"].items()):
+            lines.append(f"dtc_delay_s     {span} " + " ".join(f"{t:.5e}" for t in delays))
+        lines.append(f"dtc_jitter_s    {dtc['jitter']:.5e}")
     return "\n".join(lines) + "\n"
 
 
@@ -1353,10 +1545,15 @@ def noise_runs(corner, folder, isf, codes, f_high):
     current = measured(text, "header_current_a")
     if current < 1e-5:
         raise BenchError(f"the header carries {current:.3g} A at its operating point, the bias did not start")
-    rel = {tag: measured(text, f"header_noise_{tag}") / current for tag in ("lf", "mid", "hf")}
-    say(f"header: {fins} fins at {vr:.3f} V, {current * 1e3:.3f} mA, relative noise "
-        f"{rel['lf']:.3g} at 1 kHz, {rel['mid']:.3g} at 1 MHz, {rel['hf']:.3g} /rtHz at 10 MHz "
-        f"(budget 3e-8 above 0.7 MHz)")
+    rel = [measured(text, f"header_noise_{k}") / current for k in range(len(BIAS_NOISE_HZ))]
+    white, flicker = flicker_fit(BIAS_NOISE_HZ, rel)
+    say(f"header: {fins} fins at {vr:.3f} V, {current * 1e3:.3f} mA (run header_noise, wide {wide}), "
+        f"relative noise /rtHz (budget 3e-8 above 0.7 MHz), fitted as white + flicker/f:")
+    for f, value in zip(BIAS_NOISE_HZ, rel):
+        fitted = math.sqrt(white + flicker / f)
+        say(f"  {f:9.3g} Hz  {value:.3g}  fit {fitted:.3g}  ({20 * math.log10(fitted / value):+.1f} dB)")
+    say(f"header: bias_rel_white {math.sqrt(white):.3g} /rtHz, bias_rel_flicker {math.sqrt(flicker / FLICKER_AT_HZ):.3g} "
+        f"/rtHz at 1 MHz, fitted over {BIAS_NOISE_HZ[0]:g} to {BIAS_NOISE_HZ[-1]:g} Hz (run header_noise)")
 
     deck = folder / "ref_noise.cir"
     deck.write_text(ref_noise_deck(corner))
@@ -1366,9 +1563,470 @@ def noise_runs(corner, folder, isf, codes, f_high):
     say(f"reference receiver: trip {measured(text, 'ref_trip_v'):.3f} V, input noise to "
         f"{REF_NOISE_BAND / 1e9:.0f} GHz {measured(text, 'ref_inoise_v') * 1e6:.1f} uV rms, output slope "
         f"{measured(text, 'ref_slope_v_per_s') * 1e-9:.2f} V/ns, {jitter * 1e15:.1f} fs an edge")
-    flicker_1mhz = math.sqrt(max(rel["mid"] ** 2 - rel["hf"] ** 2, 0.0))
-    return dict(ring_fm_white=ring_white, ring_fm_flicker=ring_flicker, bias_rel_white=rel["hf"],
-                bias_rel_flicker=flicker_1mhz, ref_jitter_s=jitter)
+    return dict(ring_fm_white=ring_white, ring_fm_flicker=ring_flicker, bias_rel_white=math.sqrt(white),
+                bias_rel_flicker=math.sqrt(flicker / FLICKER_AT_HZ), ref_jitter_s=jitter)
+
+
+def flicker_fit(frequencies, densities):
+    """White and flicker parts W and F of a noise density d, d^2 = W + F/f, least squares on the
+    relative error of d^2 at each point. A part that comes out negative is dropped and the other
+    refitted."""
+    if len(frequencies) != len(densities) or len(frequencies) < 3:
+        raise BenchError("the flicker fit needs three or more noise points")
+    if min(densities) <= 0 or not all(math.isfinite(d) for d in densities):
+        raise BenchError(f"noise densities {densities} are not all positive")
+    a = [1 / (d * d) for d in densities]
+    b = [1 / (f * d * d) for f, d in zip(frequencies, densities)]
+    aa, ab, bb = sum(x * x for x in a), sum(x * y for x, y in zip(a, b)), sum(y * y for y in b)
+    sa, sb = sum(a), sum(b)
+    det = aa * bb - ab * ab
+    white = (sa * bb - sb * ab) / det
+    flicker = (aa * sb - ab * sa) / det
+    if white < 0:
+        white, flicker = 0.0, sb / bb
+    elif flicker < 0:
+        white, flicker = sa / aa, 0.0
+    return white, flicker
+
+
+def sensed_dco_subckt(netlist):
+    """dco with the header's drains on a port of their own (vhead), beside vr, so that a source
+    between the two reads the header current."""
+    found = subckt_text(netlist, "dco")
+    ports = [w for w in found[0].split()[2:] if "=" not in w and w.lower() != "params:"]
+    if "vhead" in ports or "vr" in ports:
+        raise BenchError("dco already has a port vhead or vr")
+    body, heads = [], 0
+    for line in found[1:-1]:
+        words = line.split()
+        if words and re.match(r"nhead\d+$", words[0], re.I):
+            if words[1] != "vr":
+                raise BenchError(f"header device {words[0]} has its drain on {words[1]}, not vr")
+            words[1] = "vhead"
+            heads += 1
+            line = " ".join(words)
+        body.append(line)
+    if heads == 0:
+        raise BenchError("no header devices (Nhead0, ...) in dco")
+    return [".subckt dco_sense " + " ".join(ports + ["vhead", "vr"])] + body + [".ends dco_sense"]
+
+
+def sensed_dco_points(corner, name, codes, f_low, periods=CHECK_PERIODS):
+    """Frequency and mean header current at each code set, from one tuning deck of a single wide
+    code whose dco reads its header current."""
+    sweep = dco_sweep_module()
+    if len({c[0] for c in codes}) != 1:
+        raise BenchError(f"run {name} steps the wide code, which a sensed deck does not wait for")
+    try:
+        deck = sweep.Deck(corner.header, corner.netlist, corner.run_dir / "model", name, codes, f_low, periods)
+    except sweep.SweepError as failure:
+        raise BenchError(f"DCO run {name}: {failure}")
+    text = deck.path.read_text()
+    ports = " ".join(p if p != "vss" else "0" for p in sweep.DCO_PORTS)
+    instance = f"Xdco     {ports} dco"
+    if text.count(instance) != 1 or text.count("rusage all") != 1:
+        raise BenchError(f"the tuning deck of {name} does not hold one dco instance as expected")
+    sensed = sensed_dco_subckt(corner.netlist) + [f"Xdco     {ports} vhead vr dco_sense",
+                                                  "Vhead    vhead   vr   0"]
+    reads = []
+    for k in range(len(codes)):
+        reads += [f"meas tran ihead{k} avg i(Vhead) from=$&ta{k} to=$&tb{k}",
+                  f"echo \"sense_i{k} = $&ihead{k}\""]
+    text = text.replace(instance, "\n".join(sensed)).replace("rusage all", "\n".join(reads + ["rusage all"]))
+    deck.path.write_text(text)
+    try:
+        values, cpu = deck.run()
+    except sweep.SweepError as failure:
+        raise BenchError(f"DCO run {name}: {failure}")
+    log = deck.path.with_suffix(".log").read_text(errors="replace")
+    currents = [measured(log, f"sense_i{k}") for k in range(len(codes))]
+    if min(currents) < 1e-5:
+        raise BenchError(f"DCO run {name}: header current {min(currents):.3g} A, the bias did not start")
+    return [(c, f, i) for c, f, i in zip(codes, values, currents)], cpu
+
+
+def counted_kdco(f1, f2, dtw1, dtw2, window):
+    """K_DCO as the logic counts it: whole TDC steps over the window at each fine code, counted
+    from phase zero."""
+    def counted(f):
+        return math.floor(PHASES * window * f / F_REF) / (PHASES * window) * F_REF
+    return (counted(f2) - counted(f1)) / (dtw2 - dtw1)
+
+
+def calibrate_ends(folder, fit, ends, tag):
+    """The model's cold start at each end: the codes it locks on, or None where it did not lock."""
+    found = {}
+    for name, e in ends.items():
+        _, values, status = model_call(folder, ["calibrate", "--fit", str(fit), "--n", str(e["n"])],
+                                       f"calibrate_{name}_{tag}", allow_incomplete=True)
+        needed = ("wide", "mid", "narrow", "fine", "gain", "dtw1", "dtw2", "window")
+        missing = [k for k in needed if k not in values]
+        if missing:
+            raise BenchError(f"the model's calibration at N = {e['n']} printed no {missing}")
+        c = {k: int(values[k]) for k in needed}
+        if status != 0:
+            say(f"{name} end, calibration {tag}: the model's cold start at N = {e['n']} did not lock "
+                f"(see calibrate_{name}_{tag}.log)")
+            found[name] = None
+            continue
+        found[name] = c
+        say(f"{name} end, calibration {tag}: wide {c['wide']}, mid {c['mid']}, narrow {c['narrow']}, "
+            f"fine {c['fine']}, G = {c['gain']}, DTW {c['dtw1']} and {c['dtw2']} over {c['window']} cycles")
+    return found
+
+
+def check_codes(c):
+    """Code sets that the K of a calibration is counted from: DTW1 and DTW2 at the calibrated G."""
+    band = (c["wide"], c["mid"], c["narrow"])
+    return [(*band, c["dtw1"], c["gain"], 1), (*band, c["dtw2"], c["gain"], 1)]
+
+
+def tdc_phase_deck(corner, folder, codes):
+    """Ring at fixed codes driving the TDC, the divider and the output buffer, as in the loop.
+
+    The whole deck has no operating point (a singular matrix in the dco's code inputs), so it
+    starts as the loop runs do: the header bias at its own operating point, the ring running
+    from one node of each inverting pair set high.
+    """
+    sweep = dco_sweep_module()
+    bias = bias_point(corner, folder / "tdc_phase_bias", codes[0])
+    levels = sweep.port_levels(*codes)
+    bodies = subckt_bodies([corner.netlist])
+    for cell in ("dco", "tdc", "divider", "outbuf"):
+        if cell not in bodies:
+            raise BenchError(f"no subckt {cell} in the netlist")
+    tdc_nets = {"cks": "cks"}
+    tdc_nets.update({f"p{i}": f"p{i}" for i in range(8)})
+    tdc_nets.update({f"{bus}{i}": f"{bus}{i}" for bus in ("cnt", "cnth", "cs", "chs") for i in range(5)})
+    tdc_nets.update({f"th{i}": f"th{i}" for i in range(16)})
+    divider_nets = dict(ck="p0", ckh="p4", rst="div_rst", ckdiv="ckdiv")
+    divider_nets.update({f"{bus}{i}": f"{bus}{i}" for bus in ("cnt", "cnth") for i in range(5)})
+    divider_nets.update({f"md{i}": "0" for i in range(5)})         # M coded 0 is 32, 2N at N = 16
+    outbuf_nets = dict(p0="p0", p4="p4", clk_out="clk_out")
+
+    def instance(cell, nets):
+        wired = []
+        for port in bodies[cell][0]:
+            key = port.lower()
+            if key in ("vdd", "vss"):
+                wired.append("vdd" if key == "vdd" else "0")
+            elif key in nets:
+                wired.append(nets[key])
+            else:
+                raise BenchError(f"the TDC phase run has no net for port {port} of {cell}")
+        return f"X{cell} " + " ".join(wired) + f" {cell}"
+
+    phases = [f"phase{k}" for k in range(PHASES)]
+    inside = {w for words in bodies["tdc"][1] for w in words[1:]}
+    missing = [p for p in phases if p not in inside]
+    if missing:
+        raise BenchError(f"the tdc has no interpolated phase nets {missing}")
+    load = f"{{{FLOP_D_LOAD:g}*cscale}}"
+    stop = PHASE_START + (PHASE_CYCLES + 2) / (N_LOOP * F_REF)
+    lines = [f"* TDC phases with their real loads, corner {corner.name}", f".include {corner.header}",
+             f".include {corner.netlist}"]
+    lines += ["Vdd      vdd     0    {vdd}", "Ven      en      0    {vdd}", "Vbias    bias_en 0    {vdd}",
+              "Vbypass  bypass  0    {vdd}"]
+    lines.append(header_bias_line(corner.netlist, "Xbias", en="bias_en", bypass="bypass", vbp="vbp", vdd="vdd",
+                                  vss="0"))
+    for port in sweep.CODE_PORTS:
+        lines.append(f"V{port:<7} {port} 0 {{vdd}}" if levels[port] else f"V{port:<7} {port} 0 0")
+    # The bias's filter capacitor hangs from vdd, so vdd starts at its level too.
+    lines.append(".ic " + " ".join([f"v(vbp)={bias['vbp']:.5f}", f"v(vdd)={corner.vdd:g}"]
+                                   + [f"v(xbias.{n})={v:.5f}" for n, v in sorted(bias.items()) if n != "vbp"]))
+    lines.append(".ic " + " ".join(f"v(xdco.{n})={0.7 * corner.vdd:.4f}" for n in ("x0", "xb1", "x2", "xb3")))
+    lines.append("Xdco " + " ".join("0" if p == "vss" else p for p in sweep.DCO_PORTS) + " dco")
+    if [p.lower() for p in bodies["dco"][0]] != [p.lower() for p in sweep.DCO_PORTS]:
+        raise BenchError("the dco's ports differ from the tuning decks' order")
+    lines += [instance("tdc", tdc_nets), instance("divider", divider_nets), instance("outbuf", outbuf_nets),
+              "Cspine   clk_out 0 {30f*cscale}",
+              f"Vref     ref_src 0 pulse(0 {{vdd}} 0.2n {REF_EDGE:g} {REF_EDGE:g} {T_REF / 2 - REF_EDGE:g} {T_REF:g})",
+              "Rref     ref_src cks {100*rscale}",
+              "Vrst     div_rst 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)"]
+    lines += [f"Cl_{net} {net} 0 {load}" for net in
+              [f"th{i}" for i in range(16)] + [f"{b}{i}" for b in ("cs", "chs") for i in range(5)] + ["ckdiv"]]
+    lines += control_head("trap")
+    lines.append(f"tran 1p {stop:.6e} {PHASE_START - 0.5e-9:.6e} {PHASE_STEP:g} uic")
+    lines.append("wrdata tdc_phase_wave.txt v(p0) " + " ".join(f"v(xtdc.{p})" for p in phases))
+    lines += control_tail()
+    return "\n".join(lines) + "\n"
+
+
+def tdc_phase_positions(corner, times, waves):
+    """Each interpolated phase's rising crossing after phase 0's, in UI, over whole cycles."""
+    level = corner.vdd / 2
+    edges = [rising_edges(times, wave, level) for wave in waves[1:]]
+    base = [e for e in edges[0] if e >= PHASE_START]
+    if len(base) < 3:
+        raise BenchError(f"phase 0 has {len(base)} rising edges after {PHASE_START * 1e9:.1f} ns")
+    base = base[:-1]
+    period = (base[-1] - base[0]) / (len(base) - 1)
+    positions, spread = [0.0], 0.0
+    for k in range(1, PHASES):
+        found = []
+        for start in base:
+            near = [e for e in edges[k] if start - period / 32 <= e < start + period * 31 / 32]
+            if len(near) != 1:
+                raise BenchError(f"TDC phase {k} has {len(near)} rising edges in the cycle from {start:.4e} s")
+            found.append((near[0] - start) / period)
+        positions.append(sum(found) / len(found))
+        spread = max(spread, max(found) - min(found))
+    for k in range(1, PHASES):
+        if not positions[k - 1] < positions[k] < 1.0:
+            raise BenchError(f"TDC phases out of order: {positions}")
+    return positions, period, spread, len(base)
+
+
+def dtc_load_lines(netlist, clock_pins=True):
+    """What the dtc drives: the TDC's clock buffer, copied, and the sampler clock pins on its
+    output as gate-only devices (their Miller charge is left out)."""
+    bodies = subckt_bodies([netlist])
+    if "tdc" not in bodies:
+        raise BenchError("no subckt tdc in the netlist")
+    ports, body = bodies["tdc"]
+    clock = ports[0].lower()
+    buffer, nets = [], {clock}
+    # the buffer: devices gated by the clock port, then by what those drive, two stages
+    for _ in range(2):
+        stage = [w for w in body if w[0][0].lower() == "n" and w[2].lower() in nets and w not in buffer]
+        buffer += stage
+        nets |= {w[1].lower() for w in stage}
+    if not buffer:
+        raise BenchError(f"the tdc has no devices gated by its clock port {clock}")
+    rename = {clock: "cks", "vss": "0"}
+    lines = [" ".join([f"Nload_{w[0]}"] + [rename.get(n.lower(), n) for n in w[1:5]] + w[5:]).split("$")[0]
+             for w in buffer]
+    lines += [" ".join([f"Cload_{w[0]}"] + [rename.get(n.lower(), n) for n in w[1:3]] + w[3:]).split("$")[0]
+              for w in body if w[0][0].lower() == "c" and w[1].lower() in nets]
+    if not clock_pins:
+        return lines
+
+    # the last stage's output, and the clock pins of the subckts that it reaches
+    last = {w[1].lower() for w in buffer if w[2].lower() in nets - {clock}} - {clock}
+    fins = {}
+    for w in body:
+        if w[0][0].lower() != "x":
+            continue
+        plain = [x for x in w[1:] if "=" not in x]
+        cell, pins = plain[-1].lower(), [x.lower() for x in plain[:-1]]
+        if cell not in bodies or not last & set(pins):
+            continue
+        cell_ports = [p.lower() for p in bodies[cell][0]]
+        for pin, net in zip(cell_ports, pins):
+            if net not in last:
+                continue
+            for device in bodies[cell][1]:
+                if device[0][0].lower() == "n" and device[2].lower() == pin:
+                    model = device[5]
+                    size = {k.split("=")[0].lower(): k.split("=")[1] for k in device[6:] if "=" in k}
+                    key = (model, size.get("l", "20n"), net)
+                    fins[key] = fins.get(key, 0) + int(size.get("nfin", "1"))
+    for (model, length, net), count in sorted(fins.items()):
+        rail = "vdd" if model.lower().startswith("p") else "0"
+        lines.append(f"Nclk_{model}_{net} {rail} {net} {rail} {rail} {model} l={length} nfin={count}")
+    return lines
+
+
+def dtc_instance(netlist, nets):
+    bodies = subckt_bodies([netlist])
+    if "dtc" not in bodies:
+        raise BenchError("no subckt dtc in the netlist")
+    wired = []
+    for port in bodies["dtc"][0]:
+        key = port.lower()
+        if key not in nets:
+            raise BenchError(f"the dtc runs have no net for dtc port {port}")
+        wired.append(nets[key])
+    return "Xdtc " + " ".join(wired) + " dtc"
+
+
+DTC_NETS = dict(ckref="ckref", cks="cks", vdd="vdd", vss="0", **{f"d{i}": f"d{i}" for i in range(4)},
+                **{f"s{i}": f"s{i}" for i in range(4)})
+
+
+def dtc_delay_deck(corner, schedule):
+    """One transient with a ckref edge for each (span, dither) code pair, the codes changing
+    after ckref falls, as the logic changes them."""
+    edges = [DTC_FIRST + k * DTC_PERIOD for k in range(len(schedule) + 1)]
+    stop = edges[-1]
+    lines = [f"* dtc delays, corner {corner.name}", f".include {corner.header}", f".include {corner.netlist}",
+             "Vdd      vdd     0    {vdd}",
+             f"Vref     ref_src 0    pulse(0 {{vdd}} {DTC_FIRST - REF_EDGE / 2:g} {REF_EDGE:g} {REF_EDGE:g} "
+             f"{DTC_HIGH - REF_EDGE:g} {DTC_PERIOD:g})",
+             "Rref     ref_src ref_in {100*rscale}",
+             "Xrx      ref_in ckref vdd 0 ref_rx",
+             f"Cl_ckref ckref   0    {{{CLOCK_LOAD:g}*cscale}}",
+             dtc_instance(corner.netlist, DTC_NETS)]
+    lines += dtc_load_lines(corner.netlist)
+    for bus, index in (("s", 0), ("d", 1)):
+        for bit in range(4):
+            points, level = [], None
+            for k, codes in enumerate(schedule):
+                new = codes[index] >> bit & 1
+                if new != level:
+                    t = 0.0 if k == 0 else edges[k - 1] + DTC_HIGH + DTC_CHANGE
+                    if k:
+                        points.append(f"{t:.5e} {'{vdd}' if level else 0}")
+                        t += REF_EDGE / 2
+                    points.append(f"{t:.5e} {'{vdd}' if new else 0}")
+                    level = new
+            lines.append(f"V{bus}{bit}      {bus}{bit}_src 0 pwl({' '.join(points)})")
+            lines.append(f"R{bus}{bit}      {bus}{bit}_src {bus}{bit} {{100*rscale}}")
+    lines += control_head("trap")
+    lines.append(f"tran 1p {stop:.5e} 0 {DTC_STEP:g}")
+    lines.append("wrdata dtc_wave.txt v(ckref) v(cks) v(xdtc.x)")
+    lines += control_tail()
+    return "\n".join(lines) + "\n"
+
+
+def dtc_delay_run(corner, folder, name, schedule):
+    """Delay from each ckref rise to the cks rise, and the slope of the delay node x there."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / f"{name}.cir"
+    deck.write_text(dtc_delay_deck(corner, schedule))
+    text = run_ngspice(deck, work / f"{name}.log")
+    times, waves = read_wave(work / "dtc_wave.txt", 3)
+    level = corner.vdd / 2
+    starts = rising_edges(times, waves[0], level)
+    ends = rising_edges(times, waves[1], level)
+    if len(starts) != len(schedule) or len(ends) != len(schedule):
+        raise BenchError(f"dtc run {name}: {len(starts)} ckref and {len(ends)} cks edges for {len(schedule)} codes")
+    delays, slopes = [], []
+    for t0, t1 in zip(starts, ends):
+        if not 0 < t1 - t0 < DTC_HIGH:
+            raise BenchError(f"dtc run {name}: cks rises {(t1 - t0) * 1e12:.1f} ps after ckref")
+        delays.append(t1 - t0)
+        slopes.append((abs(value_at(times, waves[0], t0 + 0.5e-12) - value_at(times, waves[0], t0 - 0.5e-12)) / 1e-12,
+                       abs(value_at(times, waves[2], t1 - 0.5e-12) - value_at(times, waves[2], t1 + 0.5e-12)) / 1e-12))
+    return delays, slopes, analysis_time(text)
+
+
+def dtc_runs(corner, folder):
+    """dtc delays at every dither code at the span codes around those that give one TDC step at
+    3.0 and 4.0 GHz, and its timing noise."""
+    cpu = 0.0
+    # the span of every span code, from dither codes 0 and 15
+    coarse = [(s, d) for s in range(16) for d in (0, 15)]
+    delays, _, used = dtc_delay_run(corner, folder, "dtc_spans", coarse)
+    cpu += used
+    spans = {s: (delays[2 * s + 1] - delays[2 * s]) * 16 / 15 for s in range(16)}
+    say("dtc spans (run dtc_spans): " + ", ".join(f"{s}: {spans[s] * 1e12:.2f}" for s in range(16)) + " ps")
+    # The span codes either side of the nearest to one step at each end. The logic's trim can
+    # settle a code from the nearest: at tt it held code 12 where 13 was nearest at N = 12, and
+    # the model then interpolated code 12 from 8 and 13 (signoff sim run of 2026-12-21).
+    chosen, best = set(), {}
+    for _, n in MODEL_ENDS:
+        step = 1 / (PHASES * n * F_REF)
+        best[n] = min(range(16), key=lambda s: abs(spans[s] - step))
+        chosen |= {s for s in (best[n] - 1, best[n], best[n] + 1) if 0 <= s <= 15}
+        say(f"dtc: span code {best[n]} gives {spans[best[n]] * 1e12:.2f} ps against the {step * 1e12:.2f} ps step "
+            f"at N = {n} ({100 * (spans[best[n]] / step - 1):+.1f} %)")
+    fine = [(s, d) for s in sorted(chosen) for d in range(16)]
+    delays, slopes, used = dtc_delay_run(corner, folder, "dtc_codes", fine)
+    cpu += used
+    table = {s: delays[16 * k:16 * k + 16] for k, s in enumerate(sorted(chosen))}
+    for s, row in table.items():
+        say(f"dtc span code {s} (run dtc_codes): delay " + " ".join(f"{t * 1e12:.2f}" for t in row) + " ps")
+    # The noise is read with every dither switch on: with some off, their capacitor nodes float
+    # and the operating point fails. Dither code 15 has the longest ramp.
+    high = best[MODEL_ENDS[-1][1]]
+    jitter = dtc_jitter(corner, folder, high, *slopes[16 * sorted(chosen).index(high) + 15])
+    return dict(delays=table, jitter=jitter, cpu=cpu)
+
+
+def trip_search(source, output, level, tag, steps=4):
+    """Control lines that move a DC source by secant steps until the output sits at the level;
+    the trip is left in the variable {tag}_trip and echoed with the output there."""
+    lines = []
+    for name, value in (("a", level), ("b", level - 0.02)):
+        lines += [f"alter {source} dc = {value:g}", "op", f"let level = {output}",
+                  f"set {tag}_x{name} = \"{value:g}\"", f"set {tag}_y{name} = \"$&level\""]
+    lines += [f"repeat {steps}",
+              f"  let next = ${tag}_xb - (${tag}_yb - {level:g}) * (${tag}_xb - ${tag}_xa) / (${tag}_yb - ${tag}_ya)",
+              f"  set {tag}_xa = \"${tag}_xb\"", f"  set {tag}_ya = \"${tag}_yb\"", f"  set {tag}_xb = \"$&next\"",
+              f"  alter {source} dc = ${tag}_xb", "  op", f"  let level = {output}", f"  set {tag}_yb = \"$&level\"",
+              "end", f"set {tag}_trip = \"${tag}_xb\"",
+              f"echo \"{tag}_trip_v = ${tag}_xb\"", f"echo \"{tag}_trip_out_v = ${tag}_yb\""]
+    return lines
+
+
+def dtc_jitter(corner, folder, span, ckref_slope, slope):
+    """White timing noise of the dtc from .noise at its switching points: the input buffer's
+    input noise over the ckref slope, the discharge current's noise at the delay node x over its
+    ramp, and the receiver's input noise over x's slope.
+
+    x is held by a source at the receiver's trip, so the discharge devices' noise flows into it
+    and reaches cks no more, and the receiver's is read referred to that source.
+    """
+    found = subckt_text(corner.netlist, "dtc")
+    ports = [w for w in found[0].split()[2:] if "=" not in w and w.lower() != "params:"]
+    if "x" in ports or "x" not in " ".join(found[1:-1]).split():
+        raise BenchError("the dtc has no inner delay node x")
+    vh = corner.vdd / 2
+    nets = dict(DTC_NETS)
+    # The capacitor bits' gate-only devices leave their internal nodes singular in operating points
+    # at -40 C. x is held by Vx here, so those capacitors carry no current and are left out, and
+    # 1 Tohm to ground on every node holds the nodes that they leave. At tt the deck reads the same
+    # noise with them.
+    body = [line for line in found[1:-1] if not re.match(r"nc\d+\s", line.strip().lower())]
+    lines = [f"* dtc timing noise, corner {corner.name}", ".option rshunt=1e12", f".include {corner.header}",
+             f".include {corner.netlist}",
+             ".subckt dtc_probe " + " ".join(ports + ["x"])] + body + [".ends dtc_probe",
+             "Vdd      vdd     0    {vdd}", "Vck      ckref   0    dc {vdd} ac 1",
+             "Vx       x       0    dc 0 ac 1", "Hsense   sense   0    Vx 1"]
+    for bus, code in (("d", 15), ("s", span)):
+        for bit in range(4):
+            lines.append(f"V{bus}{bit}      {bus}{bit}      0    {'{vdd}' if code >> bit & 1 else 0}")
+    missing = [p for p in ports if p.lower() not in nets]
+    if missing:
+        raise BenchError(f"the dtc noise run has no net for dtc port(s) {missing}")
+    lines.append("Xdtc " + " ".join(nets[p.lower()] for p in ports) + " x dtc_probe")
+    # The gate-only clock pins leave their devices' thermal nodes singular in a DC sweep, and
+    # the second buffer stage isolates them from cks, so they are left out here.
+    lines += dtc_load_lines(corner.netlist, clock_pins=False)
+    band = 0.35 / (0.6 * corner.vdd / slope)
+    # A DC sweep of x fails to converge at most points (MOS capacitors on floating nodes), while
+    # a lone operating point converges, so each trip is found by secant steps between them.
+    lines += [".control", f"pre_osdi {OSDI}", "set num_threads=1", f"alter Vx dc = {vh:g}"]
+    lines += trip_search("Vck", "v(xdtc.n1)", vh, "dtc_buffer")
+    lines += ["alter Vck dc = $dtc_buffer_trip", "op",
+              "noise v(xdtc.n2) Vck dec 20 1e4 1e10", "let vn = inoise_total", "echo \"dtc_buffer_noise_v = $&vn\"",
+              f"alter Vck dc = {corner.vdd:g}"]
+    lines += trip_search("Vx", "v(cks)", vh, "dtc")
+    lines += ["alter Vx dc = $dtc_trip", "op",
+              "let idis = abs(i(Vx))", "echo \"dtc_discharge_a = $&idis\"",
+              # each noise analysis leaves its integrated plot current, and only that is read
+              f"noise v(cks) Vx dec 10 1e6 {band:.4g}", "let vn = inoise_total",
+              "echo \"dtc_receiver_noise_v = $&vn\"",
+              f"noise v(sense) Vck lin 2 {DTC_NOISE_HZ:g} {DTC_NOISE_HZ + DTC_NOISE_BAND:g}",
+              f"let n = onoise_total / {math.sqrt(DTC_NOISE_BAND):g}", "echo \"dtc_current_noise = $&n\""]
+    lines += control_tail()
+    deck = folder / "dtc_noise.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    text = run_ngspice(deck, folder / "dtc_noise.log")
+    trip = measured(text, "dtc_trip_v")
+    if abs(measured(text, "dtc_trip_out_v") - vh) > 0.05 * corner.vdd:
+        raise BenchError(f"dtc noise: cks reads {measured(text, 'dtc_trip_out_v'):.3f} V at the trip found for x")
+    current = measured(text, "dtc_discharge_a")
+    density = measured(text, "dtc_current_noise")
+    receiver = measured(text, "dtc_receiver_noise_v")
+    if abs(measured(text, "dtc_buffer_trip_out_v") - vh) > 0.05 * corner.vdd:
+        raise BenchError(f"dtc noise: n1 reads {measured(text, 'dtc_buffer_trip_out_v'):.3f} V at the buffer's trip")
+    buffer = measured(text, "dtc_buffer_noise_v") / ckref_slope
+    if current <= 0 or slope <= 0:
+        raise BenchError(f"dtc noise: discharge current {current:.3g} A, slope {slope:.3g} V/s")
+    # charge noise over the ramp from vdd to the trip, S T / 2, as time through the current
+    ramp = (corner.vdd - trip) / slope
+    discharge = math.sqrt(density ** 2 * ramp / 2) / current
+    own = receiver / slope
+    total = math.sqrt(buffer ** 2 + discharge ** 2 + own ** 2)
+    say(f"dtc noise (run dtc_noise, span code {span}, dither 15): input buffer {buffer * 1e15:.1f} fs over "
+        f"{ckref_slope * 1e-9:.1f} V/ns; discharge {current * 1e6:.1f} uA at x = {trip:.3f} V "
+        f"with {density:.3g} A/rtHz at {DTC_NOISE_HZ / 1e9:g} GHz over a {ramp * 1e12:.1f} ps ramp, {discharge * 1e15:.1f} fs; "
+        f"receiver {receiver * 1e6:.1f} uV rms to {band / 1e9:.1f} GHz over {slope * 1e-9:.2f} V/ns, {own * 1e15:.1f} fs; "
+        f"dtc_jitter_s {total:.4g}")
+    return total
 
 
 def bench_model(corner):
@@ -1378,12 +2036,13 @@ def bench_model(corner):
     folder.mkdir(parents=True, exist_ok=True)
     cpu = 0.0
 
-    # wide codes at the centre of mid and narrow
+    # wide codes at the centre of mid and narrow, beside the dtc runs
     probe_codes = [(wide, 8, 8, 32, GAIN_START, 1) for wide in range(8)]
-    probe, used = dco_points(corner, "probe", probe_codes, [1.6e9, 2.0e9] + [2.4e9] * 6, periods=3,
-                             settle_wide=3e-9)
-    cpu += used
-    say("probe: " + ", ".join(f"wide {c[0]} {f / 1e9:.3f}" for c, f in probe) + " GHz")
+    (probe, used), dtc = parallel([lambda: dco_points(corner, "probe", probe_codes, [1.6e9, 2.0e9] + [2.4e9] * 6,
+                                                      periods=3, settle_wide=3e-9),
+                                   lambda: dtc_runs(corner, folder)])
+    cpu += used + dtc["cpu"]
+    say("probe: " + ", ".join(f"wide {c[0]} {f / 1e9:.3f}" for c, f in probe) + " GHz (run probe)")
 
     # both ends: mid line, narrow ends and fine codes 32 apart, in the band nearest each target
     ends = {}
@@ -1394,83 +2053,209 @@ def bench_model(corner):
         codes += [(wide, 8, narrow, 32, GAIN_START, 1) for narrow in (0, 15)]
         codes += [(wide, 8, 8, fine, GAIN_START, 1) for fine in MODEL_FINES]
         codes += [(wide, 8, 8, MODEL_FINES[1], 24, 1)]
-        ends[name] = dict(n=n, wide=wide, codes=codes)
-    # ISF at the 4.0 GHz band centre, beside the two ends' runs
-    high = ends["high"]["wide"]
-    f_high = probe[high][1]
-    isf_codes = (high, 8, 8, 32, GAIN_START, 1)
-    deck = folder / "isf.cir"
-    text, kicks, stop = isf_deck(corner, folder, isf_codes, f_high)
-    deck.write_text(text)
-    say(f"ISF run: {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:.1f} fC, {stop * 1e9:.1f} ns at "
-        f"{ISF_STEP * 1e12:.2f} ps")
-
-    def isf_run():
-        log = run_ngspice(deck, folder / "isf.log")
-        return analysis_time(log)
-
-    calls = [lambda e=e, name=name: dco_points(corner, f"end_{name}", e["codes"], 0.6 * e["n"] * F_REF)
-             for name, e in ends.items()]
-    *found, isf_cpu = parallel(calls + [isf_run])
-    cpu += isf_cpu
+        f_low = [probe[wide][1] * (END_MARGIN_MID if c[1] < 8 else END_MARGIN) for c in codes]
+        ends[name] = dict(n=n, wide=wide, codes=codes, f_low=f_low)
+    found = parallel([lambda e=e, name=name: dco_points(corner, f"end_{name}", e["codes"], e["f_low"])
+                      for name, e in ends.items()])
     # A probe point reads after a 3 ns wide settle, which is enough to pick a code but not to
     # fit, so a wide code measured again in a band run keeps only the band run's points.
     band_wides = {e["wide"] for e in ends.values()}
-    points = [(c, f) for c, f in probe if c[0] not in band_wides]
+    points = {c: f for c, f in probe if c[0] not in band_wides}
     for (name, e), (got, used) in zip(ends.items(), found):
-        points += got
+        points.update(got)
         cpu += used
         k = (got[-2][1] - got[-3][1]) / (MODEL_FINES[1] - MODEL_FINES[0])
-        say(f"{name} end: wide {e['wide']}, K_DCO {k / 1e6:.3f} MHz/LSB at G = {GAIN_START} (untrimmed)")
+        say(f"{name} end: wide {e['wide']}, K_DCO {k / 1e6:.3f} MHz/LSB at G = {GAIN_START} (untrimmed, run end_{name})")
 
-    # sensitivity of the frequency to the header current, from the segments either side
-    lower, upper = max(0, high - 1), min(7, high + 1)
-    sensitivity = (math.log(probe[upper][1] / probe[lower][1])
-                   / math.log(header_fins(corner.netlist, upper) / header_fins(corner.netlist, lower)))
-    say(f"d ln f / d ln I: {sensitivity:.3f}, from wide {lower} and {upper} (header current taken as "
-        f"its fin count)")
+    checked = {}                      # code set -> (frequency, header current, run)
+    state = dict(rounds=0, calibration=None, pending={})
+
+    def fit_points():
+        """The fit's DCO points. A probe point is also dropped once a check run has measured its
+        wide code, which the calibration otherwise reaches through the probe alone."""
+        wides = {c[0] for c in checked}
+        return [(c, f) for c, f in points.items() if not (c in probe_codes and c[0] in wides)]
+
+    def take_checks(results):
+        nonlocal cpu
+        for run, got, used in results:
+            cpu += used
+            for codes, f, current in got:
+                checked[codes] = (f, current, run)
+                points[codes] = f
+            say(f"check run {run}: " + "; ".join(f"wide {c[0]} mid {c[1]} narrow {c[2]} fine {c[3]} G {c[4]} "
+                                                 f"{f / 1e9:.5f} GHz" for c, f, _ in got))
+
+    # A wide code without band runs gets its own law only from points that vary every bank, so
+    # its first check run also steps mid and narrow around the calibrated codes. At ss the
+    # shared law read K 6.6 % high at wide 7, and the calibration kept a G that left K 12.5 %
+    # low on transistors (signoff sim run of 2026-12-21).
+    banded = set(band_wides)
+
+    def check_call(name, c, round_number):
+        run = f"check_{name}_{round_number}"
+        codes = check_codes(c)
+        if c["wide"] not in banded:
+            banded.add(c["wide"])
+            clip = lambda code: max(0, min(15, code))
+            codes += [(c["wide"], clip(c["mid"] + step), clip(c["narrow"] + 3 * step), 32, c["gain"], 1)
+                      for step in (-2, 2)]
+            codes += [(c["wide"], c["mid"], clip(c["narrow"] + 3 * step), 32, c["gain"], 1) for step in (-1, 1)]
+
+        def call():
+            got, used = sensed_dco_points(corner, run, codes, CHECK_MARGIN * ends[name]["n"] * F_REF, CHECK_PERIODS)
+            return run, got, used
+        return call
+
+    def converge(fit, write, tag):
+        """Calibrate, run the checks at the codes it lands on where they have none, and again,
+        until every calibrated code set has its check run or the rounds are used up."""
+        while True:
+            fit.write_text(write())
+            state["calibration"] = calibrate_ends(folder, fit, ends, f"{tag}{state['rounds']}")
+            state["pending"] = {name: c for name, c in state["calibration"].items()
+                                if c and any(codes not in checked for codes in check_codes(c))}
+            if not state["pending"] or state["rounds"] == CHECK_ROUNDS:
+                return
+            state["rounds"] += 1
+            take_checks(parallel([check_call(name, c, state["rounds"]) for name, c in state["pending"].items()]))
+
+    # K_DCO check runs on a fit of the DCO runs alone, with the noise off and even TDC phases
+    quiet = dict.fromkeys(("ref_jitter_s", "ring_fm_white", "ring_fm_flicker", "bias_rel_white",
+                           "bias_rel_flicker"), 0.0)
+    quiet["bias_sensitivity"] = 1.0
+    converge(folder / "fit_dco.txt",
+             lambda: fit_file_text(corner, fit_points(), [k / PHASES for k in range(PHASES)], quiet,
+                                   [f"model at corner {corner.name}: DCO runs of this bench, no noise and even TDC",
+                                    "phases, for the calibrations that choose the check runs"], dtc), "dco_")
+
+    # the 4.0 GHz lock codes set the ISF, noise and TDC phase runs
+    high = state["calibration"]["high"]
+    if high:
+        lock = (high["wide"], high["mid"], high["narrow"], high["fine"], high["gain"], 1)
+        f_lock = ends["high"]["n"] * F_REF
+        say(f"ISF, noise and TDC phase runs at the codes the calibration locks on at N = {ends['high']['n']}: "
+            f"wide {lock[0]}, mid {lock[1]}, narrow {lock[2]}, fine {lock[3]}, G = {lock[4]}")
+    else:
+        lock = (ends["high"]["wide"], 8, 8, 32, GAIN_START, 1)
+        f_lock = probe[lock[0]][1]
+        say(f"ISF, noise and TDC phase runs at wide {lock[0]}, mid 8, narrow 8, fine 32, G = {GAIN_START}, "
+            f"because the calibration did not lock at N = {ends['high']['n']}")
+
+    # header current at the next wide code, against the high end's first check point
+    base = check_codes(high)[0] if high and check_codes(high)[0] in checked else lock
+    other = (base[0] + 1 if base[0] < 7 else base[0] - 1, *base[1:])
+    f_other = f_lock * probe[other[0]][1] / probe[base[0]][1]
+    sense_codes = [other] + ([] if base in checked else [base])
+
+    def sense_call():
+        got = []
+        used = 0.0
+        for codes in sense_codes:
+            found_here, cost = sensed_dco_points(corner, f"sense_wide{codes[0]}", [codes],
+                                                 CHECK_MARGIN * (f_other if codes is other else f_lock), CHECK_PERIODS)
+            got += found_here
+            used += cost
+        return got, used
+
+    deck = folder / "isf.cir"
+    text, kicks, stop = isf_deck(corner, folder, lock, f_lock)
+    deck.write_text(text)
+    say(f"ISF run: {ISF_KICKS} kicks of {ISF_CHARGE * 1e15:.1f} fC, {stop * 1e9:.1f} ns at "
+        f"{ISF_STEP * 1e12:.2f} ps")
+    phase_deck = folder / "tdc_phase.cir"
+    phase_deck.write_text(tdc_phase_deck(corner, folder, lock))
+
+    def isf_run():
+        return analysis_time(run_ngspice(deck, folder / "isf.log"))
+
+    def phase_run():
+        return analysis_time(run_ngspice(phase_deck, folder / "tdc_phase.log"))
+
+    isf_cpu, phase_cpu, (sensed, sense_cpu) = parallel([isf_run, phase_run, sense_call])
+    cpu += isf_cpu + phase_cpu + sense_cpu
 
     times, waves = read_wave(folder / "isf_wave.txt", 12)
     isf = isf_from_wave(corner, times, waves, kicks)
     say("ISF run: ring phases at " + ", ".join(f"{x:.4f}" for x in isf["positions"]) + " UI")
-    noise = noise_runs(corner, folder, isf, isf_codes, 1 / isf["period"])
+    noise = noise_runs(corner, folder, isf, lock, 1 / isf["period"])
+
+    times, waves = read_wave(folder / "tdc_phase_wave.txt", PHASES + 1)
+    tdc, phase_period, phase_spread, phase_cycles = tdc_phase_positions(corner, times, waves)
+    steps = [((tdc[(k + 1) % PHASES] - tdc[k]) % 1.0) * phase_period * 1e12 for k in range(PHASES)]
+    say(f"TDC phases (run tdc_phase, ring at {1e-9 / phase_period:.4f} GHz, {phase_cycles} cycles, spread "
+        f"{phase_spread * phase_period * 1e12:.2f} ps): " + ", ".join(f"{x:.4f}" for x in tdc) + " UI")
+    say(f"TDC steps {min(steps):.2f} to {max(steps):.2f} ps against {phase_period * 1e12 / PHASES:.2f} ps")
+
+    # d ln f / d ln I from the measured header current at two wide codes
+    pair = {codes: (f, current, f"sense_wide{codes[0]}") for codes, f, current in sensed}
+    f_base, i_base, base_run = checked[base] if base in checked else pair[base]
+    f_next, i_next, _ = pair[other]
+    sensitivity = math.log(f_next / f_base) / math.log(i_next / i_base)
+    say(f"d ln f / d ln I: {sensitivity:.3f}, from wide {base[0]} ({f_base / 1e9:.5f} GHz, {i_base * 1e3:.4f} mA, "
+        f"run {base_run}) and wide {other[0]} ({f_next / 1e9:.5f} GHz, {i_next * 1e3:.4f} mA, run "
+        f"sense_wide{other[0]}) at mid {base[1]}, narrow {base[2]}, fine {base[3]}, G = {base[4]}")
     noise["bias_sensitivity"] = sensitivity
-    tdc = tdc_phases(isf["positions"])
 
+    # the calibration again on the whole fit, with more check runs if it moves
     fit = folder / "fit.txt"
-    fit.write_text(fit_file_text(corner, points, tdc, noise))
+    source = [f"model at corner {corner.name}: schematic runs of this bench (probe, end_*, check_*, isf,",
+              "tdc_phase, sense_wide*, stage_noise, header_noise, ref_noise, dtc_spans, dtc_codes, dtc_noise)"]
+    converge(fit, lambda: fit_file_text(corner, fit_points(), tdc, noise, source, dtc), "fit_")
+    calibration, pending, rounds = state["calibration"], state["pending"], state["rounds"]
 
-    # gain calibration in the model, then K counted on transistors at the codes it chose
-    checks = {}
-    for name, e in ends.items():
-        _, values, status = model_call(folder, ["calibrate", "--fit", str(fit), "--n", str(e["n"])],
-                                       f"calibrate_{name}", allow_incomplete=True)
-        needed = ("wide", "mid", "narrow", "gain", "dtw1", "dtw2")
-        missing = [k for k in needed if k not in values]
-        if missing:
-            raise BenchError(f"the model's calibration at N = {e['n']} printed no {missing}")
-        c = {k: int(values[k]) for k in needed}
-        if status != 0:
-            say(f"{name} end: the model's cold start at N = {e['n']} did not lock, so K is not counted on "
-                f"transistors there (see calibrate_{name}.log)")
-            continue
-        checks[name] = c
-        say(f"{name} end: calibrated to wide {c['wide']}, mid {c['mid']}, narrow {c['narrow']}, G = {c['gain']}, "
-            f"DTW {c['dtw1']} and {c['dtw2']}")
-    found = parallel([lambda c=c, name=name: dco_points(
-        corner, f"check_{name}", [(c["wide"], c["mid"], c["narrow"], c["dtw1"], c["gain"], 1),
-                                  (c["wide"], c["mid"], c["narrow"], c["dtw2"], c["gain"], 1)],
-        0.6 * ends[name]["n"] * F_REF) for name, c in checks.items()]) if checks else []
-    for got, used in found:
-        points += got
-        cpu += used
-    fit.write_text(fit_file_text(corner, points, tdc, noise))
+    final = calibration["high"]
+    if final and (final["wide"], final["mid"], final["narrow"]) != lock[:3]:
+        say(f"note: the loop locks on wide {final['wide']}, mid {final['mid']}, narrow {final['narrow']} at "
+            f"N = {ends['high']['n']}, and the ISF, noise and TDC phase runs were made at wide {lock[0]}, "
+            f"mid {lock[1]}, narrow {lock[2]}")
 
     output, values, status = model_call(folder, ["rows", "--fit", str(fit)], "rows", allow_incomplete=True)
     if status != 0:
         say("the model's rows are incomplete: a loop did not lock, see rows.log")
-    # the bench's own CPU figure closes its output, so the program's is renamed
-    say(re.sub(r"^model_cpu_s =", "model_program_cpu_s =", output.rstrip(), flags=re.M))
+
+    # K from the transistor check runs at the codes of the last calibration, which the rows'
+    # own cold starts must repeat
+    started = {int(m.group(1)): tuple(int(x) for x in m.groups()[1:]) for m in re.finditer(
+        r"^# N = (\d+): locked, wide (\d+) mid (\d+) narrow (\d+) fine \d+ fraction \d+ G (\d+)", output, re.M)}
+    # untrimmed K at the reset G, from the band runs' fine codes 16 and 48, over the logic's window
+    kdco_error, untrimmed = {}, []
+    windows = {c["window"] for c in calibration.values() if c}
+    for name, e in ends.items() if len(windows) == 1 else ():
+        low, high = (points[(e["wide"], 8, 8, fine, GAIN_START, 1)] for fine in MODEL_FINES)
+        untrimmed.append(counted_kdco(low, high, *MODEL_FINES, min(windows)))
+        say(f"{name} end: untrimmed K_DCO {untrimmed[-1] / 1e6:.4f} MHz/LSB at G = {GAIN_START}, counted from run "
+            f"end_{name} at wide {e['wide']} mid 8 narrow 8, fine {MODEL_FINES[0]} and {MODEL_FINES[1]}")
+    for name, e in ends.items():
+        c = calibration[name]
+        reason = None
+        if c is None:
+            reason = f"the model's cold start at N = {e['n']} did not lock"
+        elif name in pending:
+            reason = (f"the calibration still moved after {CHECK_ROUNDS} rounds of check runs, last to "
+                      f"wide {c['wide']} mid {c['mid']} narrow {c['narrow']} G {c['gain']}")
+        elif started.get(e["n"]) != (c["wide"], c["mid"], c["narrow"], c["gain"]):
+            reason = f"the rows' cold start at N = {e['n']} locked on other codes ({started.get(e['n'])})"
+        if reason:
+            say(f"{name} end: no K_DCO from transistors, because {reason}")
+            kdco_error[name] = float("nan")
+            continue
+        sets = check_codes(c)
+        (f1, _, run1), (f2, _, run2) = checked[sets[0]], checked[sets[1]]
+        k = counted_kdco(f1, f2, c["dtw1"], c["dtw2"], c["window"])
+        kdco_error[name] = 100 * abs(k / K_DCO_TARGET - 1)
+        say(f"{name} end: K_DCO {k / 1e6:.4f} MHz/LSB at G = {c['gain']}, counted over {c['window']} cycles from "
+            f"transistor runs {run1} and {run2} at wide {c['wide']} mid {c['mid']} narrow {c['narrow']}, "
+            f"fine {c['dtw1']} ({f1 / 1e9:.5f} GHz) and {c['dtw2']} ({f2 / 1e9:.5f} GHz)")
+    say(f"K_DCO check runs: {rounds} round(s), " + ("codes agree" if not pending else "codes did not agree"))
+
+    # the bench's own K and CPU figures close its output, so the program's are renamed
+    say(re.sub(r"^(model_cpu_s|kdco_error_low_pct|kdco_error_high_pct|kdco_spread_untrimmed_pct) =",
+               lambda m: "model_program_" + m.group(1).replace("model_", "", 1) + " =", output.rstrip(), flags=re.M))
+    figure("kdco_error_low_pct", kdco_error["low"])
+    figure("kdco_error_high_pct", kdco_error["high"])
+    figure("kdco_spread_untrimmed_pct", 100 * (max(untrimmed) - min(untrimmed)) / (sum(untrimmed) / 2)
+           if len(untrimmed) == 2 else float("nan"))
     figure("model_transistor_cpu_s", cpu)
     figure("model_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
 
@@ -1506,7 +2291,8 @@ def main():
             bench_model(Corner())
             return 0
         if args.behavioural:
-            chosen = set(BLOCKS) if args.behavioural == "all" else set(args.behavioural.split(","))
+            # the dtc has no behavioural model
+            chosen = set(BLOCKS) - {"dtc"} if args.behavioural == "all" else set(args.behavioural.split(","))
             unknown = chosen - set(BLOCKS)
             if unknown:
                 raise BenchError(f"unknown blocks {sorted(unknown)}")

@@ -110,41 +110,41 @@ Cdec       vr     vss    {2p*cscale}
 * alternating along the chain). The start window below keeps it out of that
 * state on every release.
 * stage 0
-Nring0an   x0     xb3    vss    vss    nmos_slvt  l=40n   nfin=140    $ slvt keeps vr low for header headroom; 40n for flicker
-Nring0ap   x0     xb3    vr     vr     pmos_slvt  l=40n   nfin=140
-Nring0bn   xb0    x3     vss    vss    nmos_slvt  l=40n   nfin=140
-Nring0bp   xb0    x3     vr     vr     pmos_slvt  l=40n   nfin=140
-Nlatch0an  x0     xb0    vss    vss    nmos_slvt  l=40n   nfin=42     $ latch 0.3 of main keeps the pair complementary
-Nlatch0ap  x0     xb0    vr     vr     pmos_slvt  l=40n   nfin=42
-Nlatch0bn  xb0    x0     vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch0bp  xb0    x0     vr     vr     pmos_slvt  l=40n   nfin=42
+Nring0an   x0     xb3    vss    vss    nmos_slvt  l=40n   nfin=175    $ slvt and 175 fins hold vr to 0.2 V under vdd at ss; 40n for flicker
+Nring0ap   x0     xb3    vr     vr     pmos_slvt  l=40n   nfin=175
+Nring0bn   xb0    x3     vss    vss    nmos_slvt  l=40n   nfin=175
+Nring0bp   xb0    x3     vr     vr     pmos_slvt  l=40n   nfin=175
+Nlatch0an  x0     xb0    vss    vss    nmos_slvt  l=40n   nfin=52     $ latch 0.3 of main keeps the pair complementary
+Nlatch0ap  x0     xb0    vr     vr     pmos_slvt  l=40n   nfin=52
+Nlatch0bn  xb0    x0     vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch0bp  xb0    x0     vr     vr     pmos_slvt  l=40n   nfin=52
 * stage 1
-Nring1an   x1     x0     vss    vss    nmos_slvt  l=40n   nfin=140
-Nring1ap   x1     x0     vr     vr     pmos_slvt  l=40n   nfin=140
-Nring1bn   xb1    xb0    vss    vss    nmos_slvt  l=40n   nfin=140
-Nring1bp   xb1    xb0    vr     vr     pmos_slvt  l=40n   nfin=140
-Nlatch1an  x1     xb1    vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch1ap  x1     xb1    vr     vr     pmos_slvt  l=40n   nfin=42
-Nlatch1bn  xb1    x1     vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch1bp  xb1    x1     vr     vr     pmos_slvt  l=40n   nfin=42
+Nring1an   x1     x0     vss    vss    nmos_slvt  l=40n   nfin=175
+Nring1ap   x1     x0     vr     vr     pmos_slvt  l=40n   nfin=175
+Nring1bn   xb1    xb0    vss    vss    nmos_slvt  l=40n   nfin=175
+Nring1bp   xb1    xb0    vr     vr     pmos_slvt  l=40n   nfin=175
+Nlatch1an  x1     xb1    vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch1ap  x1     xb1    vr     vr     pmos_slvt  l=40n   nfin=52
+Nlatch1bn  xb1    x1     vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch1bp  xb1    x1     vr     vr     pmos_slvt  l=40n   nfin=52
 * stage 2
-Nring2an   x2     x1     vss    vss    nmos_slvt  l=40n   nfin=140
-Nring2ap   x2     x1     vr     vr     pmos_slvt  l=40n   nfin=140
-Nring2bn   xb2    xb1    vss    vss    nmos_slvt  l=40n   nfin=140
-Nring2bp   xb2    xb1    vr     vr     pmos_slvt  l=40n   nfin=140
-Nlatch2an  x2     xb2    vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch2ap  x2     xb2    vr     vr     pmos_slvt  l=40n   nfin=42
-Nlatch2bn  xb2    x2     vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch2bp  xb2    x2     vr     vr     pmos_slvt  l=40n   nfin=42
+Nring2an   x2     x1     vss    vss    nmos_slvt  l=40n   nfin=175
+Nring2ap   x2     x1     vr     vr     pmos_slvt  l=40n   nfin=175
+Nring2bn   xb2    xb1    vss    vss    nmos_slvt  l=40n   nfin=175
+Nring2bp   xb2    xb1    vr     vr     pmos_slvt  l=40n   nfin=175
+Nlatch2an  x2     xb2    vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch2ap  x2     xb2    vr     vr     pmos_slvt  l=40n   nfin=52
+Nlatch2bn  xb2    x2     vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch2bp  xb2    x2     vr     vr     pmos_slvt  l=40n   nfin=52
 * stage 3
-Nring3an   x3     x2     vss    vss    nmos_slvt  l=40n   nfin=140
-Nring3ap   x3     x2     vr     vr     pmos_slvt  l=40n   nfin=140
-Nring3bn   xb3    xb2    vss    vss    nmos_slvt  l=40n   nfin=140
-Nring3bp   xb3    xb2    vr     vr     pmos_slvt  l=40n   nfin=140
-Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=42
-Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=42
-Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=42
+Nring3an   x3     x2     vss    vss    nmos_slvt  l=40n   nfin=175
+Nring3ap   x3     x2     vr     vr     pmos_slvt  l=40n   nfin=175
+Nring3bn   xb3    xb2    vss    vss    nmos_slvt  l=40n   nfin=175
+Nring3bp   xb3    xb2    vr     vr     pmos_slvt  l=40n   nfin=175
+Nlatch3an  x3     xb3    vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch3ap  x3     xb3    vr     vr     pmos_slvt  l=40n   nfin=52
+Nlatch3bn  xb3    x3     vss    vss    nmos_slvt  l=40n   nfin=52
+Nlatch3bp  xb3    x3     vr     vr     pmos_slvt  l=40n   nfin=52
 * fixed load, off PMOS overlap capacitance, 53 fF a node
 * The gate never falls below the source, so the device stays off and only its
 * overlap capacitance is left. It follows neither cscale nor vdd, so the range
@@ -169,32 +169,33 @@ Nhold_x3   x3     enb    vss    vss    nmos_lvt   l=20n   nfin=2
 Nhold_xb3  xb3    enb    vss    vss    nmos_lvt   l=20n   nfin=2
 
 * start window
-* After en rises, start holds x0 at vss and startb pulls xb0 to vdd for
-* 0.37 to 0.71 ns, so vr comes up with every pair already complementary.
-* The loop opposes the held state, so the end of the window launches one
-* differential edge. The holds have a full vdd gate drive against the
-* ring's vr, and latch 0 flips x0 and xb0 together if the ring overpowers
-* them first.
-Ndelay1p   delay1 enx    vdd    vdd    pmos_lvt   l=300n  nfin=1      $ 300n stages, a window of 0.37, 0.50 and 0.71 ns at ff, tt and ss
-Ndelay1n   delay1 enx    vss    vss    nmos_lvt   l=300n  nfin=1
-Ndelay2p   delay2 delay1 vdd    vdd    pmos_lvt   l=300n  nfin=1
-Ndelay2n   delay2 delay1 vss    vss    nmos_lvt   l=300n  nfin=1
-Ndelay3p   delay3 delay2 vdd    vdd    pmos_lvt   l=300n  nfin=1
-Ndelay3n   delay3 delay2 vss    vss    nmos_lvt   l=300n  nfin=1
-Ndelay4p   delay4 delay3 vdd    vdd    pmos_lvt   l=300n  nfin=1
-Ndelay4n   delay4 delay3 vss    vss    nmos_lvt   l=300n  nfin=1
-Ndelay5p   start  delay4 vdd    vdd    pmos_lvt   l=300n  nfin=1
-Ndelay5n   start  delay4 vss    vss    nmos_lvt   l=300n  nfin=1
+* The window opens when en rises and closes once vr passes the detector, then
+* stays closed until en falls. While it is open, start holds x0 and x3 at vss,
+* which leaves every pair complementary but x3 and xb3, and the loop opposes
+* the held state, so the close launches one differential edge. The holds only
+* sink current, so vr follows the header alone. The window is timed from vr
+* and not from en, because the bias may be enabled with the ring, and vr then
+* follows vbp down over hundreds of ns.
+Ndetectn   vrlow  vr     vss    vss    nmos_slvt  l=20n   nfin=4      $ slvt as the ring, trips at 0.13 to 0.22 V, under the 0.31 V of the lowest code
+Ndetectp   vrlow  closed vdd    vdd    pmos_rvt   l=300n  nfin=1      $ weak load, off once the window closes
+Nclear     vrlow  enx    vdd    vdd    pmos_lvt   l=20n   nfin=1      $ clears the detector while disabled, so the reset meets no fight
+Nsetp      closed vrlow  vdd    vdd    pmos_lvt   l=20n   nfin=2      $ closes the window, overpowers the keeper
+Nresetn    closed enb    vss    vss    nmos_lvt   l=20n   nfin=2      $ reopens it while disabled, against a set left on
+Nclosedp   closedb closed vdd   vdd    pmos_lvt   l=20n   nfin=1      $ minimum, drives three gates
+Nclosedn   closedb closed vss   vss    nmos_lvt   l=20n   nfin=1      $ pair of Nclosedp
+Nkeepn     closed closedb vss   vss    nmos_rvt   l=40n   nfin=1      $ weak, holds the window open against leakage
 Nwindowpa  startb enx    vdd    vdd    pmos_lvt   l=20n   nfin=1      $ NAND, startb low only inside the window
-Nwindowpb  startb start  vdd    vdd    pmos_lvt   l=20n   nfin=1
+Nwindowpb  startb closedb vdd   vdd    pmos_lvt   l=20n   nfin=1
 Nwindowna  startb enx    window vss    nmos_lvt   l=20n   nfin=1
-Nwindownb  window start  vss    vss    nmos_lvt   l=20n   nfin=1
+Nwindownb  window closedb vss   vss    nmos_lvt   l=20n   nfin=1
+Nstartp    start  startb vdd    vdd    pmos_lvt   l=20n   nfin=1      $ minimum, drives two 4-fin holds
+Nstartn    start  startb vss    vss    nmos_lvt   l=20n   nfin=1      $ pair of Nstartp
 
-* start devices, the same pair on every node, off but for x0 and xb0
+* start devices, the same pair on every node, off but for x0 and x3
 Nstart0an  x0     start  vss    vss    nmos_lvt   l=20n   nfin=4      $ 4 fins, f moves under 0.2 % at tt
 Nstart0ap  x0     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
 Nstart0bn  xb0    vss    vss    vss    nmos_lvt   l=20n   nfin=4
-Nstart0bp  xb0    startb vdd    vdd    pmos_lvt   l=20n   nfin=4      $ as the NMOS, so x0 and xb0 are held alike
+Nstart0bp  xb0    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
 Nstart1an  x1     vss    vss    vss    nmos_lvt   l=20n   nfin=4
 Nstart1ap  x1     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
 Nstart1bn  xb1    vss    vss    vss    nmos_lvt   l=20n   nfin=4
@@ -203,7 +204,7 @@ Nstart2an  x2     vss    vss    vss    nmos_lvt   l=20n   nfin=4
 Nstart2ap  x2     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
 Nstart2bn  xb2    vss    vss    vss    nmos_lvt   l=20n   nfin=4
 Nstart2bp  xb2    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
-Nstart3an  x3     vss    vss    vss    nmos_lvt   l=20n   nfin=4
+Nstart3an  x3     start  vss    vss    nmos_lvt   l=20n   nfin=4      $ as on x0
 Nstart3ap  x3     vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
 Nstart3bn  xb3    vss    vss    vss    nmos_lvt   l=20n   nfin=4
 Nstart3bp  xb3    vdd    vdd    vdd    pmos_lvt   l=20n   nfin=4
@@ -440,10 +441,9 @@ Cw_p5      p5     vss    {cwire*cscale}
 Cw_p6      p6     vss    {cwire*cscale}
 Cw_p7      p7     vss    {cwire*cscale}
 Cw_enb     enb    vss    {cwire*cscale}
-Cw_delay1  delay1 vss    {cwire*cscale}
-Cw_delay2  delay2 vss    {cwire*cscale}
-Cw_delay3  delay3 vss    {cwire*cscale}
-Cw_delay4  delay4 vss    {cwire*cscale}
+Cw_vrlow   vrlow  vss    {cwire*cscale}
+Cw_closed  closed vss    {cwire*cscale}
+Cw_closedb closedb vss   {cwire*cscale}
 Cw_start   start  vss    {cwire*cscale}
 Cw_startb  startb vss    {cwire*cscale}
 Cw_window  window vss    {cwire*cscale}

@@ -47,7 +47,7 @@ Nctst      cd     pc     vdd    vdd    pmos_lvt   l=200n  nfin=1    $ one fin of
 * ----------------------------------------------------------------------------
 * Output replica
 * ----------------------------------------------------------------------------
-* The PTAT and CTAT shares are summed at vbd, about 1:3.5, which leaves the
+* The PTAT and CTAT shares are summed at vbd, about 1:4.9, which leaves the
 * least drift at fixed codes over -40 to 125 C.
 * Nout2 is the header device of the dco (pmos_lvt, l=60n) and takes the
 * output current through Ncas. Ncas holds the drain of Nout2 at a level set
@@ -55,8 +55,8 @@ Nctst      cd     pc     vdd    vdd    pmos_lvt   l=200n  nfin=1    $ one fin of
 * just as the header does and vbd moves to keep the current. Ncas is slvt,
 * so hd sits within about 0.1 V of the ring supply and the header keeps its
 * ratio to Nout2 over temperature.
-Nout1      vbd    g1     vss    vss    nmos_lvt   l=200n  nfin=42   $ PTAT share, 5.25 x Nref1, 36 uA
-Noutc      vbd    cn     vss    vss    nmos_lvt   l=200n  nfin=490  $ CTAT share, 15.3 x Nctn, 127 uA
+Nout1      vbd    g1     vss    vss    nmos_lvt   l=200n  nfin=33   $ PTAT share, 4.1 x Nref1, 28 uA
+Noutc      vbd    cn     vss    vss    nmos_lvt   l=200n  nfin=530  $ CTAT share, 16.6 x Nctn, 137 uA
 Nout2      hd     vbd    vdd    vdd    pmos_lvt   l=60n   nfin=96   $ 1.6 uA a fin, as in the header
 Ncas       hd     s2     vbd    vdd    pmos_slvt  l=100n  nfin=48   $ gate on the Rref drop, 3.4 uA a fin
 

@@ -27,6 +27,8 @@ Npe    clk_out  d    vdd  vdd  pmos_lvt  l=20n  nfin=24   $ equal fins, 19 ps ri
 * dummy load on b
 Nnbd   bd       b    vss  vss  nmos_lvt  l=20n  nfin=4    $ copies the load of Nnc on a so both sides switch alike
 Npbd   bd       b    vdd  vdd  pmos_lvt  l=20n  nfin=4    $ copies Npc
+Nnbl   vss      bd   vss  vss  nmos_lvt  l=20n  nfin=10   $ gates of Nnd, so bd switches as c does
+Npbl   vdd      bd   vdd  vdd  pmos_lvt  l=20n  nfin=10   $ gates of Npd
 
 * wire load
 Cw1    a        vss  {cwire*cscale}

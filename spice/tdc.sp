@@ -1,5 +1,5 @@
 * ============================================================================
-* tdc.sp   Sixteen phase samplers and count samplers on ckref
+* tdc.sp   Sixteen phase samplers and count samplers on cks
 * ============================================================================
 
 * ----------------------------------------------------------------------------
@@ -59,7 +59,9 @@ Cw1   ramp vss  {cwire*cscale}
 
 * An odd phase takes one inverter from each of two adjacent ramps. An even
 * phase takes both from one ramp, merged here into one inverter of 2 fins, so
-* that every phase has the same drive and load.
+* that every ramp drives the same gates. Driven by one ramp alone, an even
+* phase rises 0.4 to 0.9 ps ahead of the midpoint between its odd
+* neighbours, so it carries 1 fin of gate load more.
 .subckt tdc_odd a b phase vdd vss
 
 Nna   phase a    vss  vss  nmos_rvt  l=20n  nfin=1    $ rvt against the lvt PMOS, contention settles near vdd/2
@@ -74,22 +76,74 @@ Cw1   phase vss  {cwire*cscale}
 
 Nn    phase a    vss  vss  nmos_rvt  l=20n  nfin=2    $ both halves of tdc_odd on one ramp
 Np    phase a    vdd  vdd  pmos_lvt  l=20n  nfin=2    $ as Nn
+Nl    vss   phase vss vss  nmos_lvt  l=20n  nfin=1    $ gate load, holds the even phase back to the midpoint
 Cw1   phase vss  {cwire*cscale}
 
 .ends tdc_even
 
 * ----------------------------------------------------------------------------
+* Dummy phase load, the divider's clock buffer and the output buffer's input
+* ----------------------------------------------------------------------------
+
+* p0 drives the divider's clock buffer (divider, Nck1n to Nck2p) and the output
+* buffer's input inverter (outbuf, Nna to Npc), and p4 their twins. Each other
+* phase carries copies of both stages with their outputs loaded, so that the
+* Miller charge of a switching inverter output is matched as well as the gate
+* fins. The far loads are gate-only devices, because they stand for gates and
+* must follow the process corner. An inverter with an unloaded output is
+* avoided, because its very fast edge collapsed the loop deck's time step.
+.subckt tdc_dummy p vdd vss clock_fins=41
+
+* copy of the divider's clock buffer
+Nck1n ckb  p    vss  vss  nmos_lvt  l=20n  nfin=1    $ matches divider Nck1n
+Nck1p ckb  p    vdd  vdd  pmos_lvt  l=20n  nfin=1    $ matches divider Nck1p
+Nck2n ckd  ckb  vss  vss  nmos_lvt  l=20n  nfin=4    $ matches divider Nck2n
+Nck2p ckd  ckb  vdd  vdd  pmos_lvt  l=20n  nfin=4    $ matches divider Nck2p
+Nckl  vss  ckd  vss  vss  nmos_lvt  l=20n  nfin={clock_fins}  $ counter clock gates, 41 fins on ckd (p0), 5 on ckhd (p4)
+
+* copy of the output buffer's input
+Nna   a    p    vss  vss  nmos_lvt  l=20n  nfin=2    $ matches outbuf Nna
+Npa   a    p    vdd  vdd  pmos_lvt  l=20n  nfin=2    $ matches outbuf Npa
+Nnc   c    a    vss  vss  nmos_lvt  l=20n  nfin=4    $ matches outbuf Nnc
+Npc   c    a    vdd  vdd  pmos_lvt  l=20n  nfin=4    $ matches outbuf Npc
+Nax   vss  a    vss  vss  nmos_lvt  l=20n  nfin=2    $ cross pair gates on a, outbuf Nnab and Npab
+Ncl   vss  c    vss  vss  nmos_lvt  l=20n  nfin=20   $ driver gates on c, outbuf Nnd and Npd
+
+* wire load
+Cw1   ckb  vss  {cwire*cscale}
+Cw2   ckd  vss  {cwire*cscale}
+Cw3   a    vss  {cwire*cscale}
+Cw4   c    vss  {cwire*cscale}
+
+.ends tdc_dummy
+
+* ----------------------------------------------------------------------------
+* Load of one ring phase, for DCO benches
+* ----------------------------------------------------------------------------
+
+* One ramp with the gates of its three interpolator halves, and one dummy with
+* the divider's load on p0.
+.subckt tdc_phase_load p vdd vss
+
+Xr    p    ramp vdd vss  tdc_ramp
+Nin   vss  ramp vss vss  nmos_rvt  l=20n  nfin=4    $ interpolator NMOS gates on one ramp, 2 + 1 + 1
+Nip   vdd  ramp vdd vdd  pmos_lvt  l=20n  nfin=4    $ interpolator PMOS gates on one ramp
+Xd    p    vdd  vss      tdc_dummy  clock_fins=41
+
+.ends tdc_phase_load
+
+* ----------------------------------------------------------------------------
 * TDC
 * ----------------------------------------------------------------------------
 
-.subckt tdc ckref p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
+.subckt tdc cks p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
 + cnth0 cnth1 cnth2 cnth3 cnth4 th0 th1 th2 th3 th4 th5 th6 th7
 + th8 th9 th10 th11 th12 th13 th14 th15
 + cs0 cs1 cs2 cs3 cs4 chs0 chs1 chs2 chs3 chs4 vdd vss
 
-* reference clock buffer
-Nb1   ckb  ckref vdd vdd  pmos_lvt  l=20n  nfin=2    $ sharpens a slow reference edge
-Nb2   ckb  ckref vss vss  nmos_lvt  l=20n  nfin=2    $ as Nb1
+* sampling clock buffer
+Nb1   ckb  cks  vdd  vdd  pmos_lvt  l=20n  nfin=2    $ sharpens the dtc's edge
+Nb2   ckb  cks  vss  vss  nmos_lvt  l=20n  nfin=2    $ as Nb1
 Nb3   ck   ckb  vdd  vdd  pmos_lvt  l=20n  nfin=12   $ 26 samplers, 9 clocked fins each, 10 ps edge
 Nb4   ck   ckb  vss  vss  nmos_lvt  l=20n  nfin=12   $ as Nb3
 
@@ -152,22 +206,12 @@ Xh3   cnth3 ck  chs3 vdd  vss  tdc_sampler
 Xh4   cnth4 ck  chs4 vdd  vss  tdc_sampler
 
 * dummy phase loads
-* p0 and p4 also drive the divider's clock buffer and the output buffer, so
-* each other phase carries the gates of one inverter of their combined input.
-* They are gate loads alone: a dummy inverter with an unloaded output
-* collapsed the loop deck's time step at ff.
-Nd1n  vss    p1  vss  vss  nmos_lvt  l=20n  nfin=3    $ divider buffer (1 fin) and outbuf input (2 fins)
-Nd1p  vdd    p1  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd2n  vss    p2  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd2p  vdd    p2  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd3n  vss    p3  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd3p  vdd    p3  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd5n  vss    p5  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd5p  vdd    p5  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd6n  vss    p6  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd6p  vdd    p6  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd7n  vss    p7  vss  vss  nmos_lvt  l=20n  nfin=3    $ as Nd1n
-Nd7p  vdd    p7  vdd  vdd  pmos_lvt  l=20n  nfin=3    $ as Nd1n
+Xd1   p1   vdd  vss  tdc_dummy  clock_fins=41
+Xd2   p2   vdd  vss  tdc_dummy  clock_fins=41
+Xd3   p3   vdd  vss  tdc_dummy  clock_fins=41
+Xd5   p5   vdd  vss  tdc_dummy  clock_fins=5
+Xd6   p6   vdd  vss  tdc_dummy  clock_fins=5
+Xd7   p7   vdd  vss  tdc_dummy  clock_fins=5
 
 * wire load
 Cw1   ckb  vss  {cwire*cscale}

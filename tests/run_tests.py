@@ -32,7 +32,9 @@ EXPECTED = {
         "reset", "phase_detect", "phase_detect_moved", "latency", "filter_mash", "gain_decode",
         "modulus", "tdc_sweep", "cold_start_tt", "cold_start_ss", "cold_start_ff_hot", "ring_dead",
         "ring_2n", "out_of_range", "calibration_fails", "tracking", "registers", "cosim_build",
-        "cosim", "cosim_close", "lint", "synth",
+        "cosim", "cosim_close", "lint", "synth", "lock_detect", "dither", "span_trim",
+        "planted_lock_without_count", "planted_lock_quiet_past_ui", "planted_lock_after_65",
+        "planted_dtc_code_slipped", "planted_dtc_code_added", "span_trim_measured", "span_estimate",
     ],
     "scripts": [
         "ContinuousPhase.test_cycle_mean_weights_scattered_phases",
@@ -68,6 +70,14 @@ EXPECTED = {
         "fit_code_range", "fit_phase_count", "fit_phase_order", "fit_one_wide_code", "fit_missing_file",
         "option_garbled", "step_positive", "step_negative", "spur_command", "spur_command_missing",
         "calibrate_n12", "calibrate_n16", "rows_made_up", "bandwidth_closed_form",
+        "lock_time_worst_both_orders", "count_start_edge", "bandwidth_last_crossing", "peaking_at_the_peak",
+        "bandwidth_peak_inside", "bandwidth_peak_at_edge", "planted_counter_start_edge_caught_by_count_start_edge",
+        "planted_first_crossing_caught_by_bandwidth_last_crossing",
+        "planted_lock_time_best_caught_by_lock_time_worst_both_orders",
+        "planted_peak_at_edge_caught_by_bandwidth_peak_at_edge",
+        "planted_peaking_beside_peak_caught_by_peaking_at_the_peak", "fit_dtc_short_line", "fit_dtc_order",
+        "fit_dtc_span_code", "fit_dtc_repeated", "fit_dtc_span_order", "rows_no_dtc_lines", "rows_one_dtc_line",
+        "rows_no_dtc_jitter", "calibrate_without_dtc_lines", "step_spur_with_dither", "idle_tone_dither",
     ],
 }
 

@@ -9,6 +9,7 @@
 .model bin   adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model bout  dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
 .model flop  d_dff clk_delay=5p set_delay=5p reset_delay=5p rise_delay=1p fall_delay=1p
+.model mreg  d_dff clk_delay=5p set_delay=5p reset_delay=5p rise_delay=1p fall_delay=1p ic=0
 .model gand  d_and  rise_delay=1p fall_delay=1p
 .model gor   d_or   rise_delay=1p fall_delay=1p
 .model gnor  d_nor  rise_delay=1p fall_delay=1p
@@ -52,28 +53,30 @@ Ac3    dnext3 dck NULL drst dc3 NULL flop
 Ac4    dnext4 dck NULL drst dc4 NULL flop
 
 * modulus register, loaded at the wrap and while rst is high
+* It starts at 32 (coded 0), the modulus of the logic's reset and search, so a run
+* whose logic starts at M = 2N sees the change at the first wrap, as the product does.
 Aload  [dwrap drst] dload gor
 Anload dload dnload ginv
 Amn0   [dmd0 dload] dmn0 gand
 Amk0   [dm0 dnload] dmk0 gand
 Amx0   [dmn0 dmk0] dmx0 gor
-Am0    dmx0 dck NULL NULL dm0 NULL flop
+Am0    dmx0 dck NULL NULL dm0 NULL mreg
 Amn1   [dmd1 dload] dmn1 gand
 Amk1   [dm1 dnload] dmk1 gand
 Amx1   [dmn1 dmk1] dmx1 gor
-Am1    dmx1 dck NULL NULL dm1 NULL flop
+Am1    dmx1 dck NULL NULL dm1 NULL mreg
 Amn2   [dmd2 dload] dmn2 gand
 Amk2   [dm2 dnload] dmk2 gand
 Amx2   [dmn2 dmk2] dmx2 gor
-Am2    dmx2 dck NULL NULL dm2 NULL flop
+Am2    dmx2 dck NULL NULL dm2 NULL mreg
 Amn3   [dmd3 dload] dmn3 gand
 Amk3   [dm3 dnload] dmk3 gand
 Amx3   [dmn3 dmk3] dmx3 gor
-Am3    dmx3 dck NULL NULL dm3 NULL flop
+Am3    dmx3 dck NULL NULL dm3 NULL mreg
 Amn4   [dmd4 dload] dmn4 gand
 Amk4   [dm4 dnload] dmk4 gand
 Amx4   [dmn4 dmk4] dmx4 gor
-Am4    dmx4 dck NULL NULL dm4 NULL flop
+Am4    dmx4 dck NULL NULL dm4 NULL mreg
 
 * half modulus: M/2, with 16 for the coded 0
 Azero  [dm0 dm1 dm2 dm3 dm4] dhalf4 gnor

@@ -2,7 +2,7 @@
 * tdc_behav.sp   Behavioural sixteen-phase and count samplers for loop runs
 * ============================================================================
 
-.subckt tdc_behav ckref p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
+.subckt tdc_behav cks p0 p1 p2 p3 p4 p5 p6 p7 cnt0 cnt1 cnt2 cnt3 cnt4
 + cnth0 cnth1 cnth2 cnth3 cnth4 th0 th1 th2 th3 th4 th5 th6 th7
 + th8 th9 th10 th11 th12 th13 th14 th15
 + cs0 cs1 cs2 cs3 cs4 chs0 chs1 chs2 chs3 chs4 vdd vss
@@ -64,36 +64,36 @@ Bphase14  phase14  vss  V = v(ramp5)
 Bphase15  phase15  vss  V = (v(ramp5) + v(ramp6)) / 2
 
 * inputs
-Ain [ckref phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 cnt0 cnt1 cnt2 cnt3 cnt4 cnth0 cnth1 cnth2 cnth3 cnth4]
-+   [dckref dphase0 dphase1 dphase2 dphase3 dphase4 dphase5 dphase6 dphase7 dphase8 dphase9 dphase10 dphase11 dphase12 dphase13 dphase14 dphase15 dcnt0 dcnt1 dcnt2 dcnt3 dcnt4 dcnth0 dcnth1 dcnth2 dcnth3 dcnth4] bin
+Ain [cks phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 phase8 phase9 phase10 phase11 phase12 phase13 phase14 phase15 cnt0 cnt1 cnt2 cnt3 cnt4 cnth0 cnth1 cnth2 cnth3 cnth4]
++   [dcks dphase0 dphase1 dphase2 dphase3 dphase4 dphase5 dphase6 dphase7 dphase8 dphase9 dphase10 dphase11 dphase12 dphase13 dphase14 dphase15 dcnt0 dcnt1 dcnt2 dcnt3 dcnt4 dcnth0 dcnth1 dcnth2 dcnth3 dcnth4] bin
 
-* samplers on the rising edge of ckref
-Asth0   dphase0   dckref NULL NULL dth0   NULL flop
-Asth1   dphase1   dckref NULL NULL dth1   NULL flop
-Asth2   dphase2   dckref NULL NULL dth2   NULL flop
-Asth3   dphase3   dckref NULL NULL dth3   NULL flop
-Asth4   dphase4   dckref NULL NULL dth4   NULL flop
-Asth5   dphase5   dckref NULL NULL dth5   NULL flop
-Asth6   dphase6   dckref NULL NULL dth6   NULL flop
-Asth7   dphase7   dckref NULL NULL dth7   NULL flop
-Asth8   dphase8   dckref NULL NULL dth8   NULL flop
-Asth9   dphase9   dckref NULL NULL dth9   NULL flop
-Asth10  dphase10  dckref NULL NULL dth10  NULL flop
-Asth11  dphase11  dckref NULL NULL dth11  NULL flop
-Asth12  dphase12  dckref NULL NULL dth12  NULL flop
-Asth13  dphase13  dckref NULL NULL dth13  NULL flop
-Asth14  dphase14  dckref NULL NULL dth14  NULL flop
-Asth15  dphase15  dckref NULL NULL dth15  NULL flop
-Ascs0   dcnt0     dckref NULL NULL dcs0   NULL flop
-Ascs1   dcnt1     dckref NULL NULL dcs1   NULL flop
-Ascs2   dcnt2     dckref NULL NULL dcs2   NULL flop
-Ascs3   dcnt3     dckref NULL NULL dcs3   NULL flop
-Ascs4   dcnt4     dckref NULL NULL dcs4   NULL flop
-Aschs0  dcnth0    dckref NULL NULL dchs0  NULL flop
-Aschs1  dcnth1    dckref NULL NULL dchs1  NULL flop
-Aschs2  dcnth2    dckref NULL NULL dchs2  NULL flop
-Aschs3  dcnth3    dckref NULL NULL dchs3  NULL flop
-Aschs4  dcnth4    dckref NULL NULL dchs4  NULL flop
+* samplers on the rising edge of cks
+Asth0   dphase0   dcks NULL NULL dth0   NULL flop
+Asth1   dphase1   dcks NULL NULL dth1   NULL flop
+Asth2   dphase2   dcks NULL NULL dth2   NULL flop
+Asth3   dphase3   dcks NULL NULL dth3   NULL flop
+Asth4   dphase4   dcks NULL NULL dth4   NULL flop
+Asth5   dphase5   dcks NULL NULL dth5   NULL flop
+Asth6   dphase6   dcks NULL NULL dth6   NULL flop
+Asth7   dphase7   dcks NULL NULL dth7   NULL flop
+Asth8   dphase8   dcks NULL NULL dth8   NULL flop
+Asth9   dphase9   dcks NULL NULL dth9   NULL flop
+Asth10  dphase10  dcks NULL NULL dth10  NULL flop
+Asth11  dphase11  dcks NULL NULL dth11  NULL flop
+Asth12  dphase12  dcks NULL NULL dth12  NULL flop
+Asth13  dphase13  dcks NULL NULL dth13  NULL flop
+Asth14  dphase14  dcks NULL NULL dth14  NULL flop
+Asth15  dphase15  dcks NULL NULL dth15  NULL flop
+Ascs0   dcnt0     dcks NULL NULL dcs0   NULL flop
+Ascs1   dcnt1     dcks NULL NULL dcs1   NULL flop
+Ascs2   dcnt2     dcks NULL NULL dcs2   NULL flop
+Ascs3   dcnt3     dcks NULL NULL dcs3   NULL flop
+Ascs4   dcnt4     dcks NULL NULL dcs4   NULL flop
+Aschs0  dcnth0    dcks NULL NULL dchs0  NULL flop
+Aschs1  dcnth1    dcks NULL NULL dchs1  NULL flop
+Aschs2  dcnth2    dcks NULL NULL dchs2  NULL flop
+Aschs3  dcnth3    dcks NULL NULL dchs3  NULL flop
+Aschs4  dcnth4    dcks NULL NULL dchs4  NULL flop
 
 * outputs
 Aout [dth0 dth1 dth2 dth3 dth4 dth5 dth6 dth7 dth8 dth9 dth10 dth11 dth12 dth13 dth14 dth15 dcs0 dcs1 dcs2 dcs3 dcs4 dchs0 dchs1 dchs2 dchs3 dchs4]

@@ -9,12 +9,14 @@
 // LSB first within each bus.
 //
 //   inputs  (28 nodes)   ckref reset_n th0 .. th15 cs0 .. cs4 chs0 .. chs4
-//   outputs (65 nodes)   w0 w1 w2 m0 .. m3 n0 .. n3 f0 .. f29 d0 .. d14
+//   outputs (74 nodes)   w0 w1 w2 m0 .. m3 n0 .. n3 f0 .. f29 d0 .. d14
 //                        md0 .. md4 div_rst dco_en bias_bypass locked
+//                        dtc0 .. dtc3 span0 .. span3 bias_en
 //
 // The Icarus shim passes one 32-bit word per port and drops the rest, so
 // the outputs are split over three ports (w0 .. f20, f21 .. bias_bypass,
-// then locked). The XSPICE output list runs on across them unchanged.
+// then locked .. bias_en). The XSPICE output list runs on across them
+// unchanged.
 //
 // d_cosim delays its outputs by 1 ns unless the model card says otherwise,
 // which would add a quarter cycle to the loop latency. Use
@@ -29,7 +31,8 @@
 // after PRESET_CLOSE_CYCLE that the restart wait allows, cycle 10 at the
 // earliest. PRESET_CLOSE_CYCLE 0 sets loop close from reset, and the loop
 // closes at cycle PRESET_RESTART_WAIT. bias_bypass is 1 until the close and
-// 0 from the close on, and the log's phase error is in sixteenths of a UI.
+// 0 from the close on. The log gives the phase error rounded to sixteenths
+// of a UI and the integer part of the reference phase.
 // PRESET_FILTER_ENGAGED 1 holds the wrapper's bias_bypass node at 0 from
 // time zero, for runs that start in lock with vbp preset on the filter.
 // PRESET_SYNC_RELEASED 1 starts the reset synchroniser released when the
@@ -56,6 +59,8 @@
 //   PRESET_PHI_CS_FIRST     first fraction read from cs    4
 //   PRESET_PHI_CHS_FIRST    first fraction read from chs  12
 //   PRESET_RESTART_WAIT     cycles before a restart        8
+//   PRESET_DITHER_OFF       1 holds the dtc code at 0      0
+//   PRESET_SPAN             dtc span code, held        8
 //   PRESET_FILTER_ENGAGED   1 holds bias_bypass at 0       0
 //   PRESET_SYNC_RELEASED    1 skips the synchroniser       0
 //   PRESET_LOG              log file           "loop_log.txt"
@@ -113,6 +118,12 @@
 `ifndef PRESET_RESTART_WAIT
 `define PRESET_RESTART_WAIT 8
 `endif
+`ifndef PRESET_DITHER_OFF
+`define PRESET_DITHER_OFF 0
+`endif
+`ifndef PRESET_SPAN
+`define PRESET_SPAN 8
+`endif
 `ifndef PRESET_FILTER_ENGAGED
 `define PRESET_FILTER_ENGAGED 0
 `endif
@@ -127,7 +138,7 @@ module tumvane_cosim (
     input  logic [27:0] din,
     output logic [31:0] dout_first,
     output logic [31:0] dout_second,
-    output logic [0:0]  dout_third
+    output logic [9:0]  dout_third
 );
 
     // ------------------------------------------------------------------------
@@ -146,9 +157,12 @@ module tumvane_cosim (
     logic [14:0] dctl;
     logic [4:0]  md;
     logic        div_rst;
+    logic        bias_en;
     logic        dco_en;
     logic        bias_bypass;
     logic        locked;
+    logic [3:0]  dtc;
+    logic [3:0]  span;
 
     assign ckref        = din[27];
     assign reset_node_n = din[26];
@@ -162,14 +176,14 @@ module tumvane_cosim (
         assign chs[i] = din[4 - i];
     end
 
-    logic [64:0] out_bus;
+    logic [73:0] out_bus;
 
     // A run started in lock keeps the filter engaged from time zero, so the
     // bias core's own start does not reach vbp through the bypass.
     logic bias_bypass_node;
 
     assign bias_bypass_node = (`PRESET_FILTER_ENGAGED != 0) ? 1'b0 : bias_bypass;
-    assign out_bus = {locked, bias_bypass_node, dco_en, div_rst, md, dctl, fctl, narrow, mid, wide};
+    assign out_bus = {bias_en, span, dtc, locked, bias_bypass_node, dco_en, div_rst, md, dctl, fctl, narrow, mid, wide};
 
     for (genvar k = 0; k < 32; k++) begin : g_out_first
         assign dout_first[31 - k] = out_bus[k];
@@ -179,7 +193,9 @@ module tumvane_cosim (
         assign dout_second[63 - k] = out_bus[k];
     end
 
-    assign dout_third[0] = out_bus[64];
+    for (genvar k = 64; k < 74; k++) begin : g_out_third
+        assign dout_third[73 - k] = out_bus[k];
+    end
 
     // ------------------------------------------------------------------------
     // Power-on reset
@@ -219,6 +235,10 @@ module tumvane_cosim (
                                                           | (16'(`PRESET_NARROW) << 7);
     localparam logic [15:0] FINE         = (16'(`PRESET_FINE) << 5) | 16'(`PRESET_FRAC);
 
+    // The sequencer is off in these runs, so nothing trims the span and it
+    // is held at the preset.
+    localparam logic [15:0] DTC          = 16'h0002 | 16'(`PRESET_DITHER_OFF) | (16'(`PRESET_SPAN) << 4);
+
     logic        reg_write;
     logic [4:0]  reg_address;
     logic [15:0] reg_write_data;
@@ -235,7 +255,8 @@ module tumvane_cosim (
         .GAIN_RESET    (5'(`PRESET_GAIN)),
         .ALPHA_RESET   (16'(`PRESET_ALPHA)),
         .RHO_RESET     (16'(`PRESET_RHO)),
-        .RESTART_RESET (8'(`PRESET_RESTART_OFFSET))
+        .RESTART_RESET (8'(`PRESET_RESTART_OFFSET)),
+        .DTC_RESET     (DTC)
     ) u_ctrl (
         .ckref          (ckref),
         .reset_n        (reset_n),
@@ -253,9 +274,12 @@ module tumvane_cosim (
         .dctl           (dctl),
         .md             (md),
         .div_rst        (div_rst),
+        .bias_en        (bias_en),
         .dco_en         (dco_en),
         .bias_bypass    (bias_bypass),
-        .locked         (locked)
+        .locked         (locked),
+        .dtc            (dtc),
+        .span           (span)
     );
 
     // ------------------------------------------------------------------------
@@ -328,8 +352,8 @@ module tumvane_cosim (
             log_count     = u_ctrl.count;
             log_phi       = u_ctrl.phi;
             log_word      = u_ctrl.phase_word;
-            log_reference = u_ctrl.reference;
-            log_error     = u_ctrl.phase_error;
+            log_reference = u_ctrl.reference[12:4];
+            log_error     = (u_ctrl.phase_error + 8) >>> 4;
             log_closed    = u_ctrl.closed;
             #1;
             $fdisplay(log_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",

@@ -209,3 +209,102 @@ the filter bypass closed, the ring sits in the common-mode state while vr is bel
 into its differential mode: at ss it runs from 145 ns at vr = 0.19 V and reads 2.966 GHz at 1.19 us, and at ff,
 125 C, 0.665 V it runs from 74 ns, after which that run stopped on a collapsed time step at 88 ns (schematic,
 scratch runs of the deck that became the dco_start bench, wide 3, mid 8, 2026-12-21). tt and ff are not run.
+
+16. Ring start from the joint enable
+------------------------------------
+
+The sequencer enables the bias and the ring together, and with the filter bypass closed vbp takes hundreds of ns
+to come down from vdd. The start window of item 15, timed from en, closed within about 1 ns of en with vr still
+at 0.02 to 0.03 V, and the ring rested in its common-mode state until it split by itself near vr = 0.11 to
+0.14 V (schematic, scratch runs of the deck that became the dco_start bench, item 15).
+
+A first window held open until a detector on vr tripped, with the holds of item 15 (x0 to vss, xb0 to vdd), did
+not serve. The pull-up on xb0 fed vr through the latch PMOS of stage 0, and 60 ns after the joint enable at tt vr
+stood at 0.194 V while vbp was still at 0.60 V and the header carried almost nothing (schematic, scratch run of
+the start deck, 2026-12-21). A detector near 0.2 V would have released the ring on that current alone.
+
+The window now holds x0 and x3 at vss, both through NMOS devices. Pairs 0 to 2 are then complementary and pair 3
+is low, the loop opposes the held state at stage 0, and the close launches one differential edge. The holds only
+sink current, so vr follows the header. A 4-fin slvt detector with a weak rvt load trips at 0.13 to 0.22 V over
+the corners and crossings (scratch DC runs), under the 0.31 V at which the lowest code runs at ff with slow
+passives. A latch keeps the window closed from the trip until en falls, and a PMOS clears the detector while the
+ring is disabled. Without that PMOS the latch did not reopen the window within the 0.7 ns for which the benches
+disable the ring, at ss and -40 C (schematic, scratch release run, 2026-12-21).
+
+Table 16 gives the release from the settled bias, as in every bench, at the sequencer's first codes (wide, mid
+and narrow 0, fine 32, G 16, one dithered cell) and at the highest codes, with en raised at 1.2 ns (schematic,
+scratch release runs on the dco before and after the change, every phase loaded by the TDC's phase load,
+2026-12-21).
+
+.. table:: Table 16. Release from the settled bias with the window timed from vr
+
+   ======================= ============ ================ ========== ============ ============
+   Corner                  Codes        Window closes    vr there   f before     f after
+                           (w, m, n)    after en (ns)    (V)        (GHz)        (GHz)
+   ======================= ============ ================ ========== ============ ============
+   tt                      0, 0, 0      0.77             0.212      1.6775       1.6781
+   ss                      0, 0, 0      0.77             0.170      1.7515       1.7518
+   ff                      0, 0, 0      0.63             0.241      1.6678       1.6675
+   ss, -40 C               0, 0, 0      1.08             0.239      1.5493       1.5493
+   ff, 125 C, 0.665 V      0, 0, 0      0.54             0.167      1.8568       1.8568
+   ss, fast passives       0, 0, 0      0.54             0.236      2.3834       2.3829
+   ff, slow passives       0, 0, 0      1.08             0.233      1.2193       1.2195
+   ff, 125 C, 0.665 V      7, 0, 0      0.33             0.217      --           4.0522
+   ff                      7, 0, 0      0.34             0.279      --           4.3723
+   ff                      7, 15, 15    0.34             0.278      --           7.2885
+   ss                      7, 15, 15    0.38             0.218      --           5.0369
+   tt                      7, 15, 15    0.38             0.251      --           6.0689
+   ======================= ============ ================ ========== ============ ============
+
+Table 16a gives the start from the joint enable, the order the sequencer has today, with the bias and the ring
+enabled together from rest 5 ns after a 1 ns supply ramp. Times are counted from the enable, and the figures at the
+end are taken over the last 5 ns. At every corner the window closed as the bias came up, x0 and xb0 swung against
+each other from then on, and the ring was running in its differential mode at the end of the run (schematic,
+scratch runs of the start deck with one enable for both blocks, trap at 5 ps, 2026-12-21). Such a run costs 7 to 11
+CPU-min, because vr reaches the detector only as vbp comes down.
+
+.. table:: Table 16a. Ring start from the joint enable of the bias and the ring
+
+   ============================ ========= ========= =========
+   Figure                       tt        ss        ff
+   ============================ ========= ========= =========
+   Window closes (ns)           133.9     149.3     97.3
+   vr there (V)                 0.182     0.129     0.215
+   Third rise of p0 (ns)        160.8     176.3     117.3
+   End of the run (ns)          185       395       245
+   f at the end (GHz)           0.902     1.504     1.657
+   Swing at the end (V)         0.559     0.635     0.694
+   vbp at the end (V)           0.401     0.349     0.370
+   CPU (s)                      501       635       426
+   ============================ ========= ========= =========
+
+The dco_start bench raises the ring's enable with the bias at its own operating point, solved alone, at the
+sequencer's first codes, with every phase loaded by the TDC's phase load, so that a start costs under 1 CPU-min.
+That is the sequencer's order once it enables the bias on entry to its BIAS state and the ring on leaving it, 250
+reference cycles (1 us) later. The sequencer as written enables both together, which Table 16a covers. Table 16b
+gives the bench's figures. The start time is the third rise of p0 through vdd/2 after en, the swing is the peak-to-
+peak of x0 - xb0 and the pair separation the mean of the magnitude of x0 - xb0, both over the last 4 ns of the run.
+
+.. table:: Table 16b. Ring start at the sequencer's codes with the bias settled (schematic, dco_start bench through signoff sim, 2026-12-21)
+
+   ==================== ============== ============= ======= ============ =========== ========= =========
+   Corner               Differential   Start after   Swing   Pair         vr at the   f (GHz)   CPU (s)
+                        mode           en (ns)       (V)     separation   end (V)
+                                                             (V)
+   ==================== ============== ============= ======= ============ =========== ========= =========
+   tt                   1              1.874         0.690   0.281        0.340       1.685     41.0
+   ss                   1              1.972         0.688   0.276        0.342       1.755     42.1
+   ff                   1              1.614         0.697   0.288        0.343       1.685     48.6
+   ss, -40 C            1              2.390         0.717   0.298        0.352       1.556     40.9
+   ff, 125 C, 0.665 V   1              1.477         0.640   0.256        0.319       1.863     49.3
+   ss, fast passives    1              1.315         0.840   0.339        0.414       2.389     53.5
+   ff, slow passives    1              2.532         0.638   0.266        0.314       1.231     41.5
+   ==================== ============== ============= ======= ============ =========== ========= =========
+
+The dco bench at tt, in its version with the TDC's phase loads, reads a start 1.37 ns after en, 3.582 GHz at
+the mid code, K_DCO 2.058 MHz at G 16 and a band overlap of 34.3 % with the window timed from vr (schematic, dco
+bench through signoff sim, 542 s of CPU, 2026-12-21).
+
+At ss and -40 C the bias's own operating point first failed on gmin and source stepping with 100 ohm between
+its ideal enable and bypass sources and the pins, so the bench holds those two pins from the sources directly,
+as the tdc bench does.

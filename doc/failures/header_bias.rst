@@ -115,3 +115,45 @@ operating-point runs, 2026-12-21). Nctst now takes one fin of the PTAT core's PM
 corners and temperature (same runs), so the loop cannot rest with no current and stops with the core when disabled.
 With the bypass closed, vbp comes within 1 mV 0.40, 0.79 and 0.22 us after enable at tt, ss and ff (schematic,
 header_bias bench).
+
+11. Header headroom at the searched codes, open
+-----------------------------------------------
+
+The header keeps its current through a supply step only while it has drain headroom, and *Tumvane architecture*
+(section 3) asks for 0.2 V of Vds or more at the highest code that the search can choose for 4.0 GHz at every
+corner and crossing. The dco_supply bench now takes its codes as parameters, loads every phase with the TDC's phase
+load, and reads the Vds as vdd - vr over six periods at 0.700 V and again at 0.665 V after the step. Table 11 gives
+it at the codes that the band search and gain calibration of the model bench chose for 4.0 GHz at each corner and
+crossing, with fine 32 and G 16 in place of the calibrated G of 12 to 16 (schematic, dco_supply bench through
+signoff sim, 2026-12-21). The codes come from the model bench runs of the clean-clone run of aba1176 at tt, ss and
+ff and of ``make dco-fits`` at the crossings (2026-12-21).
+
+.. table:: Table 11. Header Vds and supply step at the codes searched for 4.0 GHz
+
+   ======================= ============ ========= ============ ============ ============ ========
+   Corner                  Codes        f at      Vds at       Vds at       Step         CPU
+                           (w, m, n)    0.700 V   0.700 V (V)  0.665 V (V)  (MHz)        (s)
+                                        (GHz)
+   ======================= ============ ========= ============ ============ ============ ========
+   tt                      5, 5, 10     4.024     0.226        0.195        +17.8        77
+   ss                      7, 5, 12     4.077     0.160        0.138        -79.3        75
+   ff                      4, 6, 3      4.045     0.262        0.229        +64.0        82
+   ss, -40 C               5, 7, 6      4.027     0.222        0.190        +21.8        71
+   ff, 125 C, 0.665 V      4, 6, 11     4.013     0.252        0.221        -0.0         66
+   ss, fast passives       2, 7, 8      4.000     0.204        0.176        -37.1        73
+   ff, slow passives       7, 6, 7      3.952     0.269        0.236        +64.5        63
+   ======================= ============ ========= ============ ============ ============ ========
+
+At 0.700 V the slow corner (125 C, slow passives) misses 0.2 V, and after the step every corner but ff and the
+crossings at ff sits under it. The slow corner's step of -79.3 MHz is also past the +-64 MHz of the fine code,
+and ff with slow passives reads +64.5 MHz. The row on the supply step, held at the slow crossing with fast
+passives, is met at -37.1 MHz (-36.8 MHz with the 10.5 fF loads before).
+
+A wider header does not help. With every header segment 1.25 times wider the slow corner read 4.390 GHz with
+0.128 V at wide 7, mid 5, narrow 12 and 4.239 GHz with 0.144 V at wide 6, mid 5, narrow 12, which puts 0.160 V
+at 4.077 GHz, as before (schematic, scratch runs of the dco_supply deck, 2026-12-21). At a given frequency vr is
+set by the ring and the load in force, and the header only sets which code reaches it. A lighter load does help:
+wide 6, mid 8, narrow 8 runs at 4.123 GHz with 0.177 V at the slow corner (schematic, dco_supply bench through
+signoff sim, 2026-12-21), because the wide search probes at mid 5 and leaves the most load that still reaches
+the target. The header is not changed. Meeting 0.2 V at the slow corner needs the ring to reach 4.0 GHz at a
+lower vr there, from a lighter load at the searched code or a stronger ring, and neither is tried.

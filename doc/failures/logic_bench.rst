@@ -23,3 +23,21 @@ input now ends with status 1. Sign-off voids a command bench that ends with a no
 no value at all (signoff sim of the logic bench on a copy with the planted gain-calibration fault, 2026-12-21). The
 sign-off script takes status 1 with a printed count of failed checks as a complete run, and the row reads that
 count (31 on the same copy, one of them a fit file not yet made).
+
+3. dtc delay counted twice
+--------------------------
+
+The bench's first dtc delayed the whole reference edge by the made-up dtc's delay, while the loop model
+already delays the TDC's sample by an ideal dtc whenever the fit file has no dtc lines. The span trim then read
+about twice the span and drove the code to 0 in all 15 cold starts at tt, ss and ff (model, logic bench, run of
+2026-12-21). The bench now writes its made-up dtc into each table's fit as measured dtc lines for all 16 span
+codes, which the model uses in place of the ideal one, and the same cold starts lock with the span at 0.975 to
+1.028 steps.
+
+4. Relock check that read a wide probe
+--------------------------------------
+
+The relock case reported an alive check at held codes at every fit, because its check ran once more on the
+cycle after the state had left the alive check, when the first wide probe was already out (model, logic bench,
+run of 2026-12-21). The codes are now checked only while the state is the alive check, and every relock counts
+the ring at wide 0, mid 0 and narrow 0.

@@ -175,3 +175,47 @@ it reached wide 7 (scratch blocks runs at ss, 2026-12-21). Every wide code is no
 deck of its own that starts from an operating point, because a wide step waits 11 ns and a fresh deck 5 ns. The
 limit is 64 points and 24 decks. At ss the sweep then measured 46 points in 13 decks for 734 s of CPU, with range
 1.598 to 4.426 GHz and 33.16 % least overlap (schematic, scratch blocks run, 2026-12-21).
+
+16. False count step at N = 12 in the settling run
+--------------------------------------------------
+
+The settling run held its rows only at N = 16. At N = 12 at tt it read a peak error of 6.94 UI over its last ten
+cycles, because in its fourth cycle the count advanced by 4 in place of 12, and the false step of -8 counts drove
+the fine code to its rail (schematic, loop bench, design review R31). The fitted divider's modulus register had
+no stated reset value and started at 32 (coded 0), while the logic, preset past its restart wait, set M = 24 from
+time zero and closed the loop at cycle 1. The divider took 24 only at its first wrap, 32 ring cycles or 10.7 ns
+after the start, so the count stepped after the close. At N = 16, 2N = 32 hid the change.
+
+The register now starts at 32, the modulus that the product's divider has after its reset and the search, and
+the logic starts at M = 2N. Below N = 16 the logic runs its own restart wait of 8 reference cycles, so the
+divider has taken 2N at its wrap before the loop closes. At N = 16 the modulus is 2N from time zero and the loop
+closes at cycle 1. The loop bench makes a settling run at N = 12 and one at N = 16, and the start and peak errors
+read the worse of the two. In the signoff sim run of the loop bench at tt of 2026-12-21, with the dtc in the loop
+(schematic), the N = 12 run saw the same advance of 4 counts in place of 12 in cycle 4, before its close at cycle 8,
+started from 1.25 UI and held a peak error of 0.125 UI over its last ten cycles. The N = 16 run started from
+1.25 UI and held 0.1875 UI, so the rows read 1.25 and 0.1875 UI. The runs at ss and ff of the same day read
+0.125 UI at N = 12 at both corners, and 0.1875 and 0.125 UI at N = 16, every run from 1.25 UI.
+
+17. CPU time with two settling runs and the dtc
+-----------------------------------------------
+
+The second settling run, the eight open cycles of the N = 12 run, a second chain of preset DCO runs for 3.0 GHz
+and the dtc's span run add to the loop bench's cost. The preset runs share one probe of the eight wide codes, and
+the two targets' runs and the span run go side by side. In the signoff sim runs of 2026-12-21 (schematic, 1,192
+FinFETs in the loop) the loop bench took 1,882, 1,597 and 2,057 s of CPU at tt, ss and ff, and 16, 13 and 17
+minutes of wall time. The table gives the parts.
+
+.. table:: CPU time of the loop bench (signoff sim runs of 2026-12-21, tt / ss / ff)
+
+   ============================================ ================= =====================
+   Run                                          CPU (s)           Length
+   ============================================ ================= =====================
+   Preset DCO runs and dtc span run             577 / 359 / 478   span run 37 to 48 s
+   Settling run, N = 12                         422 / 408 / 523   114 ns at 3 ps
+   Settling run, N = 16                         343 / 312 / 429   86 ns at 3 ps
+   Step run, every block on transistors         613 / 577 / 715   46 ns at 2 ps
+   ============================================ ================= =====================
+
+These runs cost 20 to 29 us per FinFET per nominal point. Scratch runs of the bench on a loaded machine, with
+seven or eight ngspice processes on eight cores, cost 42 to 67 us and took 3,146 s at tt (its N = 16 run then
+also waited 8 cycles) and 3,383 s at ff, so the cost a corner depends on the load on the machine.

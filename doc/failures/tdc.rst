@@ -120,3 +120,49 @@ ps apart one ramp has nearly finished before the next one starts, so the average
 and its interpolator switches late, on the second ramp. No fix is made. Near the bottom of the range the check
 reads no slip, at 2.979 GHz (wide 1) at ff, 125 C and 0.665 V and at 2.978 GHz (wide 3) with slow passives
 (schematic, ``signoff sim`` runs of divider_ring with the wide code set, 2026-12-21).
+
+13. Phase loads of equal fins but unequal charge
+------------------------------------------------
+
+The gate-only dummies of item 10 matched the fins of the divider's clock buffer and the output buffer's input
+on p0 and p4, but not their Miller charge, and the sixteen steps read 14.49 to 16.53 ps against 15.6 ps (design
+review R34). Each of p1 to p3 and p5 to p7 now drives copies of both input inverters and of the stages they
+drive, with the far gates as gate-only devices (41 counter clock fins behind the copy on p1 to p3, 5 behind the
+copy on p5 to p7, as behind p0 and p4). Driven side by side from copies of the ring's output stage at 4 GHz, a
+dummy phase switched 5.5 to 6.3 fs ahead of the real p0 and p4 and drew the same supply charge within 0.03 %
+(schematic, scratch run at tt, 2026-12-21). The same dummy with one ramp and its interpolator gates is
+``tdc_phase_load``, the load of one phase in the DCO benches. With the dummies loaded the fast internal node of
+item 10 is gone, but the loop deck at ff has not been run on them.
+
+14. Even phases ahead of the midpoint
+-------------------------------------
+
+With the equal loads of item 13 the sixteen steps still alternated, the step from an even phase to the next odd
+one being 0.8 to 1.5 ps longer than the next (schematic, tdc_steps bench, ``signoff sim`` of 2026-12-21): 12.2 %
+spread at tt and 15.1 % at ss. An even phase is one inverter of 2 fins on one ramp, and it rises ahead of the
+midpoint between two odd phases, which wait for the contention of two ramps. One fin of gate load on each even
+phase moved it back (scratch run of the ramps and interpolators behind copies of the ring's output stage: even
+and odd steps 15.25 and 15.62 ps at tt, 15.55 and 15.32 at ss, 15.30 and 15.58 at ff). The spread then read 8.4 %
+at tt, 6.5 % at ss and 11.2 % at ff (tdc_steps bench, ``signoff sim`` of 2026-12-21). Most of what remains is the
+ring's own steps, 29.8 to 31.7 ps at tt and 29.3 to 31.6 ps at ff, the steps into p4 and into p0 being the short
+ones; at ff the even phases are still 0.3 to 0.4 ps early on the ring's own edges.
+
+15. Steps timed at the wrong level
+----------------------------------
+
+The ring part of the tdc bench times the interpolated phases at half the supply. A sampler's master turns at
+0.379 V at tt and 0.378 V at ss, against 0.350 and 0.333 V (schematic, DC sweep of one sampler with its clock
+low, tdc_steps bench), and the slow odd edges cross the two levels at different points of their contention. At
+tt the spread read 12.2 % at the samplers' level and 10.6 % at half the supply before item 14. The tdc_steps
+bench finds the level by a DC sweep at each corner, times the phases there, and prints the half-supply spread
+beside it.
+
+16. Ring deck at ff stopped at 2 ps
+-----------------------------------
+
+The tdc_steps deck at ff stopped at 0.87 ns with a timestep of 2.5e-24 s, the node named being the receiver's
+input (schematic, ``signoff sim`` of 2026-12-21). It stopped the same way with the dtc taken out, with the gate-only
+dummies of item 10 back in, and with the tdc bench's codes (at 0.87, 0.87 and 2.19 ns), and at 4.80 ns with the
+receiver taken out as well; gear set in the control section was dropped by ``reset``, and gear set as an option
+stopped at 1.36 ns. A 1.5 ps maximum step carried it to the end (scratch runs of the same deck). The bench takes
+1.5 ps at ff and 2 ps elsewhere.

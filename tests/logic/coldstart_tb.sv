@@ -25,12 +25,15 @@ module coldstart_tb;
     logic [14:0] dctl;
     logic [4:0]  md;
     logic        div_rst;
+    logic        bias_en;
     logic        dco_en;
     logic        bias_bypass;
     logic        locked;
+    logic [3:0]  dtc;
+    logic [3:0]  span;
 
     tumvane_ctrl dut (.*);
-    dco_model    dco (.ckref, .dco_en, .wide, .mid, .narrow, .fctl, .dctl, .md, .div_rst, .th, .cs, .chs);
+    dco_model    dco (.ckref, .bias_en, .dco_en, .wide, .mid, .narrow, .fctl, .dctl, .md, .div_rst, .dtc, .span, .th, .cs, .chs);
 
     always #(REFERENCE / 2) ckref = ~ckref;
 
@@ -40,6 +43,77 @@ module coldstart_tb;
 
     always @(posedge ckref)
         cycle <= cycle + 1;
+
+    // ------------------------------------------------------------------------
+    // Ring enabled only once the bias has settled
+    // ------------------------------------------------------------------------
+    // Sampled on the falling edge. bias_en must rise one cycle after BIAS is
+    // entered and dco_en one cycle after BIAS is left, as every registered
+    // drive does, and dco_en is never high without bias_en. A write of N
+    // restarts BIAS with the bias already on, so the ring waits at least
+    // BIAS_CYCLES from bias_en. With the sequencer off both follow
+    // dco_enable.
+    localparam logic [3:0] BIAS_STATE = 4'd1;
+    localparam logic [3:0] OFF_STATE  = 4'd0;
+
+    logic   was_bias      = 1'b0;
+    logic   bias_was_on   = 1'b0;
+    logic   ring_was_on   = 1'b0;
+    logic   start_before  = 1'b0;
+    logic   begun_before  = 1'b0;
+    integer bias_entry    = -1;
+    integer bias_exit     = -1;
+    integer bias_rise     = -1;
+    integer ring_delay    = -1;
+    integer enable_checks = 0;
+    integer enable_errors = 0;
+
+    task automatic enable_error(input string text);
+        enable_errors++;
+        if (enable_errors <= 5)
+            $display("FAIL %s: %s at cycle %0d", name, text, cycle);
+    endtask
+
+    always @(negedge ckref) begin
+        logic in_bias;
+        logic running;
+        logic start_now;
+        running   = dut.rst_n === 1'b1;
+        start_now = dut.u_sequencer.start === 1'b1;
+        in_bias   = running && start_now && dut.state == BIAS_STATE;
+        if (in_bias && (!was_bias || begun_before))
+            bias_entry = cycle;
+        if (!in_bias && was_bias && running && start_now && dut.state != OFF_STATE)
+            bias_exit = cycle;
+
+        if (bias_en === 1'b1 && !bias_was_on && start_now && start_before) begin
+            enable_checks++;
+            bias_rise = cycle;
+            if (bias_rise != bias_entry + 1)
+                enable_error($sformatf("bias_en rose %0d cycles after BIAS began", bias_rise - bias_entry));
+        end
+        if (dco_en === 1'b1 && !ring_was_on && start_now && start_before) begin
+            enable_checks++;
+            if (bias_exit < 0 || cycle != bias_exit + 1 || bias_exit < bias_entry)
+                enable_error($sformatf("dco_en rose with BIAS left at cycle %0d", bias_exit));
+            ring_delay = (bias_rise >= 0) ? cycle - bias_rise : -1;
+            if (ring_delay < dut.u_sequencer.BIAS_CYCLES || bias_exit - bias_entry != dut.u_sequencer.BIAS_CYCLES)
+                enable_error($sformatf("dco_en rose %0d cycles after bias_en, BIAS held %0d cycles",
+                                       ring_delay, bias_exit - bias_entry));
+        end
+        if (dco_en === 1'b1 && bias_en !== 1'b1)
+            enable_error("dco_en high without bias_en");
+        if (!start_now && !start_before && running && bias_en !== dco_en)
+            enable_error("bias_en and dco_en differ with the sequencer off");
+        if (in_bias && dco_en === 1'b1 && cycle > bias_entry + 1)
+            enable_error("dco_en high through BIAS");
+
+        was_bias     = in_bias;
+        bias_was_on  = bias_en === 1'b1;
+        ring_was_on  = dco_en === 1'b1;
+        start_before = start_now;
+        begun_before = dut.u_sequencer.begin_sequence === 1'b1;
+    end
 
     // ------------------------------------------------------------------------
     // Register access and oscillator corners
@@ -112,6 +186,32 @@ module coldstart_tb;
         ghz = (dco.phase - start_phase) / (cycles * REFERENCE * 1.0e-3);
     endtask
 
+    // Span of each dtc code, ps, from the schematic dtc bench at ss and ff
+    // (runs of 2026-12-21): 2.3 % a code at the bottom and 7.5 % at the top.
+    task automatic load_dtc_spans(input bit fast);
+        real ss_span [0:15];
+        real ff_span [0:15];
+        ss_span[ 0] = 14.861;  ff_span[ 0] = 11.280;
+        ss_span[ 1] = 15.204;  ff_span[ 1] = 11.566;
+        ss_span[ 2] = 15.572;  ff_span[ 2] = 11.883;
+        ss_span[ 3] = 15.989;  ff_span[ 3] = 12.224;
+        ss_span[ 4] = 16.459;  ff_span[ 4] = 12.608;
+        ss_span[ 5] = 16.960;  ff_span[ 5] = 13.035;
+        ss_span[ 6] = 17.515;  ff_span[ 6] = 13.493;
+        ss_span[ 7] = 18.144;  ff_span[ 7] = 14.005;
+        ss_span[ 8] = 18.859;  ff_span[ 8] = 14.581;
+        ss_span[ 9] = 19.637;  ff_span[ 9] = 15.221;
+        ss_span[10] = 20.523;  ff_span[10] = 15.957;
+        ss_span[11] = 21.525;  ff_span[11] = 16.779;
+        ss_span[12] = 22.709;  ff_span[12] = 17.739;
+        ss_span[13] = 24.053;  ff_span[13] = 18.837;
+        ss_span[14] = 25.621;  ff_span[14] = 20.107;
+        ss_span[15] = 27.445;  ff_span[15] = 21.621;
+        dco.dtc_by_table = 1'b1;
+        for (int code = 0; code < 16; code++)
+            dco.dtc_span_ps[code] = fast ? ff_span[code] : ss_span[code];
+    endtask
+
     task automatic fail(input string text);
         failures++;
         $display("FAIL %s: %s", name, text);
@@ -129,6 +229,7 @@ module coldstart_tb;
         corner(which);
         cold_start(n, 7500, lock_time);
         gain = int'(dut.gain);
+        $display("%s N %0d: dco_en %0d cycles after bias_en", which, n, ring_delay);
         kdco = dco.k_unit * 1.0e6 * gain;
         $display("%s N %0d: lock %0.2f us, codes %0d %0d %0d, G %0d, K %0.3f MHz/LSB, steps %0d/32 LSB, %0d narrow, highest probe %0.3f GHz",
                  which, n, lock_time / 1.0e6, wide, mid, narrow, gain, kdco / 1000.0,
@@ -157,12 +258,26 @@ module coldstart_tb;
                     worst = (dut.phase_error < 0) ? -dut.phase_error : dut.phase_error;
             end
         join
-        $display("%s N %0d: locked at %0.4f GHz, peak error %0d sixteenths", which, n, ghz, worst);
+        $display("%s N %0d: locked at %0.4f GHz, peak error %0d/256 UI", which, n, ghz, worst);
         if (ghz < n * F_REF_GHZ - 0.001 || ghz > n * F_REF_GHZ + 0.001)
             fail($sformatf("%s N %0d runs at %0.4f GHz", which, n, ghz));
-        if (worst > 4 || locked !== 1'b1)
-            fail($sformatf("%s N %0d lost lock or error %0d sixteenths", which, n, worst));
+        if (worst > 64 || locked !== 1'b1)
+            fail($sformatf("%s N %0d lost lock or error %0d/256 UI", which, n, worst));
     endtask
+
+    // span trim progress, with +trace
+    always @(posedge ckref)
+        if ($test$plusargs("trace") && dut.u_dither.trim_q == 2'd2 && dut.u_dither.threshold_q == 5'd15)
+            $display("trim at %0.2f us: span %0d, %0d samples, S %0d, C %0d, %0d thresholds passed",
+                     $realtime / 1.0e6, dut.u_dither.span_q, dut.u_dither.samples_q, dut.u_dither.sum_q,
+                     dut.u_dither.count_q, dut.u_dither.above_next);
+
+    always @(posedge ckref)
+        if ($test$plusargs("trace") && dut.u_dither.measured && dut.u_dither.trim_q == 2'd1)
+            $display("window at %0.2f us: state %0d, W %0d, samples %0d, clean %0d, drift %0d/256 step a pair, %0d/256 UI a cycle, S %0d, C %0d",
+                     $realtime / 1.0e6, dut.state, dut.u_dither.window_cycles, dut.u_dither.window_samples_q,
+                     dut.u_dither.window_clean_q, dut.u_dither.pair_drift, dut.u_dither.cycle_drift,
+                     dut.u_dither.window_sum_q, dut.frequency);
 
     // ------------------------------------------------------------------------
     // Cases
@@ -300,17 +415,45 @@ module coldstart_tb;
                 if (dut.phase_error > worst || -dut.phase_error > worst)
                     worst = (dut.phase_error < 0) ? -dut.phase_error : dut.phase_error;
             end
-            $display("tracking: drift to -300 MHz and back, peak error %0d sixteenths, mid %0d to %0d, codes %0d %0d %0d, unlocked %0d",
+            $display("tracking: drift to -300 MHz and back, peak error %0d/256 UI, mid %0d to %0d, codes %0d %0d %0d, unlocked %0d",
                      worst, lowest_mid, highest_mid, wide, mid, narrow, ever_unlocked);
             mean_frequency(256, ghz);
             if (highest_mid - lowest_mid < 2)
                 fail("the drift did not step the mid code");
             if (ever_unlocked)
                 fail("lock lost during the drift");
-            if (worst > 8)
-                fail($sformatf("peak error %0d sixteenths", worst));
+            if (worst > 128)
+                fail($sformatf("peak error %0d/256 UI", worst));
             if (ghz < 3.499 || ghz > 3.501)
                 fail($sformatf("runs at %0.4f GHz after the drift", ghz));
+        end else if (name == "span_trim") begin
+            // made-up dtc, one TDC step near span 4 at 4.0 GHz and span 11 at 3.0 GHz
+            for (int n = 12; n <= 16; n += 4) begin
+                real steps;
+                corner("tt");
+                dco.dtc_unit_first = 0.835;
+                dco.dtc_ratio      = 1.04;
+                cold_start(n, 7500, lock_time);
+                steps = 256.0 * 0.835 * (1.04 ** int'(span)) * n * F_REF_GHZ * 1.0e-3;
+                $display("span_trim N %0d: lock %0.2f us, span %0d, %0.3f TDC steps", n, lock_time / 1.0e6, span, steps);
+                if (lock_time < 0.0 || steps < 0.95 || steps > 1.05)
+                    fail($sformatf("N %0d span %0d is %0.3f steps", n, span, steps));
+            end
+        end else if (name == "span_trim_measured") begin
+            for (int fast = 0; fast < 2; fast++) begin
+                for (int n = 12; n <= 16; n += 4) begin
+                    real steps;
+                    corner("tt");
+                    load_dtc_spans(fast == 1);
+                    cold_start(n, 7500, lock_time);
+                    steps = 16.0 * dco.dtc_span_ps[span] * n * F_REF_GHZ * 1.0e-3;
+                    $display("span_trim_measured %s N %0d: lock %0.2f us, span %0d, %0.3f TDC steps",
+                             (fast == 1) ? "ff" : "ss", n, lock_time / 1.0e6, span, steps);
+                    if (lock_time < 0.0 || steps < 0.95 || steps > 1.05)
+                        fail($sformatf("N %0d span %0d is %0.3f steps", n, span, steps));
+                end
+            end
+            dco.dtc_by_table = 1'b0;
         end else if (name == "registers") begin
             // N outside 12..16 refused and flagged
             corner("tt");
@@ -337,9 +480,46 @@ module coldstart_tb;
                     fail($sformatf("N %0d flagged", n));
             end
             $display("registers: N 11, 17, 0, 31 and 44 refused, 12 to 16 taken");
+
+            // DTC: dither off and span held read back with the code at 0
+            // and the preset in force
+            write_register(5'h0a, 16'h00a3);
+            repeat (2) @(posedge ckref);
+            read_register(5'h0a, value);
+            if (value !== 16'h0aa3 || dtc !== 4'd0 || span !== 4'd10)
+                fail($sformatf("DTC 0x00a3 reads 0x%04h, code %0d, span %0d", value, dtc, span));
+
+            // dither on, trimmed from preset 5: the code moves and reads back,
+            // and the span starts from the preset
+            write_register(5'h01, 16'd14);
+            write_register(5'h0a, 16'h0050);
+            begin
+                integer moves;
+                logic [3:0] seen;
+                moves = 0;
+                seen  = dtc;
+                repeat (64) begin
+                    @(posedge ckref);
+                    #1;
+                    read_register(5'h0a, value);
+                    if (value[15:12] !== dtc || value[7:0] !== 8'h50)
+                        fail($sformatf("DTC reads 0x%04h with code %0d in force", value, dtc));
+                    if (dtc !== seen)
+                        moves++;
+                    seen = dtc;
+                end
+                if (moves < 32 || span !== 4'd5)
+                    fail($sformatf("dtc code moved %0d times in 64 cycles, span %0d", moves, span));
+            end
+            $display("registers: DTC read back, code and span in force");
         end else begin
             fail("unknown case");
         end
+
+        // every case starts the sequence from reset, so bias_en rises at least once
+        $display("enable_order_checks = %0d", enable_checks);
+        if (enable_errors != 0 || enable_checks < 1)
+            fail($sformatf("%0d enable order errors in %0d checks", enable_errors, enable_checks));
 
         if (failures == 0)
             $display("RESULT PASS %s", name);

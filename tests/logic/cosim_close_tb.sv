@@ -11,7 +11,7 @@ module cosim_close_tb;
     logic [27:0] din;
     logic [31:0] dout_first;
     logic [31:0] dout_second;
-    logic [0:0]  dout_third;
+    logic [9:0]  dout_third;
 
     tumvane_cosim dut (.din, .dout_first, .dout_second, .dout_third);
 
@@ -19,14 +19,14 @@ module cosim_close_tb;
     // Nodes back to buses, ring model on the codes
     // ------------------------------------------------------------------------
     logic        ckref = 1'b0;
-    logic [64:0] nodes;
+    logic [73:0] nodes;
     logic [15:0] th;
     logic [4:0]  cs;
     logic [4:0]  chs;
 
     always_comb begin
-        for (int k = 0; k < 65; k++)
-            nodes[k] = (k < 32) ? dout_first[31 - k] : (k < 64) ? dout_second[63 - k] : dout_third[0];
+        for (int k = 0; k < 74; k++)
+            nodes[k] = (k < 32) ? dout_first[31 - k] : (k < 64) ? dout_second[63 - k] : dout_third[73 - k];
         din[27] = ckref;
         din[26] = 1'b1;
         for (int i = 0; i < 16; i++)
@@ -45,6 +45,7 @@ module cosim_close_tb;
 
     dco_model dco (
         .ckref   (ckref),
+        .bias_en (nodes[73]),
         .dco_en  (nodes[62]),
         .wide    (nodes[2:0]),
         .mid     (nodes[6:3]),
@@ -53,6 +54,8 @@ module cosim_close_tb;
         .dctl    (nodes[55:41]),
         .md      (nodes[60:56]),
         .div_rst (nodes[61]),
+        .dtc     (nodes[68:65]),
+        .span    (nodes[72:69]),
         .th      (th),
         .cs      (cs),
         .chs     (chs)

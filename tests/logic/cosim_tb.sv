@@ -9,14 +9,15 @@ module cosim_tb;
     logic [27:0] din;
     logic [31:0] dout_first;
     logic [31:0] dout_second;
-    logic [0:0]  dout_third;
+    logic [9:0]  dout_third;
 
     tumvane_cosim dut (.din, .dout_first, .dout_second, .dout_third);
 
     // Preset written by run.sh: N 12, wide 6, mid 3, narrow 1, fine 40,
-    // fraction 8, gain 17, so the cells read w1 w2 m0 m1 n0, f15 f19 f25..f29,
-    // d0..d4, md3 md4, dco_en and bias_bypass in node order.
-    localparam string EXPECTED = "01111001000000000000000000100010000011111111110000000000000110110";
+    // fraction 8, gain 17, span 5, so the cells read w1 w2 m0 m1 n0, f15 f19
+    // f25..f29, d0..d4, md3 md4, dco_en, bias_bypass, then dtc code 0,
+    // span0 span2 and bias_en in node order.
+    localparam string EXPECTED = "01111001000000000000000000100010000011111111110000000000000110110000010101";
 
     logic ckref = 1'b0;
     logic [15:0] th = 16'h00ff;
@@ -37,13 +38,30 @@ module cosim_tb;
 
     function automatic string node_string();
         string text = "";
-        for (int k = 0; k < 65; k++) begin
+        for (int k = 0; k < 74; k++) begin
             logic value;
-            value = (k < 32) ? dout_first[31 - k] : (k < 64) ? dout_second[63 - k] : dout_third[0];
+            value = (k < 32) ? dout_first[31 - k] : (k < 64) ? dout_second[63 - k] : dout_third[73 - k];
             text = {text, (value === 1'b1) ? "1" : (value === 1'b0) ? "0" : "x"};
         end
         return text;
     endfunction
+
+    // the dtc nodes carry the code in force, which moves every cycle
+    integer code_mismatches = 0;
+    integer code_moves      = 0;
+    logic [3:0] code_seen = '0;
+
+    always @(negedge ckref) begin
+        logic [3:0] code_nodes;
+        #1;
+        for (int i = 0; i < 4; i++)
+            code_nodes[i] = dout_third[8 - i];
+        if (code_nodes !== dut.u_ctrl.dtc)
+            code_mismatches++;
+        if (code_nodes !== code_seen)
+            code_moves++;
+        code_seen = code_nodes;
+    end
 
     initial begin
         integer failures;
@@ -69,9 +87,16 @@ module cosim_tb;
         end
         nodes = node_string();
         $display("nodes at %0d ps %s", $time, nodes);
-        if (nodes.substr(0, 40) != expected.substr(0, 40) || nodes.substr(56, 64) != expected.substr(56, 64)) begin
+        if (nodes.substr(0, 40) != expected.substr(0, 40) || nodes.substr(56, 64) != expected.substr(56, 64) ||
+            nodes.substr(69, 73) != expected.substr(69, 73)) begin
             failures++;
             $display("FAIL codes moved with the loop open");
+        end
+        $display("cosim_dtc_code_moves = %0d", code_moves);
+        if (code_mismatches != 0 || code_moves < 20) begin
+            failures++;
+            $display("FAIL dtc nodes: %0d cycles off the code in force, %0d moves in 30 cycles",
+                     code_mismatches, code_moves);
         end
 
         $fflush();

@@ -6,6 +6,7 @@
 
 module dco_model (
     input  logic        ckref,
+    input  logic        bias_en,
     input  logic        dco_en,
     input  logic [2:0]  wide,
     input  logic [3:0]  mid,
@@ -14,6 +15,8 @@ module dco_model (
     input  logic [14:0] dctl,
     input  logic [4:0]  md,
     input  logic        div_rst,
+    input  logic [3:0]  dtc,
+    input  logic [3:0]  span,
     output logic [15:0] th,
     output logic [4:0]  cs,
     output logic [4:0]  chs
@@ -32,6 +35,14 @@ module dco_model (
     realtime count_delay = 20.0;    // p0 rise to cnt change, ps
     realtime copy_delay  = 20.0;    // p4 rise to cnth change, ps
     realtime tdc_delay   = 40.0;    // ckref rise to TDC outputs, ps
+
+    // dtc delay per code, ps: span_ps[span] / 16 when span_ps is set,
+    // unit_first x ratio^span when unit_first is set, else one TDC step over
+    // sixteen at the frequency in force
+    realtime dtc_unit_first = 0.0;
+    real     dtc_ratio      = 1.04;
+    real     dtc_span_ps[16];
+    bit      dtc_by_table   = 1'b0;
 
     // what the bench reads back
     real     frequency     = 0.0;   // GHz in force
@@ -61,7 +72,7 @@ module dco_model (
     endfunction
 
     function automatic real law();
-        if (stopped || dco_en !== 1'b1)
+        if (stopped || dco_en !== 1'b1 || bias_en !== 1'b1)
             return 0.0;
         if (fixed > 0.0)
             return fixed;
@@ -99,21 +110,36 @@ module dco_model (
         rises_done = longint'($floor(phase));
     end
 
+    function automatic real dtc_delay();
+        real unit;
+        if ($isunknown(dtc))
+            return 0.0;
+        if (dtc_by_table)
+            unit = dtc_span_ps[span] / 16.0;
+        else if (dtc_unit_first != 0.0)
+            unit = dtc_unit_first * (dtc_ratio ** int'(span));
+        else
+            unit = (frequency > 0.0) ? 1.0e3 / (256.0 * frequency) : 0.0;
+        return unit * int'(dtc);
+    endfunction
+
     // sample, then take the codes that the same edge sets
     always @(posedge ckref) begin
         realtime     now;
+        real         sample_phase;
         real         copy_limit;
         real         count_limit;
         logic [15:0] sample_th;
         integer      sample_cs;
         integer      sample_chs;
 
-        now       = $realtime;
-        phase     = phase + frequency * (now - last_time) * 1.0e-3;
-        last_time = now;
+        now          = $realtime;
+        phase        = phase + frequency * (now - last_time) * 1.0e-3;
+        last_time    = now;
+        sample_phase = phase + frequency * dtc_delay() * 1.0e-3;
 
-        copy_limit  = $floor(phase - frequency * copy_delay * 1.0e-3 - 0.5);
-        count_limit = phase - frequency * count_delay * 1.0e-3;
+        copy_limit  = $floor(sample_phase - frequency * copy_delay * 1.0e-3 - 0.5);
+        count_limit = sample_phase - frequency * count_delay * 1.0e-3;
         if (copy_limit <= count_limit) begin
             rise_to(copy_limit);
             sample_chs = count;
@@ -129,7 +155,7 @@ module dco_model (
             sample_cs  = 0;
             sample_chs = 0;
         end
-        sample_th = phases_at(phase);
+        sample_th = phases_at(sample_phase);
 
         #1;
         phase     = phase + frequency * ($realtime - last_time) * 1.0e-3;

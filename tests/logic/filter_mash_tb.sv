@@ -6,21 +6,21 @@
 
 module filter_mash_tb;
 
-    logic              clk = 1'b0;
-    logic              reset_n;
-    logic              closed;
-    logic [10:0]       preset_code;
-    logic signed [9:0] phase_error;
-    logic [15:0]       alpha;
-    logic [15:0]       rho;
-    logic              track;
+    logic               clk = 1'b0;
+    logic               reset_n;
+    logic               closed;
+    logic [10:0]        preset_code;
+    logic signed [13:0] phase_error;
+    logic [15:0]        alpha;
+    logic [15:0]        rho;
+    logic               track;
     logic signed [13:0] offset;
-    logic              track_up;
-    logic              track_down;
-    logic [10:0]       code_next;
-    logic [10:0]       code;
-    logic [4:0]        fraction;
-    logic [2:0]        dith;
+    logic               track_up;
+    logic               track_down;
+    logic [10:0]        code_next;
+    logic [10:0]        code;
+    logic [4:0]         fraction;
+    logic [2:0]         dith;
 
     loop_filter filter (.clk, .reset_n, .closed, .preset_code, .phase_error, .alpha, .rho,
                         .track, .offset, .track_up, .track_down, .code_next, .code);
@@ -96,45 +96,45 @@ module filter_mash_tb;
 
         // 1 UI of lag for one cycle: 32 + 17 + 0.30 = 49.30
         closed = 1'b1;
-        phase_error = 10'sd16;
+        phase_error = 14'sd256;
         tick();
         expect_code(49, 9, "one UI lag, proportional step");
-        phase_error = 10'sd0;
+        phase_error = 14'sd0;
         tick();
         expect_code(32, 9, "then integral step 0.30 kept");
 
         // 1 UI of lead: 32 - 17 - 0.30 = 14.70
         reopen();
-        phase_error = -10'sd16;
+        phase_error = -14'sd256;
         tick();
         expect_code(14, 22, "one UI lead");
 
         // integral alone: ten cycles of 1/8 UI, 32 + 10 x 0.0376 = 32.376
         reopen();
         alpha = 16'd0;
-        phase_error = 10'sd2;
+        phase_error = 14'sd32;
         repeat (10) tick();
         expect_code(32, 12, "integral ramp, ten cycles");
         alpha = 16'd4352;
 
         // saturation high, with the integrator held at the rail
         reopen();
-        phase_error = 10'sd255;
+        phase_error = 14'sd4080;
         repeat (50) tick();
         expect_code(63, 31, "saturated high");
-        phase_error = 10'sd0;
+        phase_error = 14'sd0;
         tick();
         expect_code(63, 31, "integrator at the high rail");
-        phase_error = -10'sd16;
+        phase_error = -14'sd256;
         tick();
         expect_code(46, 22, "off the high rail, no windup");
 
         // saturation low
         reopen();
-        phase_error = -10'sd256;
+        phase_error = -14'sd4096;
         repeat (50) tick();
         expect_code(0, 0, "saturated low");
-        phase_error = 10'sd16;
+        phase_error = 14'sd256;
         tick();
         expect_code(17, 9, "off the low rail, no windup");
 
@@ -143,18 +143,18 @@ module filter_mash_tb;
         track       = 1'b1;
         alpha       = 16'd0;
         rho         = 16'd2048;          // 8 LSB/UI per cycle
-        phase_error = 10'sd16;
+        phase_error = 14'sd256;
         tick();
         tick();
         expect_code(48, 0, "integral at 48 LSB, no step");
         tick();
         expect_code(51, 0, "past 48 LSB, one step given back");
-        phase_error = 10'sd0;
+        phase_error = 14'sd0;
         tick();
         expect_code(46, 0, "still past, a second step");
         tick();
         expect_code(46, 0, "inside 16 to 48 LSB, held");
-        phase_error = -10'sd16;
+        phase_error = -14'sd256;
         repeat (4) tick();
         expect_code(19, 0, "under 16 LSB, one step taken");
         track = 1'b0;

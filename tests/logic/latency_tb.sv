@@ -25,12 +25,15 @@ module latency_tb;
     logic [14:0] dctl;
     logic [4:0]  md;
     logic        div_rst;
+    logic        bias_en;
     logic        dco_en;
     logic        bias_bypass;
     logic        locked;
+    logic [3:0]  dtc;
+    logic [3:0]  span;
 
     tumvane_ctrl dut (.*);
-    ring_model   ring (.ckref, .md, .div_rst, .th, .cs, .chs);
+    ring_model   ring (.ckref, .dco_en, .md, .div_rst, .dtc, .span, .th, .cs, .chs);
 
     always #(REFERENCE / 2) ckref = ~ckref;
 
@@ -79,7 +82,9 @@ module latency_tb;
         #100 reset_n = 1'b1;
         repeat (2) @(posedge ckref);
 
+        // dither off, so that the error reads the step alone
         write_register(5'h01, 16'(N));
+        write_register(5'h0a, 16'h0081);
         write_register(5'h04, 16'd31);
         write_register(5'h00, 16'h0005);
         write_register(5'h00, 16'h000d);
@@ -111,7 +116,7 @@ module latency_tb;
         $display("latency_sampling_edge_ps = %0.0f", step_time);
         $display("latency_first_change_ps = %0.0f", first_change);
         $display("latency_cycles = %0.4f", (first_change - step_time) / REFERENCE);
-        $display("latency_error_sixteenths = %0d", sample_error);
+        $display("latency_error_256ths = %0d", sample_error);
         $display("fine before %0d, half cycle later %0d, at next edge %0d, just after %0d",
                  code_before, code_at_half, code_at_edge, code_after_edge);
 
@@ -119,7 +124,7 @@ module latency_tb;
             $display("FAIL first change not one reference cycle after the sampling edge");
             failures++;
         end
-        if (sample_error != 4) begin
+        if (sample_error != 64) begin
             $display("FAIL error of a four-sixteenth lag read as %0d", sample_error);
             failures++;
         end

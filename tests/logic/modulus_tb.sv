@@ -28,23 +28,30 @@ module modulus_tb;
     logic [14:0] dctl     [2];
     logic [4:0]  md       [2];
     logic        div_rst  [2];
+    logic        bias_en  [2];
     logic        dco_en   [2];
     logic        bypass   [2];
     logic        locked   [2];
+    logic [3:0]  dtc      [2];
+    logic [3:0]  span     [2];
 
     tumvane_ctrl #(.RESTART_WAIT(8)) dut_normal (
         .ckref, .reset_n, .th(th[0]), .cs(cs[0]), .chs(chs[0]),
         .reg_write, .reg_address, .reg_write_data, .reg_read_data(read_data[0]),
         .wide(wide[0]), .mid(mid[0]), .narrow(narrow[0]), .fctl(fctl[0]), .dctl(dctl[0]),
-        .md(md[0]), .div_rst(div_rst[0]), .dco_en(dco_en[0]), .bias_bypass(bypass[0]), .locked(locked[0]));
-    ring_model ring_normal (.ckref, .md(md[0]), .div_rst(div_rst[0]), .th(th[0]), .cs(cs[0]), .chs(chs[0]));
+        .md(md[0]), .div_rst(div_rst[0]), .bias_en(bias_en[0]), .dco_en(dco_en[0]), .bias_bypass(bypass[0]), .locked(locked[0]),
+        .dtc(dtc[0]), .span(span[0]));
+    ring_model ring_normal (.ckref, .dco_en(dco_en[0]), .md(md[0]), .div_rst(div_rst[0]), .dtc(dtc[0]), .span(span[0]),
+                           .th(th[0]), .cs(cs[0]), .chs(chs[0]));
 
     tumvane_ctrl #(.RESTART_WAIT(1)) dut_short (
         .ckref, .reset_n, .th(th[1]), .cs(cs[1]), .chs(chs[1]),
         .reg_write, .reg_address, .reg_write_data, .reg_read_data(read_data[1]),
         .wide(wide[1]), .mid(mid[1]), .narrow(narrow[1]), .fctl(fctl[1]), .dctl(dctl[1]),
-        .md(md[1]), .div_rst(div_rst[1]), .dco_en(dco_en[1]), .bias_bypass(bypass[1]), .locked(locked[1]));
-    ring_model ring_short (.ckref, .md(md[1]), .div_rst(div_rst[1]), .th(th[1]), .cs(cs[1]), .chs(chs[1]));
+        .md(md[1]), .div_rst(div_rst[1]), .bias_en(bias_en[1]), .dco_en(dco_en[1]), .bias_bypass(bypass[1]), .locked(locked[1]),
+        .dtc(dtc[1]), .span(span[1]));
+    ring_model ring_short (.ckref, .dco_en(dco_en[1]), .md(md[1]), .div_rst(div_rst[1]), .dtc(dtc[1]), .span(span[1]),
+                           .th(th[1]), .cs(cs[1]), .chs(chs[1]));
 
     always #(REFERENCE / 2) ckref = ~ckref;
 
@@ -153,9 +160,10 @@ module modulus_tb;
                 end
                 if (worst[1] > worst_short)
                     worst_short = worst[1];
-                if (worst[0] != 0) begin
+                // The dithered sample leaves less than one TDC step of error.
+                if (worst[0] >= 16) begin
                     failures++;
-                    $display("FAIL N %0d start %0d: false phase error of %0d sixteenths after the restart",
+                    $display("FAIL N %0d start %0d: false phase error of %0d/256 UI after the restart",
                              n, start, worst[0]);
                 end
             end
@@ -163,13 +171,13 @@ module modulus_tb;
 
         $display("modulus_cases = %0d", cases);
         $display("modulus_restart_wait_cycles_min = %0d", shortest_wait);
-        $display("modulus_false_error_worst_sixteenths = %0d", worst_normal);
+        $display("modulus_error_worst_256ths = %0d", worst_normal);
         if (worst_normal != 0)
             $display("worst case at N %0d, start count %0d", worst_n, worst_start);
-        $display("modulus_false_error_short_wait_sixteenths = %0d", worst_short);
+        $display("modulus_error_short_wait_256ths = %0d", worst_short);
 
         // The one-cycle wait must show the false error, or the bench is blind.
-        if (worst_short < 16) begin
+        if (worst_short < 256) begin
             failures++;
             $display("FAIL bench does not see the false error with a one-cycle wait");
         end

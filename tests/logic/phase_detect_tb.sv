@@ -13,27 +13,32 @@ module phase_detect_tb #(
 
     initial NAME = (PHI_CS_FIRST == 4 && PHI_CHS_FIRST == 12) ? "phase_detect" : "phase_detect_moved";
 
-    logic              clk = 1'b1;
-    logic              reset_n;
-    logic [15:0]       th;
-    logic [4:0]        cs;
-    logic [4:0]        chs;
-    logic [5:0]        modulus;
-    logic [4:0]        n_value;
-    logic              restart;
-    logic signed [7:0] restart_offset;
-    logic [4:0]        count;
-    logic [3:0]        phi;
-    logic [8:0]        phase_word;
-    logic [8:0]        advance;
-    logic [8:0]        reference;
-    logic signed [9:0] phase_error;
-    logic              code_invalid;
-    logic              measure = 1'b0;
-    logic [3:0]        window_log2 = 4'd3;
-    logic              measured;
-    logic [17:0]       frequency;
-    logic              slow;
+    logic               clk = 1'b1;
+    logic               reset_n;
+    logic [15:0]        th;
+    logic [4:0]         cs;
+    logic [4:0]         chs;
+    logic [3:0]         dtc = 4'd0;
+    logic [5:0]         modulus;
+    logic [4:0]         n_value;
+    logic               restart;
+    logic signed [7:0]  restart_offset;
+    logic [4:0]         count;
+    logic [3:0]         phi;
+    logic [8:0]         phase_word;
+    logic [8:0]         advance;
+    logic [12:0]        phase_fine;
+    logic [12:0]        reference;
+    logic signed [13:0] phase_error;
+    logic [3:0]         sample_code;
+    logic               code_invalid;
+    logic               measure = 1'b0;
+    logic               abort   = 1'b0;
+    logic               counting;
+    logic [3:0]         window_log2 = 4'd3;
+    logic               measured;
+    logic [17:0]        frequency;
+    logic               slow;
 
     phase_detect #(
         .PHI_CS_FIRST  (PHI_CS_FIRST),
@@ -172,7 +177,7 @@ module phase_detect_tb #(
             modulus = 6'(2 * n);
             n_value = 5'(n);
             for (int offset = -128; offset < 128; offset += 7) begin
-                target = wrap(offset + 8 * 2 * n, 16 * 2 * n) - 8 * 2 * n;
+                target = 16 * (wrap(offset + 8 * 2 * n, 16 * 2 * n) - 8 * 2 * n);
                 restart_offset = 8'(offset);
                 for (int cycle = 0; cycle < 4; cycle++) begin
                     // word advances 16N per cycle, as a ring at N x fref would
@@ -181,7 +186,7 @@ module phase_detect_tb #(
                     restart = (cycle == 0);
                     #1;
                     cases++;
-                    if (phase_error !== 10'(target)) begin
+                    if (phase_error !== 14'(target)) begin
                         failures++;
                         if (failures < 40)
                             $display("FAIL error: N %0d offset %0d cycle %0d error %0d expected %0d",

@@ -8,9 +8,11 @@ root="$(cd "$(dirname "$0")/../.." && pwd)"
 work="${SIGNOFF_DIR:-$(mktemp -d)}"
 cd "$root"
 
-iverilog -g2012 -o "$work/reset.vvp" tests/logic/reset_tb.sv rtl/*.sv
-vvp -n "$work/reset.vvp" > "$work/reset.log" 2>&1
+iverilog -g2012 -o "$work/reset.vvp" tests/logic/reset_tb.sv tests/logic/dco_model.sv rtl/*.sv
+timeout 600 vvp -n "$work/reset.vvp" > "$work/reset.log" 2>&1
 
-# the figure, and the verdict line the testbench prints beside it
-grep -E '^reset_unknown_outputs = [0-9]+$' "$work/reset.log"
-grep -qE '^RESULT (PASS|FAIL) reset$' "$work/reset.log"
+# The figure is printed whatever the verdict. Any failed check, a run cut
+# short, or no verdict at all ends the script with status 1.
+grep -E '^reset_(unknown_outputs|lock_failures|release_errors) = [0-9]+$' "$work/reset.log"
+grep -E '^FAIL ' "$work/reset.log" || true
+grep -qE '^RESULT PASS reset$' "$work/reset.log"

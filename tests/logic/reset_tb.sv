@@ -2,15 +2,15 @@
 // reset_tb.sv   Every controller output known after reset
 // ============================================================================
 
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 module reset_tb;
 
     logic        ckref = 1'b0;
     logic        reset_n;
-    logic [15:0] th;
-    logic [4:0]  cs;
-    logic [4:0]  chs;
+    wire  [15:0] th;
+    wire  [4:0]  cs;
+    wire  [4:0]  chs;
     logic        reg_write;
     logic [4:0]  reg_address;
     logic [15:0] reg_write_data;
@@ -22,11 +22,30 @@ module reset_tb;
     logic [14:0] dctl;
     logic [4:0]  md;
     logic        div_rst;
+    logic        bias_en;
     logic        dco_en;
     logic        bias_bypass;
     logic        locked;
+    logic [3:0]  dtc;
+    logic [3:0]  span;
 
     tumvane_ctrl dut (.*);
+
+    // the behavioural ring drives the TDC inputs once use_model is set
+    logic [15:0] model_th;
+    logic [4:0]  model_cs;
+    logic [4:0]  model_chs;
+    logic        use_model = 1'b0;
+    logic [15:0] bench_th;
+    logic [4:0]  bench_cs;
+    logic [4:0]  bench_chs;
+
+    dco_model dco (.ckref, .bias_en, .dco_en, .wide, .mid, .narrow, .fctl, .dctl, .md, .div_rst, .dtc, .span,
+                   .th(model_th), .cs(model_cs), .chs(model_chs));
+
+    assign th  = use_model ? model_th  : bench_th;
+    assign cs  = use_model ? model_cs  : bench_cs;
+    assign chs = use_model ? model_chs : bench_chs;
 
     always #2000 ckref = ~ckref;
 
@@ -35,9 +54,9 @@ module reset_tb;
     integer release_errors = 0;
 
     // drive outputs
-    function automatic integer unknown_count(input logic [64:0] bits);
+    function automatic integer unknown_count(input logic [72:0] bits);
         integer total = 0;
-        for (int i = 0; i < 65; i++)
+        for (int i = 0; i < 73; i++)
             if (bits[i] !== 1'b0 && bits[i] !== 1'b1)
                 total++;
         return total;
@@ -45,7 +64,7 @@ module reset_tb;
 
     task automatic check_outputs(input string when);
         integer found;
-        found = unknown_count({wide, mid, narrow, fctl, dctl, md, div_rst, dco_en, bias_bypass, locked});
+        found = unknown_count({wide, mid, narrow, fctl, dctl, md, div_rst, bias_en, dco_en, bias_bypass, locked, dtc, span});
         checks++;
         if (found != 0)
             $display("unknown drive outputs %s: %0d", when, found);
@@ -57,7 +76,7 @@ module reset_tb;
         for (int address = 0; address < 32; address++) begin
             reg_address = 5'(address);
             #1;
-            found = unknown_count({49'd0, reg_read_data});
+            found = unknown_count({57'd0, reg_read_data});
             checks++;
             if (found != 0)
                 $display("unknown register read %s at 0x%02h: %0d", when, address, found);
@@ -65,11 +84,55 @@ module reset_tb;
         end
     endtask
 
+    integer lock_failures = 0;
+
+    task automatic run_to_lock(input integer n, input string label);
+        integer  cycles;
+        real     start_phase;
+        real     ghz;
+        integer  expected_n;
+        reset_n   = 1'b0;
+        use_model = 1'b1;
+        repeat (2) @(posedge ckref);
+        #100 reset_n = 1'b1;
+        expected_n = (n == 0) ? 14 : n;
+        if (n != 0) begin
+            repeat (2) @(posedge ckref);
+            @(negedge ckref);
+            reg_address    = 5'h01;
+            reg_write_data = 16'(n);
+            reg_write      = 1'b1;
+            @(negedge ckref);
+            reg_write = 1'b0;
+        end
+        cycles = 0;
+        while (locked !== 1'b1 && cycles < 7500) begin
+            @(posedge ckref);
+            #100 check_outputs({"in the start-up sequence ", label});
+            if (cycles % 64 == 0)
+                check_registers({"in the start-up sequence ", label});
+            cycles++;
+        end
+        // in lock, and the frequency counted on the ring
+        start_phase = dco.phase;
+        repeat (256) begin
+            @(posedge ckref);
+            #100 check_outputs({"in lock ", label});
+        end
+        ghz = (dco.phase - start_phase) / (256 * 4.0);
+        check_registers({"in lock ", label});
+        $display("reset run %s: lock after %0d cycles, %0.4f GHz", label, cycles, ghz);
+        if (locked !== 1'b1 || ghz < expected_n * 0.25 - 0.001 || ghz > expected_n * 0.25 + 0.001) begin
+            lock_failures++;
+            $display("FAIL reset run %s: no lock at %0d x fref", label, expected_n);
+        end
+    endtask
+
     initial begin
         // unknown TDC inputs through reset and the open loop
-        th             = 'x;
-        cs             = 'x;
-        chs            = 'x;
+        bench_th       = 'x;
+        bench_cs       = 'x;
+        bench_chs      = 'x;
         reg_write      = 1'b0;
         reg_address    = 5'd0;
         reg_write_data = 16'd0;
@@ -85,18 +148,21 @@ module reset_tb;
         end
 
         // valid samples, every register readable
-        th  = 16'h00ff;
-        cs  = 5'd3;
-        chs = 5'd3;
+        bench_th  = 16'h00ff;
+        bench_cs  = 5'd3;
+        bench_chs = 5'd3;
         repeat (4) @(posedge ckref);
         #100 check_registers("after reset");
         check_outputs("after reset, valid samples");
 
-        // through the start-up sequence as far as a stopped ring lets it go
-        repeat (400) begin
-            @(posedge ckref);
-            #100 check_outputs("in the start-up sequence");
-        end
+        // From the reset values, with no register write, the sequence runs
+        // on the behavioural ring to lock at N = 14. Every output is checked
+        // on every cycle and the registers every 64.
+        run_to_lock(0, "from the reset values");
+
+        // and again after a write of N = 16
+        run_to_lock(16, "after a write of N = 16");
+        use_model = 1'b0;
 
         // Reset released between edges must take effect at the second
         // ckref edge: writes on the first two edges are lost, the third lands.
@@ -121,8 +187,9 @@ module reset_tb;
 
         $display("reset_checks = %0d", checks);
         $display("reset_release_errors = %0d", release_errors);
+        $display("reset_lock_failures = %0d", lock_failures);
         $display("reset_unknown_outputs = %0d", unknown_bits);
-        if (unknown_bits == 0 && release_errors == 0)
+        if (unknown_bits == 0 && release_errors == 0 && lock_failures == 0)
             $display("RESULT PASS reset");
         else
             $display("RESULT FAIL reset");

@@ -6,8 +6,11 @@
 
 module ring_model (
     input  logic       ckref,
+    input  logic       dco_en,
     input  logic [4:0] md,
     input  logic       div_rst,
+    input  logic [3:0] dtc,
+    input  logic [3:0] span,
     output logic [15:0] th,
     output logic [4:0] cs,
     output logic [4:0] chs
@@ -20,6 +23,11 @@ module ring_model (
     realtime copy_delay  = 20.0;    // p4 rise to cnth change, ps
     realtime tdc_delay   = 40.0;    // ckref rise to TDC outputs, ps
     integer  start_count = 0;
+
+    // dtc delay per code, ps: unit_first x ratio^span, or one TDC step over
+    // sixteen when unit_first is 0
+    realtime dtc_unit_first = 0.0;
+    real     dtc_ratio      = 1.04;
 
     integer  count;
     integer  copy;
@@ -47,6 +55,15 @@ module ring_model (
     endtask
 
     initial restart_divider();
+
+    // A stopped ring makes no edges, so the divider and its copy hold while
+    // the edges the bench placed pass by.
+    task automatic skip_to(input realtime now);
+        while (start_time + count_index * period + count_delay <= now)
+            count_index = count_index + 1;
+        while (start_time + (copy_index + 0.5) * period + copy_delay <= now)
+            copy_index = copy_index + 1;
+    endtask
 
     // ring events replayed in time order up to the sampling instant
     task automatic advance_to(input realtime now);
@@ -90,14 +107,25 @@ module ring_model (
         chs = '0;
     end
 
+    function automatic realtime dtc_delay();
+        realtime unit;
+        unit = (dtc_unit_first == 0.0) ? period / 256.0 : dtc_unit_first * (dtc_ratio ** int'(span));
+        return $isunknown(dtc) ? 0.0 : unit * int'(dtc);
+    endfunction
+
     always @(posedge ckref) begin
         realtime now;
         logic [15:0] sample_th;
         integer     sample_cs;
         integer     sample_chs;
-        now = $realtime;
-        advance_to(now);
-        sample_th  = phases_at(now);
+        now = $realtime + dtc_delay();
+        if (dco_en !== 1'b1) begin
+            skip_to(now);
+            sample_th = th;
+        end else begin
+            advance_to(now);
+            sample_th = phases_at(now);
+        end
         sample_cs  = count;
         sample_chs = copy;
         #(tdc_delay);

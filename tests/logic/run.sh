@@ -53,7 +53,7 @@ bench() {
     fi
 }
 
-bench reset        tests/logic/reset_tb.sv "${rtl[@]}"
+bench reset        tests/logic/reset_tb.sv tests/logic/dco_model.sv "${rtl[@]}"
 bench phase_detect tests/logic/phase_detect_tb.sv rtl/phase_detect.sv
 bench phase_detect_moved -Pphase_detect_tb.PHI_CS_FIRST=6 -Pphase_detect_tb.PHI_CHS_FIRST=14 \
     tests/logic/phase_detect_tb.sv rtl/phase_detect.sv
@@ -62,12 +62,56 @@ bench filter_mash  tests/logic/filter_mash_tb.sv rtl/loop_filter.sv rtl/mash11.s
 bench gain_decode  tests/logic/gain_decode_tb.sv rtl/gain_decode.sv
 bench modulus      tests/logic/modulus_tb.sv tests/logic/ring_model.sv "${rtl[@]}"
 bench tdc_sweep    tests/logic/tdc_sweep_tb.sv rtl/phase_detect.sv
+bench lock_detect  tests/logic/lock_detect_tb.sv rtl/lock_detect.sv
+bench dither       tests/logic/dither_tb.sv tests/logic/ring_model.sv "${rtl[@]}"
+bench span_estimate tests/logic/span_estimate_tb.sv rtl/phase_detect.sv rtl/dither.sv
+
+# ----------------------------------------------------------------------------
+# Planted faults: each patch makes a copy of rtl/ wrong on purpose, and its
+# testbench must fail on that copy
+# ----------------------------------------------------------------------------
+# planted PATCH TESTBENCH NAME RTL_FILES [OTHER_FILES...], RTL_FILES being
+# "all" or one file of rtl/
+planted() {
+    local patch_name="$1" tb="$2" name="$3" sources="$4"; shift 4
+    local copy="$work/planted_$patch_name"
+    local log="$copy.log"
+    mkdir -p "$copy"
+    cp -r rtl "$copy/"
+    if ! need patch || ! (cd "$copy" && patch -p1 -s < "$root/tests/logic/planted/$patch_name.patch") > "$log" 2>&1; then
+        cat "$log"
+        report "planted_$patch_name" fail
+        return
+    fi
+    local files=("$copy/rtl/$sources")
+    [ "$sources" = all ] && files=("$copy"/rtl/*.sv)
+    if ! need iverilog || ! iverilog -g2012 -o "$copy/tb.vvp" "$tb" "$@" "${files[@]}" >> "$log" 2>&1; then
+        cat "$log"
+        report "planted_$patch_name" fail
+        return
+    fi
+    timeout 600 vvp -n "$copy/tb.vvp" >> "$log" 2>&1
+    # caught: the testbench ran to its verdict and failed
+    if grep -q "^RESULT FAIL $name\$" "$log"; then
+        echo "caught planted $patch_name: $(grep -m1 '^FAIL' "$log")"
+        report "planted_$patch_name" pass
+    else
+        report "planted_$patch_name" fail
+    fi
+}
+
+for patch_name in lock_without_count lock_quiet_past_ui lock_after_65; do
+    planted "$patch_name" tests/logic/lock_detect_tb.sv lock_detect lock_detect.sv
+done
+for patch_name in dtc_code_slipped dtc_code_added; do
+    planted "$patch_name" tests/logic/dither_tb.sv dither all tests/logic/ring_model.sv
+done
 
 # ----------------------------------------------------------------------------
 # Start-up sequence on the behavioural oscillator, one case a run
 # ----------------------------------------------------------------------------
 coldstart_cases=(cold_start_tt cold_start_ss cold_start_ff_hot ring_dead ring_2n out_of_range
-                 calibration_fails tracking registers)
+                 calibration_fails tracking registers span_trim span_trim_measured)
 
 if need iverilog && need vvp && iverilog -g2012 -o "$work/coldstart.vvp" tests/logic/coldstart_tb.sv \
         tests/logic/dco_model.sv "${rtl[@]}" > "$work/coldstart_build.log" 2>&1; then
@@ -109,6 +153,7 @@ cat > "$work/cosim/preset.vh" << 'PRESET'
 `define PRESET_FINE   40
 `define PRESET_FRAC   8
 `define PRESET_GAIN   17
+`define PRESET_SPAN   5
 `define PRESET_CLOSE_CYCLE -1
 PRESET
 (cd "$work/cosim" && bench cosim -I "$work/cosim" "$root/tests/logic/cosim_tb.sv" \

@@ -6,27 +6,32 @@
 
 module tdc_sweep_tb;
 
-    logic              clk = 1'b1;
-    logic              reset_n;
-    logic [15:0]       th;
-    logic [4:0]        cs;
-    logic [4:0]        chs;
-    logic [5:0]        modulus;
-    logic [4:0]        n_value;
-    logic              restart;
-    logic signed [7:0] restart_offset;
-    logic [4:0]        count;
-    logic [3:0]        phi;
-    logic [8:0]        phase_word;
-    logic [8:0]        advance;
-    logic [8:0]        reference;
-    logic signed [9:0] phase_error;
-    logic              code_invalid;
-    logic              measure = 1'b0;
-    logic [3:0]        window_log2 = 4'd3;
-    logic              measured;
-    logic [17:0]       frequency;
-    logic              slow;
+    logic               clk = 1'b1;
+    logic               reset_n;
+    logic [15:0]        th;
+    logic [4:0]         cs;
+    logic [4:0]         chs;
+    logic [3:0]         dtc = 4'd0;
+    logic [5:0]         modulus;
+    logic [4:0]         n_value;
+    logic               restart;
+    logic signed [7:0]  restart_offset;
+    logic [4:0]         count;
+    logic [3:0]         phi;
+    logic [8:0]         phase_word;
+    logic [8:0]         advance;
+    logic [12:0]        phase_fine;
+    logic [12:0]        reference;
+    logic signed [13:0] phase_error;
+    logic [3:0]         sample_code;
+    logic               code_invalid;
+    logic               measure = 1'b0;
+    logic               abort   = 1'b0;
+    logic               counting;
+    logic [3:0]         window_log2 = 4'd3;
+    logic               measured;
+    logic [17:0]        frequency;
+    logic               slow;
 
     phase_detect dut (.*);
 

@@ -59,11 +59,16 @@ enum State {
     kMid         = 4,
     kNarrow      = 5,
     kCalibrate   = 7,
+    kNarrowAgain = 8,
     kCheckAgain  = 9,
+    kAcquire     = 11,
+    kRelock      = 13,
     kLocked      = 12,
 };
 
 constexpr int kRefusedBit        = 4;      // status bit of a refused N
+constexpr int kAcquireFailedBit  = 12;     // status bit after repeated acquire time-outs
+constexpr int kDtcRegister       = 0x0a;   // [15:12] code, [11:8] span in force
 constexpr int kOpenLoopOneDither = 0x31;   // ring on, divider running, one dithered cell on
 
 double cpu_seconds()
@@ -116,6 +121,7 @@ public:
     };
 
     Harness(const Table& table, int n, bool noise)
+        : dtc_(table.dtc)
     {
         settings_.fit             = &table.fit;
         settings_.law             = &table.law;
@@ -196,9 +202,13 @@ public:
     bool     calibration_failed() const { return status_ >> reg::calibration_failed_bit & 1; }
     int      state() const { return status_ >> reg::state_shift & 15; }
     int      gain() { return loop_->read(reg::codes) >> 11 & 31; }
+    int      span() { return loop_->read(kDtcRegister) >> 8 & 15; }
+    bool     acquire_failed() const { return status_ >> kAcquireFailedBit & 1; }
+    const Dtc& dtc() const { return dtc_; }
     double   us_since(long cycle) const { return (loop_->cycles() - cycle) / f_ref_ * 1e6; }
 
 private:
+    Dtc                        dtc_;
     LoopSettings               settings_;
     std::unique_ptr<LogicLoop> loop_;
     double                     f_ref_         = 0.0;
@@ -213,9 +223,11 @@ private:
 // ----------------------------------------------------------------------------
 
 struct Lock {
-    bool            locked  = false;
-    double          time_us = NAN;
-    uint16_t        status  = 0;
+    bool            locked     = false;
+    double          time_us    = NAN;
+    uint16_t        status     = 0;
+    int             span       = -1;
+    double          span_steps = NAN;
     Harness::Count  window;
 };
 
@@ -225,9 +237,11 @@ Lock wait_lock(Harness& harness, long from, long limit)
     Lock lock;
     if (!harness.run_until([&] { return harness.locked(); }, limit))
         return lock;
-    lock.locked  = true;
-    lock.time_us = harness.us_since(from);
-    lock.status  = harness.status();
+    lock.locked     = true;
+    lock.time_us    = harness.us_since(from);
+    lock.status     = harness.status();
+    lock.span       = harness.span();
+    lock.span_steps = harness.dtc().span_steps(lock.span, harness.n() * harness.f_ref());
     lock.window  = harness.count(kCountWindow);
     return lock;
 }
@@ -251,6 +265,8 @@ void check_lock(Verdict& verdict, const Lock& lock, const Harness& harness, doub
                                            std::to_string(kCountWindow) + " against " +
                                            std::to_string(lock.window.expected));
     verdict.check(lock.window.held, label + "lock flag dropped in the count window");
+    verdict.check(std::fabs(lock.span_steps - 1.0) <= 0.05,
+                  label + "dtc span " + fixed(lock.span_steps, 3) + " steps at span code " + std::to_string(lock.span));
 }
 
 std::string lock_text(const Lock& lock, double f_ref)
@@ -258,7 +274,8 @@ std::string lock_text(const Lock& lock, double f_ref)
     if (!lock.locked)
         return "no lock";
     return "locked after " + fixed(lock.time_us, 2) + " us, " + ghz(lock.window.hz(f_ref)) + " counted (" +
-           std::to_string(lock.window.counted) + " ring cycles in " + std::to_string(kCountWindow) + ")";
+           std::to_string(lock.window.counted) + " ring cycles in " + std::to_string(kCountWindow) + "), span " +
+           std::to_string(lock.span) + " (" + fixed(lock.span_steps, 3) + " steps)";
 }
 
 // ----------------------------------------------------------------------------
@@ -544,9 +561,11 @@ Verdict ring_2n_case(const Tables& tables, Notes& notes)
         bool judged = harness.probe_peak_hz() < kAliasCount * harness.f_ref();
         if (harness.locked()) {
             Lock again;
-            again.locked  = true;
-            again.time_us = harness.us_since(jump);
-            again.window  = harness.count(kCountWindow);
+            again.locked     = true;
+            again.time_us    = harness.us_since(jump);
+            again.span       = harness.span();
+            again.span_steps = harness.dtc().span_steps(again.span, harness.n() * harness.f_ref());
+            again.window     = harness.count(kCountWindow);
             if (judged)
                 check_lock(verdict, again, harness, 0.0, label + "after the jump, ");
             outcome = "relocked: " + lock_text(again, harness.f_ref());
@@ -627,6 +646,113 @@ Verdict reset_case(const Tables& tables, Notes& notes)
         Lock lock = wait_lock(harness, harness.release(), kRunLimit);
         check_lock(verdict, lock, harness, kLockTimeUs, label);
         notes.push_back(label + lock_text(lock, harness.f_ref()) + " from the release");
+    }
+    return verdict;
+}
+
+// N is written while the sequence is in each search state and in
+// calibration. The restart must clear every earlier result, and the loop
+// must lock at the new N x fref.
+Verdict n_write_in_search_case(const Tables& tables, Notes& notes)
+{
+    Verdict verdict;
+    const std::pair<int, const char*> points[] = {{kWide, "wide search"},        {kMid, "mid search"},
+                                                  {kNarrow, "narrow search"},    {kCalibrate, "calibration"},
+                                                  {kNarrowAgain, "narrow search again"}};
+    for (auto [target, name] : points) {
+        for (auto [first, second] : {std::pair<int, int>{14, 12}, std::pair<int, int>{12, 16}}) {
+            std::string label = std::string("N ") + std::to_string(first) + " to " + std::to_string(second) +
+                                " in the " + name + ": ";
+            Harness harness(*tables.base, first, true);
+            harness.start(first);
+            bool reached = harness.run_until([&] { return harness.state() == target; }, kRunLimit);
+            verdict.check(reached, label + "state never reached");
+            if (!reached)
+                continue;
+            for (int k = 0; k < 20; ++k)
+                harness.cycle();
+            harness.write_n(second);
+            long write = harness.loop().cycles();
+            Lock lock = wait_lock(harness, write, kRunLimit);
+            check_lock(verdict, lock, harness, kLockTimeUs, label);
+            verdict.check(!harness.out_of_range() && !harness.calibration_failed() && !harness.ring_dead(),
+                          label + "fault flag raised");
+            notes.push_back(label + lock_text(lock, harness.f_ref()) + " from the write");
+        }
+    }
+    return verdict;
+}
+
+// The ring's fine gain is inverted, so that the loop can never acquire. After
+// repeated acquire time-outs the sequence must stop with its flag.
+Verdict acquire_timeout_case(const Tables& tables, Notes& notes)
+{
+    Verdict verdict;
+    const int n = 14;
+    Harness harness(*tables.base, n, true);
+    harness.loop().ring.scale_gain(-1.0, unit_loads(gain_decode(32, 1, 16)));
+    harness.start(n);
+    bool ever_locked = false;
+    long relocks     = 0;
+    int  last        = harness.state();
+    bool flagged = harness.run_until([&] {
+        ever_locked = ever_locked || harness.locked();
+        if (harness.state() == kRelock && last != kRelock)
+            ++relocks;
+        last = harness.state();
+        return harness.acquire_failed();
+    }, 4 * kRunLimit);
+    double flagged_us = harness.us_since(harness.release());
+    verdict.check(flagged, "no acquire-failed flag in " + fixed(4 * kRunLimit / harness.f_ref() * 1e6, 0) + " us");
+    verdict.check(!ever_locked, "lock flag with an inverted fine gain");
+    verdict.check(relocks == 3, std::to_string(relocks) + " relocks before the flag, 3 expected");
+    for (long k = 0; k < kCountWindow; ++k)
+        harness.cycle();
+    verdict.check(harness.acquire_failed() && !harness.locked(), "flag not held or lock given after it");
+    notes.push_back(std::string(flagged ? "acquire-failed flag after " + fixed(flagged_us, 2) + " us"
+                                        : std::string("never flagged")) +
+                    ", " + std::to_string(relocks) + " relocks, state " + std::to_string(harness.state()));
+    return verdict;
+}
+
+// After a relock the ring is counted at the lowest codes, never at the codes
+// held from the lost lock. The ring jumps to twice its frequency in lock and
+// comes back as the relock begins.
+Verdict relock_alive_case(const Tables& tables, Notes& notes)
+{
+    Verdict verdict;
+    for (int n : {12, 16}) {
+        std::string label = "N = " + std::to_string(n) + ": ";
+        Harness harness(*tables.base, n, true);
+        Lock lock = cold_start(harness, n);
+        check_lock(verdict, lock, harness, 0.0, label + "before the jump, ");
+        if (!lock.locked)
+            continue;
+        harness.use_law(tables.doubled->law);
+        bool alive = harness.run_until([&] { return harness.state() == kAlive; }, kLossLimit + 8);
+        verdict.check(alive, label + "no relock after the jump");
+        if (!alive)
+            continue;
+        harness.use_law(tables.base->law);
+        const DriveCodes& codes = harness.loop().codes();
+        bool lowest = true;
+        std::string seen;
+        harness.run_until([&] {
+            if (harness.state() == kAlive && (codes.wide != 0 || codes.mid != 0 || codes.narrow != 0)) {
+                if (lowest)
+                    seen = ", codes " + std::to_string(codes.wide) + " " + std::to_string(codes.mid) + " " +
+                           std::to_string(codes.narrow) + " in the alive check";
+                lowest = false;
+            }
+            return harness.state() != kAlive;
+        }, kRunLimit);
+        verdict.check(lowest, label + "alive check not at the lowest codes" + seen);
+        verdict.check(!harness.ring_dead(), label + "ring-dead flag on a running ring");
+        long from = harness.loop().cycles();
+        Lock again = wait_lock(harness, from, kRunLimit);
+        check_lock(verdict, again, harness, 0.0, label + "after the relock, ");
+        notes.push_back(label + "alive check " + (lowest ? "at wide 0 mid 0 narrow 0" : "at held codes") +
+                        ", then " + lock_text(again, harness.f_ref()));
     }
     return verdict;
 }
@@ -725,6 +851,67 @@ Verdict ramp_case(const Tables& tables, double drift_pct, Notes& notes)
     return verdict;
 }
 
+// The trim starts from either end of its range, on made-up dtcs whose span
+// is one TDC step near the middle and near either end of the range, and on
+// one whose span follows the law of the schematic dtc.
+Verdict span_trim_case(const Tables& tables, Notes& notes)
+{
+    Verdict verdict;
+    const Table& base  = *tables.base;
+    double       f_ref = base.fit.f_ref_hz;
+    struct Made {
+        const char* name;
+        Dtc         dtc;
+    };
+    Dtc middle;
+    Dtc low  = middle;
+    Dtc high = middle;
+    low.unit_s  = 1.0 / (256.0 * 16 * f_ref) / std::pow(1.04, 1);
+    high.unit_s = 1.0 / (256.0 * 12 * f_ref) / std::pow(1.04, 14);
+    Dtc slow_ratio = middle;
+    Dtc fast_ratio = middle;
+    slow_ratio.ratio = 1.03;
+    fast_ratio.ratio = 1.05;
+
+    // the law of the schematic dtc, one step at 4.0 GHz at span 8
+    Dtc pole = middle;
+    pole.pole   = 27.0;
+    pole.unit_s = 1.0 / (256.0 * 16 * f_ref) * (27.0 - 8.0) / 27.0;
+    const Made made[] = {{"middle", middle}, {"low", low}, {"high", high},
+                         {"ratio_1.03", slow_ratio}, {"ratio_1.05", fast_ratio}, {"pole_27", pole}};
+
+    int exact = 0, runs = 0;
+    double worst = 0.0, slowest = 0.0;
+    for (const Made& one : made) {
+        auto table = dtc_table(base, one.dtc, base.name + "_dtc_" + one.name);
+        for (int n : {12, 16}) {
+            for (int preset : {0, 15}) {
+                std::string label = std::string(one.name) + ", N = " + std::to_string(n) + ", from span " +
+                                    std::to_string(preset) + ": ";
+                Harness harness(*table, n, true);
+                harness.start(n);
+                harness.loop().write(kDtcRegister, preset << 4);
+                Lock lock = wait_lock(harness, harness.release(), kRunLimit);
+                check_lock(verdict, lock, harness, kLockTimeUs, label);
+                if (!lock.locked)
+                    continue;
+                int best = one.dtc.best_span(n * f_ref);
+                ++runs;
+                exact += lock.span == best;
+                worst   = std::max(worst, std::fabs(lock.span_steps - 1.0));
+                slowest = std::max(slowest, lock.time_us);
+                notes.push_back(label + "span " + std::to_string(lock.span) + " (" + fixed(lock.span_steps, 3) +
+                                " steps), nearest " + std::to_string(best) + " (" +
+                                fixed(one.dtc.span_steps(best, n * f_ref), 3) + "), lock after " +
+                                fixed(lock.time_us, 2) + " us");
+            }
+        }
+    }
+    notes.push_back(std::to_string(exact) + " of " + std::to_string(runs) + " runs at the nearest code, worst " +
+                    fixed(100.0 * worst, 1) + " % off one step, slowest lock " + fixed(slowest, 2) + " us");
+    return verdict;
+}
+
 Verdict search_case(const Tables& tables, Notes& notes)
 {
     Verdict      verdict;
@@ -799,6 +986,10 @@ int run_table(Tables& tables, bool measured_fast)
     failures += report("ring_2n" + at, [&](Notes& notes) { return ring_2n_case(tables, notes); });
     failures += report("n_write_in_lock" + at, [&](Notes& notes) { return n_write_case(tables, notes); });
     failures += report("reset_in_search" + at, [&](Notes& notes) { return reset_case(tables, notes); });
+    failures += report("span_trim" + at, [&](Notes& notes) { return span_trim_case(tables, notes); });
+    failures += report("n_write_in_search" + at, [&](Notes& notes) { return n_write_in_search_case(tables, notes); });
+    failures += report("acquire_timeout" + at, [&](Notes& notes) { return acquire_timeout_case(tables, notes); });
+    failures += report("relock_alive" + at, [&](Notes& notes) { return relock_alive_case(tables, notes); });
     // The bias holds the frequency at fixed codes within about +-2 % over
     // temperature, and twice that is the slow corner's case of mid steps in lock.
     for (double drift : {4.0, 8.0})

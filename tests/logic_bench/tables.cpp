@@ -31,6 +31,7 @@ std::unique_ptr<Table> read_table(const std::string& path)
 
     table->name   = table_name(path);
     table->origin = "read from " + path;
+    set_dtc(*table, Dtc());
     return table;
 }
 
@@ -40,6 +41,7 @@ std::unique_ptr<Table> scaled_table(const Table& base, double factor, const std:
 {
     auto table = std::make_unique<Table>();
     table->fit = base.fit;
+    table->dtc = base.dtc;
     for (DcoPoint& point : table->fit.dco)
         point.f_hz *= factor;
     table->law.fit(table->fit);
@@ -49,6 +51,53 @@ std::unique_ptr<Table> scaled_table(const Table& base, double factor, const std:
     table->name   = name;
     table->origin = origin.str();
     return table;
+}
+
+// ----------------------------------------------------------------------------
+// dtc
+// ----------------------------------------------------------------------------
+
+// Every span code is written as a measured line, so the model's
+// interpolation between span codes is exact, and the dtc adds no jitter.
+void set_dtc(Table& table, const Dtc& dtc)
+{
+    table.dtc = dtc;
+    table.fit.dtc.clear();
+    for (int span = 0; span < 16; ++span) {
+        DtcLine line;
+        line.span = span;
+        line.line = 0;
+        for (int code = 0; code < kDtcCodes; ++code)
+            line.delay_s[code] = dtc.delay(code, span);
+        table.fit.dtc.push_back(line);
+    }
+    table.fit.dtc_jitter_s = 0.0;
+}
+
+std::unique_ptr<Table> dtc_table(const Table& base, const Dtc& dtc, const std::string& name)
+{
+    auto table = std::make_unique<Table>(base);
+    set_dtc(*table, dtc);
+    table->name   = name;
+    table->origin = "derived test case: " + base.name + " with a made-up dtc of " + std::to_string(dtc.unit_s * 1e12) +
+                    " ps a code at span 0, " +
+                    (dtc.pole > 0.0 ? "going as 1 / (" + std::to_string(dtc.pole) + " - span)"
+                                    : "x" + std::to_string(dtc.ratio) + " a span code");
+    return table;
+}
+
+int Dtc::best_span(double f_hz) const
+{
+    int    best       = 0;
+    double best_error = INFINITY;
+    for (int span = 0; span < 16; ++span) {
+        double error = std::fabs(std::log(span_steps(span, f_hz)));
+        if (error < best_error) {
+            best       = span;
+            best_error = error;
+        }
+    }
+    return best;
 }
 
 // ----------------------------------------------------------------------------

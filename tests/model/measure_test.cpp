@@ -141,6 +141,25 @@ int main()
     check("worst_both_orders", [] {
         return worst_index({3.0, 5.0}) == 1 && worst_index({5.0, 3.0}) == 0 && worst_index({1.0, 4.0, 2.0}) == 1;
     });
+    check("lock_time_worst_both_orders", [] {
+        // lock times of N = 12 to 16 with the worst first and last, and a loop that did not lock
+        return worst_lock_time({9.91, 8.56, 9.02, 8.80, 9.10}) == 9.91 &&
+               worst_lock_time({8.56, 9.02, 8.80, 9.10, 9.91}) == 9.91 &&
+               std::isinf(worst_lock_time({8.56, INFINITY, 9.91, 8.80, 9.10}));
+    });
+    check("count_start_edge", [] {
+        // The window starts at the first whole sixteenth after the start
+        // phase, so at exactly 4 GHz every start phase counts 32768 steps.
+        bool good = true;
+        for (double start : {0.0, 0.3, 0.5, 0.95, 1.0 / 16.0})
+            good = near(counted_frequency(0.25e-9, 250e6, 128, 16, start), 4.0e9, 1.0, "4 GHz from a start phase") &&
+                   good;
+        // a third of a step more over the window: one step more from a start
+        // at 0.7 of a step, none from 0.3
+        double period = 1.0 / (4.0e9 + 250e6 / 2048 / 3.0);
+        return good && near(counted_frequency(period, 250e6, 128, 16, 0.7 / 16), 4.0e9 + 250e6 / 2048, 1.0, "0.7") &&
+               near(counted_frequency(period, 250e6, 128, 16, 0.3 / 16), 4.0e9, 1.0, "0.3");
+    });
 
     // ------------------------------------------------------------------------
     // Bandwidth fit
@@ -169,6 +188,68 @@ int main()
         return fit.valid && answer.peaking > 2.0 &&
                near(fit.bandwidth_hz, answer.bandwidth, 0.015 * answer.bandwidth, "bandwidth") &&
                near(fit.peaking_db, answer.peaking, 0.25, "peaking");
+    });
+    check("bandwidth_last_crossing", [] {
+        // A notch dips below -3 dB well before the loop's own fall, which
+        // must be the crossing read.
+        double fn = 4.0e6, zeta = 0.7;
+        Reference answer = second_order_answer(fn, zeta);
+        std::vector<double> f, h;
+        for (int k = 0; k < 20; ++k) {
+            f.push_back(0.5e6 * std::pow(80.0, k / 19.0));
+            h.push_back(second_order(f.back(), fn, zeta) * (k == 3 ? 0.6 : 1.0));
+        }
+        Bandwidth fit = bandwidth_fit(f, h);
+        return fit.valid && 20.0 * std::log10(h[3]) < -3.0 &&
+               near(fit.bandwidth_hz, answer.bandwidth, 0.01 * answer.bandwidth, "bandwidth");
+    });
+    check("peaking_at_the_peak", [] {
+        // A low peak, as the loop has, between two tones and nearer one
+        double fn = 2.0e6, zeta = 1.2;
+        Reference answer = second_order_answer(fn, zeta);
+        double peak_hz = 0.0, top = 0.0;
+        for (double x = fn * 0.01; x < fn * 10.0; x *= 1.0001)
+            if (second_order(x, fn, zeta) > top) {
+                top     = second_order(x, fn, zeta);
+                peak_hz = x;
+            }
+        std::vector<double> f, h;
+        for (int k = 0; k < 24; ++k) {
+            f.push_back(0.2e6 * std::pow(200.0, (k + 0.3) / 23.0));
+            h.push_back(second_order(f.back(), fn, zeta));
+        }
+        Bandwidth fit = bandwidth_fit(f, h);
+        return fit.valid && answer.peaking > 0.5 && answer.peaking < 1.5 &&
+               near(fit.peaking_db, answer.peaking, 0.03, "peaking") &&
+               near(fit.peak_hz, peak_hz, 0.15 * peak_hz, "peak frequency");
+    });
+    check("bandwidth_peak_inside", [] {
+        double fn = 2.0e6, zeta = 0.8;
+        Reference answer = second_order_answer(fn, zeta);
+        std::vector<double> f, h;
+        for (int k = 0; k < 20; ++k) {
+            f.push_back(0.2e6 * std::pow(200.0, k / 19.0));
+            h.push_back(second_order(f.back(), fn, zeta));
+        }
+        Bandwidth fit = bandwidth_fit(f, h);
+        return fit.valid && fit.peak_hz > f.front() && fit.peak_hz < f.back() &&
+               near(fit.bandwidth_hz, answer.bandwidth, 0.01 * answer.bandwidth, "bandwidth") &&
+               near(fit.peaking_db, answer.peaking, 0.1, "peaking");
+    });
+    check("bandwidth_peak_at_edge", [] {
+        // tones from above the peak: the highest is the first, so the peak
+        // may lie below them and the fit is invalid
+        double fn = 2.0e6, zeta = 0.8;
+        std::vector<double> f, h;
+        for (int k = 0; k < 20; ++k) {
+            f.push_back(2.5e6 * std::pow(16.0, k / 19.0));
+            h.push_back(second_order(f.back(), fn, zeta));
+        }
+        bool first_highest = h[0] > h[1] && 20.0 * std::log10(h[0]) > 0.0;
+        // and a peak on the last tone, with a crossing before it
+        std::vector<double> g = {1.0, 0.9, 0.6, 0.5, 0.8, 1.1, 1.3};
+        std::vector<double> x = {1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 7e6};
+        return first_highest && !bandwidth_fit(f, h).valid && !bandwidth_fit(x, g).valid;
     });
     check("bandwidth_no_crossing", [] {
         std::vector<double> f = {1e6, 2e6, 4e6, 8e6}, h = {1.0, 1.0, 0.9, 0.8};

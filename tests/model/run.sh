@@ -10,7 +10,9 @@ work="$(mktemp -d "${TMPDIR:-/tmp}/tumvane_model.XXXXXX")"
 trap 'rm -rf "$work"' EXIT
 cd "$root"
 
-model=build/model/tumvane_model
+# A build folder may be given, so that a trial build leaves build/model alone.
+build="${MODEL_BUILD:-$root/build/model}"
+model="$build/tumvane_model"
 fit=tests/model/fit_made_up.txt
 failed=0
 
@@ -37,7 +39,7 @@ holds() {
 # Build
 # ----------------------------------------------------------------------------
 
-if make -C model > "$work/build.log" 2>&1 && [ -x "$model" ] && [ -x build/model/measure_test ]; then
+if make -C model BUILD="$build" > "$work/build.log" 2>&1 && [ -x "$model" ] && [ -x "$build/measure_test" ]; then
     report build pass
 else
     tail -30 "$work/build.log"
@@ -48,8 +50,8 @@ fi
 # Measurements on signals with known answers
 # ----------------------------------------------------------------------------
 
-if [ -x build/model/measure_test ]; then
-    timeout 120 build/model/measure_test > "$work/measure.log" 2> "$work/measure.err"
+if [ -x "$build/measure_test" ]; then
+    timeout 120 "$build/measure_test" > "$work/measure.log" 2> "$work/measure.err"
     status=$?
     cat "$work/measure.log"
     grep -q '^FAIL' "$work/measure.log" && cat "$work/measure.err"
@@ -60,6 +62,32 @@ if [ -x build/model/measure_test ]; then
 else
     report measure fail
 fi
+
+# ----------------------------------------------------------------------------
+# Planted slips in the measurements
+# ----------------------------------------------------------------------------
+
+# Each patch, applied to a copy, plants a slip that the named test must catch.
+for patch in tests/model/planted/*.patch; do
+    name=$(basename "$patch" .patch)
+    caught=$(awk '/^Caught by: / { print $3; exit }' "$patch")
+    copy="$work/planted_$name"
+    mkdir -p "$copy/model"
+    cp model/measure.cpp model/measure.h "$copy/model/"
+    if [ -n "$caught" ] && patch -s -p1 -d "$copy" < "$patch" > "$copy/patch.log" 2>&1 &&
+            ${CXX:-g++} -O2 -std=c++17 -I"$copy/model" -Imodel tests/model/measure_test.cpp "$copy/model/measure.cpp" \
+                model/noise.cpp -o "$copy/measure_test" > "$copy/build.log" 2>&1; then
+        timeout 120 "$copy/measure_test" > "$copy/test.log" 2>&1
+        if grep -q "^FAIL $caught\$" "$copy/test.log"; then
+            report "planted_${name}_caught_by_$caught" pass
+        else
+            report "planted_${name}_caught_by_$caught" fail
+        fi
+    else
+        cat "$copy/patch.log" "$copy/build.log" 2>/dev/null | tail -20
+        report "planted_$name" fail
+    fi
+done
 
 # ----------------------------------------------------------------------------
 # Fit file: strict reading and the period law
@@ -134,6 +162,38 @@ broken fit_code_range      '0,/^dco /s/^dco  3 /dco  9 /'       "wide 9 outside 
 broken fit_phase_count     's/^tdc_phase_ui \(.*\) [^ ]*$/tdc_phase_ui \1/' "tdc_phase_ui needs 16 values"
 broken fit_phase_order     's/ 0.0630 / 0.1300 /'                "TDC phases must rise"
 broken fit_one_wide_code   '/^dco  [45] /d'                      "two wide codes or more"
+broken fit_dtc_short_line  '0,/^dtc_delay_s/s/^\(dtc_delay_s.*\) [^ ]*$/\1/' "dtc_delay_s needs a span code and 16 delays"
+broken fit_dtc_order       's/^\(dtc_delay_s  *4 [^ ]*\) [^ ]*/\1 3.0e-11/' "dtc delays must rise with the dither code"
+broken fit_dtc_span_code   's/^dtc_delay_s  *15 /dtc_delay_s 16 /'  "span 16 outside 0 to 15"
+broken fit_dtc_repeated    's/^dtc_delay_s  *12 /dtc_delay_s 8 /'   "dtc_delay_s for span 8 given twice"
+broken fit_dtc_span_order  's/^dtc_delay_s  *12 /dtc_delay_s 3 /'   "the dtc span must rise with the span code"
+
+# The rows need the dtc's measured lines, the calibration can do without.
+rows_refused() {
+    local name="$1" edit="$2" pattern="$3"
+    sed "$edit" "$fit" > "$work/$name.txt"
+    if timeout 60 "$model" rows --fit "$work/$name.txt" --csv "$work/$name.csv" > "$work/$name.out" 2>&1; then
+        report "$name" fail
+    elif grep -q "$pattern" "$work/$name.out" && ! grep -v '^dco_fit_' "$work/$name.out" | grep -qE '^[a-z_0-9]+ = '; then
+        report "$name" pass
+    else
+        cat "$work/$name.out"
+        report "$name" fail
+    fi
+}
+
+rows_refused rows_no_dtc_lines   '/^dtc_/d'                          "no dtc_delay_s lines"
+rows_refused rows_one_dtc_line   '/^dtc_delay_s  *[48] /d;/^dtc_delay_s  *1[25] /d' "one dtc_delay_s line"
+rows_refused rows_no_dtc_jitter  '/^dtc_jitter_s/d'                  "missing key 'dtc_jitter_s'"
+
+sed '/^dtc_/d' "$fit" > "$work/no_dtc.txt"
+if timeout 120 "$model" calibrate --fit "$work/no_dtc.txt" --n 16 > "$work/calibrate_no_dtc.out" 2>&1 &&
+        grep -q "dtc as ideal" "$work/calibrate_no_dtc.out"; then
+    report calibrate_without_dtc_lines pass
+else
+    tail -5 "$work/calibrate_no_dtc.out"
+    report calibrate_without_dtc_lines fail
+fi
 
 if timeout 60 "$model" fit --fit "$work/none.txt" > "$work/none.out" 2>&1; then
     report fit_missing_file fail
@@ -180,6 +240,37 @@ step_case() {
 # more, and not run past it.
 step_case step_positive 16  0     0.75
 step_case step_negative -16 -0.75 0
+
+# With the dither on, the step run's edges must give a spur read.
+if timeout 60 "$model" step --fit "$fit" --codes 4,8,9,20,16,16 --step 16 --start-phase 0.03 --cycles 400 \
+        --edges-out "$work/step_edges.txt" > "$work/step_edges.out" 2>&1 &&
+        timeout 60 "$model" spur --edges "$work/step_edges.txt" --f-ref 250e6 > "$work/step_spur.out" 2>&1 &&
+        holds "$(figure "$work/step_spur.out" reference_spur_dbc) < 0 && $(figure "$work/step_spur.out" reference_spur_dbc) > -200"; then
+    report step_spur_with_dither pass
+    grep reference_spur_dbc "$work/step_spur.out" | sed 's/^/  step run with the dither, made-up input: /'
+else
+    tail -5 "$work/step_edges.out" "$work/step_spur.out"
+    report step_spur_with_dither fail
+fi
+
+# ----------------------------------------------------------------------------
+# Idle tone with the dither off and on
+# ----------------------------------------------------------------------------
+
+# Every device noise is off, so with the dither off the quantized loop's limit
+# cycle stands far above its floor, and with it on the floor is white.
+if timeout 120 "$model" tone --fit "$fit" --dither off > "$work/tone_off.out" 2>&1 &&
+        timeout 120 "$model" tone --fit "$fit" --dither on > "$work/tone_on.out" 2>&1 &&
+        holds "$(figure "$work/tone_off.out" idle_tone_db) > 20 && $(figure "$work/tone_on.out" idle_tone_db) <= 10"; then
+    report idle_tone_dither pass
+else
+    tail -5 "$work/tone_off.out" "$work/tone_on.out"
+    report idle_tone_dither fail
+fi
+for state in off on; do
+    echo "  dither $state, made-up input: idle_tone_db = $(figure "$work/tone_$state.out" idle_tone_db) at" \
+         "$(figure "$work/tone_$state.out" idle_tone_mhz) MHz, idle_jitter_ps = $(figure "$work/tone_$state.out" idle_jitter_ps)"
+done
 
 # ----------------------------------------------------------------------------
 # Spur read through the command line
