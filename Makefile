@@ -11,7 +11,7 @@ BUILD    := build
 
 RTL      := $(sort $(wildcard rtl/*.sv))
 COSIM    := $(sort $(wildcard benches/cosim/*.sv))
-BLOCKS   := ref_rx header_bias dco divider tdc outbuf
+BLOCKS   := ref_rx header_bias dco divider dtc tdc outbuf
 
 .PHONY: all build model loop loop-behavioural blocks model-bench test signoff tables crossings dco-fits \
         $(addprefix bench-,$(BLOCKS)) clean

@@ -167,6 +167,7 @@ alterparam bias_alone = 0
 * ----------------------------------------------------------------------------
 * Ring enabled at 1 ns, twelve ns from there
 * ----------------------------------------------------------------------------
+rusage time
 reset
 save v(p0) v(xdco.vr) v(vbp) v(xdco.x0) v(xdco.xb0)
 tran 1p $&tstop 0 5p uic

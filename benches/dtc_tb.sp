@@ -228,6 +228,7 @@ setplot const
 alterparam mode = 2
 alterparam slow = $best_low
 alterparam shigh = $best_high
+rusage time
 reset
 tran 0.5p 36.5n 0 1p
 let order = vector(16)
@@ -367,6 +368,7 @@ echo dtc_x_slew_mv_per_ps = $&slew_mv_ps
 setplot const
 alterparam mode = 3
 alterparam slow = $best_low
+rusage time
 reset
 
 * input buffer at its trip point, input noise over the ckref slew

@@ -204,6 +204,7 @@ echo "header_noise_vr_v = $vr_lock"
 * output). The reset also drops the options given above.
 alterparam ringrun = 0
 alterparam vring = $vr_lock
+rusage time
 reset
 option sparse
 op

@@ -238,6 +238,7 @@ alterparam bias_alone = 0
 
 * 5.0 ns leaves room for the period count (eight rises from 2.5 ns) at a ring
 * a little under 4 GHz that starts late
+rusage time
 reset
 tran $step_max 5.0n 0 $step_max uic
 let vh = v(vdd)[length(time)-1] / 2

@@ -5,7 +5,8 @@
 """Prints the CPU seconds of each bench at each corner, and their sum.
 
 A command bench reports its own CPU figure. A deck bench is taken at the analysis time
-that ngspice's rusage prints, one thread's CPU. A bench that ran but printed no figure
+that ngspice's rusage prints, one thread's CPU. That figure starts again at every reset, so a
+deck prints it before each reset and at its end, and the printed values are summed. A bench that ran but printed no figure
 is listed as such and fails the script.
 """
 
