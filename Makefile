@@ -129,9 +129,13 @@ PLOT_PYTHON ?= /usr/bin/python3
 
 .PHONY: plots
 
-plots:
+# The dither-off panel is the model's noiseless run with the dtc's dither off, on
+# the run's own tt fit file, written beside the run's phase-noise table.
+plots: model
 	@$(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null || \
 	    { apt-get update -q && apt-get install -y -q python3-matplotlib; }
+	$(BUILD)/model/tumvane_model tone --fit $(RUN)/model/tt/model/fit.txt --n 16 --dither off \
+	    --spectrum $(RUN)/model/tt/model/phase_noise_dither_off.csv
 	$(PLOT_PYTHON) scripts/make_plots.py $(RUN) $(PLOTS_OUT)
 
 # ----------------------------------------------------------------------------

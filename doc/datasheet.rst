@@ -10,10 +10,11 @@ reference by N = 12 to 16 to give 3.0 to 4.0 GHz from one 0.7 V supply (0.665 to
 the ASAP7 predictive FinFET models. The oscillator is a four-stage pseudo-differential ring whose eight phases,
 with eight more interpolated between them, are the fine part of the time-to-digital converter (TDC). A TSPC
 divider counts ring cycles, and the TDC samples the count, its half-cycle copy and the sixteen phases on each
-reference edge. The logic retimes the samples on the falling edge of the reference, forms the phase word in
-sixteenths of a UI, filters the wrapped phase error and drives the oscillator's codes on the next rising edge, so
+reference edge, delayed by a digital-to-time converter (dtc) by a pseudo-random sixteenth of a TDC step. The logic
+retimes the samples on the falling edge of the reference, forms the phase word in sixteenths of a UI less the dtc's
+delay, so that the quantization is white, filters the wrapped phase error and drives the oscillator's codes on the next rising edge, so
 the loop has exactly one reference cycle of latency. From reset the logic settles the bias, finds the band,
-calibrates K_DCO, and acquires and holds lock by itself.
+calibrates K_DCO, trims the dtc's span to one TDC step, and acquires and holds lock by itself.
 
 2. Tuning hierarchy
 ===================
@@ -80,6 +81,45 @@ budget and the FinFET count of each block.
 
 The FinFET counts include the kit inverters that take every logic output at the block's edge. The closed-loop
 deck holds 1,192 FinFETs against the plan's 1,200.
+
+Every block bench prints its hand numbers beside its figures. Table 3a sets them side by side at tt, from
+``signoff sim`` runs of each block's bench on the circuits of commit 707fa53 (schematic, 2026-12-21), except the
+output buffer's, which come from the signoff run of section 6 (same circuits).
+
+.. table:: Table 3a. Hand numbers against bench figures at tt
+
+   =========== ============================================ ============ ============ ===========
+   Block       Figure                                       Hand         Bench        Run
+   =========== ============================================ ============ ============ ===========
+   ref_rx      delay, rising / falling (ps)                 20 / 20      22.3 / 23.6  ref_rx
+   ref_rx      jitter from its ``.noise`` (fs)              41           35.9         ref_rx
+   ref_rx      power (uW)                                   1.6          1.57         ref_rx
+   header_bias header Vsg (mV)                              353          353.6        header_bias
+   header_bias settle after enable (ns)                     420          395          header_bias
+   header_bias power (mW)                                   0.15         0.146        header_bias
+   dco         frequency at mid codes (GHz)                 3.5          3.72         dco
+   dco         K_DCO at G 16 (MHz/LSB)                      1.9          2.08         dco
+   dco         mid / narrow step (MHz)                      105 / 10.5   96.3 / 9.67  dco
+   dco         band overlap (%)                             33           33.6         dco
+   dco         ring supply vr at mid codes (V)              0.45         0.404        dco
+   dco         power (mW)                                   1.5          1.39         dco
+   dco         start after enable, bias settled (ns)        5            1.31         dco
+   divider     count delay after p0 (ps)                    35           36.4         divider
+   divider     power (uW)                                   24           20.3         divider
+   dtc         LSB at 4.0 GHz (ps)                          0.98         0.973        dtc
+   dtc         span error at the best trim (%)              4.2          0.40         dtc
+   dtc         timing jitter from ``.noise`` (fs)           45           37.5         dtc
+   dtc         power (mW)                                   0.003        0.0026       dtc
+   tdc         sampler aperture (ps)                        4            4.83         tdc
+   tdc         power (uW)                                   165          160.5        tdc
+   outbuf      delay, rising / falling (ps)                 32 / 32      33.7 / 27.7  outbuf
+   outbuf      edge, rising / falling (ps)                  19 / 15      19.7 / 15.8  outbuf
+   outbuf      duty cycle (%)                               50           51.3         outbuf
+   =========== ============================================ ============ ============ ===========
+
+The hand number of the dtc's span error is the largest a trim code can leave (half the top step); the bench reads
+what the trim code nearest one step leaves at tt. The divider counts up to 12 GHz on its bench, against 8 GHz by
+hand.
 
 3.1 Oscillator
 --------------
@@ -221,9 +261,11 @@ as the transistor loop runs use them. Table 5 gives the register map.
    0x19   LOCK_COUNT   [9:0] count tolerance in lock
    ====== ============ ======================================================================================
 
-The logic synthesises to 9,444 Yosys generic cells, about 660 of them flip-flops (``tests/logic/run.sh``,
-synthesis step). Its tests run on Icarus with a behavioural ring, and each was checked once against the mutation
-that it is aimed at, applied to a copy (design review R14).
+The logic synthesises to 14,361 Yosys generic cells, 875 of them flip-flops (``tests/logic/run.sh``, synthesis
+step). Its tests run on Icarus with a behavioural ring, and each was checked once against the mutation that it is
+aimed at, applied to a copy (design review R14). The lock detector's thresholds and the dither's subtraction have
+planted copies that the logic tests apply and must see fail on every run (design review R22, R28). The span trim
+is judged on every lock of the logic bench, and its misses are in the record of attempts on the span trim.
 
 5. Loop model
 =============
@@ -289,80 +331,119 @@ source seeded:
 The measurement code (counted K_DCO, bandwidth fit, spur read, jitter integration, idle tone) has known-answer
 tests (``tests/model``), and each slip of design review R25 is a planted copy that its test must see fail.
 
-Two plots are drawn by ``scripts/make_plots.py`` from the signoff run's model bench at tt (section 6).
-``doc/tuning_curves.png`` gives the fitted frequency (GHz) against mid code for each wide code, at narrow 0 and
-15, one colour a wide code from wide 0 (black, lowest) to wide 7 (grey, highest). ``doc/phase_noise.png`` gives
-the model's phase noise at 4 GHz (dBc/Hz against offset in Hz) by source: the whole quantized loop (black), the
-ring (red), the header bias (blue), the dither (green), the reference receiver (orange), and the loop without
-TDC quantization (purple). The quantized loop's excess below 1 MHz is the phase's wander across a TDC step.
+Three plots are drawn with matplotlib by ``make plots`` (``scripts/make_plots.py``) from the signoff run of
+section 6, each with a caption that names its run. ``doc/tuning_curves.png`` gives the fitted frequency (GHz)
+against mid code for each wide code at narrow 0 and 15 (model bench at tt). ``doc/phase_noise.png`` gives the
+model's phase noise at 4 GHz (dBc/Hz against offset) by source with the dtc's dither on, beside the noiseless
+quantized loop with the dither off, which is the model's ``tone --dither off`` run on the same fit file: its line
+near 0.2 MHz, 31.7 dB over the local median, is the limit cycle that the dither removes down to the tread of
+design review R22. ``doc/lock_transient.png`` gives the phase error of both settling runs and of the step run at
+tt (section 6).
 
 6. Results
 ==========
 
-The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit 17f1e5b, with the
-fixed load of device capacitance), which ended SIGNOFF OPEN with every failed item in the pending list. An earlier
-clean-clone run of commit aba1176 printed the same figure for every row. Every figure is from the schematic or from
-the model fitted to schematic runs at the corner. The whole closed loop on transistors costs more than 30 minutes a
-corner, so the loop bench makes the specification's two split runs. The settling run takes the oscillator and the
-divider as behavioural models fitted to transistor DCO runs at the corner, with the reference receiver, header
-bias, TDC and output buffer on transistors, from preset codes and a 1.25 UI error. The step run has every block on
-transistors for ten reference cycles after a close in lock that carries a 1 UI step (16 TDC steps). Both runs start
-with the bias at its operating point and the filter engaged, and with the logic preset past its restart wait and
-its reset synchroniser released, so the loop closes at 5 ns. The step run integrates with gear at a 2 ps maximum
-step and the settling run at 3 ps. At ff both use a generated copy of the fast model card with ``igcmod=0`` (design
-note 6 of the loop), on which the DCO at the preset codes moves by +0.37 MHz.
+The figures below come from the signoff run of 2026-12-21 (``.ci/run`` in a clean clone of commit d61d4e0), which
+ended SIGNOFF OPEN with every failed item in the pending list. Every figure is from the schematic or from the model
+fitted to schematic runs at the corner. The whole closed loop on transistors costs more than 30 minutes a corner,
+so the loop bench makes the specification's split runs. The two settling runs, at N = 12 and N = 16, take the
+oscillator, the divider and the header bias as behavioural models fitted to transistor runs at the corner, with the
+reference receiver, dtc, TDC and output buffer on transistors, from preset codes and a 1.25 UI error. At N = 12 the
+logic runs its own restart wait of 8 cycles, so the divider has taken 2N before the loop closes (design review
+R31). The step run has every block on transistors for ten reference cycles after a close in lock that carries a
+1 UI step (16 TDC steps), with the dither on and the span code that a short dtc run finds nearest one step. At ff
+both use a generated copy of the fast model card with ``igcmod=0`` (design note 6 of the loop).
 
 The loop's top level is the plain deck ``benches/loop_tb.sp``. The loop bench writes only ``loop_setup.sp`` beside
 it in each run folder: the models and cells, the preset codes compiled into the logic, the run's stop time, step
-and measured window, the initial conditions, and, for the settling run, the fitted oscillator and divider defined
-under the blocks' own names. Table 6 gives the rows.
+and measured window, the initial conditions, and, for the settling runs, the fitted blocks defined under their own
+names. Table 6 gives the rows.
 
-.. table:: Table 6. Measured rows (signoff run of 2026-12-21, commit 17f1e5b)
+.. table:: Table 6. Measured rows (signoff run of 2026-12-21, commit d61d4e0)
 
    ================================================== ======= ======= ======= ==============
    Row                                                tt      ss      ff      Limit
    ================================================== ======= ======= ======= ==============
-   Lowest frequency of any code (GHz)                 1.678   1.753   1.668   3.0 or less
-   Highest frequency of any code (GHz)                6.068   5.036   7.275   4.0 or more
+   Lowest frequency of any code (GHz)                 1.746   1.815   1.739   3.0 or less
+   Highest frequency of any code (GHz)                6.336   5.392   7.506   4.0 or more
    Widest gap in 3.0 to 4.0 GHz (MHz)                 0       0       0       0
-   Least overlap of adjacent bands (%)                33.23   33.28   33.27   20 or more
-   K_DCO error after calibration, 3.0 GHz (%)         1.009   0.436   3.488   15 or less
-   K_DCO error after calibration, 4.0 GHz (%)         6.430   5.968   2.425   15 or less
-   K_DCO spread before calibration (%)                24.32   21.32   12.20   reported
-   Bandwidth at N = 12 / 16 (MHz)                     7.94 /  8.00 /  7.73 /  6 to 10
-                                                      8.52    7.44    8.10
-   Peaking at N = 12 / 16 (dB)                        0.65 /  0.70 /  0.69 /  under 2
-                                                      0.66    0.68    0.76
-   Cold start to lock, worst N (us)                   9.76    9.83    9.95    under 20
-   Jitter, 10 kHz to 100 MHz at 4 GHz (ps)            3.866   3.661   3.844   under 5
-   Header bias line of the jitter (ps)                0.493   --      --      1.0 or less
-   Start error of the settling run (UI)               1.25    1.25    1.25    1.0 or more
-   Peak error over the last ten cycles (UI)           0.125   0.125   0.1875  0.25 or less
+   Least overlap of adjacent bands (%)                31.75   32.92   32.25   20 or more
+   K_DCO error after calibration, 3.0 GHz (%)         1.280   0.517   4.141   15 or less
+   K_DCO error after calibration, 4.0 GHz (%)         4.141   1.089   3.870   15 or less
+   K_DCO spread before calibration (%)                32.87   20.80   31.63   reported
+   Bandwidth at N = 12 / 16 (MHz)                     8.51 /  7.38 /  6.95 /  6 to 10
+                                                      8.71    8.01    8.24
+   Peaking at N = 12 / 16 (dB)                        0.84 /  0.94 /  1.03 /  under 2
+                                                      0.80    0.83    0.75
+   Cold start to lock, worst N (us)                   13.08   15.73   13.67   under 20
+   Jitter, root sum of the lines by source (ps)       1.843   1.783   1.906   under 5
+   Jitter, quantized run with every source (ps)       1.833   1.768   1.841   5 or less
+   Idle tone over the local median (dB)               14.11   5.55    5.01    10 or less
+   dtc span after the logic's trim (%)                0.46    2.19    3.42    5 or less
+   Header bias line of the jitter (ps)                0.538   0.485   0.647   1.0 or less
+   Start error of the settling runs (UI)              1.25    1.25    1.25    1.0 or more
+   Peak error over the last ten cycles, worse N (UI)  0.125   0.125   0.125   0.25 or less
    Cycles whose error moves half a UI or more         0       0       0       0
-   Error taken back in ten cycles after 1 UI (UI)     0.875   0.875   0.8125  0.5 or more
-   Power in lock at 4.0 GHz, analog blocks (mW)       1.919   1.933   2.846   under 30 (tt)
-   Model agreement on the step (%)                    1.49    6.69    2.72    under 20
-   Reference spur (dBc)                               -51.01  -51.06  -52.90  under -35
+   Error taken back in ten cycles after 1 UI (UI)     0.875   0.9375  0.875   0.5 or more
+   Power in lock at 4.0 GHz, analog blocks (mW)       2.028   1.926   2.273   under 30 (tt)
+   Model agreement on the step (%)                    0.88    5.23    7.50    under 20
+   Reference spur (dBc)                               -51.99  -50.98  -52.23  under -35
    Outputs unknown after reset (Icarus)               0       --      --      0
-   Failed checks of the logic bench                   0       --      --      0
+   Failed checks of the logic bench                   5       --      --      0
    ================================================== ======= ======= ======= ==============
 
 The range rows come from the blocks bench, the K_DCO, bandwidth, peaking, cold start and jitter rows from the
-model bench (model), the loop rows from the loop bench's split runs, and the last two from the logic bench. The
-header bias line of the jitter is a row of the project's own at tt, against that source's 1.0 ps in the plan's
-jitter budget. The jitter stretch of 4 ps is met at every corner. The slow crossing with fast passives is held by
-three rows of the project's own (section 9): the lowest code reads 2.319 GHz against 3.0 GHz, with no gap, and a
-supply step moves the oscillator by -36.8 MHz against +-64 MHz at the code searched there for 4.0 GHz.
+model bench (model), the loop rows from the loop bench's split runs, and the last two from the logic bench. Two rows
+are missed and listed in ``signoff/pending``: the idle tone at tt, where the noiseless loop limit-cycles on one of
+the sixteen treads that the 16-level dither leaves in the detector's mean characteristic (record of attempts on
+the idle tone), and the logic bench, whose five failed checks are span trims that end on the second-nearest span
+code (record of attempts on the span trim). The jitter stretch of 4 ps is met at every corner, and the K_DCO
+stretch of 10 % at both ends. With K_DCO 15 % above its target the bandwidth at N = 16 would read 10.9 MHz at tt
+(model), so the calibration's window holds the bandwidth row.
+
+The jitter at tt is 1.400 ps from the TDC's quantization, 0.916 ps from the ring, 0.538 ps from the header bias,
+0.556 ps from the MASH dither, 0.016 ps from the dtc's devices, 0.012 ps from the residual of its span and
+0.015 ps from the reference receiver (model). The quantized run with every source reads 1.833 ps, so the
+deterministic part adds nothing measurable at tt once the dither is on. At tt the power is 1.634 mW in the
+oscillator, 0.146 mW in the header bias, 0.146 mW in the TDC, 0.080 mW in the output buffer, 0.020 mW in the
+divider, 0.0023 mW in the dtc and 0.0005 mW in the reference receiver, and at ff the output buffer draws 0.078 mW
+(design review R40). The logic's supply is not simulated. The lock error reads 0.125 UI at both N at every corner.
+
+Table 6b gives the rows of the short block benches, each a row of the project's own at every corner (design review
+R36).
+
+.. table:: Table 6b. Rows of the short block benches (signoff run of 2026-12-21, commit d61d4e0, schematic)
+
+   ================================================== ========= ========= ========= ===========
+   Row                                                tt        ss        ff        Limit
+   ================================================== ========= ========= ========= ===========
+   Header noise at 0.7 MHz, lock codes (/rtHz)        2.32e-8   1.94e-8   2.17e-8   3e-8
+   Drift at fixed codes, 25 to -40 C (%)              +0.98     +0.40     +1.01     +-2
+   Drift at fixed codes, 25 to 125 C (%)              +0.00     +1.20     -0.53     +-2
+   TDC step spread near 4 GHz (%)                     8.84      6.58      12.42     14 or less
+   dtc span at the best trim code (%)                 0.40      1.49      3.49      5 or less
+   dtc edges outside their window                     0         0         0         0
+   Ring start in its differential mode (flag)         1         1         1         1
+   Ring start after enable (ns)                       1.80      1.90      1.55      32 or less
+   Header Vds at the code searched for 4.0 GHz (V)    0.275     0.233     0.304     0.2 or more
+   Supply step 0.700 to 0.665 V, same code (MHz)      +9.97     -34.86    +35.87    +-64
+   Output buffer power from the restorers (mW)        0.079     0.076     0.084     1 or less
+   ================================================== ========= ========= ========= ===========
+
+The codes searched for 4.0 GHz are wide 4, mid 7, narrow 5 at tt, wide 5, mid 7, narrow 4 at ss and wide 3, mid 8,
+narrow 4 at ff (model bench). At the slow crossing with fast passives the lowest code reads 2.433 GHz with no gap,
+and at its searched code (wide 1, mid 11, narrow 8) the header keeps 0.268 V and a supply step moves the ring by
+-27.0 MHz (rows of the project's own, section 9).
 
 The logic bench closes the Verilated logic around the model on DCO fit files that the model bench measures on the
 schematic, at tt, ss and ff and at the four crossings of section 9 (``tests/cases/``, ``make dco-fits``, signoff
-sim runs of 2026-12-21). It runs 15 cases on each fit: a count with a known answer, cold start at every N, a
-target outside every band, two calibrations that cannot succeed, a stopped ring, a ring at 2N, N written in lock,
-reset in each search stage and two temperature ramps in lock. Every lock is judged by the ring cycles counted over
-1,024 reference cycles, not by the lock flag alone. The search below 8 GHz runs on the ff fit, whose highest code
-reaches 8.046 GHz on the fitted law, and where the search probes no higher than 4.60 GHz. All 106 cases pass.
-Table 6a gives the model's rows on the fit files at the crossings, which no limit binds but which show the loop
-holding its rows there.
+sim runs of 2026-12-21 on the present circuits). It runs its cases on each fit: a count with a known answer, cold
+start at every N, a target outside every band, two calibrations that cannot succeed, a stopped ring, a ring at
+2N, N written in lock and in every search state and during calibration, reset in each search stage, two
+temperature ramps in lock, repeated acquire time-outs, the alive check after a relock, and the span trim from
+both ends of its range on made-up dtcs. Every lock is judged by the ring cycles counted over 1,024 reference
+cycles and by its dtc span, not by the lock flag alone. 130 checks pass and 5 fail, all on the span (record of
+attempts on the span trim). Table 6a gives the model's rows on the fit files at the crossings, which no limit binds.
 
 .. table:: Table 6a. Model rows on the fit files at the crossings (model bench runs through signoff sim, ``make dco-fits``, 2026-12-21)
 
@@ -370,74 +451,79 @@ holding its rows there.
    Row                                          ss, -40 C ff, 125 C ss, fast  ff, slow
                                                           0.665 V   passives  passives
    ============================================ ========= ========= ========= =========
-   K_DCO error after calibration, 3.0 GHz (%)   1.28      4.06      1.39      7.11
-   K_DCO error after calibration, 4.0 GHz (%)   9.21      3.00      2.92      3.57
-   Bandwidth at N = 12 / 16 (MHz)               7.97 /    7.67 /    7.94 /    7.31 /
-                                                7.11      8.16      7.74      8.26
-   Peaking at N = 12 / 16 (dB)                  0.65 /    0.67 /    0.74 /    0.68 /
-                                                0.68      0.69      0.69      0.72
-   Cold start to lock, worst N (us)             9.86      9.76      9.87      9.84
-   Jitter at 4 GHz (ps)                         3.78      3.64      3.90      3.91
+   K_DCO error after calibration, 3.0 GHz (%)   0.33      0.90      1.28      1.47
+   K_DCO error after calibration, 4.0 GHz (%)   none      3.19      7.00      1.66
+   Bandwidth at N = 12 / 16 (MHz)               12.42 /   9.03 /    6.94 /    8.58 /
+                                                10.59     8.38      8.46      6.88
+   Peaking at N = 12 / 16 (dB)                  0.61 /    0.88 /    1.02 /    0.79 /
+                                                0.64      0.84      0.96      1.06
+   Cold start to lock, worst N (us)             17.31     15.30     13.60     13.67
+   Jitter, root sum by source (ps)              1.84      1.85      1.91      1.89
+   Jitter, quantized run (ps)                   1.56      1.84      1.92      2.05
+   Idle tone (dB)                               10.64     5.76      13.85     8.79
+   dtc span after the trim (%)                  2.97      5.32      1.75      1.79
    ============================================ ========= ========= ========= =========
 
-``doc/lock_transient.png`` gives the phase error in UI, read from the phase word, against time in ns at tt: the
-settling run (red) from 1.25 UI to a peak of 0.125 UI over its last ten cycles, and the step run (blue) from its
-1 UI step, with no count slip. At tt the power is 1.581 mW in the oscillator, 0.144 mW in the header bias,
-0.095 mW in the TDC, 0.078 mW in the output buffer, 0.020 mW in the divider and 0.0005 mW in the reference
-receiver. At ff the output buffer draws 0.787 mW, ten times its tt figure, which is not yet explained. The logic's
-supply is not simulated. The jitter at tt is 3.714 ps from the TDC's quantization, 0.757 ps from the ring,
-0.493 ps from the header bias, 0.561 ps from the dither and 0.015 ps from the reference receiver (model), so the
-16-phase TDC's dead zone dominates.
+At slow and cold the calibration at 4.0 GHz moved to wide 5, which has no band run, and its codes did not agree
+after three rounds of check runs, so no K_DCO is counted there and the law's K sets a bandwidth over 10 MHz (loop
+model design failures, item 15). These misses are listed in ``signoff/pending`` (crossing-model).
 
-The preset codes came from short transistor DCO runs at each corner: wide 4, mid 8, narrow 11, G = 14 at tt,
-wide 6, mid 7, narrow 10, G = 17 at ss, and wide 3, mid 9, narrow 5, G = 11 at ff. The highest code at ff reads
-7.275 GHz on the tuning sweep, under the 8 GHz at which a count modulo 32 aliases.
+``doc/lock_transient.png`` gives the phase error in UI, read from the phase word, against time in ns at tt: the
+settling runs from 1.25 UI to a peak of 0.125 UI over their last ten cycles, and the step run from its 1 UI step,
+with no count slip.
 
 7. Verification and cost
 ========================
 
 The benches run in ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, one thread each. Table 7 gives what
-each bench runs and what it cost in the signoff run of 2026-12-21 (commit 17f1e5b).
+each bench runs and what it cost in the signoff run of section 6 (commit d61d4e0). A command bench prints its own
+CPU time; a deck bench is counted at the analysis time that ngspice prints before every reset and at its end.
 
-.. table:: Table 7. Benches and their CPU time (signoff run of 2026-12-21, commit 17f1e5b, 8 cores)
+.. table:: Table 7. Benches and their CPU time (signoff run of 2026-12-21, commit d61d4e0, 8 cores)
 
    ============== ======================================================== ===============================
    Bench          What it runs                                             CPU time (tt / ss / ff)
    ============== ======================================================== ===============================
-   blocks         tuning sweep of the bands that the search can land in,   341 / 369 / 374 s
-                  a deck a wide code (33, 38 and 34 points)
-   model          probe, both range ends and the ISF run (three side by    623 / 596 / 648 s
-                  side), .noise runs, the model's calibration, the K_DCO
-                  check runs, then the model's rows
-   loop           preset DCO runs, then the step run (1,079 FinFETs,       1,626 / 1,501 / 1,736 s, of
-                  46 ns at 2 ps) and the settling run (86 ns at 3 ps)      which step 866 / 797 / 923 s
-   logic          Icarus reset test and the logic bench on seven fits      11 s
-   dco_ends,      lowest code and supply step at the slow crossing with    93 and 55 s
-   dco_supply     fast passives
+   blocks         tuning sweep of the bands that the search can land in,   326 / 350 / 360 s
+                  a deck a wide code, every phase carrying its real load
+   model          probe, both range ends and the ISF run, the header       736 / 652 / 719 s
+                  current, TDC phase, dtc and .noise runs, the model's
+                  calibration with check runs until the codes agree, then
+                  the model's rows
+   loop           preset and dtc runs, two settling runs (N = 12 and 16)   1,770 / 1,681 / 1,904 s
+                  and the step run (1,192 FinFETs)
+   logic          Icarus reset test and the logic bench on seven fits      12 s
+   short benches  the block benches of Table 6b (dtc, tdc_steps,            443 / 562 / 518 s in all
+                  header_bias_noise, dco_drift, dco_start, dco_supply,
+                  outbuf), with dco_ends and dco_supply at the slow
+                  crossing with fast passives counted under ss
    ============== ======================================================== ===============================
 
-The benches add up to 7,972 s (132.9 CPU minutes), and the whole run took 2,017 s of wall time and 144.6 CPU
-minutes of children, against the budget of about 200. The two planted faults of Table 7a took 304 s of that run's
-wall time. The ``tdc_sweep``, ``divider_ring``,
-crossing and fit-file runs are make targets outside CI.
+The benches add up to 10,031 s (167.2 CPU minutes), against the budget of about 200, and the whole run took
+1,751 s of wall time. The shell's children, everything that CI ran, took 162.6 minutes of user and 0.8 of system
+CPU; the sum of the benches counts a few decks' analysis times a little above their CPU time. The two planted
+faults of Table 7a took 33 s of that run's wall time. The ``tdc_sweep``, ``divider_ring``, crossing and fit-file
+runs and each block's own bench are make targets outside CI.
 
 Each planted fault is a patch that sign-off applies to a copy of the project. Table 7a gives the faults and the
 rows that catch them.
 
-.. table:: Table 7a. Planted faults (signoff run of 2026-12-21, commit 17f1e5b)
+.. table:: Table 7a. Planted faults (signoff run of 2026-12-21, commit d61d4e0)
 
    ======================= ============================================== ====================================
    Fault                   Slip                                           Caught by
    ======================= ============================================== ====================================
-   gain_cal_flag_sense     the gain calibration's window test flags with  ``logic_bench``, failed checks of
-                           its sense inverted                             the logic bench
-   bias_filter_capacitor   the header bias's 90 pF filter capacitor       ``jitter_bias_typical``, the header
-                           written as 90 fF                               bias line of the model's jitter
+   gain_cal_flag_sense     the gain calibration's window test flags with  ``logic_bench``, which fails without
+                           its sense inverted                             it, so the fault is open in
+                                                                          ``signoff/pending``
+   bias_filter_capacitor   the header bias's 90 pF filter capacitor       ``header_noise_typical``, the header
+                           written as 90 fF                               current noise at 0.7 MHz at tt
    ======================= ============================================== ====================================
 
-With the second fault the header current noise at 0.7 MHz reads 8.3e-7/rtHz against 3e-8 (schematic,
-header_bias_noise bench on the patched copy at tt), and the model reads 26.2 ps of jitter from the header bias and
-28.7 ps in all (model bench on the patched copy at tt, signoff sim, 2026-12-21).
+With the second fault the header current noise at 0.7 MHz reads 8.19e-7/rtHz against 3e-8 (schematic,
+header_bias_noise bench on the patched copy at tt, signoff sim, 2026-12-21). On a copy with the first fault's patch
+the logic tests calibration_fails, cold_start_tt, cold_start_ss and cold_start_ff_hot fail (``bash
+tests/logic/run.sh``, 2026-12-21).
 
 8. Design notes
 ===============
@@ -470,7 +556,11 @@ on the header is then 370.4, 322.7, 411.2 and 343.8 mV at the four crossings, as
 there.
 
 Table 9 gives every figure of these runs that has a limit. All are from the schematic, in the runs of 2026-12-21 on
-the released circuits (``make crossings``).
+the circuits of commit 17f1e5b (``make crossings``). The ring stages have since been strengthened and the bias
+shares reweighted (record of attempts on the header's headroom, attempt 5), and the crossings have not been run
+again on the present circuits, except the model bench at each crossing (``make dco-fits``, Table 6a) and the
+scratch runs of that record, which read 0.233 V or more across the header and steps of -34.6 to +57.6 MHz at the
+code searched for 4.0 GHz at every crossing. The rerun is listed in ``signoff/pending`` (crossing-runs).
 
 .. table:: Table 9. Block figures at the crossings (schematic, runs of 2026-12-21)
 

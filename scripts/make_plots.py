@@ -47,8 +47,10 @@ SOURCES = {
     "unquantized": ("loop without TDC quantization", COLOURS[5]),
     "tdc":         ("TDC quantization", COLOURS[6]),
     "dtc":         ("dtc devices", COLOURS[7]),
+    "span":        ("dtc span residual", COLOURS[8]),
+    "idle":        ("quantized loop, every device noise off", COLOURS[9]),
 }
-SPARE_COLOURS = COLOURS[8:]
+SPARE_COLOURS = COLOURS[5:6]
 
 # A dither-off line is a column named like its dither-on line with one of
 # these endings (total_dither_off, ring_off), or a column of phase_noise_dither_off.csv.
@@ -178,7 +180,8 @@ def loop_log(path):
 def lock_transient(run):
     figure, axes = pyplot.subplots(figsize=SIZE)
     logs = []
-    for name, label, colour in (("settle", "settling run, from {:g} UI", COLOURS[1]),
+    for name, label, colour in (("settle_n12", "settling run at N = 12, from {:g} UI", COLOURS[1]),
+                                ("settle_n16", "settling run at N = 16, from {:g} UI", COLOURS[3]),
                                 ("step", "step run, {:g} UI step in lock", COLOURS[2])):
         path = run.loop / name / "loop_log.txt"
         rows = loop_log(path)
@@ -201,8 +204,8 @@ def lock_transient(run):
 # Phase noise
 # ----------------------------------------------------------------------------
 
-def noise_table(path):
-    """Comment lines, then {column: values} of a phase-noise CSV, with f_hz and total required."""
+def noise_table(path, required=("f_hz", "total")):
+    """Comment lines, then {column: values} of a phase-noise CSV, with the required columns."""
     with open(need(path), newline="") as handle:
         lines = handle.read().splitlines()
     comments = [line.lstrip("# ").strip() for line in lines if line.startswith("#")]
@@ -210,7 +213,7 @@ def noise_table(path):
     if len(numbered) < 2:
         raise SystemExit(f"make_plots.py: {path}: no header line and rows")
     header = [name.strip() for name in next(csv.reader([numbered[0][1]]))]
-    for column in ("f_hz", "total"):
+    for column in required:
         if column not in header:
             raise SystemExit(f"make_plots.py: {path}: no column {column} (columns: {', '.join(header)})")
     table = {name: [] for name in header}
@@ -256,7 +259,8 @@ def phase_noise(run):
     if off_path.is_file():
         if off:
             raise SystemExit(f"make_plots.py: {path} holds dither-off columns and {off_path} exists too")
-        _, off_table = noise_table(off_path)
+        # the model's tone command writes the noiseless quantized loop alone, as idle
+        _, off_table = noise_table(off_path, ("f_hz", "idle"))
         off_frequencies, off, _ = split_dither(off_table)
         files.append(off_path)
         panels = [("dtc dither on", frequencies, on), ("dtc dither off", off_frequencies, off)]
@@ -290,7 +294,7 @@ def phase_noise(run):
     figure.legend(legend.values(), legend.keys(), loc="center right", fontsize=8, frameon=False)
     at = f" at {carrier} GHz" if carrier else ""
     figure.suptitle(f"Phase noise{at} by source, {CORNER} (model fitted to schematic runs)", fontsize=11)
-    figure.tight_layout(rect=(0, 0.04, 0.74, 1))
+    figure.tight_layout(rect=(0, 0.04, 0.68, 1))
     return render(figure, run.caption(files, f"model bench at {CORNER} (model)"), path)
 
 

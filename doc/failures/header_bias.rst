@@ -116,8 +116,8 @@ corners and temperature (same runs), so the loop cannot rest with no current and
 With the bypass closed, vbp comes within 1 mV 0.40, 0.79 and 0.22 us after enable at tt, ss and ff (schematic,
 header_bias bench).
 
-11. Header headroom at the searched codes, open
------------------------------------------------
+11. Header headroom at the searched codes
+-----------------------------------------
 
 The header keeps its current through a supply step only while it has drain headroom, and *Tumvane architecture*
 (section 3) asks for 0.2 V of Vds or more at the highest code that the search can choose for 4.0 GHz at every
@@ -151,9 +151,13 @@ passives, is met at -37.1 MHz (-36.8 MHz with the 10.5 fF loads before).
 
 A wider header does not help. With every header segment 1.25 times wider the slow corner read 4.390 GHz with
 0.128 V at wide 7, mid 5, narrow 12 and 4.239 GHz with 0.144 V at wide 6, mid 5, narrow 12, which puts 0.160 V
-at 4.077 GHz, as before (schematic, scratch runs of the dco_supply deck, 2026-12-21). At a given frequency vr is
-set by the ring and the load in force, and the header only sets which code reaches it. A lighter load does help:
-wide 6, mid 8, narrow 8 runs at 4.123 GHz with 0.177 V at the slow corner (schematic, dco_supply bench through
-signoff sim, 2026-12-21), because the wide search probes at mid 5 and leaves the most load that still reaches
-the target. The header is not changed. Meeting 0.2 V at the slow corner needs the ring to reach 4.0 GHz at a
-lower vr there, from a lighter load at the searched code or a stronger ring, and neither is tried.
+at 4.077 GHz, as before (schematic, scratch runs of the dco_supply deck, 2026-12-21). Later runs showed that the
+load does not set vr either: at a given wide code vr stays within 0.1 mV over mid 4 to 8 and narrow 2 to 8, while
+the frequency moves from 3.76 to 4.08 GHz, so vr is set by the header current against the ring's own drive. The
+fix is a stronger ring (175 fins a stage in place of 140, latches 52 in place of 42) with a larger CTAT share in
+the bias (28 and 137 uA) to keep the drift at fixed codes within +-2 % (record of attempts on the header's
+headroom, attempts 3 to 5). The searched codes then give 0.233 V or more at 0.700 V and steps of -34.6 to
++57.6 MHz at every corner and crossing (schematic, scratch copy equal to the adopted circuit), and the rows
+``header_headroom_*`` and ``supply_step_*`` hold them at every corner. The positive steps at ff come from the
+capacitor banks: a bank device whose code bit is 0 holds its channel at vdd, so a lower vdd leaves less charge on
+each node and the ring runs faster.

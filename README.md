@@ -7,19 +7,21 @@ tuning hierarchy and the K_DCO calibration of an LC oscillator (*A Small-Area So
 Controlled Oscillator*, Section III): a PMOS header bank takes the wide step, a switched MOS-capacitor bank the
 mid step, switched loads the narrow step and the fine code with three dithered cells, and gain columns set how many
 fine loads one LSB switches. The ring's eight phases, with eight more interpolated between them, are the fine
-part of the time-to-digital converter. From reset the logic settles the bias, searches the bands, calibrates
-K_DCO and locks by itself. The design is pre-layout: every figure below is from the schematic or from the model,
+part of the time-to-digital converter, whose sampling instant a dtc dithers by a pseudo-random sixteenth of a step
+that the logic subtracts, so that the quantization is white. From reset the logic settles the bias, searches the
+bands, calibrates K_DCO, trims the dtc's span and locks by itself. The design is pre-layout: every figure below is from the schematic or from the model,
 as tagged.
 
 ```
  ref_in --> [ref_rx] --ckref--+--------------------------+---------------> logic clock
                               |                          |
                               v                          v
-                 p[7:0] --> [tdc: 16 phase samplers  [tumvane_ctrl: sequencer, band search,
-                 cnt    -->  + 10 count samplers] --> gain calibration, phase word, loop
-                                                      filter, MASH 1-1, lock detect, registers]
-                   ^    ^                                  |  wide mid narrow fine x gain dither m
-                   |    |                                  v
+                 [dtc: delay d/16 of a step] <--d,s-- [tumvane_ctrl: sequencer, band search,
+                              | cks                   gain calibration, span trim, dither,
+                              v                       phase word, loop filter, MASH 1-1,
+                 p[7:0] --> [tdc: 16 phase samplers   lock detect, registers]
+                 cnt    -->  + 10 count samplers] -->      |  wide mid narrow fine x gain dither m
+                   ^    ^                                  v
  [header_bias] -vbp-> [dco: header bank, ring, mid bank, narrow loads,
                         fine x gain matrix, dithered cells, restorers] --p[7:0]--> [outbuf] --> clk_out (30 fF)
                    |    ^
@@ -28,39 +30,43 @@ as tagged.
 
 ## Results
 
-The last clean-clone CI run (`.ci/run`, 2026-12-21, commit 17f1e5b) ended SIGNOFF OPEN: every row that the
-blocks, model, loop and logic benches print is met at tt, ss and ff, both planted faults are caught, and what
-failed is in `signoff/pending`. The run took 2,017 s of wall time, and its benches 132.9 CPU minutes, against a
-budget of about 200. The datasheet gives every figure with the run that made it. "Schematic" is the hand-written transistor netlist in
-ngspice, and "model" is the C++ loop model fitted to schematic runs at the corner.
+The last clean-clone CI run (`.ci/run`, 2026-12-21, commit d61d4e0) ended SIGNOFF OPEN: every row that the
+blocks, model, loop and short block benches print is met at tt, ss and ff except the idle tone at tt and the logic
+bench, both listed with their attempts in `signoff/pending`, and the bias filter's planted fault is caught. The run
+took 1,751 s of wall time, and its benches 167.2 CPU minutes, against a budget of about 200. The datasheet gives
+every figure with the run that made it. "Schematic" is the hand-written transistor netlist in ngspice, and "model"
+is the C++ loop model fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of any code (GHz) | 1.678 | 1.753 | 1.668 | 3.0 or less | schematic, blocks bench |
-| Highest frequency of any code (GHz) | 6.068 | 5.036 | 7.275 | 4.0 or more | schematic, blocks bench |
-| Least overlap of adjacent bands (%) | 33.23 | 33.28 | 33.27 | 20 or more | schematic, blocks bench |
-| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.01 / 6.43 | 0.44 / 5.97 | 3.49 / 2.43 | 15 or less | model, model bench |
-| Bandwidth at N = 12 / 16 (MHz) | 7.94 / 8.52 | 8.00 / 7.44 | 7.73 / 8.10 | 6 to 10 | model, model bench |
-| Peaking at N = 12 / 16 (dB) | 0.65 / 0.66 | 0.70 / 0.68 | 0.69 / 0.76 | under 2 | model, model bench |
-| Cold start to lock, worst N (us) | 9.76 | 9.83 | 9.95 | under 20 | model, model bench |
-| Jitter at 4 GHz, 10 kHz to 100 MHz (ps) | 3.87 | 3.66 | 3.84 | under 5 | model, model bench |
-| Peak phase error over the last ten cycles (UI) | 0.125 | 0.125 | 0.1875 | 0.25 or less | schematic, loop bench, settling run |
-| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.875 | 0.8125 | 0.5 or more | schematic, loop bench, step run |
-| Power in lock at 4.0 GHz, analog blocks (mW) | 1.919 | 1.933 | 2.846 | under 30 (tt) | schematic, loop bench, step run |
-| Model agreement on the step (%) | 1.49 | 6.69 | 2.72 | under 20 | schematic and model, step run |
-| Reference spur (dBc) | -51.0 | -51.1 | -52.9 | under -35 | schematic, step run edge times |
-| Failed checks of the logic bench | 0 | | | 0 | model, logic bench on fits at tt, ss, ff and four crossings |
+| Lowest frequency of any code (GHz) | 1.746 | 1.815 | 1.739 | 3.0 or less | schematic, blocks bench |
+| Highest frequency of any code (GHz) | 6.336 | 5.392 | 7.506 | 4.0 or more | schematic, blocks bench |
+| Least overlap of adjacent bands (%) | 31.75 | 32.92 | 32.25 | 20 or more | schematic, blocks bench |
+| K_DCO error after calibration at 3.0 / 4.0 GHz (%) | 1.28 / 4.14 | 0.52 / 1.09 | 4.14 / 3.87 | 15 or less | schematic check runs at the calibrated codes |
+| Bandwidth at N = 12 / 16 (MHz) | 8.51 / 8.71 | 7.38 / 8.01 | 6.95 / 8.24 | 6 to 10 | model, model bench |
+| Peaking at N = 12 / 16 (dB) | 0.84 / 0.80 | 0.94 / 0.83 | 1.03 / 0.75 | under 2 | model, model bench |
+| Cold start to lock, worst N (us) | 13.08 | 15.73 | 13.67 | under 20 | model, model bench |
+| Jitter at 4 GHz, 10 kHz to 100 MHz, lines by source (ps) | 1.843 | 1.783 | 1.906 | under 5 | model, model bench |
+| Jitter, quantized run with every source (ps) | 1.833 | 1.768 | 1.841 | 5 or less | model, model bench |
+| Idle tone, noiseless run, dither on (dB) | 14.11 | 5.55 | 5.01 | 10 or less | model, model bench |
+| dtc span after the logic's trim (%) | 0.46 | 2.19 | 3.42 | 5 or less | model, model bench |
+| Peak phase error over the last ten cycles, worse of N = 12 and 16 (UI) | 0.125 | 0.125 | 0.125 | 0.25 or less | schematic, loop bench, settling runs |
+| Error taken back in ten cycles after a 1 UI step (UI) | 0.875 | 0.9375 | 0.875 | 0.5 or more | schematic, loop bench, step run |
+| Power in lock at 4.0 GHz, analog blocks (mW) | 2.028 | 1.926 | 2.273 | under 30 (tt) | schematic, loop bench, step run |
+| Model agreement on the step (%) | 0.88 | 5.23 | 7.50 | under 20 | schematic and model, step run |
+| Reference spur (dBc) | -52.0 | -51.0 | -52.2 | under -35 | schematic, step run edge times |
+| Header Vds at the code searched for 4.0 GHz (V) | 0.275 | 0.233 | 0.304 | 0.2 or more | schematic, dco_supply bench |
+| Failed checks of the logic bench | 5 | | | 0 | model, logic bench on fits at tt, ss, ff and four crossings |
 
-Most of the jitter is the TDC's quantization (3.71 of 3.87 ps at tt, model), whose dead zone at integer N the
-loop crosses in a limit cycle. Each ring node carries a fixed load of off PMOS overlap capacitance, which follows
-neither the supply nor the passives, and the header bias sums a PTAT and a CTAT share, so the frequency at fixed
-codes moves by +1.00/+0.07 %, +0.75/+0.74 % and +0.84/-0.22 % from 25 C to -40 and 125 C at tt, ss and ff
-(schematic, dco_drift bench). At the slow crossing with fast passives the lowest code reads 2.319 GHz, and a
-supply step from 0.700 to 0.665 V moves the oscillator by -36.8 MHz at the code searched there for 4.0 GHz, within
-the fine code's +-64 MHz (schematic, dco_ends and dco_supply rows of the CI run). Still open, each in
-`signoff/pending`: the logic's flow, layout, area and power, the mismatch and wire-load runs, the second circuit
-fault and the layout fault, the ring's start from the part's joint enable, two misses of the crossing runs outside
-the range, and the TDC sweep's bias start.
+A dtc delays the TDC's sampling clock by a pseudo-random sixteenth of a step that the logic subtracts, so the
+jitter is now random: 1.40 of the 1.84 ps at tt is the TDC's white quantization, and the quantized run with every
+source agrees within 0.01 ps (model). With the dither off the noiseless loop shows a 31.7 dB limit cycle near
+0.2 MHz; with it on, a tread of the 16-level dither still leaves 14.1 dB at tt, and a fifth dtc bit removes it in the
+model. The span trim ends on the second-nearest code in a few logic-bench locks. Still open, each in
+`signoff/pending`: those two misses and the fault that aims at the logic bench, the logic's flow, layout, area and
+power, the mismatch and wire-load runs, the second circuit fault and the layout fault, the crossings on the present
+circuits, the dtc's supply line, the bias flicker fit, the step comparison's ideal dtc, and the TDC sweep's bias
+start.
 
 ## Set-up and use
 
@@ -74,19 +80,20 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic and runs the main job: the split loop runs at the typical corner (settling run and transistor step run), printing their results |
+| `make loop` | Builds the logic and runs the main job: the split loop runs at the typical corner (settling runs at N = 12 and 16 and the transistor step run), printing their results |
 | `make test` | Builds the logic and the loop model and runs every test that CI runs (logic testbenches, lint, synthesis, unit tests of the measurement scripts, the sweep scripts' self-tests, the model's known-answer tests) |
 
 CI runs `.ci/run`: it installs what the machine lacks, builds from source, runs `make test`, prints
 `signoff/pending` and runs `signoff run signoff/tumvane.toml` whole.
 
 Other targets: `make bench-NAME` runs one block bench at the typical corner (NAME is ref_rx, header_bias, dco,
-divider, tdc or outbuf; `CORNER=ss` or `ff` selects another corner), `make blocks` runs the tuning sweep,
+divider, dtc, tdc or outbuf; `CORNER=ss` or `ff` selects another corner), `make blocks` runs the tuning sweep,
 `make loop-behavioural` closes the loop on behavioural blocks, `make model-bench` runs the model bench,
 `make -j3 crossings` runs each block's bench at the specification's crossings, `make -j2 dco-fits` remakes the DCO
 fit files at the corners and crossings that the logic bench reads, and `make tables` regenerates the gm/ID and
 delay tables.
-`scripts/make_plots.py` draws the datasheet's plots from a signoff run's folders.
+`make plots RUN=build/signoff/tumvane/spec` draws the datasheet's plots from a signoff run's folders with
+matplotlib, and installs Debian's python3-matplotlib when it is missing.
 
 ## Layout of the repository
 
