@@ -116,6 +116,108 @@ $(addprefix dco-fit-,$(FITS)): dco-fit-%: build
 	      cat $$fit; } > tests/cases/dco_fit_$*.txt
 
 # ----------------------------------------------------------------------------
+# Wire-load study of the DCO
+# ----------------------------------------------------------------------------
+# Outside CI. The blocks, model and dco benches run at tt, ss and ff with every
+# local wire load doubled. CI does not run the dco bench, so it also runs at the
+# specification's load here. The blocks and model figures at that load come from
+# the sign-off run in WIRE_NOMINAL. The tuning sweep also runs on a copy of that
+# run's blocks netlist with the load estimated for a drawn ring node on the
+# ring's eight nodes alone (datasheet, Wire load).
+
+WIRE_OUT           ?= $(BUILD)/wire
+WIRE_NOMINAL       ?= $(BUILD)/signoff/tumvane
+WIRE_NOMINAL_LABEL ?= signoff run in $(WIRE_NOMINAL)
+WIRE_DOUBLED       := 0.3e-15
+WIRE_DRAWN         ?= 21e-15
+WIRE_CORNERS       := tt ss ff
+
+wire_at_nominal :=
+wire_at_doubled := --at cwire=$(WIRE_DOUBLED)
+
+WIRE_BENCH_RUNS := $(foreach c,$(WIRE_CORNERS),$(WIRE_OUT)/doubled/$(c)/blocks.rc $(WIRE_OUT)/doubled/$(c)/model.rc)
+WIRE_DCO_RUNS   := $(foreach c,$(WIRE_CORNERS),$(WIRE_OUT)/nominal/$(c)/dco.rc $(WIRE_OUT)/doubled/$(c)/dco.rc)
+WIRE_DRAWN_RUNS := $(foreach c,$(WIRE_CORNERS),$(WIRE_OUT)/drawn/$(c)/sweep.rc)
+
+wire_load   = $(word 1,$(subst /, ,$*))
+wire_corner = $(word 2,$(subst /, ,$*))
+wire_bench  = $(word 3,$(subst /, ,$*))
+wire_run    = $(WIRE_OUT)/$*
+
+.PHONY: wire-study wire-benches wire-dco wire-drawn wire-tables
+
+# A run is made once: its .rc file is the target. Delete the .rc to run it again.
+wire-study: wire-benches wire-dco
+	@$(MAKE) --no-print-directory wire-tables
+
+# The generator writes the tables from every run's own log, then fails if a
+# run failed or a figure is missing.
+wire-tables:
+	$(PYTHON) scripts/wire_study.py tables --runs $(WIRE_OUT) --nominal $(WIRE_NOMINAL) \
+	    --nominal-label "$(WIRE_NOMINAL_LABEL)" --out doc/wire_study_table.rst
+
+# Each lane runs one bench at a time whatever -j says, so make -j2 wire-study
+# holds at most four ngspice processes: a model bench's three beside a dco run.
+wire-benches: build
+	@$(MAKE) --no-print-directory -j1 $(WIRE_BENCH_RUNS) $(WIRE_DRAWN_RUNS)
+
+wire-dco:
+	@$(MAKE) --no-print-directory -j1 $(WIRE_DCO_RUNS)
+
+wire-drawn:
+	@$(MAKE) --no-print-directory -j1 $(WIRE_DRAWN_RUNS)
+
+# Each run keeps its log, its exit status (.rc) and its wall and CPU time (.time).
+# signoff sim also exits 1 on a row that the run misses, so the generator reads
+# the bench's own log instead of the status.
+$(WIRE_BENCH_RUNS) $(WIRE_DCO_RUNS): $(WIRE_OUT)/%.rc:
+	@mkdir -p $(dir $@)
+	@echo "$(SIGNOFF) sim $(CONFIG) $(wire_bench) --corner $(wire_corner) $(wire_at_$(wire_load)) --out $(wire_run)"
+	@/usr/bin/time -f '%e s wall, %U s user CPU' -o $(wire_run).time \
+	    $(SIGNOFF) sim $(CONFIG) $(wire_bench) --corner $(wire_corner) $(wire_at_$(wire_load)) --out $(wire_run) \
+	    > $(wire_run).log 2>&1; echo $$? > $@
+
+# The sweep takes the sign-off run's header and a netlist copy whose ring nodes
+# alone carry WIRE_DRAWN. The copy fails unless it finds all eight lines.
+$(WIRE_DRAWN_RUNS): $(WIRE_OUT)/drawn/%/sweep.rc:
+	@rm -rf $(dir $@)sweep
+	$(PYTHON) scripts/wire_study.py netlist --nominal $(WIRE_NOMINAL) --corner $* --load $(WIRE_DRAWN) \
+	    --out $(dir $@)sweep
+	@echo "$(PYTHON) scripts/dco_sweep.py $(dir $@)sweep/header.spice $(dir $@)sweep/cells.spice -w $(dir $@)sweep/dco_sweep"
+	@/usr/bin/time -f '%e s wall, %U s user CPU' -o $(dir $@)sweep.time \
+	    $(PYTHON) scripts/dco_sweep.py $(dir $@)sweep/header.spice $(dir $@)sweep/cells.spice \
+	    -w $(dir $@)sweep/dco_sweep > $(dir $@)sweep.log 2>&1; echo $$? > $@
+
+# ----------------------------------------------------------------------------
+# Mismatch, ten seeds at tt
+# ----------------------------------------------------------------------------
+# Outside CI, which runs seeds 1 to 3 of the same bench. The bench runs three
+# seeds side by side, one ngspice process each. signoff sim also exits 1 on a
+# row that the run misses, so the bench's own log decides. The table is written
+# from whatever the seeds gave, failed seeds included, before that check.
+
+MISMATCH_SEEDS ?= 10
+MISMATCH_OUT   ?= $(BUILD)/mismatch
+MISMATCH_TABLE ?= doc/mismatch_seeds.rst
+
+.PHONY: mismatch mismatch-loop
+
+mismatch: build
+	-/usr/bin/time -f '%e s wall, %U s user CPU' -o $(MISMATCH_OUT).time \
+	    $(SIGNOFF) sim $(CONFIG) mismatch --corner tt -D mismatch_seeds=$(MISMATCH_SEEDS) --out $(MISMATCH_OUT) \
+	    > $(MISMATCH_OUT).log 2>&1
+	@record=$$(ls $(MISMATCH_OUT)/spec/mismatch/*/seeds.json) && \
+	    $(PYTHON) scripts/tumvane_bench.py mismatch-table --record $$record --out $(MISMATCH_TABLE)
+	@log=$$(ls $(MISMATCH_OUT)/spec/mismatch/*/command.log) && grep -q '^mismatch_cpu_s' $$log && \
+	    ! grep -q '^FAILED' $$log || { echo "mismatch bench failed, see $(MISMATCH_OUT).log"; exit 1; }
+	@echo "mismatch: $$(cat $(MISMATCH_OUT).time), table in $(MISMATCH_TABLE)"
+
+# The model's rows with each seed's TDC phases in the committed tt fit file.
+mismatch-loop: build
+	$(PYTHON) scripts/mismatch_loop.py $$(ls -d $(MISMATCH_OUT)/spec/mismatch/tt) \
+	    --fit tests/cases/dco_fit_tt.txt --work $(MISMATCH_OUT)/loop
+
+# ----------------------------------------------------------------------------
 # Datasheet plots
 # ----------------------------------------------------------------------------
 # Outside CI. RUN is the spec folder of a sign-off run that made the model and

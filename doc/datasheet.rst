@@ -518,12 +518,19 @@ rows that catch them.
                                                                           ``signoff/pending``
    bias_filter_capacitor   the header bias's 90 pF filter capacitor       ``header_noise_typical``, the header
                            written as 90 fF                               current noise at 0.7 MHz at tt
+   tdc_phase_taps          the ring phases p1 and p2 swapped at the       ``tdc_step_spread``, the spread of
+                           inputs of the TDC's ramps                      the sixteen TDC steps near 4 GHz
    ======================= ============================================== ====================================
 
 With the second fault the header current noise at 0.7 MHz reads 8.19e-7/rtHz against 3e-8 (schematic,
 header_bias_noise bench on the patched copy at tt, signoff sim, 2026-12-21). On a copy with the first fault's patch
 the logic tests calibration_fails, cold_start_tt, cold_start_ss and cold_start_ff_hot fail (``bash
 tests/logic/run.sh``, 2026-12-21).
+
+With the third fault the interpolated phases 2 to 4 come out of order, and the TDC step spread reads 468 % against
+14 % at tt (schematic, tdc_steps bench on the patched copy, signoff sim, 2026-12-22). The fault also reaches the
+model. On the same copy the model bench stops at its TDC phase run, whose phases 2 to 4 fall at 0.254, 0.188 and
+0.126 UI, so every model row at tt reads no value (signoff sim of the model bench at tt, 2026-12-22).
 
 8. Design notes
 ===============
@@ -612,3 +619,15 @@ sixteenth read one step low. Far below the range the interpolated phases fall 4 
 item 12). The same check reads no slip near the bottom of the range, at 2.979 GHz at fast and hot and 2.978 GHz
 with slow passives (schematic, ``signoff sim`` runs of divider_ring with the wide code set, 2026-12-21). The slips
 at the lowest wide code are not mended and stay open (pending row ``crossing-runs``).
+
+10. Sensitivity
+===============
+
+The rows of the specification hold at its wire load of 0.15 fF on every local net and with no mismatch. This
+section shows how the DCO's margins move with every wire load doubled, with the wire estimated for a drawn ring on
+the ring's nodes, and with a threshold mismatch of 10 mV sigma per minimum device, beside the nominal figures of
+section 6.
+
+.. include:: wire_study.rst
+
+.. include:: mismatch.rst

@@ -415,3 +415,54 @@ findings, and R40, found later, with them.
        node (4 V on a 0.735 V supply). The dummy now drives gate copies of the output stage input, and the
        buffer's bench is driven from the dco's restorers.
      - Row ``outbuf_power`` at every corner; the loop bench's power by block.
+
+6. Findings of the sensitivity study
+====================================
+
+The study of the DCO with raised wire loads and of mismatch at the typical corner (datasheet, section 10) found
+the cases below. No architecture changed, so they are recorded here with the runs that show them. Table 6 gives
+them.
+
+.. list-table:: Table 6. Findings of the wire-load and mismatch study
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run that covers it
+   * - R41
+     - A drawn ring node carries about 21 fF of wire (estimate from the devices on x0). With it on the ring's
+       nodes the range still covers 3.0 to 4.0 GHz with overlap at every corner, but at ss 4.0 GHz needs the top
+       wide code, whose highest code lies 9.6 % above 4.0 GHz against the wide bank's 10 % of margin. The
+       contacts and M1 inside each finger, about 88 fF more at the rate of the kit's extracted cells, would put
+       the top of the range below 4.0 GHz at ss (an extrapolation, no run).
+     - misses a row once drawn
+     - Open until the ring is drawn. The fixed load of 53 fF a node can be given up for wire at the same node
+       capacitance, but not for the contacts and M1 as well, so the stages and the fixed load must be sized
+       again from an extracted layout.
+     - ``make wire-study``: the tuning sweep with the estimate on the ring's nodes at tt, ss and ff (datasheet
+       Table 10c).
+   * - R42
+     - With every wire load doubled the dtc's span grows 3 to 8 % at a fixed trim code, and at ss the best code
+       for 4.0 GHz is code 0, the end of the trim's range. A drawn dtc carries more wire on each code capacitor.
+     - misses a row once drawn
+     - Open. The trim needs codes below its present lowest span before the dtc is drawn.
+     - ``make wire-study``: model bench at 0.3 fF (datasheet Table 10a, dtc span row).
+   * - R43
+     - Under mismatch the TDC's sixteen steps spread by 20 to 47 % (ten seeds at tt) against 10 % without, because
+       the interpolators and ramps are 1- and 2-fin devices. With a seed's TDC phases the model's bandwidth at
+       N = 12 reads up to 13.2 MHz, outside 6 to 10 MHz.
+     - misses a row under mismatch
+     - Open, listed in ``signoff/pending`` (tdc-mismatch). The interpolators need larger devices, or the logic a
+       step-size correction, and no attempt is recorded yet.
+     - ``make mismatch`` (TDC spacing spread) and the model on each seed's TDC phases
+       (``scripts/mismatch_loop.py``, datasheet section 10.2).
+   * - R44
+     - The tuning sweep reads each band end from three periods, and at ff one reading fell 12 MHz low, which moved
+       the least overlap by 4.8 points in one run.
+     - a figure read with scatter
+     - None needed while the overlap keeps more than 10 points of margin. Eight-period readings of the three
+       pairs with the least overlap in that run give 33.7 to 34.9 %.
+     - ``make wire-study`` and a scratch eight-period run of the same netlist (datasheet section 10.1).

@@ -185,13 +185,25 @@ def subckt_blocks(text):
     return blocks
 
 
+def phase_loads():
+    """Names of the loads of their own that a netlist can give each phase (mismatch)."""
+    return [f"{PHASE_LOAD}_{i}" for i in range(8)]
+
+
 def phase_load_lines(netlist, supply="vdd", source=TDC_SOURCE):
     """The real next stages on every ring phase.
 
     The sign-off netlist holds a cell's own hierarchy only, which leaves out the
     phase load, so each subcircuit of the TDC source that the netlist lacks is
-    written into the deck. A subcircuit the netlist has is never replaced."""
+    written into the deck. A subcircuit the netlist has is never replaced. A
+    netlist that gives each phase a load of its own, as the mismatch bench's
+    does, has those loads used instead."""
     have = subckt_blocks(Path(netlist).read_text(errors="replace"))
+    own = [name for name in phase_loads() if name in have]
+    if own:
+        if len(own) != 8:
+            raise SweepError(f"{netlist} has loads of their own for {len(own)} phases, not all eight")
+        return [f"Xload{i}   p{i}      {supply}  0    {name}" for i, name in enumerate(own)]
     lines = []
     if PHASE_LOAD not in have:
         if not Path(source).is_file():
@@ -232,10 +244,13 @@ def deck_text(header, netlist, codes_list, title, f_low, periods, settle_wide=SE
               "option method=trap", f"tran 1p {stop:.4e} 0 {MAX_STEP_S:.1e}"]
     for k, (_, window) in enumerate(steps):
         lines.append(f"meas tran ta{k} when v(p0)={{vdd/2}} rise=1 td={window:.4e}")
+        lines.append(f"meas tran tc{k} when v(p0)={{vdd/2}} rise=2 td={window:.4e}")
         lines.append(f"meas tran tb{k} when v(p0)={{vdd/2}} rise={periods + 1} td={window:.4e}")
         lines.append(f"let fq{k} = {periods}/(tb{k}-ta{k})")
         lines.append(f"echo \"sweep_f{k} = $&fq{k}\"")
         lines.append(f"echo \"sweep_t{k} = $&tb{k}\"")
+        lines.append(f"echo \"sweep_a{k} = $&ta{k}\"")
+        lines.append(f"echo \"sweep_c{k} = $&tc{k}\"")
     lines += ["rusage all", f"echo {DONE_MARK}", ".endc", ".end", ""]
     return "\n".join(lines), steps, stop
 
@@ -280,6 +295,36 @@ def parse_log(text, count, name="deck"):
     values = [log_number(text, f"sweep_f{k}", name) for k in range(count)]
     ends = [log_number(text, f"sweep_t{k}", name) for k in range(count)]
     return values, ends
+
+
+def first_edges(text, count, name="deck"):
+    """Times of the first and second rising edge that each window reads."""
+    return ([log_number(text, f"sweep_a{k}", name) for k in range(count)],
+            [log_number(text, f"sweep_c{k}", name) for k in range(count)])
+
+
+# ngspice's meas (ngspice 45, com_measure_when) counts a rising crossing that falls between
+# the first two time points after td, but times it from the next two points, both above the
+# level, so the edge reads early: by 108 ps in a band deck of seed 6 of the mismatch bench,
+# and by 4.7 ps in one of seed 8 (make mismatch run of 2026-12-22). Later crossings read
+# right. A window's first edge is therefore taken only when it reads two maximum steps or
+# more after the window's start, and otherwise the window is read from its second edge, over
+# one period fewer.
+def window_frequencies(steps, values, ends, firsts, seconds, periods, name="deck", guard=2 * MAX_STEP_S):
+    """Frequencies with each window's first edge checked against its start."""
+    found = list(values)
+    for k, ((_, window), end, first, second) in enumerate(zip(steps, ends, firsts, seconds)):
+        start = float(f"{window:.4e}")            # td as the deck writes it
+        if first >= start + guard:
+            continue
+        if not start + guard <= second < end or periods < 2:
+            raise SweepError(f"{name}: window {k} reads its edges at {first:.4e} and {second:.4e} s, "
+                             f"too near its start at {start:.4e} s")
+        found[k] = (periods - 1) / (end - second)
+        print(f"dco sweep: {name}, window {k}: first edge read at {first:.4e} s, before or within "
+              f"{guard * 1e12:g} ps after the window's start at {start:.4e} s, so {found[k] / 1e9:.5f} GHz is "
+              f"read over the {periods - 1} periods from the second edge", flush=True)
+    return found
 
 
 def check_windows(steps, stop, ends, name="deck"):
@@ -336,7 +381,7 @@ class Deck:
         for path in (header, netlist):
             if not path.is_file():
                 raise SweepError(f"missing file {path}")
-        self.name, self.codes_list = name, list(codes_list)
+        self.name, self.codes_list, self.periods = name, list(codes_list), periods
         text, self.steps, self.stop = deck_text(header, netlist, self.codes_list, f"dco sweep {name}",
                                                 f_low, periods, settle_wide)
         self.path = workdir / f"{name}.sp"
@@ -358,7 +403,8 @@ class Deck:
             raise SweepError(f"ngspice exited with {status} on {self.path}")
         values, ends = parse_log(text, len(self.codes_list), str(self.path))
         check_windows(self.steps, self.stop, ends, str(self.path))
-        return values, cpu
+        firsts, seconds = first_edges(text, len(self.codes_list), str(self.path))
+        return window_frequencies(self.steps, values, ends, firsts, seconds, self.periods, str(self.path)), cpu
 
 
 def wide_groups(codes_list, f_low):
@@ -414,9 +460,11 @@ PLAN_REACH  = 3e-3                      # the plan also takes mid codes this clo
 
 
 class Bands(list):
-    """Band list that also carries the probe, the target intervals and the cost."""
+    """Band list that also carries the probe, the target intervals, every point measured and
+    the cost."""
     probes = None
     targets = None
+    measured = None
     cpu_s = 0.0
     points = 0
     decks = 0
@@ -604,6 +652,7 @@ def sweep(header, netlist=None, workdir=None, jobs=JOBS):
             result.append(dict(wide=w, mid=m, f_low=found[(w, m, 0)], f_high=found[(w, m, NARROW_TOP)]))
     result.probes = [dict(codes=list(c), f_hz=found[c]) for c in probe + missing_probes(found, probe)]
     result.targets = targets
+    result.measured = dict(found)
     result.cpu_s, result.points, result.decks = cpu, budget.points, budget.decks
     for w, (low, high) in sorted(targets.items()):
         mids = [b["mid"] for b in result if b["wide"] == w]
@@ -688,27 +737,50 @@ def range_figures(bands):
             break
     gap = max(gap, TARGET_HIGH - reach) if reach < TARGET_HIGH else gap
 
-    overlap = None
+    overlap, pair = None, None
+    for (wide, mid), lower, upper in band_pairs(bands):
+        span = lower["f_high"] - lower["f_low"]
+        value = 100 * (lower["f_high"] - upper["f_low"]) / span
+        if overlap is None or value < overlap:
+            overlap, pair = value, (wide, mid)
+
+    figures = dict(range_low_ghz=min(points) / 1e9, range_high_ghz=max(points) / 1e9,
+                   range_gap_mhz=gap / 1e6, band_overlap_pct=overlap, band_overlap_pair=pair)
+    if getattr(bands, "cpu_s", None):
+        figures["cpu_s"] = bands.cpu_s
+    return figures
+
+
+def band_pairs(bands):
+    """Adjacent bands of one wide code that both reach 3.0 to 4.0 GHz, as (wide, lower mid),
+    lower band and upper band."""
+    pairs = []
     index = {(b["wide"], b["mid"]): b for b in bands}
-    for (wide, mid), lower in index.items():
+    for (wide, mid), lower in sorted(index.items()):
         upper = index.get((wide, mid + 1))
         if upper is None:
             continue
         if not (crossing(lower["f_low"], lower["f_high"]) and crossing(upper["f_low"], upper["f_high"])):
             continue
-        span = lower["f_high"] - lower["f_low"]
-        if span <= 0:
-            raise SweepError(f"band w{wide} m{mid} does not rise with the narrow code")
-        value = 100 * (lower["f_high"] - upper["f_low"]) / span
-        overlap = value if overlap is None else min(overlap, value)
-    if overlap is None:
+        for band, code in ((lower, mid), (upper, mid + 1)):
+            if band["f_high"] <= band["f_low"]:
+                raise SweepError(f"band w{wide} m{code} does not rise with the narrow code")
+        pairs.append(((wide, mid), lower, upper))
+    if not pairs:
         raise SweepError("no pair of adjacent bands reaches 3.0 to 4.0 GHz")
+    return pairs
 
-    figures = dict(range_low_ghz=min(points) / 1e9, range_high_ghz=max(points) / 1e9,
-                   range_gap_mhz=gap / 1e6, band_overlap_pct=overlap)
-    if getattr(bands, "cpu_s", None):
-        figures["cpu_s"] = bands.cpu_s
-    return figures
+
+def step_ratios(bands):
+    """Mid step counted in narrow steps for each pair of adjacent bands that reach the range:
+    the mid step at narrow 0 and 15, over the narrow step of the two bands, each a mean."""
+    check_bands(bands)
+    ratios = {}
+    for pair, lower, upper in band_pairs(bands):
+        narrow = ((lower["f_high"] - lower["f_low"]) + (upper["f_high"] - upper["f_low"])) / (2 * NARROW_TOP)
+        mid = ((upper["f_low"] - lower["f_low"]) + (upper["f_high"] - lower["f_high"])) / 2
+        ratios[pair] = mid / narrow
+    return ratios
 
 
 def preset(bands, target_hz, gain=GAIN_DEFAULT):
@@ -850,6 +922,19 @@ def selftest():
     expect_error(lambda: parse_log("Error: measure ta0 failed\n" + good, 2), "ngspice error")
     expect_error(lambda: parse_log(good, 3), "missing step")
     expect_error(lambda: parse_log(good + "\nsweep_f0 = 3.4e9", 2), "repeated value")
+    # a first edge read before its window, or within two maximum steps after its start, is
+    # replaced by the second edge, one period fewer
+    firsts, seconds = first_edges(good + "\nsweep_a0 = 2.01e-8\nsweep_c0 = 2.05e-8\nsweep_a1 = 2.35e-8\n"
+                                  "sweep_c1 = 2.42e-8\n", 2)
+    assert firsts == [2.01e-8, 2.35e-8] and seconds == [2.05e-8, 2.42e-8]
+    steps = [(19e-9, 20e-9), (23e-9, 24e-9)]
+    found = window_frequencies(steps, values, ends, firsts, seconds, 3)
+    assert found[0] == values[0] and abs(found[1] - 2 / (2.5e-8 - 2.42e-8)) < 1e-3, found
+    near = window_frequencies(steps, values, ends, [2.0009e-8, 2.4011e-8], seconds, 3)
+    assert abs(near[0] - 2 / (2.2e-8 - 2.05e-8)) < 1e-3 and near[1] == values[1], near
+    expect_error(lambda: window_frequencies(steps, values, ends, firsts, [2.05e-8, 2.39e-8], 3),
+                 "second edge before the window")
+    expect_error(lambda: first_edges(good + "\nsweep_a0 = 2.01e-8\nsweep_c0 = 2.05e-8\n", 2), "missing edge time")
     check_windows([(20e-9, 20e-9), (23e-9, 24e-9)], 27e-9, [22e-9, 26e-9])
     expect_error(lambda: check_windows([(20e-9, 20e-9), (23e-9, 24e-9)], 27e-9, [23.5e-9, 26e-9]),
                  "window past the next code set")
@@ -874,6 +959,15 @@ def selftest():
         assert len(lines) == 12 and all(line.split()[1] == f"p{i}" for i, line in enumerate(lines[4:])), lines
         netlist.write_text(netlist.read_text() + f".SUBCKT {PHASE_LOAD.upper()} p vdd vss\n.ends\n")
         assert len(phase_load_lines(netlist, source=source)) == 8
+
+        # a load of its own on each phase, and a netlist that gives only some phases one fails
+        shared = netlist.read_text()
+        netlist.write_text(shared + "".join(f".subckt {PHASE_LOAD}_{i} p vdd vss\n.ends\n" for i in range(8)))
+        lines = phase_load_lines(netlist, source=source)
+        assert [line.split()[1:] for line in lines] == [[f"p{i}", "vdd", "0", f"{PHASE_LOAD}_{i}"]
+                                                       for i in range(8)], lines
+        netlist.write_text(shared + "".join(f".subckt {PHASE_LOAD}_{i} p vdd vss\n.ends\n" for i in (0, 1, 2)))
+        expect_error(lambda: phase_load_lines(netlist, source=source), "loads of their own on three phases")
     print("dco_sweep selftest: all checks passed")
     return 0
 

@@ -4,9 +4,12 @@
 # ============================================================================
 
 import argparse
+import copy
 import importlib.util
+import json
 import math
 import os
+import random
 import re
 import resource
 import shutil
@@ -1113,6 +1116,9 @@ MODEL_ENDS     = (("low", 12), ("high", 16))
 MODEL_MIDS     = (0, 8, 15)
 MODEL_FINES    = (16, 48)         # 32 codes apart, as the gain calibration counts
 MODEL_JOBS     = 3
+EVEN_PHASES    = [k / PHASES for k in range(PHASES)]
+QUIET          = dict(ref_jitter_s=0.0, ring_fm_white=0.0, ring_fm_flicker=0.0, bias_rel_white=0.0,
+                      bias_rel_flicker=0.0, bias_sensitivity=1.0)
 
 # K_DCO check runs at the codes the model's calibration lands on
 CHECK_ROUNDS   = 3                # rounds of check runs before the K rows fail
@@ -1506,9 +1512,9 @@ def fit_file_text(corner, points, tdc, noise, source=None, dtc=None):
     return "\n".join(lines) + "\n"
 
 
-def parallel(calls):
+def parallel(calls, jobs=MODEL_JOBS):
     """Run the calls side by side, no more than the cores allow, and raise the first failure."""
-    jobs = max(1, min(MODEL_JOBS, len(calls), len(os.sched_getaffinity(0))))
+    jobs = max(1, min(jobs, len(calls), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(jobs) as pool:
         futures = [pool.submit(call) for call in calls]
     return [future.result() for future in futures]
@@ -1679,6 +1685,88 @@ def check_codes(c):
     """Code sets that the K of a calibration is counted from: DTW1 and DTW2 at the calibrated G."""
     band = (c["wide"], c["mid"], c["narrow"])
     return [(*band, c["dtw1"], c["gain"], 1), (*band, c["dtw2"], c["gain"], 1)]
+
+
+class CheckRuns:
+    """K_DCO check runs at the codes that the model's calibration lands on, made again until
+    every calibrated code set has its run or the rounds are used up.
+
+    points maps each code set to its frequency and is the fit's whole set of DCO points, to
+    which every check run adds. banded holds the wide codes whose points already vary every
+    bank."""
+
+    def __init__(self, corner, folder, ends, points, banded, jobs=MODEL_JOBS):
+        self.corner, self.folder, self.ends = corner, folder, ends
+        self.points, self.banded, self.jobs = points, set(banded), jobs
+        self.checked = {}                 # code set -> (frequency, header current, run)
+        self.rounds, self.calibration, self.pending = 0, None, {}
+        self.cpu = 0.0
+
+    def take(self, results):
+        for run, got, used in results:
+            self.cpu += used
+            for codes, f, current in got:
+                self.checked[codes] = (f, current, run)
+                self.points[codes] = f
+            say(f"check run {run}: " + "; ".join(f"wide {c[0]} mid {c[1]} narrow {c[2]} fine {c[3]} G {c[4]} "
+                                                 f"{f / 1e9:.5f} GHz" for c, f, _ in got))
+
+    def run(self, name, codes, end):
+        """A sensed run of the code sets, planned from the end's target."""
+        def call():
+            got, used = sensed_dco_points(self.corner, name, codes, CHECK_MARGIN * self.ends[end]["n"] * F_REF,
+                                          CHECK_PERIODS)
+            return name, got, used
+        return call
+
+    # A wide code without band runs gets its own law only from points that vary every bank, so
+    # its first check run also steps mid and narrow around the calibrated codes. At ss the
+    # shared law read K 6.6 % high at wide 7, and the calibration kept a G that left K 12.5 %
+    # low on transistors (signoff sim run of 2026-12-21).
+    def call(self, name, c, round_number):
+        codes = check_codes(c)
+        if c["wide"] not in self.banded:
+            self.banded.add(c["wide"])
+            clip = lambda code: max(0, min(15, code))
+            codes += [(c["wide"], clip(c["mid"] + step), clip(c["narrow"] + 3 * step), 32, c["gain"], 1)
+                      for step in (-2, 2)]
+            codes += [(c["wide"], c["mid"], clip(c["narrow"] + 3 * step), 32, c["gain"], 1) for step in (-1, 1)]
+        return self.run(f"check_{name}_{round_number}", codes, name)
+
+    def converge(self, fit, write, tag):
+        """Calibrate, run the checks at the codes it lands on where they have none, and again."""
+        while True:
+            fit.write_text(write())
+            self.calibration = calibrate_ends(self.folder, fit, self.ends, f"{tag}{self.rounds}")
+            self.pending = {name: c for name, c in self.calibration.items()
+                            if c and any(codes not in self.checked for codes in check_codes(c))}
+            if not self.pending or self.rounds == CHECK_ROUNDS:
+                return
+            self.rounds += 1
+            self.take(parallel([self.call(name, c, self.rounds) for name, c in self.pending.items()], self.jobs))
+
+    def kdco_errors(self):
+        """For each end: |K/K_target - 1| in % from the check runs at the last calibration's
+        codes, the codes, the reason why there is no K, and a line that says how K was counted."""
+        found = {}
+        for name, e in self.ends.items():
+            c = self.calibration[name]
+            if c is None:
+                found[name] = (None, None, f"the model's cold start at N = {e['n']} did not lock", None)
+                continue
+            if name in self.pending:
+                found[name] = (None, c, f"the calibration still moved after {CHECK_ROUNDS} rounds of check runs, "
+                                        f"last to wide {c['wide']} mid {c['mid']} narrow {c['narrow']} G {c['gain']}",
+                               None)
+                continue
+            sets = check_codes(c)
+            (f1, _, run1), (f2, _, run2) = self.checked[sets[0]], self.checked[sets[1]]
+            k = counted_kdco(f1, f2, c["dtw1"], c["dtw2"], c["window"])
+            text = (f"{name} end: K_DCO {k / 1e6:.4f} MHz/LSB at G = {c['gain']}, counted over {c['window']} cycles "
+                    f"from transistor runs {run1} and {run2} at wide {c['wide']} mid {c['mid']} narrow {c['narrow']}, "
+                    f"fine {c['dtw1']} ({f1 / 1e9:.5f} GHz) and {c['dtw2']} ({f2 / 1e9:.5f} GHz)")
+            found[name] = (100 * abs(k / K_DCO_TARGET - 1), c, None, text)
+        return found
 
 
 def tdc_phase_deck(corner, folder, codes):
@@ -2067,70 +2155,23 @@ def bench_model(corner):
         k = (got[-2][1] - got[-3][1]) / (MODEL_FINES[1] - MODEL_FINES[0])
         say(f"{name} end: wide {e['wide']}, K_DCO {k / 1e6:.3f} MHz/LSB at G = {GAIN_START} (untrimmed, run end_{name})")
 
-    checked = {}                      # code set -> (frequency, header current, run)
-    state = dict(rounds=0, calibration=None, pending={})
+    checks = CheckRuns(corner, folder, ends, points, band_wides)
 
     def fit_points():
         """The fit's DCO points. A probe point is also dropped once a check run has measured its
         wide code, which the calibration otherwise reaches through the probe alone."""
-        wides = {c[0] for c in checked}
+        wides = {c[0] for c in checks.checked}
         return [(c, f) for c, f in points.items() if not (c in probe_codes and c[0] in wides)]
 
-    def take_checks(results):
-        nonlocal cpu
-        for run, got, used in results:
-            cpu += used
-            for codes, f, current in got:
-                checked[codes] = (f, current, run)
-                points[codes] = f
-            say(f"check run {run}: " + "; ".join(f"wide {c[0]} mid {c[1]} narrow {c[2]} fine {c[3]} G {c[4]} "
-                                                 f"{f / 1e9:.5f} GHz" for c, f, _ in got))
-
-    # A wide code without band runs gets its own law only from points that vary every bank, so
-    # its first check run also steps mid and narrow around the calibrated codes. At ss the
-    # shared law read K 6.6 % high at wide 7, and the calibration kept a G that left K 12.5 %
-    # low on transistors (signoff sim run of 2026-12-21).
-    banded = set(band_wides)
-
-    def check_call(name, c, round_number):
-        run = f"check_{name}_{round_number}"
-        codes = check_codes(c)
-        if c["wide"] not in banded:
-            banded.add(c["wide"])
-            clip = lambda code: max(0, min(15, code))
-            codes += [(c["wide"], clip(c["mid"] + step), clip(c["narrow"] + 3 * step), 32, c["gain"], 1)
-                      for step in (-2, 2)]
-            codes += [(c["wide"], c["mid"], clip(c["narrow"] + 3 * step), 32, c["gain"], 1) for step in (-1, 1)]
-
-        def call():
-            got, used = sensed_dco_points(corner, run, codes, CHECK_MARGIN * ends[name]["n"] * F_REF, CHECK_PERIODS)
-            return run, got, used
-        return call
-
-    def converge(fit, write, tag):
-        """Calibrate, run the checks at the codes it lands on where they have none, and again,
-        until every calibrated code set has its check run or the rounds are used up."""
-        while True:
-            fit.write_text(write())
-            state["calibration"] = calibrate_ends(folder, fit, ends, f"{tag}{state['rounds']}")
-            state["pending"] = {name: c for name, c in state["calibration"].items()
-                                if c and any(codes not in checked for codes in check_codes(c))}
-            if not state["pending"] or state["rounds"] == CHECK_ROUNDS:
-                return
-            state["rounds"] += 1
-            take_checks(parallel([check_call(name, c, state["rounds"]) for name, c in state["pending"].items()]))
-
     # K_DCO check runs on a fit of the DCO runs alone, with the noise off and even TDC phases
-    quiet = dict.fromkeys(("ref_jitter_s", "ring_fm_white", "ring_fm_flicker", "bias_rel_white",
-                           "bias_rel_flicker"), 0.0)
-    quiet["bias_sensitivity"] = 1.0
-    converge(folder / "fit_dco.txt",
-             lambda: fit_file_text(corner, fit_points(), [k / PHASES for k in range(PHASES)], quiet,
-                                   [f"model at corner {corner.name}: DCO runs of this bench, no noise and even TDC",
-                                    "phases, for the calibrations that choose the check runs"], dtc), "dco_")
+    checks.converge(folder / "fit_dco.txt",
+                    lambda: fit_file_text(corner, fit_points(), EVEN_PHASES, QUIET,
+                                          [f"model at corner {corner.name}: DCO runs of this bench, no noise and even "
+                                           "TDC", "phases, for the calibrations that choose the check runs"], dtc),
+                    "dco_")
 
     # the 4.0 GHz lock codes set the ISF, noise and TDC phase runs
-    high = state["calibration"]["high"]
+    high = checks.calibration["high"]
     if high:
         lock = (high["wide"], high["mid"], high["narrow"], high["fine"], high["gain"], 1)
         f_lock = ends["high"]["n"] * F_REF
@@ -2143,6 +2184,7 @@ def bench_model(corner):
             f"because the calibration did not lock at N = {ends['high']['n']}")
 
     # header current at the next wide code, against the high end's first check point
+    checked = checks.checked
     base = check_codes(high)[0] if high and check_codes(high)[0] in checked else lock
     other = (base[0] + 1 if base[0] < 7 else base[0] - 1, *base[1:])
     f_other = f_lock * probe[other[0]][1] / probe[base[0]][1]
@@ -2201,8 +2243,9 @@ def bench_model(corner):
     fit = folder / "fit.txt"
     source = [f"model at corner {corner.name}: schematic runs of this bench (probe, end_*, check_*, isf,",
               "tdc_phase, sense_wide*, stage_noise, header_noise, ref_noise, dtc_spans, dtc_codes, dtc_noise)"]
-    converge(fit, lambda: fit_file_text(corner, fit_points(), tdc, noise, source, dtc), "fit_")
-    calibration, pending, rounds = state["calibration"], state["pending"], state["rounds"]
+    checks.converge(fit, lambda: fit_file_text(corner, fit_points(), tdc, noise, source, dtc), "fit_")
+    calibration, pending, rounds = checks.calibration, checks.pending, checks.rounds
+    cpu += checks.cpu
 
     final = calibration["high"]
     if final and (final["wide"], final["mid"], final["narrow"]) != lock[:3]:
@@ -2226,27 +2269,16 @@ def bench_model(corner):
         untrimmed.append(counted_kdco(low, high, *MODEL_FINES, min(windows)))
         say(f"{name} end: untrimmed K_DCO {untrimmed[-1] / 1e6:.4f} MHz/LSB at G = {GAIN_START}, counted from run "
             f"end_{name} at wide {e['wide']} mid 8 narrow 8, fine {MODEL_FINES[0]} and {MODEL_FINES[1]}")
-    for name, e in ends.items():
-        c = calibration[name]
-        reason = None
-        if c is None:
-            reason = f"the model's cold start at N = {e['n']} did not lock"
-        elif name in pending:
-            reason = (f"the calibration still moved after {CHECK_ROUNDS} rounds of check runs, last to "
-                      f"wide {c['wide']} mid {c['mid']} narrow {c['narrow']} G {c['gain']}")
-        elif started.get(e["n"]) != (c["wide"], c["mid"], c["narrow"], c["gain"]):
-            reason = f"the rows' cold start at N = {e['n']} locked on other codes ({started.get(e['n'])})"
+    for name, (error, c, reason, text) in checks.kdco_errors().items():
+        n = ends[name]["n"]
+        if not reason and started.get(n) != (c["wide"], c["mid"], c["narrow"], c["gain"]):
+            reason = f"the rows' cold start at N = {n} locked on other codes ({started.get(n)})"
         if reason:
             say(f"{name} end: no K_DCO from transistors, because {reason}")
             kdco_error[name] = float("nan")
             continue
-        sets = check_codes(c)
-        (f1, _, run1), (f2, _, run2) = checked[sets[0]], checked[sets[1]]
-        k = counted_kdco(f1, f2, c["dtw1"], c["dtw2"], c["window"])
-        kdco_error[name] = 100 * abs(k / K_DCO_TARGET - 1)
-        say(f"{name} end: K_DCO {k / 1e6:.4f} MHz/LSB at G = {c['gain']}, counted over {c['window']} cycles from "
-            f"transistor runs {run1} and {run2} at wide {c['wide']} mid {c['mid']} narrow {c['narrow']}, "
-            f"fine {c['dtw1']} ({f1 / 1e9:.5f} GHz) and {c['dtw2']} ({f2 / 1e9:.5f} GHz)")
+        kdco_error[name] = error
+        say(text)
     say(f"K_DCO check runs: {rounds} round(s), " + ("codes agree" if not pending else "codes did not agree"))
 
     # the bench's own K and CPU figures close its output, so the program's are renamed
@@ -2261,19 +2293,579 @@ def bench_model(corner):
 
 
 # ----------------------------------------------------------------------------
+# Mismatch bench: a threshold offset on every FinFET, fixed seeds
+# ----------------------------------------------------------------------------
+
+MISMATCH_SIGMA   = 10e-3          # threshold sigma of a minimum device, one fin at L = 20 nm
+MISMATCH_LENGTH  = 20e-9
+MISMATCH_MAX     = 10             # seeds of a run, the make target's ten
+MISMATCH_JOBS    = 3              # ngspice processes of the whole bench
+MISMATCH_NETLIST = "cells_mismatch.spice"
+MISMATCH_RESULT  = "result.json"
+MISMATCH_SEEDS   = "seeds.json"
+MISMATCH_LABEL   = "Table 10d"      # the datasheet's number of the seeds' table
+MISMATCH_FIGURES = ("band_overlap_pct", "kdco_error_low_pct", "kdco_error_high_pct", "tdc_spacing_spread_pct",
+                    "narrow_per_mid_min", "narrow_per_mid_max")
+KIT_FINFET       = re.compile(r"[np]mos_\w+$")
+SPICE_SCALE      = dict(t=1e12, g=1e9, meg=1e6, k=1e3, m=1e-3, u=1e-6, n=1e-9, p=1e-12, f=1e-15)
+
+
+def spice_value(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not found:
+        raise BenchError(f"'{text}' is not a number")
+    return float(found.group(1)) * SPICE_SCALE.get(found.group(2), 1.0)
+
+
+def threshold_sigma(nfin, length):
+    """Threshold sigma of a FinFET, falling as the root of its fins times its length."""
+    if nfin < 1 or nfin != int(nfin) or not length > 0:
+        raise BenchError(f"a FinFET of {nfin} fins and L = {length} m has no threshold sigma")
+    return MISMATCH_SIGMA / math.sqrt(nfin * length / MISMATCH_LENGTH)
+
+
+def threshold_offset(seed, path, sigma):
+    """The draw of one device, set by the seed and its instance path alone."""
+    return random.Random(f"tumvane mismatch {seed} {path.lower()}").gauss(0.0, 1.0) * sigma
+
+
+def spice_cells(text, where):
+    """Subcircuits of a netlist as name -> (head words, body), and the lines outside them.
+
+    Each body line is its words and its inline comment. A subcircuit defined twice, as the
+    sign-off netlist does with a kit cell that several blocks use, must read the same both
+    times.
+    """
+    cells, outside, current = {}, [], None
+    for line in joined_lines(text):
+        mark = re.search(r"(^|\s)\$", line)
+        code, comment = (line[:mark.start()], line[mark.start():].strip()) if mark else (line, "")
+        words = code.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            if current or len(words) < 2:
+                raise BenchError(f"{where}: .subckt {' '.join(words[1:2])} inside another or without a name")
+            current = (words, [])
+        elif key == ".ends":
+            if not current:
+                raise BenchError(f"{where}: .ends outside a subckt")
+            name = current[0][1].lower()
+            if name in cells and [w.lower() for w in cells[name][0]] + cells[name][1] != \
+                    [w.lower() for w in current[0]] + current[1]:
+                raise BenchError(f"{where}: subckt {name} is defined twice, differently")
+            cells.setdefault(name, current)
+            current = None
+        elif current:
+            current[1].append((words, comment))
+        else:
+            outside.append(code.strip())
+    if current:
+        raise BenchError(f"{where}: subckt {current[0][1]} has no .ends")
+    return cells, outside
+
+
+def line_parameters(words, where):
+    found = {}
+    for word in words:
+        if "=" in word:
+            key, _, value = word.partition("=")
+            if not key or not value:
+                raise BenchError(f"{where}: garbled parameter '{word}'")
+            found[key.lower()] = value
+    return found
+
+
+def parameter_value(text, scope, where):
+    """A number, or a parameter of the subckt named in braces."""
+    found = re.fullmatch(r"\{\s*([a-z_]\w*)\s*\}", text.strip().lower())
+    if found:
+        if found.group(1) not in scope:
+            raise BenchError(f"{where}: parameter {found.group(1)} has no value")
+        text = scope[found.group(1)]
+    try:
+        return spice_value(text)
+    except BenchError:
+        raise BenchError(f"{where}: cannot read '{text}' as a number")
+
+
+class MismatchNetlist:
+    """The cells with every FinFET of every instance given its own threshold offset.
+
+    A subckt that holds FinFETs is written once for each instance path below each top cell
+    and each phase load, so its devices can carry their own delvtrand. The top cells keep
+    their names, so that every deck uses them as it is. A subckt without FinFETs is written
+    once and shared.
+    """
+
+    def __init__(self, netlist, source, seed):
+        self.seed = seed
+        self.cells, self.outside = spice_cells(Path(netlist).read_text(errors="replace"), str(netlist))
+        loads, _ = spice_cells(Path(source).read_text(errors="replace"), str(source))
+        sweep = dco_sweep_module()
+        if sweep.PHASE_LOAD not in loads:
+            raise BenchError(f"{source} has no subckt {sweep.PHASE_LOAD}")
+        added = [name for name in loads if name not in self.cells]
+        for name in added:
+            self.cells[name] = loads[name]
+        self.memo, self.names, self.draws, self.lines = {}, set(), [], []
+
+        # the cells that no other instantiates, with the phase load's own parts left out
+        used = {self.child(words, name) for name, (_, body) in self.cells.items()
+                for words, _ in body if words[0][0] in "xX"}
+        self.tops = [name for name in self.cells if name not in used and name not in added and self.finfets(name)]
+        self.loads = sweep.phase_loads()
+        for name in self.tops:
+            self.copy(name, self.cells[name][0][1], name, self.scope(name, {}, {}))
+        for name in self.loads:
+            self.copy(sweep.PHASE_LOAD, name, name, self.scope(sweep.PHASE_LOAD, {}, {}))
+
+    def child(self, words, where):
+        plain = [w for w in words[1:] if "=" not in w]
+        if not plain:
+            raise BenchError(f"instance {words[0]} in {where} names no subckt")
+        return plain[-1].lower()
+
+    def finfets(self, name):
+        if name not in self.cells:
+            raise BenchError(f"subckt {name} is not in the netlist")
+        if name not in self.memo:
+            self.memo[name] = 0
+            count = 0
+            for words, _ in self.cells[name][1]:
+                if words[0][0] in "nN":
+                    count += 1
+                elif words[0][0] in "xX":
+                    count += self.finfets(self.child(words, name))
+            self.memo[name] = count
+        return self.memo[name]
+
+    def scope(self, name, given, parent):
+        """Parameters of a subckt instance: its defaults, with what the instance gives, a
+        reference to the parent's own taken at once."""
+        values = line_parameters(self.cells[name][0][2:], name)
+        for key, value in given.items():
+            found = re.fullmatch(r"\{\s*([a-z_]\w*)\s*\}", value.strip().lower())
+            values[key] = parent[found.group(1)] if found and found.group(1) in parent else value
+        return values
+
+    def unique(self, cell, path):
+        name = re.sub(r"\W", "_", f"{cell}__{path.replace('.', '__')}")
+        if name.lower() in self.names or name.lower() in self.cells:
+            raise BenchError(f"the copy of {cell} at {path} would take the name {name} twice")
+        self.names.add(name.lower())
+        return name
+
+    def copy(self, name, new_name, path, scope):
+        head, body = self.cells[name]
+        lines = [" ".join([".subckt", new_name] + head[2:])]
+        pending = []
+        for words, comment in body:
+            words = list(words)
+            kind = words[0][0].lower()
+            where = f"{words[0]} in {name}"
+            if kind == "n":
+                words.append(self.draw(words, f"{path}.{words[0].lower()}", scope, where))
+            elif kind == "x":
+                cell = self.child(words, name)
+                if self.finfets(cell):
+                    child_path = f"{path}.{words[0].lower()}"
+                    copy_name = self.unique(self.cells[cell][0][1], child_path)
+                    index = max(k for k, w in enumerate(words) if "=" not in w)
+                    words[index] = copy_name
+                    pending.append((cell, copy_name, child_path,
+                                    self.scope(cell, line_parameters(words[1:], where), scope)))
+            lines.append(" ".join(words) + (f" {comment}" if comment else ""))
+        lines.append(f".ends {new_name}")
+        self.lines += lines + [""]
+        for job in pending:
+            self.copy(*job)
+
+    def draw(self, words, path, scope, where):
+        plain = [w for w in words[1:] if "=" not in w]
+        if not plain or not KIT_FINFET.match(plain[-1].lower()):
+            raise BenchError(f"{where}: '{plain[-1] if plain else ''}' is not a kit FinFET model")
+        given = line_parameters(words[1:], where)
+        for key in ("delvtrand", "m"):
+            if key in given:
+                raise BenchError(f"{where} already carries {key}")
+        for key in ("nfin", "l"):
+            if key not in given:
+                raise BenchError(f"{where} gives no {key}")
+        nfin = parameter_value(given["nfin"], scope, where)
+        length = parameter_value(given["l"], scope, where)
+        sigma = threshold_sigma(nfin, length)
+        offset = threshold_offset(self.seed, path, sigma)
+        self.draws.append((path, int(nfin), length, sigma, offset))
+        return f"delvtrand={offset:.6e}"
+
+    def shared(self):
+        """Subckts without FinFETs, written once."""
+        lines = []
+        for name, (head, body) in self.cells.items():
+            if not self.finfets(name):
+                lines += [" ".join(head)] + [" ".join(w) + (f" {c}" if c else "") for w, c in body]
+                lines += [f".ends {head[1]}", ""]
+        return lines
+
+    def text(self, netlist):
+        head = [f"* Generated by tumvane_bench.py from {netlist}: seed {self.seed}, a threshold offset (delvtrand)",
+                f"* on each of {len(self.draws)} FinFETs, sigma {MISMATCH_SIGMA * 1e3:g} mV for one fin at L = "
+                f"{MISMATCH_LENGTH * 1e9:g} nm, scaled by 1/sqrt(nfin x L / {MISMATCH_LENGTH * 1e9:g} nm).",
+                f"* Top cells {', '.join(self.tops)} and phase loads {', '.join(self.loads)}.", ""]
+        return "\n".join(head + [line for line in self.outside if line] + self.shared() + self.lines) + "\n"
+
+
+def mismatch_netlist(netlist, source, seed, path):
+    """Write the seed's netlist and return its draws, (path, fins, length, sigma, offset)."""
+    for file in (netlist, source):
+        if not Path(file).is_file():
+            raise BenchError(f"missing file {file}")
+    made = MismatchNetlist(netlist, source, seed)
+    bodies = subckt_bodies([netlist, source])
+    expected = sum(finfet_count(bodies, top) for top in made.tops)
+    expected += len(made.loads) * finfet_count(bodies, dco_sweep_module().PHASE_LOAD)
+    if len(made.draws) != expected or len({d[0] for d in made.draws}) != expected:
+        raise BenchError(f"{len(made.draws)} draws for {expected} FinFETs in the cells and phase loads")
+    Path(path).write_text(made.text(netlist))
+    return made.draws
+
+
+# ----------------------------------------------------------------------------
+# Mismatch bench: one seed
+# ----------------------------------------------------------------------------
+
+def mismatch_ends(bands, sweep):
+    """Band nearest each end's target, from the seed's sweep."""
+    ends = {}
+    for name, n in MODEL_ENDS:
+        try:
+            band = sweep.preset(bands, n * F_REF)
+        except sweep.SweepError as failure:
+            raise BenchError(f"no band for N = {n}: {failure}")
+        ends[name] = dict(n=n, band=(band["wide"], band["mid"], band["narrow"]))
+    return ends
+
+
+def banded_wides(points):
+    """Wide codes whose points vary both mid and narrow."""
+    wides = {}
+    for wide, mid, narrow, *_ in points:
+        wides.setdefault(wide, (set(), set()))
+        wides[wide][0].add(mid)
+        wides[wide][1].add(narrow)
+    return {w for w, (mids, narrows) in wides.items() if len(mids) > 1 and len(narrows) > 1}
+
+
+def mismatch_seed(corner, seed, jobs):
+    """One seed on its own netlist: tuning sweep, calibration with check runs, TDC phases."""
+    folder = corner.run_dir
+    result = dict(seed=seed, failure=None)
+    failures = []
+    try:
+        sweep = dco_sweep_module()
+        netlist = folder / MISMATCH_NETLIST
+        draws = mismatch_netlist(corner.netlist, sweep.TDC_SOURCE, seed, netlist)
+        (folder / "draws.txt").write_text("# path  fins  L (m)  sigma (V)  delvtrand (V)\n" + "".join(
+            f"{p} {n} {length:.3e} {s:.4e} {o:+.4e}\n" for p, n, length, s, o in draws))
+        sigmas = [d[3] for d in draws]
+        offsets = [d[4] for d in draws]
+        result["devices"] = len(draws)
+        say(f"seed {seed}: {len(draws)} FinFETs drawn, sigma {min(sigmas) * 1e3:.3f} to {max(sigmas) * 1e3:.3f} mV, "
+            f"offsets {min(offsets) * 1e3:+.2f} to {max(offsets) * 1e3:+.2f} mV ({netlist.name}, draws.txt)")
+        corner = copy.copy(corner)
+        corner.netlist = netlist
+
+        # least overlap and step ratio, as the blocks bench sweeps
+        try:
+            bands = sweep.sweep(corner, jobs=jobs)
+            found = sweep.range_figures(bands)
+            ratios = sweep.step_ratios(bands)
+        except sweep.SweepError as failure:
+            raise BenchError(f"DCO sweep: {failure}")
+        result.update(band_overlap_pct=found["band_overlap_pct"], overlap_pair=list(found["band_overlap_pair"]),
+                      range_gap_mhz=found["range_gap_mhz"], narrow_per_mid_min=min(ratios.values()),
+                      narrow_per_mid_max=max(ratios.values()))
+        wide, mid = found["band_overlap_pair"]
+        say(f"seed {seed}: least overlap {found['band_overlap_pct']:.2f} % at wide {wide} mid {mid}/{mid + 1}, gap "
+            f"{found['range_gap_mhz']:.1f} MHz, range {found['range_low_ghz']:.3f} to {found['range_high_ghz']:.3f} GHz")
+        say(f"seed {seed}: narrow steps per mid step " + ", ".join(
+            f"wide {w} mid {m}/{m + 1} {r:.2f}" for (w, m), r in sorted(ratios.items())))
+
+        # the seed's own fit: sweep points, then fine and gain points at the end bands
+        model_dir = folder / "model"
+        model_dir.mkdir(parents=True, exist_ok=True)
+        points = {(w, m, n, sweep.FINE_MID, sweep.GAIN_DEFAULT, sweep.DITHER_MID): f
+                  for (w, m, n), f in bands.measured.items()}
+        ends = mismatch_ends(bands, sweep)
+        checks = CheckRuns(corner, model_dir, ends, points, banded_wides(points), jobs)
+        checks.take(parallel([checks.run(f"fine_{name}", [(*e["band"], fine, gain, 1) for fine, gain in
+                                                          ((MODEL_FINES[0], GAIN_START), (MODEL_FINES[1], GAIN_START),
+                                                           (MODEL_FINES[1], 24))], name)
+                              for name, e in ends.items()], jobs))
+        fit = model_dir / "fit.txt"
+        source = [f"mismatch seed {seed} at corner {corner.name}: schematic runs of this seed (dco_sweep, fine_*,",
+                  "check_*) on its own netlist, no noise and even TDC phases"]
+        checks.converge(fit, lambda: fit_file_text(corner, sorted(points.items()), EVEN_PHASES, QUIET, source), "seed_")
+
+        for name, (error, c, reason, text) in checks.kdco_errors().items():
+            if reason:
+                failures.append(f"no K_DCO at the {name} end, because {reason}")
+                continue
+            say(f"seed {seed}: {text}")
+            result[f"kdco_error_{name}_pct"] = error
+            result[f"gain_{name}"] = c["gain"]
+            result[f"codes_{name}"] = [c["wide"], c["mid"], c["narrow"], c["fine"], c["gain"]]
+        say(f"seed {seed}: K_DCO check runs, {checks.rounds} round(s), "
+            + ("codes agree" if not checks.pending else "codes did not agree"))
+
+        # TDC phase spacing with its real loads at the codes locked on at N = 16
+        high = checks.calibration["high"]
+        if high:
+            lock = (high["wide"], high["mid"], high["narrow"], high["fine"], high["gain"], 1)
+            deck = model_dir / "tdc_phase.cir"
+            deck.write_text(tdc_phase_deck(corner, model_dir, lock))
+            run_ngspice(deck, model_dir / "tdc_phase.log")
+            times, waves = read_wave(model_dir / "tdc_phase_wave.txt", PHASES + 1)
+            tdc, period, _, cycles = tdc_phase_positions(corner, times, waves)
+            steps = [((tdc[(k + 1) % PHASES] - tdc[k]) % 1.0) * period for k in range(PHASES)]
+            mean = sum(steps) / PHASES
+            result["tdc_spacing_spread_pct"] = 100 * (max(steps) - min(steps)) / mean
+            say(f"seed {seed}: TDC steps {min(steps) * 1e12:.2f} to {max(steps) * 1e12:.2f} ps against "
+                f"{mean * 1e12:.2f} ps, ring at {1e-9 / period:.4f} GHz over {cycles} cycles (run tdc_phase at wide "
+                f"{lock[0]} mid {lock[1]} narrow {lock[2]} fine {lock[3]} G {lock[4]})")
+        else:
+            failures.append("no TDC phase run, because the calibration did not lock at N = 16")
+    except BenchError as failure:
+        failures.append(str(failure))
+    result["failure"] = "; ".join(failures) or None
+    result["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    (folder / MISMATCH_RESULT).write_text(json.dumps(result, indent=1) + "\n")
+    if result["failure"]:
+        say(f"seed {seed} failed: {result['failure']}")
+        return 1
+    return 0
+
+
+# ----------------------------------------------------------------------------
+# Mismatch bench: the seeds and their worst
+# ----------------------------------------------------------------------------
+
+def checked_seed(result, seed, where):
+    """A seed's result: every figure a finite number, unless the seed is marked failed."""
+    if not isinstance(result, dict) or result.get("seed") != seed or "failure" not in result:
+        raise BenchError(f"{where} is not the result of seed {seed}")
+    for name in MISMATCH_FIGURES:
+        value = result.get(name)
+        if value is None and result["failure"]:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BenchError(f"{where}: {name} reads {value!r}")
+    return result
+
+
+def seed_result(path, seed):
+    if not Path(path).is_file():
+        raise BenchError(f"seed {seed} wrote no {Path(path).name}")
+    try:
+        result = json.loads(Path(path).read_text())
+    except ValueError as garbled:
+        raise BenchError(f"seed {seed}: {Path(path).name} is garbled ({garbled})")
+    return checked_seed(result, seed, f"seed {seed}: {Path(path).name}")
+
+
+def worst_over_seeds(results):
+    """Least overlap, largest K error of either end, largest TDC spread, and the narrowest and
+    widest step ratio, over seeds that all ran."""
+    if not results:
+        raise BenchError("no seed to take the worst of")
+    for result in results:
+        if result.get("failure"):
+            raise BenchError(f"seed {result.get('seed')} failed, so no worst is taken")
+        for name in MISMATCH_FIGURES:
+            value = result.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise BenchError(f"seed {result.get('seed')}: {name} reads {value!r}")
+    return dict(band_overlap_pct=min(r["band_overlap_pct"] for r in results),
+                kdco_error_low_pct=max(r["kdco_error_low_pct"] for r in results),
+                kdco_error_high_pct=max(r["kdco_error_high_pct"] for r in results),
+                kdco_error_pct=max(max(r["kdco_error_low_pct"], r["kdco_error_high_pct"]) for r in results),
+                tdc_spacing_spread_pct=max(r["tdc_spacing_spread_pct"] for r in results),
+                narrow_per_mid_min=min(r["narrow_per_mid_min"] for r in results),
+                narrow_per_mid_max=max(r["narrow_per_mid_max"] for r in results))
+
+
+def seed_row(r):
+    def number(key, digits=2):
+        value = r.get(key)
+        return "--" if value is None else f"{value:.{digits}f}"
+    pair = r.get("overlap_pair")
+    ratio = (f"{r['narrow_per_mid_min']:.2f} to {r['narrow_per_mid_max']:.2f}"
+             if r.get("narrow_per_mid_min") is not None else "--")
+    return dict(seed=str(r["seed"]), overlap=number("band_overlap_pct"),
+                pair=f"w{pair[0]} m{pair[1]}/{pair[1] + 1}" if pair else "--",
+                low=number("kdco_error_low_pct"), gain_low=str(r.get("gain_low", "--")),
+                high=number("kdco_error_high_pct"), gain_high=str(r.get("gain_high", "--")),
+                spread=number("tdc_spacing_spread_pct"), ratio=ratio,
+                cpu=number("cpu_s", 0), result="failed" if r.get("failure") else "ran")
+
+
+def bench_mismatch(corner, seeds):
+    """Seeds 1 to seeds side by side, each in its own process and folder, then the worst."""
+    say(f"corner: {corner.name}, run folder {corner.run_dir}")
+    if not 1 <= seeds <= MISMATCH_MAX:
+        raise BenchError(f"{seeds} seeds asked for, 1 to {MISMATCH_MAX} allowed")
+    say(f"mismatch: seeds 1 to {seeds}, a threshold offset (delvtrand) on every FinFET of the cells and the phase "
+        f"loads, sigma {MISMATCH_SIGMA * 1e3:g} mV for one fin at L = {MISMATCH_LENGTH * 1e9:g} nm, scaled by "
+        f"1/sqrt(nfin x L / {MISMATCH_LENGTH * 1e9:g} nm)")
+    start = time.time()
+    workers = min(MISMATCH_JOBS, seeds)
+    jobs = max(1, MISMATCH_JOBS // workers)
+
+    def run_seed(seed):
+        folder = corner.run_dir / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        for stale in (folder / MISMATCH_RESULT, folder / "seed.log"):
+            if stale.exists():
+                stale.unlink()
+        with open(folder / "seed.log", "w") as out:
+            status = subprocess.run([sys.executable, str(Path(__file__).resolve()), "mismatch-seed", "--seed",
+                                     str(seed), "--jobs", str(jobs)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL)
+        return status.returncode
+
+    seed_list = list(range(1, seeds + 1))
+    with ThreadPoolExecutor(workers) as pool:
+        statuses = list(pool.map(run_seed, seed_list))
+
+    results = []
+    for seed, status in zip(seed_list, statuses):
+        folder = corner.run_dir / f"seed{seed}"
+        say("")
+        say(f"---------------- seed {seed} ({folder / 'seed.log'}) ----------------")
+        log = folder / "seed.log"
+        say(log.read_text(errors="replace").rstrip() if log.is_file() else "no log")
+        try:
+            result = seed_result(folder / MISMATCH_RESULT, seed)
+        except BenchError as failure:
+            result = dict(seed=seed, failure=str(failure))
+        if status != 0 and not result["failure"]:
+            result["failure"] = f"the seed's run exited with {status}"
+        results.append(result)
+
+    say("")
+    say("mismatch seeds (schematic, this run):")
+    columns = (("seed", "seed", 4), ("overlap", "overlap %", 9), ("pair", "pair", 10), ("low", "K 3.0 %", 8),
+               ("gain_low", "G", 3), ("high", "K 4.0 %", 8), ("gain_high", "G", 3), ("spread", "TDC %", 7),
+               ("ratio", "narrow/mid", 15), ("cpu", "CPU s", 6), ("result", "", 6))
+    say(" ".join(f"{title:>{width}}" for _, title, width in columns))
+    for r in results:
+        row = seed_row(r)
+        say(" ".join(f"{row[key]:>{width}}" for key, _, width in columns))
+    for r in results:
+        if r["failure"]:
+            say(f"seed {r['seed']} failed: {r['failure']}")
+    record = dict(corner=corner.name, date=time.strftime("%Y-%m-%d"), sigma_mv=MISMATCH_SIGMA * 1e3,
+                  run_dir=str(corner.run_dir), seeds=results)
+    (corner.run_dir / MISMATCH_SEEDS).write_text(json.dumps(record, indent=1) + "\n")
+    say(f"mismatch wall time: {time.time() - start:.0f} s")
+
+    failed = [r for r in results if r["failure"]]
+    if failed:
+        raise BenchError(f"{len(failed)} of {seeds} seeds failed, so the worst is not taken")
+    worst = worst_over_seeds(results)
+    figure("band_overlap_pct", worst["band_overlap_pct"])
+    figure("kdco_error_pct", worst["kdco_error_pct"])
+    figure("kdco_error_low_pct", worst["kdco_error_low_pct"])
+    figure("kdco_error_high_pct", worst["kdco_error_high_pct"])
+    figure("tdc_spacing_spread_pct", worst["tdc_spacing_spread_pct"])
+    figure("narrow_per_mid_min", worst["narrow_per_mid_min"])
+    figure("narrow_per_mid_max", worst["narrow_per_mid_max"])
+    figure("mismatch_seeds", seeds)
+    figure("mismatch_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime)
+
+
+def mismatch_table(path):
+    """reStructuredText table of a mismatch run's seeds, from its seeds.json."""
+    if not Path(path).is_file():
+        raise BenchError(f"missing file {path}")
+    try:
+        record = json.loads(Path(path).read_text())
+        seeds = [checked_seed(r, r.get("seed") if isinstance(r, dict) else None, f"{path}, seed entry")
+                 for r in record["seeds"]]
+        date, corner = record["date"], record["corner"]
+    except (ValueError, KeyError, TypeError) as garbled:
+        raise BenchError(f"{path} is garbled ({garbled})")
+    if not seeds:
+        raise BenchError(f"{path} holds no seed")
+    heads = [("Seed", ""), ("Least", "overlap (%)"), ("Band", "pair"), ("K error", "3.0 GHz (%)"), ("G", ""),
+             ("K error", "4.0 GHz (%)"), ("G", ""), ("TDC step", "spread (%)"), ("Narrow steps", "per mid step"),
+             ("Result", "")]
+    keys = ("seed", "overlap", "pair", "low", "gain_low", "high", "gain_high", "spread", "ratio", "result")
+    rows = [[seed_row(r)[key] for key in keys] for r in seeds]
+    if not any(r.get("failure") for r in seeds):
+        worst = worst_over_seeds(seeds)
+        rows.append(["worst", f"{worst['band_overlap_pct']:.2f}", "", f"{worst['kdco_error_low_pct']:.2f}", "",
+                     f"{worst['kdco_error_high_pct']:.2f}", "", f"{worst['tdc_spacing_spread_pct']:.2f}",
+                     f"{worst['narrow_per_mid_min']:.2f} to {worst['narrow_per_mid_max']:.2f}", ""])
+    widths = [max(len(h[0]), len(h[1]), *(len(row[k]) for row in rows)) for k, h in enumerate(heads)]
+    rule = "   " + " ".join("=" * w for w in widths)
+
+    def line(cells):
+        return ("   " + " ".join(f"{c:<{w}}" for c, w in zip(cells, widths))).rstrip()
+
+    lines = [f".. Generated by scripts/tumvane_bench.py mismatch-table (make mismatch) from the run's "
+             f"{Path(path).name}; do not edit.", "",
+             f".. table:: {MISMATCH_LABEL}. Mismatch seeds at {corner} (schematic, make mismatch, signoff sim run of "
+             f"{date})", "",
+             rule, line([h[0] for h in heads]), line([h[1] for h in heads]), rule]
+    lines += [line(row) for row in rows] + [rule]
+    for r in seeds:
+        if r.get("failure"):
+            lines += ["", f"Seed {r['seed']} failed: {r['failure']}."]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
 
 def main():
     parser = argparse.ArgumentParser(description="Tumvane command benches")
-    parser.add_argument("bench", choices=["blocks", "model", "loop"])
+    parser.add_argument("bench", choices=["blocks", "model", "loop", "mismatch", "mismatch-seed", "mismatch-table"])
     parser.add_argument("--behavioural", nargs="?", const="all", default="",
                         help="run the loop with behavioural blocks (all, or a comma list)")
     parser.add_argument("--codes", help="preset codes wide,mid,narrow,fine,fraction,gain in place of "
                         "the DCO runs, for trial runs")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
                         help="corner of the behavioural run when no sign-off environment is set")
+    parser.add_argument("--seeds", type=int, default=3, help="mismatch: seeds 1 to SEEDS")
+    parser.add_argument("--seed", type=int, help="mismatch-seed: the one seed to run")
+    parser.add_argument("--jobs", type=int, default=1, help="mismatch-seed: ngspice processes of the seed")
+    parser.add_argument("--record", help="mismatch-table: seeds.json of a mismatch run")
+    parser.add_argument("--out", help="mismatch-table: file to write")
     args = parser.parse_args()
+
+    # one seed of the mismatch bench, in its own process, and the table of a run's seeds
+    if args.bench in ("mismatch-seed", "mismatch-table"):
+        try:
+            if args.bench == "mismatch-table":
+                if not args.record or not args.out:
+                    raise BenchError("mismatch-table needs --record and --out")
+                Path(args.out).write_text(mismatch_table(args.record))
+                return 0
+            if args.seed is None or args.seed < 1:
+                raise BenchError("mismatch-seed needs --seed 1 or more")
+            corner = Corner()
+            corner.run_dir = corner.run_dir / f"seed{args.seed}"
+            corner.run_dir.mkdir(parents=True, exist_ok=True)
+            return mismatch_seed(corner, args.seed, max(1, args.jobs))
+        except BenchError as failure:
+            print(f"tumvane_bench failed: {failure}", file=sys.stderr)
+            say(f"FAILED: {failure}")
+            return 1
+
     try:
         codes = None
         if args.codes:
@@ -2289,6 +2881,11 @@ def main():
             if args.behavioural or codes:
                 raise BenchError("the model bench takes no behavioural blocks or codes")
             bench_model(Corner())
+            return 0
+        if args.bench == "mismatch":
+            if args.behavioural or codes:
+                raise BenchError("the mismatch bench takes no behavioural blocks or codes")
+            bench_mismatch(Corner(), args.seeds)
             return 0
         if args.behavioural:
             # the dtc has no behavioural model

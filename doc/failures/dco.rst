@@ -308,3 +308,34 @@ bench through signoff sim, 542 s of CPU, 2026-12-21).
 At ss and -40 C the bias's own operating point first failed on gmin and source stepping with 100 ohm between
 its ideal enable and bypass sources and the pins, so the bench holds those two pins from the sources directly,
 as the tdc bench does.
+
+17. Restorers under one wire load on every net
+----------------------------------------------
+
+With 21 fF on every local net, the wire estimated for a drawn ring node, the blocks bench failed at tt, ss and ff,
+because its first probe deck found no edge of p0 (schematic, blocks bench at cwire = 21 fF in make wire-study,
+2026-12-22). The ring ran, but every restorer output carried the same 21 fF (25.2 fF at ss), and the restorer's
+2-fin PMOS cross pair could not pull that node up within a half period. At tt o0 peaked at 0.37 V at the lowest
+code and 0.25 V at the highest, and p0 stayed above 0.63 V (schematic, scratch copies of the bench's probe decks
+reading x0, o0 and p0, 2026-12-22). A drawn restorer output is a short net of about eight gate pitches, near 0.3 fF
+on the routing basis of the wire-load study, so the failure came from putting the ring node's estimate on every
+net. No circuit was changed. The study now puts the estimate on the ring's eight nodes alone, in a copy of the
+sign-off run's netlist, and the tuning sweep then completes at every corner, at ss with its highest code at 4.385
+GHz and a least overlap of 33.40 % (schematic, tuning sweep in make wire-study, 2026-12-22). Table 10c of the
+datasheet gives every corner.
+
+18. Window start read early by ngspice's meas
+---------------------------------------------
+
+In a band deck of seed 6 of the mismatch bench, ``meas tran ta0 when v(p0)=0.35 rise=1 td=3.5e-9`` returned
+3.392 ns, before its own start, where p0 crosses at 3.503 ns. The point read 3.334 GHz against 3.804 GHz, and it
+entered that seed's fit file, so the model locked at 4.0 GHz on a fine code where the transistor ring ran at 4.067
+GHz (schematic, make mismatch run of 2026-12-22). ngspice 45 counts a rising crossing that falls between the first
+two time points after td, but times it from the next two points, which both lie above the level, so the time is
+extrapolated back. Later crossings read right. The same read a fine run of seed 3 3.7 ps early and a band deck of
+seed 8 4.7 ps early, and in the clean-clone CI run of d61d4e0 five of 233 windows read their first edge before or
+within 10 ps after their start, among them end and check runs of the model bench at tt, ss and ff. The DCO decks
+now also read each window's second edge. A first edge that reads before or within two maximum steps after the
+window's start is not used, and the window is read from its second edge over one period fewer (dco_sweep.py
+self-test). Seed 6's point then reads 3.804 GHz, and the ring runs at 4.022 GHz at its lock codes (schematic,
+make mismatch run of 2026-12-22 after the change).

@@ -166,3 +166,13 @@ dummies of item 10 back in, and with the tdc bench's codes (at 0.87, 0.87 and 2.
 receiver taken out as well; gear set in the control section was dropped by ``reset``, and gear set as an option
 stopped at 1.36 ns. A 1.5 ps maximum step carried it to the end (scratch runs of the same deck). The bench takes
 1.5 ps at ff and 2 ps elsewhere.
+
+17. Step spread under mismatch
+------------------------------
+
+With a threshold offset of 10 mV sigma per minimum device, the sixteen steps near 4.0 GHz spread by 20.03 to
+47.01 % over ten seeds, against 10.16 % without mismatch, all timed at half the supply at the codes locked on at
+N = 16 (schematic, mismatch bench in make mismatch, 2026-12-22, and the model bench's TDC phase run in the
+clean-clone CI run of d61d4e0). On seed 2 the steps run from 11.81 to 19.12 ps against a mean of 15.55 ps. The
+phases are formed by one-fin ramps and one- and two-fin interpolators at L = 20 nm, whose sigma is 10 and 7.1 mV,
+the largest in the TDC's phase path. No fix is made, and no row binds the spread under mismatch.
