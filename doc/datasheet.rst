@@ -505,10 +505,17 @@ CPU; the sum of the benches counts a few decks' analysis times a little above th
 faults of Table 7a took 33 s of that run's wall time. The ``tdc_sweep``, ``divider_ring``, crossing and fit-file
 runs and each block's own bench are make targets outside CI.
 
+The clean-clone CI run of commit f03eb30 (2026-12-22), which added the mismatch bench and the third fault,
+ended SIGNOFF OPEN in 2,840 s of wall time, and its benches took 292.7 CPU minutes, 2,220 s of them the mismatch
+bench's three seeds. Every other bench read 1.4 to 2.5 times its CPU time of Table 7 on the same circuits, because
+up to 15 ngspice processes shared the 8 cores while the loop and mismatch benches overlapped. The budget of about
+200 CPU minutes is missed, and the case is listed in ``signoff/pending`` (ci-cpu). The three planted faults took
+172 s of that run's wall time, and each was caught or listed as in Table 7a.
+
 Each planted fault is a patch that sign-off applies to a copy of the project. Table 7a gives the faults and the
 rows that catch them.
 
-.. table:: Table 7a. Planted faults (signoff run of 2026-12-21, commit d61d4e0)
+.. table:: Table 7a. Planted faults (signoff runs of 2026-12-21, commit d61d4e0, and 2026-12-22, commit f03eb30)
 
    ======================= ============================================== ====================================
    Fault                   Slip                                           Caught by

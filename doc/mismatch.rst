@@ -54,7 +54,7 @@ read a spread of 8.84 %.
    Narrow steps per mid step                      9.81 to 10.34 9.87 to 10.29 9.85 to 10.49 9.6 to 10.3 (plan)
    ============================================== ============= ============= ============= ==================
 
-Both rows hold on every seed. In CI the bench runs seeds 1 to 3. Its ``signoff sim`` run at tt of 2026-12-22
+Both rows hold on every seed. In CI the bench runs seeds 1 to 3, and in the clean-clone CI run of commit f03eb30 (2026-12-22) it read 32.21 % and 7.574 % and took 2,220 s of CPU. Its ``signoff sim`` run at tt of 2026-12-22
 reads a least overlap of 32.21 % against 20 % or more and a K_DCO error of 7.57 % against 15 % or less, both from
 the schematic, and took 2,213 s of CPU and 761 s of wall time, three seeds side by side with one ngspice process
 each. An earlier run of the same seeds, before the change of item 18 of the DCO design failures, took 1,357 s and

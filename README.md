@@ -30,12 +30,14 @@ as tagged.
 
 ## Results
 
-The last clean-clone CI run (`.ci/run`, 2026-12-21, commit d61d4e0) ended SIGNOFF OPEN: every row that the
-blocks, model, loop and short block benches print is met at tt, ss and ff except the idle tone at tt and the logic
-bench, both listed with their attempts in `signoff/pending`, and the bias filter's planted fault is caught. The run
-took 1,751 s of wall time, and its benches 167.2 CPU minutes, against a budget of about 200. The datasheet gives
-every figure with the run that made it. "Schematic" is the hand-written transistor netlist in ngspice, and "model"
-is the C++ loop model fitted to schematic runs at the corner.
+The last clean-clone CI run (`.ci/run`, 2026-12-22, commit f03eb30) ended SIGNOFF OPEN, with every failed item
+listed in `signoff/pending`. It took 2,840 s of wall time, and its benches 292.7 CPU minutes against a budget of
+about 200, because up to 15 ngspice processes shared 8 cores (pending row `ci-cpu`). The table below is from the
+run of 2026-12-21 (commit d61d4e0), 167.2 CPU minutes. The run of f03eb30 reads the same range, K_DCO after
+calibration and power rows. Its model and loop rows moved a little, because the tuning decks now read each window past an ngspice
+measure extrapolation (DCO design failures, item 18), and the idle tone now misses at tt (14.48 dB) and ff
+(11.35 dB). The datasheet gives every figure with the run that made it. "Schematic" is the hand-written transistor
+netlist in ngspice, and "model" is the C++ loop model fitted to schematic runs at the corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -62,11 +64,13 @@ A dtc delays the TDC's sampling clock by a pseudo-random sixteenth of a step tha
 jitter is now random: 1.40 of the 1.84 ps at tt is the TDC's white quantization, and the quantized run with every
 source agrees within 0.01 ps (model). With the dither off the noiseless loop shows a 31.7 dB limit cycle near
 0.2 MHz; with it on, a tread of the 16-level dither still leaves 14.1 dB at tt, and a fifth dtc bit removes it in the
-model. The span trim ends on the second-nearest code in a few logic-bench locks. Still open, each in
+model. The span trim ends on the second-nearest code in a few logic-bench locks. The mismatch bench (seeds 1 to 3 in CI, ten in `make
+mismatch`) meets both mismatch rows, with a least overlap of 31.06 % and a K_DCO error of 11.39 % over ten seeds,
+and the swapped TDC phase taps, the second circuit fault, are caught by the TDC step spread. Still open, each in
 `signoff/pending`: those two misses and the fault that aims at the logic bench, the logic's flow, layout, area and
-power, the mismatch and wire-load runs, the second circuit fault and the layout fault, the crossings on the present
-circuits, the dtc's supply line, the bias flicker fit, the step comparison's ideal dtc, and the TDC sweep's bias
-start.
+power, the layout fault, the TDC's step spread under mismatch, the drawn ring's margins, CI's CPU time, the
+crossings on the present circuits, the dtc's supply line, the bias flicker fit, the step comparison's ideal dtc,
+and the TDC sweep's bias start.
 
 ## Set-up and use
 
@@ -90,8 +94,10 @@ Other targets: `make bench-NAME` runs one block bench at the typical corner (NAM
 divider, dtc, tdc or outbuf; `CORNER=ss` or `ff` selects another corner), `make blocks` runs the tuning sweep,
 `make loop-behavioural` closes the loop on behavioural blocks, `make model-bench` runs the model bench,
 `make -j3 crossings` runs each block's bench at the specification's crossings, `make -j2 dco-fits` remakes the DCO
-fit files at the corners and crossings that the logic bench reads, and `make tables` regenerates the gm/ID and
-delay tables.
+fit files at the corners and crossings that the logic bench reads, `make -j2 wire-study` runs the DCO's benches with
+doubled wire loads and the tuning sweep with the drawn ring's wire estimate, `make mismatch` runs the mismatch bench
+on ten seeds and `make mismatch-loop` the model on each seed's TDC phases, and `make tables` regenerates the gm/ID
+and delay tables.
 `make plots RUN=build/signoff/tumvane/spec` draws the datasheet's plots from a signoff run's folders with
 matplotlib, and installs Debian's python3-matplotlib when it is missing.
 
