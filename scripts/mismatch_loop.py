@@ -64,8 +64,8 @@ def main(argv=None):
     parser.add_argument("--work", required=True, help="folder for the fit copies and the model logs")
     parser.add_argument("--vdd", type=float, default=0.7)
     args = parser.parse_args(argv)
+    bench = bench_module()
     try:
-        bench = bench_module()
         run, work = Path(args.run), Path(args.work)
         work.mkdir(parents=True, exist_ok=True)
         fit_text = Path(args.fit).read_text()
@@ -91,12 +91,7 @@ def main(argv=None):
             fit = work / f"fit_seed{seed}.txt"
             fit.write_text(with_phases(fit_text, positions))
             rows.append((seed, spread, model_rows(fit, work / f"rows_seed{seed}.log")))
-    except (StudyError, OSError, ValueError) as failure:
-        print(f"mismatch_loop failed: {failure}", file=sys.stderr)
-        return 1
-    except Exception as failure:
-        if type(failure).__name__ != "BenchError":
-            raise
+    except (StudyError, bench.BenchError, OSError, ValueError) as failure:
         print(f"mismatch_loop failed: {failure}", file=sys.stderr)
         return 1
 

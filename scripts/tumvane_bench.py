@@ -2683,10 +2683,7 @@ def worst_over_seeds(results):
     for result in results:
         if result.get("failure"):
             raise BenchError(f"seed {result.get('seed')} failed, so no worst is taken")
-        for name in MISMATCH_FIGURES:
-            value = result.get(name)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise BenchError(f"seed {result.get('seed')}: {name} reads {value!r}")
+        checked_seed(result, result.get("seed"), f"seed {result.get('seed')}")
     return dict(band_overlap_pct=min(r["band_overlap_pct"] for r in results),
                 kdco_error_low_pct=max(r["kdco_error_low_pct"] for r in results),
                 kdco_error_high_pct=max(r["kdco_error_high_pct"] for r in results),

@@ -13,15 +13,17 @@ import dco_sweep
 import tumvane_bench
 from tumvane_bench import BenchError
 
-CELLS = """\
-* cells of a made-up bench
+# the sign-off netlist repeats a kit cell in every block that uses it
+INVERTER = """\
 .subckt INVx1_ASAP7_75t_R VSS VDD A Y
 NM0 N_M0_d N_M0_g VSS VSS nmos_rvt l=2e-08 nfin=3 $x=0.071 $y=0.027
 NM1 N_M0_d N_M0_g VDD VDD pmos_rvt l=2e-08 nfin=3 $x=0.071 $y=0.162
 x_PM_INVx1_ASAP7_75t_R%A vss A N_M0_g PM_INVx1_ASAP7_75t_R%A
 x_PM_INVx1_ASAP7_75t_R%Y vss Y N_M0_d PM_INVx1_ASAP7_75t_R%Y
 .ends INVx1_ASAP7_75t_R
+"""
 
+CELLS = "* cells of a made-up bench\n" + INVERTER + """
 .subckt PM_INVx1_ASAP7_75t_R%A vss 10 16
 r1 10 16 2.5
 c1 16 vss 0.0093f
@@ -46,13 +48,7 @@ Nbig  out  out  vss  vss  nmos_lvt  l=100n  nfin=64
 Rl    out  vss  {1k*rscale}
 .ends top
 
-.subckt INVx1_ASAP7_75t_R VSS VDD A Y
-NM0 N_M0_d N_M0_g VSS VSS nmos_rvt l=2e-08 nfin=3 $x=0.071 $y=0.027
-NM1 N_M0_d N_M0_g VDD VDD pmos_rvt l=2e-08 nfin=3 $x=0.071 $y=0.162
-x_PM_INVx1_ASAP7_75t_R%A vss A N_M0_g PM_INVx1_ASAP7_75t_R%A
-x_PM_INVx1_ASAP7_75t_R%Y vss Y N_M0_d PM_INVx1_ASAP7_75t_R%Y
-.ends INVx1_ASAP7_75t_R
-"""
+""" + INVERTER
 
 LOAD = f"""\
 .subckt {dco_sweep.PHASE_LOAD} p vdd vss
