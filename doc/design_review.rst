@@ -466,3 +466,155 @@ them.
      - None needed while the overlap keeps more than 10 points of margin. Eight-period readings of the three
        pairs with the least overlap in that run give 33.7 to 34.9 %.
      - ``make wire-study`` and a scratch eight-period run of the same netlist (datasheet section 10.1).
+
+7. Review of the dithered TDC, mismatch and the CI run
+======================================================
+
+The design after the dtc, the mismatch bench and the doubled wire loads was reviewed from its netlists, its logic
+and a clean-clone CI run of commit 571c2d3. The review ran the logic bench on the seven fits at three dither seeds
+with a trace of each span judgement, the model's tone and rows commands, two dtc decks at tt over supply and
+temperature, and the logic bench with N written into eight sequencer states. Table 7 gives its findings. R45, R49
+and R55 are built. The others need the dtc over two TDC steps and a measured detector gain, which change the
+architecture, and the plan was revised for them and reviewed again (section 8).
+
+.. list-table:: Table 7. Findings of the review of the dithered TDC
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run that covers it
+   * - R45
+     - The span trim gave up after 14 windows with no final long count and kept the code of the last short count
+       (three of the five logic-bench misses), with no status bit. A judgement that finished after SPAN had ended
+       still applied (tt, ratio 1.05, N = 16: span 4 moved to 1 during ENGAGE). A long count that moved the code
+       by one ended the trim on a code that no count had measured.
+     - misses a row, blocks a fault
+     - Built. The trim ends only on a code that a long count confirms, a late judgement is dropped, and a trim
+       that runs out of time raises its own status bit.
+     - Row ``logic_bench`` at three dither seeds, the logic test that reads the status bit, and the planted fault
+       ``gain_cal_flag_sense``.
+   * - R46
+     - At the decision the dtc's footer node sits at 0.05 to 0.13 V and x at 0.07 to 0.19 V, so the footers and Nx
+       are in triode and the PMOS code switches near cut-off. The trim is compressed to 1.89:1, its steps run
+       2.4 to 7.7 % a code, and with doubled wire the best code at ss is the end of the range.
+     - misses a row
+     - Next: a dtc whose delay is set by a saturated current or a capacitor ratio at the decision point, with
+       geometric trim steps of 3.3 % or less over the range that every corner and crossing needs.
+     - dtc bench rows at three corners with a row on the largest trim step, and the wire study.
+   * - R47
+     - A 16-level subtractive dither leaves the mean detector a quantizer of 1/256 UI, and the noiseless loop
+       limit-cycles on a tread (13.8 dB at tt, N = 16; 11.3 dB with an ideal 16-level dtc).
+     - misses a row of the project's own
+     - Next: 64 levels over two mean steps, with a random delay of about 0.6 ps rms, not subtracted, as the
+       fallback.
+     - Row ``idle_tone`` at three corners.
+   * - R48
+     - The detector's gain is not normalised. At slow and cold the TDC's even and odd steps alternate (0.81 to 0.86
+       and 1.12 to 1.19 of the mean), and the bandwidth reads 5.46 MHz at N = 12 and 11.66 MHz at N = 16. Mismatch
+       seeds reach 13.2 MHz at N = 12.
+     - misses a row at the crossings and under mismatch
+     - Next: a dither over two mean steps and a measured detector gain (a code-density table of the bins, or a
+       normaliser in lock).
+     - Model bandwidth at the crossings and on ten mismatch seeds, and a mismatch bench row on bandwidth.
+   * - R49
+     - signoff counts each bench run as one core, while the bench script started two or three ngspice processes
+       in the loop, model, blocks and mismatch benches: 15 to 18 processes on 8 cores, and 292.7 CPU-min against
+       about 190 uncontended.
+     - breaks CI on 2 cores
+     - Built. Each bench takes its process count from OMP_NUM_THREADS under signoff, and ``make`` targets keep
+       their decks side by side through a setting of their own. The mismatch bench's TDC phase run, which no row
+       reads, runs in ``make mismatch`` alone, and the model bench's dtc code run no longer measures the codes
+       that its span run has.
+     - CI's CPU table (datasheet, section 7).
+   * - R50
+     - The dtc moves 7.8 fs/mV at code 0 and 24 fs/mV at code 15, and its span grows 6.5 % from -40 to 125 C
+       while the trim is set once.
+     - degrades jitter, misses a row after a ramp
+     - Next: the span tracked in lock, and a supply line in the jitter budget.
+     - Model temperature ramp in lock reading the span, and the dtc bench's supply figure.
+   * - R51
+     - At slow and cold the calibration at 4.0 GHz moved to wide 5, where the model bench had no band runs, so
+       K_DCO there was extrapolated and did not agree in three rounds.
+     - a figure not from a simulation
+     - Next: band runs at the wide code that the search picks.
+     - Model bench at the crossings.
+   * - R52
+     - The TDC's sampling clock buffer is said to give a 10 ps edge, and a copy with its 234 clocked fins reads
+       15.8 ps (20 to 80 %).
+     - a claim not from a simulation
+     - Next: mend the buffer or the claim, and rerun the aperture.
+     - tdc bench.
+   * - R53
+     - The dtc noise deck holds x at 0.35 V, while the decision happens at 0.07 to 0.19 V, and leaves out the
+       precharge's kT/C.
+     - a figure not from the real circuit
+     - Next: noise at the decision point, with kT/C.
+     - The model bench's dtc noise line.
+   * - R54
+     - Stale comments: p0 is said to drive 18 sampler pins, and Nout2's current is given as 1.6 uA a fin where it
+       is 1.72.
+     - a claim that is false
+     - Next: mend them with the dtc's redesign.
+     - Reading.
+   * - R55
+     - The TDC's samplers hold their result on a dynamic node without regeneration, and the logic retimes it on
+       the falling edge of ckref about 80 ps before the sampling clock falls.
+     - timing hazard in the flow
+     - Built. The flow's SDC gives the TDC samples their delays from the rising edge and checks the retiming
+       flops' hold against the fall of the sampling clock.
+     - Row ``flow_hold`` of the flow bench.
+
+8. Review of the two-step dtc in the plan
+=========================================
+
+The redesign for R46 to R48 changed the plan, so it was reviewed by one reviewer with only the specification and
+the revised plan, who worked cases by hand and in small models of the quantized loop and of the histogram. The plan
+was fixed as Table 8 gives, and the work on the two-step dtc follows it.
+
+.. list-table:: Table 8. Findings of the review of the two-step dtc
+   :header-rows: 1
+   :widths: 5 30 10 27 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or state
+     - Test or run that covers it
+   * - R56
+     - A span tracker that correlates the phase error with the dither code is biased, because at a fixed lock
+       phase the TDC's sawtooth correlates with d. Closed around the loop it settled 12 % low to 9.4 % high over six
+       lock points, about 10.5 MHz of bandwidth at nominal K_DCO.
+     - misses a row
+     - Next: count the dither codes that fall between two thermometer steps inside the dtc's window (64 w/S), which
+       does not depend on the lock phase, and hold while only one step falls inside.
+     - Model: settled span within +-5 % at 16 lock phases.
+   * - R57
+     - A free-running ring fills the bins in proportion to their widths only at a suitable offset. At fref/8 every
+       sample falls on eight points, below 0.1 MHz bins stay empty, and with the offset left to chance 16 % of cold
+       starts leave a bin pair more than 8 % wrong.
+     - misses a row
+     - Next: set the offset from the counted frequency to 3 to 5 MHz, away from fref x p/q for small q, dither
+       during the count, and fail the calibration when the count's two halves disagree by more than 3 %.
+     - Model: bin table at offsets across the gain calibration's range; the flag case in the logic bench.
+   * - R58
+     - The cold-start budget adds to 10.84 us with neither the bin table nor the span trim in it, while the first
+       trim alone took up to 14 windows of 256 cycles and CI read 17.3 us at worst.
+     - misses a row
+     - Next: take the bin table and the span from the same samples, sharing the gain calibration's dwells, within
+       a budget of 16 us.
+     - Row ``cold_start`` and the logic bench's lock times.
+   * - R59
+     - A trim range of 2.5:1 is short where an ideal resistor sets the dtc's current: N alone needs 1.33:1 and the
+       resistor's spread 2.26:1.
+     - misses a row at a crossing
+     - Next: 3.2:1 or more with a resistor, or 2.0:1 with a current that tracks the ring's delay.
+     - dtc bench at the crossings with rscale 0.8 and 1.2.
+   * - R60
+     - The fallback random bit of half an LSB has an rms of a quarter LSB (0.12 ps at 4 GHz), below the 0.3 ps that
+       cleared the idle tone in the model.
+     - a fix smaller than its evidence
+     - Next: size it at about 0.6 ps rms, or show in the model that a smaller bit clears the row.
+     - Row ``idle_tone`` with the bit as built.
