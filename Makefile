@@ -241,6 +241,17 @@ plots: model
 	$(PLOT_PYTHON) scripts/make_plots.py $(RUN) $(PLOTS_OUT)
 
 # ----------------------------------------------------------------------------
+# Device area of the analog blocks
+# ----------------------------------------------------------------------------
+# The estimate reads the netlists, the committed gm/ID table and the kit's LEF,
+# and writes the datasheet's table.
+
+.PHONY: area
+
+area:
+	$(PYTHON) scripts/area_estimate.py --out doc/area_table.rst
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 

@@ -37,6 +37,10 @@ EXPECTED = {
         "planted_dtc_code_slipped", "planted_dtc_code_added", "span_trim_measured", "span_estimate",
     ],
     "scripts": [
+        "Area.test_block_with_parameters_cells_and_passives",
+        "Area.test_capacitor_density_from_table",
+        "Area.test_fingers_length_and_break",
+        "Area.test_missing_or_garbled_fails",
         "ContinuousPhase.test_cycle_mean_weights_scattered_phases",
         "ContinuousPhase.test_edges_missing_around_a_reference_edge_fail",
         "ContinuousPhase.test_fast_ring_takes_the_error_back",
