@@ -12,8 +12,11 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import bench_jobs
 
 OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/bsimcmg.osdi")
 TDC_SOURCE = Path(__file__).resolve().parent.parent / "spice" / "tdc.sp"
@@ -75,7 +78,6 @@ PERIODS_MEASURE = 8
 # 2026-12-21).
 MAX_POINTS      = 64
 MAX_DECKS       = 24
-JOBS            = 2
 CPU_PER_POINT_S = 20e-3
 CPU_BUDGET_S    = 900.0
 
@@ -340,11 +342,16 @@ def run_deck(path):
     if shutil.which("ngspice") is None:
         raise SweepError("ngspice is not installed")
     log = path.with_suffix(".log")
-    with open(log, "w") as out:
+    with bench_jobs.slot(), open(log, "w") as out:
+        print(f"dco sweep: ngspice run {path.stem} started", flush=True)
+        start = time.time()
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=out,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-    return log.read_text(errors="replace"), usage.ru_utime + usage.ru_stime, os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    print(f"dco sweep: ngspice run {path.stem} ended after {cpu:.0f} s CPU, {time.time() - start:.0f} s wall",
+          flush=True)
+    return log.read_text(errors="replace"), cpu, os.waitstatus_to_exitcode(status)
 
 
 def remainder_abort(text, stop):
@@ -590,7 +597,7 @@ def band_decks(header, netlist, workdir, codes, lines, tag):
 def run_all(decks, budget, jobs):
     for deck in decks:
         budget.claim(deck.name, len(deck.codes_list), deck.stop)
-    with ThreadPoolExecutor(max(1, jobs)) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         results = list(pool.map(lambda deck: deck.run(), decks))
     found, cpu = {}, 0.0
     for deck, (values, used) in zip(decks, results):
@@ -614,10 +621,14 @@ def unpack(header, netlist, workdir):
     return header, netlist, workdir or "dco_sweep"
 
 
-def sweep(header, netlist=None, workdir=None, jobs=JOBS):
+def sweep(header, netlist=None, workdir=None, jobs=None):
     """Bands (wide, mid) with f at narrow 0 and 15, mid fine code, in Hz."""
     header, netlist, workdir = unpack(header, netlist, workdir)
-    jobs = max(1, min(int(jobs), len(os.sched_getaffinity(0))))
+    try:
+        limit = bench_jobs.count()
+    except bench_jobs.JobsError as problem:
+        raise SweepError(str(problem))
+    jobs = limit if jobs is None else max(1, min(int(jobs), limit))
     budget = Budget()
 
     # probe: both ends of the range and one point next to each wide centre, a deck a wide code
@@ -985,7 +996,8 @@ def main(argv=None):
     parser.add_argument("header")
     parser.add_argument("netlist")
     parser.add_argument("-w", "--workdir", default="dco_sweep")
-    parser.add_argument("-j", "--jobs", type=int, default=JOBS)
+    parser.add_argument("-j", "--jobs", type=int, help="ngspice runs side by side (default: TUMVANE_JOBS, "
+                        "or the share that signoff passes, or the cores)")
     parser.add_argument("--measure", nargs="+", metavar="W,M,N,F,G,D")
     args = parser.parse_args(argv)
     try:
@@ -999,7 +1011,7 @@ def main(argv=None):
                               points=bands.points, decks=bands.decks,
                               targets={w: list(span) for w, span in bands.targets.items()},
                               figures=range_figures(bands)), indent=1))
-    except (SweepError, ValueError) as problem:
+    except (SweepError, bench_jobs.JobsError, ValueError) as problem:
         print(f"dco_sweep: {problem}", file=sys.stderr)
         return 1
     return 0

@@ -19,6 +19,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import bench_jobs
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # ----------------------------------------------------------------------------
@@ -191,12 +193,18 @@ def run_ngspice(deck, log):
     """Run one deck in its own folder and return the log text."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not installed")
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with bench_jobs.slot(), open(log, "w") as out:
+        say(f"ngspice run {deck.stem} started")
+        start = time.time()
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                   stdout=out, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    say(f"ngspice run {deck.stem} ended after {usage.ru_utime + usage.ru_stime:.0f} s CPU, "
+        f"{time.time() - start:.0f} s wall")
     text = Path(log).read_text(errors="replace")
-    if status.returncode != 0:
-        raise BenchError(f"ngspice exited with {status.returncode} on {deck.name}, see {log}")
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise BenchError(f"ngspice exited with {code} on {deck.name}, see {log}")
     if DONE_MARK not in text:
         raise BenchError(f"ngspice stopped before the end of {deck.name}, see {log}")
     for line in text.splitlines():
@@ -373,9 +381,7 @@ def wide_probe(corner):
 def transistor_presets(corner, targets):
     """Preset codes for each target, one wide probe shared and each target's runs side by side."""
     probe = wide_probe(corner)
-    with ThreadPoolExecutor(max(1, min(len(targets), len(os.sched_getaffinity(0))))) as pool:
-        futures = [pool.submit(transistor_preset, corner, target, probe) for target in targets]
-    return [future.result() for future in futures]
+    return parallel([lambda target=target: transistor_preset(corner, target, probe) for target in targets])
 
 
 def transistor_preset(corner, target, probe):
@@ -1002,10 +1008,8 @@ def bench_loop(corner, codes=None):
     if card:
         say(f"model card of the loop runs and the dtc span run: {card}")
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with ThreadPoolExecutor(2) as pool:
-        span_future = pool.submit(dtc_spans, corner, corner.run_dir / "dtc", targets, header)
-        presets = preset_codes(corner, codes, targets)
-        spans = span_future.result()
+    spans, presets = parallel([lambda: dtc_spans(corner, corner.run_dir / "dtc", targets, header),
+                               lambda: preset_codes(corner, codes, targets)])
     say(f"preset and dtc span runs: {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before:.0f} s CPU")
     for n in targets:
         presets[n]["span"] = spans[n]
@@ -1028,7 +1032,7 @@ def bench_loop(corner, codes=None):
 
     vbp = bias_point(corner, corner.run_dir / "bias", step_preset["wide"])
     say(f"vbp at its operating point: {vbp['vbp']:.4f} V, where the step run starts")
-    with ThreadPoolExecutor(max(1, min(len(runs), len(os.sched_getaffinity(0))))) as pool:
+    with ThreadPoolExecutor(min(len(runs), bench_jobs.count())) as pool:
         futures = [pool.submit(loop_run, corner, run, preset, params, header, vbp)
                    for run, preset, params in runs]
     results, failures = {}, []
@@ -1115,7 +1119,6 @@ MODEL_BINARY   = ROOT / "build" / "model" / "tumvane_model"
 MODEL_ENDS     = (("low", 12), ("high", 16))
 MODEL_MIDS     = (0, 8, 15)
 MODEL_FINES    = (16, 48)         # 32 codes apart, as the gain calibration counts
-MODEL_JOBS     = 3
 EVEN_PHASES    = [k / PHASES for k in range(PHASES)]
 QUIET          = dict(ref_jitter_s=0.0, ring_fm_white=0.0, ring_fm_flicker=0.0, bias_rel_white=0.0,
                       bias_rel_flicker=0.0, bias_sensitivity=1.0)
@@ -1512,9 +1515,11 @@ def fit_file_text(corner, points, tdc, noise, source=None, dtc=None):
     return "\n".join(lines) + "\n"
 
 
-def parallel(calls, jobs=MODEL_JOBS):
-    """Run the calls side by side, no more than the cores allow, and raise the first failure."""
-    jobs = max(1, min(jobs, len(calls), len(os.sched_getaffinity(0))))
+def parallel(calls, jobs=None):
+    """Run the calls side by side, no more than the bench's process count, and raise the first
+    failure."""
+    limit = bench_jobs.count()
+    jobs = max(1, min(limit if jobs is None else jobs, len(calls), limit))
     with ThreadPoolExecutor(jobs) as pool:
         futures = [pool.submit(call) for call in calls]
     return [future.result() for future in futures]
@@ -1695,7 +1700,7 @@ class CheckRuns:
     which every check run adds. banded holds the wide codes whose points already vary every
     bank."""
 
-    def __init__(self, corner, folder, ends, points, banded, jobs=MODEL_JOBS):
+    def __init__(self, corner, folder, ends, points, banded, jobs=None):
         self.corner, self.folder, self.ends = corner, folder, ends
         self.points, self.banded, self.jobs = points, set(banded), jobs
         self.checked = {}                 # code set -> (frequency, header current, run)
@@ -1996,9 +2001,9 @@ def dtc_runs(corner, folder):
     cpu = 0.0
     # the span of every span code, from dither codes 0 and 15
     coarse = [(s, d) for s in range(16) for d in (0, 15)]
-    delays, _, used = dtc_delay_run(corner, folder, "dtc_spans", coarse)
+    ends, end_slopes, used = dtc_delay_run(corner, folder, "dtc_spans", coarse)
     cpu += used
-    spans = {s: (delays[2 * s + 1] - delays[2 * s]) * 16 / 15 for s in range(16)}
+    spans = {s: (ends[2 * s + 1] - ends[2 * s]) * 16 / 15 for s in range(16)}
     say("dtc spans (run dtc_spans): " + ", ".join(f"{s}: {spans[s] * 1e12:.2f}" for s in range(16)) + " ps")
     # The span codes either side of the nearest to one step at each end. The logic's trim can
     # settle a code from the nearest: at tt it held code 12 where 13 was nearest at N = 12, and
@@ -2010,16 +2015,21 @@ def dtc_runs(corner, folder):
         chosen |= {s for s in (best[n] - 1, best[n], best[n] + 1) if 0 <= s <= 15}
         say(f"dtc: span code {best[n]} gives {spans[best[n]] * 1e12:.2f} ps against the {step * 1e12:.2f} ps step "
             f"at N = {n} ({100 * (spans[best[n]] / step - 1):+.1f} %)")
-    fine = [(s, d) for s in sorted(chosen) for d in range(16)]
-    delays, slopes, used = dtc_delay_run(corner, folder, "dtc_codes", fine)
+    # Dither codes 0 and 15 come from the span run. Both runs read them alike within 0.01 fs at
+    # every span code of the code run (schematic, model bench at tt, 2026-12-22).
+    inner = range(1, 15)
+    fine = [(s, d) for s in sorted(chosen) for d in inner]
+    delays, _, used = dtc_delay_run(corner, folder, "dtc_codes", fine)
     cpu += used
-    table = {s: delays[16 * k:16 * k + 16] for k, s in enumerate(sorted(chosen))}
+    table = {s: [ends[2 * s]] + delays[len(inner) * k:len(inner) * (k + 1)] + [ends[2 * s + 1]]
+             for k, s in enumerate(sorted(chosen))}
     for s, row in table.items():
-        say(f"dtc span code {s} (run dtc_codes): delay " + " ".join(f"{t * 1e12:.2f}" for t in row) + " ps")
+        say(f"dtc span code {s} (runs dtc_spans and dtc_codes): delay " + " ".join(f"{t * 1e12:.2f}" for t in row)
+            + " ps")
     # The noise is read with every dither switch on: with some off, their capacitor nodes float
     # and the operating point fails. Dither code 15 has the longest ramp.
     high = best[MODEL_ENDS[-1][1]]
-    jitter = dtc_jitter(corner, folder, high, *slopes[16 * sorted(chosen).index(high) + 15])
+    jitter = dtc_jitter(corner, folder, high, *end_slopes[2 * high + 1])
     return dict(delays=table, jitter=jitter, cpu=cpu)
 
 
@@ -2299,7 +2309,6 @@ def bench_model(corner):
 MISMATCH_SIGMA   = 10e-3          # threshold sigma of a minimum device, one fin at L = 20 nm
 MISMATCH_LENGTH  = 20e-9
 MISMATCH_MAX     = 10             # seeds of a run, the make target's ten
-MISMATCH_JOBS    = 3              # ngspice processes of the whole bench
 MISMATCH_NETLIST = "cells_mismatch.spice"
 MISMATCH_RESULT  = "result.json"
 MISMATCH_SEEDS   = "seeds.json"
@@ -2558,10 +2567,11 @@ def banded_wides(points):
     return {w for w, (mids, narrows) in wides.items() if len(mids) > 1 and len(narrows) > 1}
 
 
-def mismatch_seed(corner, seed, jobs):
-    """One seed on its own netlist: tuning sweep, calibration with check runs, TDC phases."""
+def mismatch_seed(corner, seed, tdc_phases):
+    """One seed on its own netlist: tuning sweep, calibration with check runs, and the TDC phases
+    where they are asked for."""
     folder = corner.run_dir
-    result = dict(seed=seed, failure=None)
+    result = dict(seed=seed, failure=None, tdc_phases=tdc_phases)
     failures = []
     try:
         sweep = dco_sweep_module()
@@ -2579,7 +2589,7 @@ def mismatch_seed(corner, seed, jobs):
 
         # least overlap and step ratio, as the blocks bench sweeps
         try:
-            bands = sweep.sweep(corner, jobs=jobs)
+            bands = sweep.sweep(corner)
             found = sweep.range_figures(bands)
             ratios = sweep.step_ratios(bands)
         except sweep.SweepError as failure:
@@ -2599,11 +2609,11 @@ def mismatch_seed(corner, seed, jobs):
         points = {(w, m, n, sweep.FINE_MID, sweep.GAIN_DEFAULT, sweep.DITHER_MID): f
                   for (w, m, n), f in bands.measured.items()}
         ends = mismatch_ends(bands, sweep)
-        checks = CheckRuns(corner, model_dir, ends, points, banded_wides(points), jobs)
+        checks = CheckRuns(corner, model_dir, ends, points, banded_wides(points))
         checks.take(parallel([checks.run(f"fine_{name}", [(*e["band"], fine, gain, 1) for fine, gain in
                                                           ((MODEL_FINES[0], GAIN_START), (MODEL_FINES[1], GAIN_START),
                                                            (MODEL_FINES[1], 24))], name)
-                              for name, e in ends.items()], jobs))
+                              for name, e in ends.items()]))
         fit = model_dir / "fit.txt"
         source = [f"mismatch seed {seed} at corner {corner.name}: schematic runs of this seed (dco_sweep, fine_*,",
                   "check_*) on its own netlist, no noise and even TDC phases"]
@@ -2620,9 +2630,12 @@ def mismatch_seed(corner, seed, jobs):
         say(f"seed {seed}: K_DCO check runs, {checks.rounds} round(s), "
             + ("codes agree" if not checks.pending else "codes did not agree"))
 
-        # TDC phase spacing with its real loads at the codes locked on at N = 16
+        # TDC phase spacing with its real loads at the codes locked on at N = 16, for make
+        # mismatch and the seed loop study only, because no row reads it
         high = checks.calibration["high"]
-        if high:
+        if tdc_phases == "skip":
+            say(f"seed {seed}: no TDC phase run, as the bench was asked")
+        elif high:
             lock = (high["wide"], high["mid"], high["narrow"], high["fine"], high["gain"], 1)
             deck = model_dir / "tdc_phase.cir"
             deck.write_text(tdc_phase_deck(corner, model_dir, lock))
@@ -2652,13 +2665,27 @@ def mismatch_seed(corner, seed, jobs):
 # Mismatch bench: the seeds and their worst
 # ----------------------------------------------------------------------------
 
+def phases_run(result):
+    """Whether the seed made its TDC phase run; a record without the entry predates the choice
+    and always made it."""
+    asked = result.get("tdc_phases", "run")
+    if asked not in ("run", "skip"):
+        raise BenchError(f"seed {result.get('seed')}: tdc_phases reads {asked!r}")
+    return asked == "run"
+
+
 def checked_seed(result, seed, where):
-    """A seed's result: every figure a finite number, unless the seed is marked failed."""
+    """A seed's result: every figure a finite number, unless the seed is marked failed. The TDC
+    spread is left out only where the seed was asked to skip its phase run."""
     if not isinstance(result, dict) or result.get("seed") != seed or "failure" not in result:
         raise BenchError(f"{where} is not the result of seed {seed}")
     for name in MISMATCH_FIGURES:
         value = result.get(name)
         if value is None and result["failure"]:
+            continue
+        if name == "tdc_spacing_spread_pct" and not phases_run(result):
+            if value is not None:
+                raise BenchError(f"{where}: {name} reads {value!r} without a TDC phase run")
             continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise BenchError(f"{where}: {name} reads {value!r}")
@@ -2677,18 +2704,22 @@ def seed_result(path, seed):
 
 def worst_over_seeds(results):
     """Least overlap, largest K error of either end, largest TDC spread, and the narrowest and
-    widest step ratio, over seeds that all ran."""
+    widest step ratio, over seeds that all ran. The TDC spread is None where no seed made its
+    phase run."""
     if not results:
         raise BenchError("no seed to take the worst of")
     for result in results:
         if result.get("failure"):
             raise BenchError(f"seed {result.get('seed')} failed, so no worst is taken")
         checked_seed(result, result.get("seed"), f"seed {result.get('seed')}")
+    phases = {phases_run(r) for r in results}
+    if len(phases) != 1:
+        raise BenchError("some seeds made their TDC phase runs and some did not, so no worst is taken")
     return dict(band_overlap_pct=min(r["band_overlap_pct"] for r in results),
                 kdco_error_low_pct=max(r["kdco_error_low_pct"] for r in results),
                 kdco_error_high_pct=max(r["kdco_error_high_pct"] for r in results),
                 kdco_error_pct=max(max(r["kdco_error_low_pct"], r["kdco_error_high_pct"]) for r in results),
-                tdc_spacing_spread_pct=max(r["tdc_spacing_spread_pct"] for r in results),
+                tdc_spacing_spread_pct=max(r["tdc_spacing_spread_pct"] for r in results) if phases.pop() else None,
                 narrow_per_mid_min=min(r["narrow_per_mid_min"] for r in results),
                 narrow_per_mid_max=max(r["narrow_per_mid_max"] for r in results))
 
@@ -2708,7 +2739,7 @@ def seed_row(r):
                 cpu=number("cpu_s", 0), result="failed" if r.get("failure") else "ran")
 
 
-def bench_mismatch(corner, seeds):
+def bench_mismatch(corner, seeds, tdc_phases):
     """Seeds 1 to seeds side by side, each in its own process and folder, then the worst."""
     say(f"corner: {corner.name}, run folder {corner.run_dir}")
     if not 1 <= seeds <= MISMATCH_MAX:
@@ -2716,21 +2747,31 @@ def bench_mismatch(corner, seeds):
     say(f"mismatch: seeds 1 to {seeds}, a threshold offset (delvtrand) on every FinFET of the cells and the phase "
         f"loads, sigma {MISMATCH_SIGMA * 1e3:g} mV for one fin at L = {MISMATCH_LENGTH * 1e9:g} nm, scaled by "
         f"1/sqrt(nfin x L / {MISMATCH_LENGTH * 1e9:g} nm)")
+    say(f"mismatch: TDC phase runs {'made' if tdc_phases == 'run' else 'skipped, as no row reads them'}")
     start = time.time()
-    workers = min(MISMATCH_JOBS, seeds)
-    jobs = max(1, MISMATCH_JOBS // workers)
+    workers = min(bench_jobs.count(), seeds)
+    share = max(1, bench_jobs.count() // workers)
+    say(f"mismatch: {workers} seed(s) side by side, {share} ngspice process(es) each")
 
+    # each seed is a process of its own, so its share goes to it as the project's setting
     def run_seed(seed):
         folder = corner.run_dir / f"seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
         for stale in (folder / MISMATCH_RESULT, folder / "seed.log"):
             if stale.exists():
                 stale.unlink()
+        say(f"seed {seed} started")
+        began = time.time()
+        environment = dict(os.environ, **{bench_jobs.OWN_SETTING: str(share)})
         with open(folder / "seed.log", "w") as out:
-            status = subprocess.run([sys.executable, str(Path(__file__).resolve()), "mismatch-seed", "--seed",
-                                     str(seed), "--jobs", str(jobs)], cwd=ROOT, stdout=out, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL)
-        return status.returncode
+            process = subprocess.Popen([sys.executable, str(Path(__file__).resolve()), "mismatch-seed", "--seed",
+                                        str(seed), "--tdc-phases", tdc_phases], cwd=ROOT, stdout=out,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        code = os.waitstatus_to_exitcode(status)
+        say(f"seed {seed} ended with status {code} after {usage.ru_utime + usage.ru_stime:.0f} s CPU, "
+            f"{time.time() - began:.0f} s wall")
+        return code
 
     seed_list = list(range(1, seeds + 1))
     with ThreadPoolExecutor(workers) as pool:
@@ -2776,7 +2817,10 @@ def bench_mismatch(corner, seeds):
     figure("kdco_error_pct", worst["kdco_error_pct"])
     figure("kdco_error_low_pct", worst["kdco_error_low_pct"])
     figure("kdco_error_high_pct", worst["kdco_error_high_pct"])
-    figure("tdc_spacing_spread_pct", worst["tdc_spacing_spread_pct"])
+    if worst["tdc_spacing_spread_pct"] is None:
+        say("TDC step spread: not measured, the seeds made no TDC phase runs")
+    else:
+        figure("tdc_spacing_spread_pct", worst["tdc_spacing_spread_pct"])
     figure("narrow_per_mid_min", worst["narrow_per_mid_min"])
     figure("narrow_per_mid_max", worst["narrow_per_mid_max"])
     figure("mismatch_seeds", seeds)
@@ -2804,7 +2848,8 @@ def mismatch_table(path):
     if not any(r.get("failure") for r in seeds):
         worst = worst_over_seeds(seeds)
         rows.append(["worst", f"{worst['band_overlap_pct']:.2f}", "", f"{worst['kdco_error_low_pct']:.2f}", "",
-                     f"{worst['kdco_error_high_pct']:.2f}", "", f"{worst['tdc_spacing_spread_pct']:.2f}",
+                     f"{worst['kdco_error_high_pct']:.2f}", "",
+                     "--" if worst["tdc_spacing_spread_pct"] is None else f"{worst['tdc_spacing_spread_pct']:.2f}",
                      f"{worst['narrow_per_mid_min']:.2f} to {worst['narrow_per_mid_max']:.2f}", ""])
     widths = [max(len(h[0]), len(h[1]), *(len(row[k]) for row in rows)) for k, h in enumerate(heads)]
     rule = "   " + " ".join("=" * w for w in widths)
@@ -2839,7 +2884,8 @@ def main():
                         help="corner of the behavioural run when no sign-off environment is set")
     parser.add_argument("--seeds", type=int, default=3, help="mismatch: seeds 1 to SEEDS")
     parser.add_argument("--seed", type=int, help="mismatch-seed: the one seed to run")
-    parser.add_argument("--jobs", type=int, default=1, help="mismatch-seed: ngspice processes of the seed")
+    parser.add_argument("--tdc-phases", choices=["run", "skip"], default="run",
+                        help="mismatch: make each seed's TDC phase run, which no row reads")
     parser.add_argument("--record", help="mismatch-table: seeds.json of a mismatch run")
     parser.add_argument("--out", help="mismatch-table: file to write")
     args = parser.parse_args()
@@ -2857,8 +2903,9 @@ def main():
             corner = Corner()
             corner.run_dir = corner.run_dir / f"seed{args.seed}"
             corner.run_dir.mkdir(parents=True, exist_ok=True)
-            return mismatch_seed(corner, args.seed, max(1, args.jobs))
-        except BenchError as failure:
+            say(bench_jobs.describe())
+            return mismatch_seed(corner, args.seed, args.tdc_phases)
+        except (BenchError, bench_jobs.JobsError) as failure:
             print(f"tumvane_bench failed: {failure}", file=sys.stderr)
             say(f"FAILED: {failure}")
             return 1
@@ -2869,6 +2916,7 @@ def main():
             codes = [int(x) for x in args.codes.split(",")]
             if len(codes) != 6:
                 raise BenchError("--codes takes six numbers")
+        say(bench_jobs.describe())
         if args.bench == "blocks":
             if args.behavioural:
                 raise BenchError("the blocks bench has no behavioural mode")
@@ -2882,7 +2930,7 @@ def main():
         if args.bench == "mismatch":
             if args.behavioural or codes:
                 raise BenchError("the mismatch bench takes no behavioural blocks or codes")
-            bench_mismatch(Corner(), args.seeds)
+            bench_mismatch(Corner(), args.seeds, args.tdc_phases)
             return 0
         if args.behavioural:
             # the dtc has no behavioural model
@@ -2896,7 +2944,7 @@ def main():
             bench_behavioural(corner, chosen, codes)
         else:
             bench_loop(Corner(), codes)
-    except BenchError as failure:
+    except (BenchError, bench_jobs.JobsError) as failure:
         print(f"tumvane_bench failed: {failure}", file=sys.stderr)
         say(f"FAILED: {failure}")
         # the CPU spent still counts in CI's total
