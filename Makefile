@@ -9,6 +9,8 @@ PYTHON   ?= python3
 IVERILOG ?= iverilog
 BUILD    := build
 
+NPROC    := $(shell nproc)
+
 RTL      := $(sort $(wildcard rtl/*.sv))
 COSIM    := $(sort $(wildcard benches/cosim/*.sv))
 BLOCKS   := ref_rx header_bias dco divider dtc tdc outbuf
@@ -33,20 +35,47 @@ $(BUILD)/logic/tumvane.vvp: $(RTL) $(COSIM)
 	$(IVERILOG) -g2012 -I $(dir $@) -o $@ $(COSIM) $(RTL)
 
 # ----------------------------------------------------------------------------
+# ngspice processes of a command bench
+# ----------------------------------------------------------------------------
+# Under signoff a command bench runs one ngspice process at a time, the one core
+# that signoff counts it as. The targets below set TUMVANE_JOBS to keep its decks
+# side by side: the cores shared among the lanes of make -jN (a bare -j gives one
+# each). TUMVANE_JOBS=N on the command line or in the environment overrides it.
+
+make_lanes    = $(if $(filter -j,$(MAKEFLAGS)),$(NPROC),$(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),1))
+TUMVANE_JOBS ?= $(shell expr $(NPROC) / $(make_lanes) \| 1)
+
+# signoff sim shows a command bench's output only when the bench ends, so the
+# recipe follows the bench's own log, which the bench writes as it runs. $(1) is
+# the bench and its settings, $(2) the run folder. A third argument keeps the
+# status of signoff sim, which is 1 on a missed row, from ending make.
+define bench_sim
+	@rm -rf $(2) $(2).log && mkdir -p $(dir $(2))
+	@echo "TUMVANE_JOBS=$(TUMVANE_JOBS) $(SIGNOFF) sim $(CONFIG) $(1) --out $(2)"
+	@TUMVANE_JOBS=$(TUMVANE_JOBS) $(SIGNOFF) sim $(CONFIG) $(1) --out $(2) > $(2).log 2>&1 & sim=$$!; \
+	while kill -0 $$sim 2>/dev/null && ! ls $(2)/spec/*/*/command.log > /dev/null 2>&1; do sleep 1; done; \
+	log=$$(ls $(2)/spec/*/*/command.log 2>/dev/null | head -n 1); \
+	if [ -n "$$log" ]; then tail -n +1 -f --pid=$$sim "$$log"; fi; \
+	wait $$sim; status=$$?; echo; cat $(2).log; $(if $(3),true,exit $$status)
+endef
+
+# ----------------------------------------------------------------------------
 # Main job: the closed loop on transistors at one corner
 # ----------------------------------------------------------------------------
 
+RUNS ?= $(BUILD)/runs
+
 loop: build
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	$(call bench_sim,loop --corner $(CORNER),$(RUNS)/loop_$(CORNER))
 
 loop-behavioural: build
 	$(PYTHON) scripts/tumvane_bench.py loop --behavioural
 
 blocks:
-	$(SIGNOFF) sim $(CONFIG) blocks --corner $(CORNER)
+	$(call bench_sim,blocks --corner $(CORNER),$(RUNS)/blocks_$(CORNER))
 
 model-bench: build
-	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(call bench_sim,model --corner $(CORNER),$(RUNS)/model_$(CORNER))
 
 $(addprefix bench-,$(BLOCKS)): bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
@@ -58,7 +87,8 @@ tables:
 # Crossings: each block's bench where the specification's ranges cross
 # ----------------------------------------------------------------------------
 # Outside CI. make -j3 crossings runs three benches side by side, each into
-# its own folder under CROSSING_OUT, and fails if any run failed.
+# its own folder under CROSSING_OUT, and fails if any run failed. Every
+# crossing bench is a deck, one ngspice process a lane.
 
 CROSSINGS        := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := ref_rx header_bias dco dco_ends dco_supply divider tdc outbuf divider_ring
@@ -86,15 +116,16 @@ $(CROSSING_RUNS): crossing-%:
 	@mkdir -p $(CROSSING_OUT)/$(word 1,$(subst -, ,$*))
 	@run=$(CROSSING_OUT)/$(word 1,$(subst -, ,$*))/$(word 2,$(subst -, ,$*)); \
 	echo "$(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$*)) $(at_$(word 1,$(subst -, ,$*))) --out $$run"; \
-	/usr/bin/time -f '%e s wall, %U s user CPU' -o $$run.time \
+	TUMVANE_JOBS=$(TUMVANE_JOBS) /usr/bin/time -f '%e s wall, %U s user CPU' -o $$run.time \
 	    $(SIGNOFF) sim $(CONFIG) $(word 2,$(subst -, ,$*)) $(at_$(word 1,$(subst -, ,$*))) --out $$run \
 	    > $$run.log 2>&1; echo $$? > $$run.rc
 
 # ----------------------------------------------------------------------------
 # DCO fit files of the logic bench, from the model bench on transistors
 # ----------------------------------------------------------------------------
-# Outside CI: the logic bench reads the committed copies in tests/cases/. A model
-# bench runs three ngspice processes, so make -j2 dco-fits already fills six cores.
+# Outside CI: the logic bench reads the committed copies in tests/cases/. Each
+# lane of make -jN dco-fits runs TUMVANE_JOBS ngspice processes, the cores
+# divided among the lanes.
 
 FIT_RUNS ?= $(BUILD)/fits
 FITS     := tt ss ff $(CROSSINGS)
@@ -107,7 +138,7 @@ dco-fits: $(addprefix dco-fit-,$(FITS))
 $(addprefix dco-fit-,$(FITS)): dco-fit-%: build
 	@mkdir -p $(FIT_RUNS)
 	@# signoff sim also exits 1 on a row that the run misses, so the bench's own log decides
-	-$(SIGNOFF) sim $(CONFIG) model $(at_$*) --out $(FIT_RUNS)/$* > $(FIT_RUNS)/$*.log 2>&1
+	-TUMVANE_JOBS=$(TUMVANE_JOBS) $(SIGNOFF) sim $(CONFIG) model $(at_$*) --out $(FIT_RUNS)/$* > $(FIT_RUNS)/$*.log 2>&1
 	@log=$$(ls $(FIT_RUNS)/$*/spec/model/*/command.log) && grep -q '^model_cpu_s' $$log && \
 	    ! grep -q '^tumvane_bench failed' $$log || \
 	    { echo "model bench failed at $*, see $(FIT_RUNS)/$*.log"; exit 1; }
@@ -156,8 +187,11 @@ wire-tables:
 	$(PYTHON) scripts/wire_study.py tables --runs $(WIRE_OUT) --nominal $(WIRE_NOMINAL) \
 	    --nominal-label "$(WIRE_NOMINAL_LABEL)" --out doc/wire_study_table.rst
 
-# Each lane runs one bench at a time whatever -j says, so make -j2 wire-study
-# holds at most four ngspice processes: a model bench's three beside a dco run.
+# Each lane runs one bench at a time whatever -j says. The dco lane's deck
+# benches hold one ngspice process, so make -j2 wire-study gives the other lane's
+# blocks and model benches and drawn sweeps WIRE_JOBS, one core short of all.
+WIRE_JOBS ?= $(shell expr $(NPROC) - 1 \| 1)
+
 wire-benches: build
 	@$(MAKE) --no-print-directory -j1 $(WIRE_BENCH_RUNS) $(WIRE_DRAWN_RUNS)
 
@@ -173,7 +207,7 @@ wire-drawn:
 $(WIRE_BENCH_RUNS) $(WIRE_DCO_RUNS): $(WIRE_OUT)/%.rc:
 	@mkdir -p $(dir $@)
 	@echo "$(SIGNOFF) sim $(CONFIG) $(wire_bench) --corner $(wire_corner) $(wire_at_$(wire_load)) --out $(wire_run)"
-	@/usr/bin/time -f '%e s wall, %U s user CPU' -o $(wire_run).time \
+	@TUMVANE_JOBS=$(WIRE_JOBS) /usr/bin/time -f '%e s wall, %U s user CPU' -o $(wire_run).time \
 	    $(SIGNOFF) sim $(CONFIG) $(wire_bench) --corner $(wire_corner) $(wire_at_$(wire_load)) --out $(wire_run) \
 	    > $(wire_run).log 2>&1; echo $$? > $@
 
@@ -184,17 +218,19 @@ $(WIRE_DRAWN_RUNS): $(WIRE_OUT)/drawn/%/sweep.rc:
 	$(PYTHON) scripts/wire_study.py netlist --nominal $(WIRE_NOMINAL) --corner $* --load $(WIRE_DRAWN) \
 	    --out $(dir $@)sweep
 	@echo "$(PYTHON) scripts/dco_sweep.py $(dir $@)sweep/header.spice $(dir $@)sweep/cells.spice -w $(dir $@)sweep/dco_sweep"
-	@/usr/bin/time -f '%e s wall, %U s user CPU' -o $(dir $@)sweep.time \
+	@TUMVANE_JOBS=$(WIRE_JOBS) /usr/bin/time -f '%e s wall, %U s user CPU' -o $(dir $@)sweep.time \
 	    $(PYTHON) scripts/dco_sweep.py $(dir $@)sweep/header.spice $(dir $@)sweep/cells.spice \
 	    -w $(dir $@)sweep/dco_sweep > $(dir $@)sweep.log 2>&1; echo $$? > $@
 
 # ----------------------------------------------------------------------------
 # Mismatch, ten seeds at tt
 # ----------------------------------------------------------------------------
-# Outside CI, which runs seeds 1 to 3 of the same bench. The bench runs three
-# seeds side by side, one ngspice process each. signoff sim also exits 1 on a
-# row that the run misses, so the bench's own log decides. The table is written
-# from whatever the seeds gave, failed seeds included, before that check.
+# Outside CI, which runs seeds 1 to 3 of the same bench without their TDC phase
+# runs. Here every seed makes its phase run, for the table and mismatch-loop.
+# The bench runs up to TUMVANE_JOBS seeds side by side and shares the processes
+# among them. signoff sim also exits 1 on a row that the run misses, so the
+# bench's own log decides. The table is written from whatever the seeds gave,
+# failed seeds included, before that check.
 
 MISMATCH_SEEDS ?= 10
 MISMATCH_OUT   ?= $(BUILD)/mismatch
@@ -203,14 +239,12 @@ MISMATCH_TABLE ?= doc/mismatch_seeds.rst
 .PHONY: mismatch mismatch-loop
 
 mismatch: build
-	-/usr/bin/time -f '%e s wall, %U s user CPU' -o $(MISMATCH_OUT).time \
-	    $(SIGNOFF) sim $(CONFIG) mismatch --corner tt -D mismatch_seeds=$(MISMATCH_SEEDS) --out $(MISMATCH_OUT) \
-	    > $(MISMATCH_OUT).log 2>&1
+	$(call bench_sim,mismatch --corner tt -D mismatch_seeds=$(MISMATCH_SEEDS) -D mismatch_tdc_phases=run,$(MISMATCH_OUT),log)
 	@record=$$(ls $(MISMATCH_OUT)/spec/mismatch/*/seeds.json) && \
 	    $(PYTHON) scripts/tumvane_bench.py mismatch-table --record $$record --out $(MISMATCH_TABLE)
 	@log=$$(ls $(MISMATCH_OUT)/spec/mismatch/*/command.log) && grep -q '^mismatch_cpu_s' $$log && \
 	    ! grep -q '^FAILED' $$log || { echo "mismatch bench failed, see $(MISMATCH_OUT).log"; exit 1; }
-	@echo "mismatch: $$(cat $(MISMATCH_OUT).time), table in $(MISMATCH_TABLE)"
+	@echo "mismatch: table in $(MISMATCH_TABLE)"
 
 # The model's rows with each seed's TDC phases in the committed tt fit file.
 mismatch-loop: build

@@ -74,6 +74,7 @@ EXPECTED = {
         "UniqueNetlist.test_nets_and_parameters_kept",
         "UniqueNetlist.test_offsets_written_are_the_draws",
         "WorstOverSeeds.test_failed_missing_or_nan_seed_fails",
+        "WorstOverSeeds.test_tdc_spread_only_where_the_phases_ran",
         "WorstOverSeeds.test_worst_in_either_order",
     ],
     "selftests": ["dco_sweep_selftest", "tdc_sweep_selftest"],

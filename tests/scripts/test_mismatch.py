@@ -271,6 +271,19 @@ class WorstOverSeeds(unittest.TestCase):
         with self.assertRaises(BenchError):
             tumvane_bench.worst_over_seeds([])
 
+    def test_tdc_spread_only_where_the_phases_ran(self):
+        skipped = [dict(seed(k, 30.0 - k, 3.0, 9.0, None, 9.7, 10.1), tdc_phases="skip") for k in (1, 2)]
+        worst = tumvane_bench.worst_over_seeds(skipped)
+        self.assertIsNone(worst["tdc_spacing_spread_pct"])
+        self.assertEqual(worst["band_overlap_pct"], 28.0)
+        ran = dict(seed(2, 31.0, 1.0, 2.0, None, 9.9, 10.4), tdc_phases="run")
+        for bad in (ran, dict(seed(2, 31.0, 1.0, 2.0, 10.0, 9.9, 10.4), tdc_phases="skip"),
+                    dict(seed(2, 31.0, 1.0, 2.0, None, 9.9, 10.4), tdc_phases="maybe")):
+            with self.assertRaises(BenchError):
+                tumvane_bench.worst_over_seeds([skipped[0], bad])
+        with self.assertRaises(BenchError):
+            tumvane_bench.worst_over_seeds([skipped[0], seed(2, 31.0, 1.0, 2.0, 10.0, 9.9, 10.4)])
+
 
 class SeedRecords(unittest.TestCase):
     def setUp(self):

@@ -84,8 +84,15 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the logic and runs the main job: the split loop runs at the typical corner (settling runs at N = 12 and 16 and the transistor step run), printing their results |
+| `make loop` | Builds the logic and runs the main job: the split loop runs at the typical corner (settling runs at N = 12 and 16 and the transistor step run) through `signoff sim`, printing each ngspice run as it starts and ends and then the results |
 | `make test` | Builds the logic and the loop model and runs every test that CI runs (logic testbenches, lint, synthesis, unit tests of the measurement scripts, the sweep scripts' self-tests, the model's known-answer tests) |
+
+Under `signoff` a command bench runs one ngspice process at a time, because signoff counts it as one core
+(`OMP_NUM_THREADS`). The make targets that run benches through `signoff sim` set `TUMVANE_JOBS` so that a bench
+keeps its decks side by side: all the cores for one target, shared among the lanes of `make -jN`.
+`make loop TUMVANE_JOBS=2` sets it by hand. `signoff sim` shows a bench's output only when the bench ends, so
+these targets follow the bench's own log (`build/runs/BENCH_CORNER/spec/BENCH/CORNER/command.log`) while it runs.
+With three processes the loop bench takes about half an hour at tt.
 
 CI runs `.ci/run`: it installs what the machine lacks, builds from source, runs `make test`, prints
 `signoff/pending` and runs `signoff run signoff/tumvane.toml` whole.
