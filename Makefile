@@ -252,3 +252,25 @@ signoff: build
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# The stock ORFS flow of tumvane_ctrl by the flow bench's own script, outside
+# signoff, on every core unless NUM_CORES is given. The layout plot is drawn
+# from a flow folder (FLOW_DIR) with the klayout module of PYTHON_EXE, and the
+# TDC window bench gives the sample budgets of the flow's constraints.
+
+FLOW_DIR   ?= $(BUILD)/flow
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: flow layout-plot tdc-window
+
+flow:
+	FLOW_WORK=$(abspath $(FLOW_DIR)) bash flow/flow.sh
+
+layout-plot:
+	$(PYTHON_EXE) scripts/layout_plot.py $(FLOW_DIR) doc/logic_layout.png
+
+tdc-window:
+	bash flow/tdc_window.sh $(BUILD)/tdc_window
