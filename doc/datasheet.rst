@@ -82,6 +82,16 @@ budget and the FinFET count of each block.
 The FinFET counts include the kit inverters that take every logic output at the block's edge. The closed-loop
 deck holds 1,192 FinFETs against the plan's 1,200.
 
+The blocks are not drawn, so their area is an estimate from their devices (``make area``). A FinFET is counted in
+fingers of three fins, each in half a 270 nm row, with one 54 nm gate pitch per 20 nm of length and one more for
+its diffusion break. A kit cell takes the size of its LEF view, and an ideal capacitor is counted as PMOS
+capacitors at the gate capacitance of the committed gm/ID table (pmos_lvt, l=20n, 0.7 V). The kit has no resistor
+device, so the three resistors of the header bias are not counted. Table 3b gives the estimate. The header bias's
+90 pF filter capacitor takes 3,680 of the 3,926 um2. The routed logic takes 1,713 um2 (routed layout, ``make flow``
+run of 2026-12-22).
+
+.. include:: area_table.rst
+
 Every block bench prints its hand numbers beside its figures. Table 3a sets them side by side at tt, from
 ``signoff sim`` runs of each block's bench on the circuits of commit 707fa53 (schematic, 2026-12-21), except the
 output buffer's, which come from the signoff run of section 6 (same circuits).
@@ -266,6 +276,8 @@ step). Its tests run on Icarus with a behavioural ring, and each was checked onc
 aimed at, applied to a copy (design review R14). The lock detector's thresholds and the dither's subtraction have
 planted copies that the logic tests apply and must see fail on every run (design review R22, R28). The span trim
 is judged on every lock of the logic bench, and its misses are in the record of attempts on the span trim.
+
+.. include:: logic_power.rst
 
 5. Loop model
 =============

@@ -473,8 +473,8 @@ them.
 The design after the dtc, the mismatch bench and the doubled wire loads was reviewed from its netlists, its logic
 and a clean-clone CI run of commit 571c2d3. The review ran the logic bench on the seven fits at three dither seeds
 with a trace of each span judgement, the model's tone and rows commands, two dtc decks at tt over supply and
-temperature, and the logic bench with N written into eight sequencer states. Table 7 gives its findings. R45, R49
-and R55 are built. The others need the dtc over two TDC steps and a measured detector gain, which change the
+temperature, and the logic bench with N written into eight sequencer states. Table 7 gives its findings. R49
+and R55 are built, and R45 is open. The others need the dtc over two TDC steps and a measured detector gain, which change the
 architecture, and the plan was revised for them and reviewed again (section 8).
 
 .. list-table:: Table 7. Findings of the review of the dithered TDC
@@ -492,9 +492,9 @@ architecture, and the plan was revised for them and reviewed again (section 8).
        still applied (tt, ratio 1.05, N = 16: span 4 moved to 1 during ENGAGE). A long count that moved the code
        by one ended the trim on a code that no count had measured.
      - misses a row, blocks a fault
-     - Built. The trim ends only on a code that a long count confirms, a late judgement is dropped, and a trim
-       that runs out of time raises its own status bit.
-     - Row ``logic_bench`` at three dither seeds, the logic test that reads the status bit, and the planted fault
+     - Open. The trim must end only on a code that a long count confirms, drop a late judgement, and raise its own
+       status bit when it runs out of time. That rule is not yet in the logic.
+     - Row ``logic_bench`` at three dither seeds, a logic test that reads the status bit, and the planted fault
        ``gain_cal_flag_sense``.
    * - R46
      - At the decision the dtc's footer node sits at 0.05 to 0.13 V and x at 0.07 to 0.19 V, so the footers and Nx
@@ -528,7 +528,7 @@ architecture, and the plan was revised for them and reviewed again (section 8).
        their decks side by side through a setting of their own. The mismatch bench's TDC phase run, which no row
        reads, runs in ``make mismatch`` alone, and the model bench's dtc code run no longer measures the codes
        that its span run has.
-     - CI's CPU table (datasheet, section 7).
+     - CI's CPU table (datasheet, section 7), which no clean-clone run has printed since the change.
    * - R50
      - The dtc moves 7.8 fs/mV at code 0 and 24 fs/mV at code 15, and its span grows 6.5 % from -40 to 125 C
        while the trim is set once.
@@ -563,9 +563,11 @@ architecture, and the plan was revised for them and reviewed again (section 8).
      - The TDC's samplers hold their result on a dynamic node without regeneration, and the logic retimes it on
        the falling edge of ckref about 80 ps before the sampling clock falls.
      - timing hazard in the flow
-     - Built. The flow's SDC gives the TDC samples their delays from the rising edge and checks the retiming
-       flops' hold against the fall of the sampling clock.
-     - Row ``flow_hold`` of the flow bench.
+     - Built. The flow's SDC gives the TDC samples their latest arrival after the rising edge (120 ps) and checks
+       the retiming flops' hold against the moment the samples go away after the falling edge (35 ps), both from
+       a transient of the ref_rx, dtc and tdc schematics at three corners.
+     - Hold slack of the ``make flow`` run of 2026-12-22, +0.011 ns at the fast corner (routed layout). The flow
+       bench, and with it row ``flow_hold``, is not yet in the sign-off configuration.
 
 8. Review of the two-step dtc in the plan
 =========================================

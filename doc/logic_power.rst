@@ -20,35 +20,32 @@ annotated by name. Every other net gets its activity by OpenSTA's propagation fr
 cells' functions, except the tie-cell outputs, which get OpenSTA's default input activity (0.1 of the clock rate,
 25 transitions per microsecond, duty 0.5).
 
-Table 6 gives the figures of one run of the power step on a trial routed layout: the stock ORFS flow of
-tumvane_ctrl on asap7 (synthesis at CORNER = WC, 4,000 ps clock on ckref), which routed but did not meet timing
-at the slow corner.
+Table 5a gives the figures of one run of the power step on the routed layout of the ``make flow`` run of
+2026-12-22, which routed with no violation but did not meet setup timing at either corner (``signoff/pending``).
 
-.. table:: Table 6. Power of the logic at 250 MHz (routed layout, trial flow run, TT libraries, activity of the lock run)
+.. table:: Table 5a. Power of the logic at 250 MHz (routed layout, make flow run of 2026-12-22, TT libraries, activity of the lock run)
 
    ================================================== ============= ==================================
    Figure                                             Value         Source
    ================================================== ============= ==================================
-   Total power                                        7.59 mW       routed layout, trial flow run
-   Internal power                                     3.82 mW       routed layout, trial flow run
-   Switching power                                    3.77 mW       routed layout, trial flow run
-   Leakage power                                      0.0016 mW     routed layout, trial flow run
-   Nets annotated from the lock run                   1,425         routed layout, trial flow run
-   Signal nets                                        17,047        routed layout, trial flow run
-   Nets with propagated activity                      14,623        routed layout, trial flow run
-   Tie-cell nets at the default activity              876           routed layout, trial flow run
-   Clock-network nets                                 123           routed layout, trial flow run
-   Mean transitions per microsecond, annotated nets   17.8          routed layout, trial flow run
-   Mean transitions per microsecond, propagated nets  801           routed layout, trial flow run
+   Total power                                        7.32 mW       routed layout, make flow run
+   Internal power                                     3.67 mW       routed layout, make flow run
+   Switching power                                    3.65 mW       routed layout, make flow run
+   Leakage power                                      0.0017 mW     routed layout, make flow run
+   Nets annotated from the lock run                   1,425         routed layout, make flow run
+   Signal nets                                        17,606        routed layout, make flow run
+   Nets with propagated activity                      15,180        routed layout, make flow run
+   Tie-cell nets at the default activity              876           routed layout, make flow run
+   Clock-network nets                                 125           routed layout, make flow run
+   Mean transitions per microsecond, annotated nets   17.8          routed layout, make flow run
+   Mean transitions per microsecond, propagated nets  758           routed layout, make flow run
    ================================================== ============= ==================================
 
 The total is above the budget of 1 mW at 250 MHz, and it is not yet a figure to judge the logic by. The propagated
-nets switch 45 times as often as the annotated ones, about 3.2 transitions a reference cycle each, which the logic
+nets switch 43 times as often as the annotated ones, about three transitions a reference cycle each, which the logic
 cannot do at the register level. OpenSTA's propagation adds the transition densities of the inputs of every XOR
-and adder cell, so the long adder chains of the datapath pile up activity, and 94 % of the power is in
-combinational cells. A gate-level simulation of the routed netlist, driven by the lock run's inputs from reset,
-would annotate every net and has not been run. The figures of the flow's own routed layout, timed at both corners,
-replace those of the trial layout when that layout exists.
+and adder cell, so the long adder chains of the datapath pile up activity, A gate-level simulation of the routed netlist, driven by the lock run's inputs from reset,
+would annotate every net and has not been run.
 
-The step is run as ``bash flow/power.sh ODB SDC OUTDIR`` after routing. The traced build of the logic takes
-69 CPU-s from clean and its lock run 0.1 CPU-s, and the OpenROAD step 25 CPU-s (trial flow run).
+The step is run as ``bash flow/power.sh ODB SDC OUTDIR`` after routing. The traced build of the logic took
+42.5 CPU-s and the OpenROAD step 17.9 CPU-s in that run.

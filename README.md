@@ -67,10 +67,18 @@ source agrees within 0.01 ps (model). With the dither off the noiseless loop sho
 model. The span trim ends on the second-nearest code in a few logic-bench locks. The mismatch bench (seeds 1 to 3 in CI, ten in `make
 mismatch`) meets both mismatch rows, with a least overlap of 31.06 % and a K_DCO error of 11.39 % over ten seeds,
 and the swapped TDC phase taps, the second circuit fault, are caught by the TDC step spread. Still open, each in
-`signoff/pending`: those two misses and the fault that aims at the logic bench, the logic's flow, layout, area and
+`signoff/pending`: those two misses and the fault that aims at the logic bench, the logic's flow rows, layout and
 power, the layout fault, the TDC's step spread under mismatch, the drawn ring's margins, CI's CPU time, the
 crossings on the present circuits, the dtc's supply line, the bias flicker fit, the step comparison's ideal dtc,
 and the TDC sweep's bias start.
+
+The logic goes through the stock ORFS flow by `make flow` (`flow/`). Its run of 2026-12-22 routed with no violation
+and 1,713 um2 of logic, but read a setup slack of -6.730 ns at the slow corner and -2.208 ns at the fast one, on the
+half-cycle path from the falling-edge retiming of the TDC samples through the phase detector, loop filter and MASH
+(routed layout). It took 5,162 s on two cores, so the flow bench is not yet in the sign-off configuration. The
+logic's power from that layout reads 7.32 mW with the activity of a lock run, a figure that overstates it because
+most nets take OpenSTA's propagated activity (datasheet, section 4.1). The analog blocks' device area is estimated
+at 3,926 um2 (`make area`, datasheet Table 3b).
 
 ## Set-up and use
 
